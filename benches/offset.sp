@@ -1,0 +1,41 @@
+* ------------------------------------------------------------------------------
+* offset.sp  dark output level after wake-up
+* ------------------------------------------------------------------------------
+
+.include ../ip/rx_analog.spice
+.include la_input.spice
+
+* supplies
+Vdd     vdd      0        {vdd}
+Vpd     cathode  0        2.5
+Vibsup  ibsup    0        2.5
+Iib     ibsup    ibias    50u
+
+* photodiode, dark
+Cpd     in       cathode  0.6p
+
+* controls, precharge released 0.4 us after enable
+Ven     en_src   0        PWL(0 0 20n 0 21n {vdd})
+Ren     en_src   en_bias  1k
+Vpre    pre_src  0        PWL(0 {vdd} 420n {vdd} 421n 0)
+Rpre    pre_src  precharge 1k
+
+Xdut    vdd 0 in out ibias en_bias precharge rx_analog
+Xla     out vdd 0 la_input
+
+.control
+set num_threads=1
+save out
+tran 1n 3.5u
+
+* The gain-stage coupling settles with 0.5 us, so the level is read 3 us
+* after the precharge ends.
+let tend = time[length(time)-1]
+if tend >= 3.5u
+  meas tran vout_dark avg v(out) from=3.4u to=3.5u
+  let vout_dark_mv = vout_dark*1000
+  echo "vout_dark_mv = $&vout_dark_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,133 @@
+* ------------------------------------------------------------------------------
+* wake.sp  wake-up from enable to ready, dark and lit
+* ------------------------------------------------------------------------------
+
+.include ../ip/rx_analog.spice
+.include seq_harness.spice
+.include la_input.spice
+
+* For hand runs only. The sign-off tool drops this line and supplies the kit
+* cells that the harness instantiates.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+Vdd      vdd      0        {vdd}
+Vpd      cathode  0        2.5
+Vibsup   ibsup    0        2.5
+Iib      ibsup    ibias    50u
+
+* ------------------------------------------------------------------------------
+* Clock, enable and light
+* ------------------------------------------------------------------------------
+
+* 19.44 MHz, sampled by the sequencer on its falling edge
+Vclk     clk_src  0        PULSE(0 {vdd} 20n 1n 1n 24.72n 51.44n)
+Rclk     clk_src  clk      50
+
+* Both cases share one transient because Icarus can't be restarted inside one
+* ngspice run. The first enable is in the dark, and the light comes on in the
+* power-down before the second. Each enable edge lands 5 ns after a falling
+* clock edge, the slowest phase short of a setup race.
+Ven      en_src   0        PWL(0 0  513.5n 0  514.5n {vdd}  5.4u {vdd}  5.401u 0
++                              6.5836u 0  6.5846u {vdd})
+Ren      en_src   en       50
+
+* photodiode, 0.586 mA is the mean of 1 mA p-p at 11 dB extinction
+Cpd      in       cathode  0.6p
+Iph      cathode  in       PWL(0 0  5.6u 0  5.601u 0.586m)
+
+* ------------------------------------------------------------------------------
+* Macro and load
+* ------------------------------------------------------------------------------
+
+Xdut     vdd 0 in out ibias en_bias precharge rx_analog
+Xseq     en clk en_bias precharge ready vdd 0 seq_harness
+Xla      out vdd 0 la_input
+
+* ------------------------------------------------------------------------------
+* Measurement
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(vdd) v(en) v(ready) v(out)
+tran 2n 11.4u
+
+* A measure that fails leaves its sentinel behind, and no figure is printed.
+let period = 51.44e-9
+let late   = 3e-6
+meas tran supply find v(vdd) at=100n
+let mid = supply / 2
+
+let en_dark = -1
+let ready_dark = -1
+let en_light = -1
+let ready_light = -1
+let ready_low_dark = -1
+let ready_low_light = -1
+meas tran en_dark when v(en)=mid rise=1
+meas tran ready_dark when v(ready)=mid rise=1
+meas tran en_light when v(en)=mid rise=1 td=6u
+meas tran ready_light when v(ready)=mid rise=1 td=6u
+meas tran ready_low_dark find v(ready) at=500n
+meas tran ready_low_light find v(ready) at=6.55u
+
+* output DC level over one clock period, at ready and 3 us later
+let valid_dark = en_dark gt 0 and ready_dark gt en_dark and ready_dark + late lt 5.4e-6
+let valid_dark = valid_dark and ready_low_dark ge 0 and ready_low_dark lt mid
+let valid_light = en_light gt 0 and ready_light gt en_light and ready_light + late lt 11.4e-6
+let valid_light = valid_light and ready_low_light ge 0 and ready_low_light lt mid
+
+if valid_dark
+  let from_ready = ready_dark - period
+  let from_final = ready_dark + late - period
+  let to_final = ready_dark + late
+  let out_ready_dark = -1
+  let out_final_dark = -1
+  meas tran out_ready_dark avg v(out) from=$&from_ready to=$&ready_dark
+  meas tran out_final_dark avg v(out) from=$&from_final to=$&to_final
+  if out_ready_dark gt 0 and out_final_dark gt 0
+    let wake_dark_us = (ready_dark - en_dark) / 1e-6
+    let ready_error_dark_mv = abs(out_ready_dark - out_final_dark) / 1e-3
+    echo "wake_dark_us = $&wake_dark_us"
+    echo "ready_error_dark_mv = $&ready_error_dark_mv"
+  end
+end
+
+if valid_light
+  let from_ready = ready_light - period
+  let from_final = ready_light + late - period
+  let to_final = ready_light + late
+  let out_ready_light = -1
+  let out_final_light = -1
+  meas tran out_ready_light avg v(out) from=$&from_ready to=$&ready_light
+  meas tran out_final_light avg v(out) from=$&from_final to=$&to_final
+  if out_ready_light gt 0 and out_final_light gt 0
+    let wake_light_us = (ready_light - en_light) / 1e-6
+    let ready_error_light_mv = abs(out_ready_light - out_final_light) / 1e-3
+    echo "wake_light_us = $&wake_light_us"
+    echo "ready_error_light_mv = $&ready_error_light_mv"
+  end
+end
+
+* worst of the two cases
+if valid_dark and valid_light
+  if out_ready_dark gt 0 and out_final_dark gt 0 and out_ready_light gt 0 and out_final_light gt 0
+    let wake_us = wake_dark_us
+    if wake_light_us gt wake_us
+      let wake_us = wake_light_us
+    end
+    let ready_error_mv = ready_error_dark_mv
+    if ready_error_light_mv gt ready_error_mv
+      let ready_error_mv = ready_error_light_mv
+    end
+    echo "wake_us = $&wake_us"
+    echo "ready_error_mv = $&ready_error_mv"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,87 @@
+* ------------------------------------------------------------------------------
+* gain_stage.spice  AC-coupled nMOS pair with rppd loads
+* ------------------------------------------------------------------------------
+
+.subckt gain_stage tia_out gp gn precharge nbias vdd vss
+
+* ------------------------------------------------------------------------------
+* Coupling network
+* ------------------------------------------------------------------------------
+
+* coupling capacitors, 5 pF
+* Larger than 3 pF because the pair's gate capacitance divides the signal, and
+* because the bias resistor noise falls with the capacitance at a fixed 0.5 us.
+XCsig      tia_out   gate_sig  cap_cmim w=57.7u l=57.7u
+XCref      gate_ref  vss       cap_cmim w=57.7u l=57.7u
+
+* bias resistors, 100 kohm for 0.5 us
+XRsig      gate_sig  vrep      vss  rhigh w=0.5u l=33.6u b=0
+XRref      gate_ref  vrep      vss  rhigh w=0.5u l=33.6u b=0
+
+* precharge shorts, wide enough for 5 pF within 20 ns at ss_cold
+XMsigsn    gate_sig  short     vrep vss  sg13_lv_nmos w=4u   l=0.13u ng=1  ad=1.36p as=1.36p pd=8.68u   ps=8.68u
+XMsigsp    gate_sig  short_n   vrep vdd  sg13_lv_pmos w=8u   l=0.13u ng=1  ad=2.72p as=2.72p pd=16.68u  ps=16.68u
+XMrefsn    gate_ref  short     vrep vss  sg13_lv_nmos w=4u   l=0.13u ng=1  ad=1.36p as=1.36p pd=8.68u   ps=8.68u
+XMrefsp    gate_ref  short_n   vrep vdd  sg13_lv_pmos w=8u   l=0.13u ng=1  ad=2.72p as=2.72p pd=16.68u  ps=16.68u
+
+* short control, minimum inverters
+* A control that keeps the shorts on while the gain control acquires replaces
+* the first inverter by a NOR2 of precharge and that control.
+XMinv1n    short_n   precharge vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u   ps=1.68u
+XMinv1p    short_n   precharge vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u   ps=2.68u
+XMinv2n    short     short_n   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u   ps=1.68u
+XMinv2p    short     short_n   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u   ps=2.68u
+
+* ------------------------------------------------------------------------------
+* Gate bias replica
+* ------------------------------------------------------------------------------
+
+* The replica device runs at the pair's current density above 0.25 V, so the
+* tail keeps its headroom as the threshold moves. Its 110 uA, a local 1:10
+* pMOS mirror, also charges both coupling capacitors within the precharge.
+XMrsink    rdiode    nbias     vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  ad=0.68p as=0.68p pd=4.68u   ps=4.68u
+XMrdiode   rdiode    rdiode    vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1  ad=2.72p as=2.72p pd=16.68u  ps=16.68u
+XMrmirror  vrep      rdiode    vdd  vdd  sg13_lv_pmos w=80u  l=1u    ng=10 ad=15.2p as=17.6p pd=83.8u   ps=100.4u
+XMreplica  vrep      vrep      rsrc vss  sg13_lv_nmos w=110u l=0.3u  ng=22 ad=20.9p as=22.4p pd=118.36u ps=128.96u
+XRsrc      rsrc      vss       vss  rppd  w=2u   l=19u   b=0
+
+* ------------------------------------------------------------------------------
+* Pair
+* ------------------------------------------------------------------------------
+
+* pair at gm/Id near 22, l=0.3u because the length spread doubles the
+* threshold mismatch at 0.2u
+XMsig      dsig      gate_sig  tail vss  sg13_lv_nmos w=300u l=0.3u  ng=60 ad=57p   as=58.5p pd=322.8u  ps=333.4u
+XMref      dref      gate_ref  tail vss  sg13_lv_nmos w=300u l=0.3u  ng=60 ad=57p   as=58.5p pd=322.8u  ps=333.4u
+
+* tail, 60 fingers of 2u/1u
+XMtail     tail      nbias     vss  vss  sg13_lv_nmos w=120u l=1u    ng=60 ad=22.8p as=23.4p pd=142.8u  ps=147.4u
+
+* cascodes
+* The pair's output resistance is only about four times the load, which holds
+* the gain near 1.8 without them.
+XMcassig   gp        vcas      dsig vss  sg13_lv_nmos w=80u  l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u  ps=96.68u
+XMcasref   gn        vcas      dref vss  sg13_lv_nmos w=80u  l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u  ps=96.68u
+
+* cascode gate 0.14 V below VDD, floats to VDD in power-down
+XRcas      vdd       vcas      vss  rppd  w=1u   l=45u   b=0
+XMcassink  vcas      nbias     vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  ad=0.68p as=0.68p pd=4.68u   ps=4.68u
+
+* loads, 0.29 V drop
+XRloadp    vdd       gp        vss  rppd  w=4u   l=14.7u b=0
+XRloadn    vdd       gn        vss  rppd  w=4u   l=14.7u b=0
+
+* ------------------------------------------------------------------------------
+* Wiring
+* ------------------------------------------------------------------------------
+
+Cwire_gate_sig  gate_sig  vss  15f
+Cwire_gate_ref  gate_ref  vss  15f
+Cwire_vrep      vrep      vss  10f
+Cwire_tail      tail      vss  10f
+Cwire_dsig      dsig      vss  5f
+Cwire_dref      dref      vss  5f
+Cwire_vcas      vcas      vss  10f
+Cwire_gn        gn        vss  8f
+
+.ends gain_stage

@@ -1,0 +1,23 @@
+* ------------------------------------------------------------------------------
+* rx_core.spice  input stage, gain-control shunt and peak detector
+* ------------------------------------------------------------------------------
+
+.include tia_input.spice
+.include agc_peak.spice
+
+.subckt rx_core in tia_out vagc gp gn pk ref en_bias precharge pbias nbias vdd vss
+
+Xinput in tia_out vagc en_bias pbias nbias vdd vss tia_input
+Xpeak  gp gn pk ref precharge nbias vdd vss agc_peak
+
+* Main shunt across Rf. W/L 1230 carries 1.2 mA in saturation at ss_cold
+* with its gate at the top of the vagc range.
+XMshunt in vagc tia_out vss sg13_lv_nmos w=160u l=0.13u ng=32 ad=27.2p as=28.9p pd=10.88u ps=21.56u
+
+* The shunt overlaps would otherwise bridge in and tia_out through vagc and
+* cost about 50 MHz of bandwidth.
+XCvagc  vagc vss cap_cmim w=36.5u l=36.5u
+
+Cwire_in  in  vss 15f
+
+.ends rx_core

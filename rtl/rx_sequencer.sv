@@ -1,0 +1,88 @@
+// -----------------------------------------------------------------------------
+// rx_sequencer.sv  power-up sequencer of the receiver front end
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module rx_sequencer (
+  input  logic clk,
+  input  logic en,
+  output logic en_bias,
+  output logic precharge,
+  output logic ready
+);
+
+  // ---------------------------------------------------------------------------
+  // Sequence counts
+  // ---------------------------------------------------------------------------
+
+  localparam int unsigned RELEASE_COUNT = 8;
+  localparam int unsigned READY_COUNT   = 32;
+  localparam int unsigned COUNT_WIDTH   = 6;
+
+  // ---------------------------------------------------------------------------
+  // Enable synchroniser
+  // ---------------------------------------------------------------------------
+
+  logic en_meta;
+  logic en_sync;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      en_sync <= en_meta;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Wake-up counter
+  // ---------------------------------------------------------------------------
+
+  logic [COUNT_WIDTH-1:0] count;
+  logic [COUNT_WIDTH-1:0] count_next;
+
+  // Saturates at the ready count, so a long enable never drops ready.
+  always_comb begin
+    count_next = count;
+    if (en_sync && count != COUNT_WIDTH'(READY_COUNT))
+      count_next = count + 1'b1;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Counter and output flags
+  // ---------------------------------------------------------------------------
+
+  // The flags are registered from the next count, so no decode glitch reaches
+  // the analog.
+  logic precharge_flag;
+  logic ready_flag;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      count          <= '0;
+      precharge_flag <= 1'b1;
+      ready_flag     <= 1'b0;
+    end else begin
+      count          <= count_next;
+      precharge_flag <= count_next < COUNT_WIDTH'(RELEASE_COUNT);
+      ready_flag     <= count_next >= COUNT_WIDTH'(READY_COUNT);
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Power-down gating
+  // ---------------------------------------------------------------------------
+
+  // en gates every output directly, so the power-down state holds even
+  // before the first clock edge, while the flip-flops are still unknown.
+  // Precharge is asserted in power-down to hold the gain control and its
+  // hold capacitors at idle. The bias is enabled at count 0, straight from
+  // the synchroniser.
+  assign en_bias   = en && en_sync;
+  assign precharge = !en || precharge_flag;
+  assign ready     = en && ready_flag;
+
+endmodule

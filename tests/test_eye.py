@@ -1,0 +1,241 @@
+# ------------------------------------------------------------------------------
+# test_eye.py  known answers for the PRBS measurements
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+
+import eye   # noqa: E402
+import prbs  # noqa: E402
+
+PERIOD = 1.0 / 155.52e6
+START = 10e-9
+TOOL = os.path.join(HERE, "..", "tools", "eye.py")
+
+
+# ------------------------------------------------------------------------------
+# Synthetic receiver output
+# ------------------------------------------------------------------------------
+
+def received(bits, latency=2e-9, widen=0.0, edge=0.6e-9, low=0.9, high=1.0,
+             flips=(), tail=40e-9, vagc=None):
+    """Ramped NRZ of bits; ones are widened by widen (rising early, falling late)."""
+    bits = list(bits)
+    for k in flips:
+        bits[k] ^= 1
+    points = [(0.0, low if not bits[0] else high)]
+    level = bits[0]
+    for k in range(1, len(bits)):
+        if bits[k] == level:
+            continue
+        centre = START + k * PERIOD + latency + (-widen / 2 if bits[k] else widen / 2)
+        points.append((centre - edge / 2, high if level else low))
+        points.append((centre + edge / 2, high if bits[k] else low))
+        level = bits[k]
+    stop = START + len(bits) * PERIOD + tail
+    points.append((stop, high if level else low))
+    rows = []
+    for t, v in points:
+        row = [t, v]
+        if vagc is not None:
+            row.append(vagc(t))
+        rows.append(row)
+    return rows
+
+
+def write_case(tmp_path, rows, bits, names=("time", "v(out)")):
+    wave = tmp_path / "wave.dat"
+    with open(wave, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join("%.9e" % x for x in row) + "\n")
+    record = {"bit_period": PERIOD, "start": START, "bits": list(bits)}
+    bits_path = tmp_path / "bits.json"
+    bits_path.write_text(json.dumps(record))
+    return str(wave), str(bits_path)
+
+
+def run(*args):
+    done = subprocess.run([sys.executable, TOOL] + list(args), capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures
+
+
+# ------------------------------------------------------------------------------
+# Generator
+# ------------------------------------------------------------------------------
+
+def test_prbs7_period_and_balance():
+    bits = prbs.prbs7(0x7F, 254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert max(len(run) for run in "".join(map(str, bits)).split("0")) == 7
+
+
+def test_levels_for_11db():
+    low, high = prbs.levels(1e-3, 11.0)
+    assert high - low == pytest.approx(1e-3)
+    assert low == pytest.approx(86.3e-6, rel=1e-2)
+    assert high / low == pytest.approx(12.59, rel=1e-3)
+
+
+def test_prbs_rejects_zero_seed():
+    with pytest.raises(ValueError):
+        prbs.prbs7(0, 10)
+
+
+# ------------------------------------------------------------------------------
+# Bit errors and phase
+# ------------------------------------------------------------------------------
+
+def test_clean_run_has_no_errors(tmp_path):
+    bits = prbs.prbs7(0x7F, 3 * 127)
+    wave, bits_path = write_case(tmp_path, received(bits), bits)
+    code, figures = run("--wave", wave, "--bits", bits_path)
+    assert code == 0
+    assert figures["errors"] == 0
+    assert figures["swing_mv"] == pytest.approx(100.0, rel=0.02)
+
+
+def test_flips_in_last_pattern_count_and_earlier_ones_do_not(tmp_path):
+    bits = prbs.prbs7(0x7F, 3 * 127)
+    rows = received(bits, flips=(10, 300, 301, 350))
+    code, figures = run("--wave", write_case(tmp_path, rows, bits)[0],
+                        "--bits", str(tmp_path / "bits.json"))
+    assert code == 0
+    assert figures["errors"] == 3
+
+
+def test_inverted_output_fails_the_pattern(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    inverted = [1 - b for b in bits]
+    rows = received(inverted)
+    code, figures = run("--wave", write_case(tmp_path, rows, bits)[0],
+                        "--bits", str(tmp_path / "bits.json"))
+    assert code == 0
+    assert figures["errors"] > 50
+
+
+def test_centre_of_fewest_in_both_orders():
+    narrow_first = [(0, 0), (1, 5), (2, 0), (3, 0), (4, 0), (5, 7)]
+    wide_first = [(0, 0), (1, 0), (2, 0), (3, 5), (4, 0), (5, 7)]
+    assert eye.centre_of_fewest(narrow_first) == (0, 3, 3)
+    assert eye.centre_of_fewest(wide_first) == (0, 1, 3)
+    assert eye.centre_of_fewest([(0, 4), (1, 2), (2, 9)]) == (2, 1, 1)
+
+
+# ------------------------------------------------------------------------------
+# Pulse-width distortion
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("share", [0.10, -0.10, 0.40, -0.40])
+def test_pwd_known_distortion_of_either_sign(tmp_path, share):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    rows = received(bits, widen=share * PERIOD)
+    code, figures = run("--wave", write_case(tmp_path, rows, bits)[0],
+                        "--bits", str(tmp_path / "bits.json"), "--pwd")
+    assert code == 0
+    assert figures["pwd_pct"] == pytest.approx(100 * abs(share), abs=0.5)
+
+
+def test_pwd_undistorted_is_zero(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    code, figures = run("--wave", write_case(tmp_path, received(bits), bits)[0],
+                        "--bits", str(tmp_path / "bits.json"), "--pwd")
+    assert code == 0
+    assert figures["pwd_pct"] < 0.5
+
+
+def test_pwd_of_a_closed_eye_is_full(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    rows = received(bits, flips=(200,))
+    code, figures = run("--wave", write_case(tmp_path, rows, bits)[0],
+                        "--bits", str(tmp_path / "bits.json"), "--pwd")
+    assert code == 0
+    assert figures["eye_closed"] == 1
+    assert figures["pwd_pct"] == 100
+
+
+# ------------------------------------------------------------------------------
+# Gain-control drift and settling
+# ------------------------------------------------------------------------------
+
+def test_drift_and_settling_of_an_exponential(tmp_path):
+    bits = prbs.prbs7(0x7F, 8 * 127)
+    tau = 0.3e-6
+    origin = 0.1e-6
+
+    def vagc(t):
+        return 0.2 + (0.6 * (1 - 2.718281828 ** (-(t - origin) / tau)) if t > origin else 0.0)
+
+    rows = received(bits)
+    dense = []
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        dense.append((t0, v0))
+        steps = max(1, int((t1 - t0) / 2e-9))
+        for k in range(1, steps):
+            t = t0 + (t1 - t0) * k / steps
+            dense.append((t, v0 + (v1 - v0) * k / steps))
+    dense.append(rows[-1])
+    table = [(t, v, vagc(t)) for t, v in dense]
+    wave, bits_path = write_case(tmp_path, table, bits, names=("time", "v(out)", "v(vagc)"))
+    code, figures = run("--wave", wave, "--bits", bits_path, "--vagc", "v(vagc)",
+                        "--vdd", "1.2", "--origin", str(origin), "--band", "0.01")
+    assert code == 0
+    # 0.6 V * exp(-t / tau) falls to 12 mV at tau * ln(50) = 1.17 us; the mean
+    # over a pattern window centred on t lags a little behind that
+    assert 1.0 < figures["agc_settle_us"] < 1.8
+    assert figures["agc_drift_pct"] < 0.01
+    assert figures["vagc_final_mv"] == pytest.approx(800, abs=1)
+
+
+# ------------------------------------------------------------------------------
+# Bad inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_wave_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 127)
+    _, bits_path = write_case(tmp_path, received(bits), bits)
+    code, figures = run("--wave", str(tmp_path / "none.dat"), "--bits", bits_path)
+    assert code != 0 and not figures
+
+
+def test_garbled_line_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 127)
+    wave, bits_path = write_case(tmp_path, received(bits), bits)
+    with open(wave, "a") as handle:
+        handle.write("1.0e-6 garbage\n")
+    code, figures = run("--wave", wave, "--bits", bits_path)
+    assert code != 0 and not figures
+
+
+def test_missing_column_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 127)
+    wave, bits_path = write_case(tmp_path, received(bits), bits)
+    code, figures = run("--wave", wave, "--bits", bits_path, "--out", "v(nothing)")
+    assert code != 0 and not figures
+
+
+def test_partial_pattern_bits_fail(tmp_path):
+    bits = prbs.prbs7(0x7F, 127)
+    wave, bits_path = write_case(tmp_path, received(bits), bits[:100])
+    code, figures = run("--wave", wave, "--bits", bits_path)
+    assert code != 0 and not figures
+
+
+def test_short_wave_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    rows = received(bits, tail=-300e-9)
+    wave, bits_path = write_case(tmp_path, rows, bits)
+    code, figures = run("--wave", wave, "--bits", bits_path)
+    assert code != 0 and not figures
