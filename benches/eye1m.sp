@@ -27,7 +27,7 @@ Xpd     in cathode light_1ma
 .control
 set num_threads=1
 save out xdut.vagc ready
-tran 25p 6.58u
+tran 100p 6.58u
 set wr_singlescale
 set wr_vecnames
 wrdata eye1m.dat v(out) v(xdut.vagc)

@@ -16,7 +16,11 @@ XM2   tia_out vcas casc vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=13.6p as=15.3p p
 * near 12. M3 is kept narrow with a large overdrive, because its gate-drain
 * capacitance is multiplied by the mirror ratio below a few MHz.
 XM3   tia_out pgate vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14 ad=11.9p as=13.6p pd=4.76u ps=15.44u
-XRL   vdd tia_out vss rppd w=8u l=30u b=0
+XRL   rl_top tia_out vss rppd w=8u l=28u b=0
+
+* RL's switch. Without it RL and Rf draw 140 uA from vdd into the clamped input
+* in power-down. About 70 ohm on, so RL is 2 um shorter than alone.
+XMrl  rl_top clamp_on vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=2.72u ps=22.04u
 
 * feedback resistor, 7.5 kohm
 XRf   tia_out in vss rppd w=2u l=57.8u b=0
