@@ -36,8 +36,10 @@ Ven      en_src   0        PWL(0 0  513.5n 0  514.5n {vdd}  5.4u {vdd}  5.401u 0
 Ren      en_src   en       50
 
 * photodiode, 0.586 mA is the mean of 1 mA p-p at 11 dB extinction
+* A step from dark to 2 mA comes 0.1 us before the first enable ends, after the
+* dark case has been measured, so the input clamps see it while enabled.
 Cpd      in       cathode  0.6p
-Iph      cathode  in       PWL(0 0  5.6u 0  5.601u 0.586m)
+Iph      cathode  in       PWL(0 0  5.3u 0  5.301u 2m  5.6u 2m  5.601u 0.586m)
 
 * ------------------------------------------------------------------------------
 * Macro and load
@@ -53,7 +55,7 @@ Xla      out vdd 0 la_input
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(ready) v(out)
+save v(vdd) v(en) v(ready) v(out) v(in) xdut.vagc xdut.pk xdut.ref
 tran 2n 11.4u
 
 * A measure that fails leaves its sentinel behind, and no figure is printed.
@@ -111,6 +113,36 @@ if valid_light
     echo "wake_light_us = $&wake_light_us"
     echo "ready_error_light_mv = $&ready_error_light_mv"
   end
+end
+
+* gain control in the dark, 3 us after ready
+let vagc_dark = -1
+let pk_ref_dark = -1
+meas tran vagc_dark find v(xdut.vagc) at=5.25u
+let pk_ref = v(xdut.pk) - v(xdut.ref)
+meas tran pk_ref_dark find pk_ref at=5.25u
+if vagc_dark gt -1 and pk_ref_dark gt -1
+  let vagc_dark_mv = vagc_dark / 1e-3
+  let pk_ref_dark_mv = pk_ref_dark / 1e-3
+  echo "vagc_dark_mv = $&vagc_dark_mv"
+  echo "pk_ref_dark_mv = $&pk_ref_dark_mv"
+end
+
+* input voltage over the dark-to-2 mA step and over the lit enable
+let vin_step = -1
+let vin_enable = -1
+meas tran vin_step max v(in) from=5.3u to=5.4u
+meas tran vin_enable max v(in) from=6.5u to=9u
+if vin_step gt 0 and vin_enable gt 0
+  let vin_step_mv = vin_step / 1e-3
+  let vin_enable_mv = vin_enable / 1e-3
+  let vin_max_mv = vin_step_mv
+  if vin_enable_mv gt vin_max_mv
+    let vin_max_mv = vin_enable_mv
+  end
+  echo "vin_step_mv = $&vin_step_mv"
+  echo "vin_enable_mv = $&vin_enable_mv"
+  echo "vin_max_mv = $&vin_max_mv"
 end
 
 * worst of the two cases

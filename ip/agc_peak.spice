@@ -5,12 +5,15 @@
 .subckt agc_peak gp gn pk ref precharge nbias vdd vss
 
 * ------------------------------------------------------------------------------
-* Common mode of gp and gn
+* Mean of gp
 * ------------------------------------------------------------------------------
 
-XRcmp gp cm vss rhigh w=0.5u l=60u b=0
-XRcmn gn cm vss rhigh w=0.5u l=60u b=0
-XCcm  cm vss cap_cmim w=10u l=10u
+* The reference is the mean of gp over 0.33 us. The common mode of gp and gn
+* would move against gp whenever the coupling capacitors hold an offset, as
+* they do while the tia_out level ramps, and the loop would then creep for
+* several us.
+XRcm  gp cm vss rhigh w=0.5u l=60u b=0
+XCcm  cm vss cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------
 * Follower pair, common-centroid
@@ -27,9 +30,11 @@ XMrf2  refmid refmid ref vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.
 XChpk  pk  vss cap_cmim w=36.5u l=36.5u
 XChrf  ref vss cap_cmim w=36.5u l=36.5u
 
-* Matched bleed sinks near 50 nA, a 1:200 ratio to nbias by length
-XMbpk  pk  nbias vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMbrf  ref nbias vss vss sg13_lv_nmos w=0.3u l=60u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Matched bleed sinks near 150 nA, by length from nbias
+* Much less, and the followers need several us to recover from the
+* acquisition bleed.
+XMbpk  pk  nbias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMbrf  ref nbias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------------------------
 * Acquisition timer
@@ -48,11 +53,11 @@ XMacq1_n acquire_n timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.
 XMacq2_p acquire acquire_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMacq2_n acquire acquire_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* acquisition bleed, 2 uA on each side
+* acquisition bleed, about 0.6 uA on each side
 XMapk_s  pk  acquire apk vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMapk    apk nbias vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMapk    apk nbias vss vss sg13_lv_nmos w=0.4u l=3.3u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMarf_s  ref acquire arf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMarf    arf nbias vss vss sg13_lv_nmos w=0.4u l=1u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMarf    arf nbias vss vss sg13_lv_nmos w=0.4u l=3.3u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * ------------------------------------------------------------------------------
 * Fast release

@@ -1,0 +1,157 @@
+===========================
+savanna-rx design review
+===========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before circuit design by hand calculation from the
+kit's threshold voltages and sheet resistances. The table below lists each
+fault that was shown with a failing case, how the design answers it, and the
+run that covers it. "Exists" tells whether that run is in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Exists
+   * - R1
+     - Transimpedance at ff_hot comes to about 75.5 dBohm against 76, from
+       fast rppd in Rf and the pair loads and a hot pair.
+     - serious
+     - Rf of 7.5 kohm and a pair gain of at least 2.4 at tt, so the budget
+       keeps 1 dB at ff_hot.
+     - ``ac`` at every corner; crossing run at ff, 85 C, 1.14 V.
+     - ``ac`` yes; crossing run no
+   * - R2
+     - At ss_cold the shunt can't reach triode, so a small shunt sets a
+       regulated swing far above the plan.
+     - serious
+     - Shunt of W/L 1230 (160 um by 0.13 um), sized from its saturated swing
+       at ss_cold, with its capacitance in the input budgets.
+     - ``eye1m`` and ``eye2m`` at ss_cold; DC sweep of rx_core at ss_cold
+       with ``vagc`` at its ceiling.
+     - eyes yes; DC sweep no
+   * - R3
+     - A gain-control curve taken in the dark is flat at ss_cold, so a model
+       built from it misses by many dB.
+     - serious
+     - The core is characterised on a grid of ``vagc`` and DC input current
+       from 0 to 1.2 mA.
+     - ``model`` at every corner, at 46, 215 and 1000 uA p-p.
+     - no (model not built)
+   * - R4
+     - The worst phase margin lies mid-range, where the closing shunt brings
+       the input pole onto the ``tia_out`` pole.
+     - serious
+     - A load shunt in the input stage closes before the main shunt.
+       ``loop.pm_agc_deg`` is the least margin over nine values of ``vagc``
+       and five DC input currents.
+     - ``loop`` at every corner, at -40, 27 and 85 C.
+     - yes
+   * - R5
+     - A ``tia_out`` pole below 150 MHz gives a Q of 1.2 to 1.7 and fails the
+       45 degree row.
+     - moderate
+     - The ``tia_out`` pole is placed near 500 MHz.
+     - ``loop`` and ``ac`` at every corner.
+     - yes
+   * - R6
+     - With strong light at enable the input stage sits in triode, the
+       clipped signal stays below the threshold and ``vagc`` never rises.
+     - serious
+     - A DC overload path in agc_amp raises ``vagc`` while the low-passed
+       ``tia_out`` is below about 0.25 V. Precharge ends at count 8.
+     - ``eye1m`` and ``eye2m`` with the light on before ``en``, through the
+       sequencer, at every corner.
+     - yes
+   * - R7
+     - In power-down with light the photocurrent has no path, ``in`` rises to
+       several volts and the current returns into ``vdd``.
+     - serious
+     - An nMOS clamp holds ``in`` at ``vss`` while the bias is off. The load
+       resistor of the input stage is opened in power-down.
+     - ``pd`` at ff_hot with 2 mA p-p light, printing the highest V(in).
+     - yes
+   * - R8
+     - Peak and reference followers at different currents differ by 180 mV
+       in Vgs and close the gain control in the dark.
+     - serious
+     - Both followers run from matched 50 nA sinks. The threshold is set in
+       agc_amp alone.
+     - ``wake`` (dark case, ``vagc`` and ``pk - ref`` 3 us after ready) and
+       ``func`` at every corner.
+     - yes
+   * - R9
+     - The hold capacitor keeps the first overshoot after a step, so the
+       gain control settles in 3 to 6 us. The coupling network adds noise.
+     - moderate
+     - Fast-release bleed while ``pk - ref`` exceeds twice the threshold, and
+       a faster bleed for 0.9 us after precharge. Coupling of 5 pF and 0.5 us,
+       with its noise in the budget.
+     - ``eye1m`` prints the settling time of ``vagc``; ``noise`` at every
+       corner.
+     - yes
+   * - R10
+     - The CPU plan left out the planted faults and the model's transients.
+     - serious
+     - Offset runs at tt only. The CPU time of each bench is recorded in the
+       README.
+     - The whole CI run, timed.
+     - yes
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan gave four more cases. Each was run on the
+smallest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Exists
+   * - S1
+     - Strong light at enable, or a step from dark to 2 mA, drives ``in``
+       above the 1.2 V rating of M1's gate before the shunt closes.
+     - serious
+     - A diode-connected nMOS from ``in`` to ``tia_out`` is always present
+       and carries strong light into M1 until ``vagc`` rises. The power-down
+       clamp stays on until the cascode bias is up.
+     - ``wake`` prints the highest V(in) over the lit enable and over a step
+       from dark to 2 mA; ``pd`` prints it in power-down.
+     - yes
+   * - S2
+     - With strong light at enable, ``ready`` could rise before the output
+       DC level settles, and a dark-only wake run would not show it.
+     - serious
+     - The wake bench runs a second enable with 0.586 mA, the mean of 1 mA
+       p-p, present before ``en`` rises, and reports the worse case.
+     - ``wake`` at every corner.
+     - yes
+   * - S3
+     - A signed PWD figure passes any narrowing of the runs of ones.
+     - serious
+     - The PWD is the magnitude of the halved difference of the mean width
+       errors of ones and zeros. Its tests use distortions of both signs.
+     - ``tests/test_eye.py``
+     - yes
+   * - S4
+     - The gain-control loop is an integrator behind a slow detector, so it
+       may hunt below 1 mA, where no row looks.
+     - serious
+     - Not fixed yet. At 1 mA the loop acquires quickly and then creeps,
+       because the shunt's source follows ``vagc`` and the swing changes
+       little with it.
+     - ``model`` transients at 10, 46, 215 and 1000 uA at every corner.
+     - no (model not built)
