@@ -34,3 +34,21 @@ so an offset moves peak and reference together. The followers' bleed is
 150 nA and the acquisition bleed 0.6 uA, which shortens their recovery after
 acquisition. After the fix the same bench gives 0.27 % at tt, with 88 mV
 p-p at ``out`` and 2.7 % PWD.
+
+Output level at ready with light present at enable
+--------------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml wake --corner tt`` (schematic).
+Seen: with 0.586 mA of light present before ``en`` rises, ``out`` is 155 mV
+from its final level when ``ready`` rises, against 20 mV. The dark case is
+within 0.1 mV.
+Cause: after precharge the overload path raises ``vagc`` and lifts
+``tia_out`` from 0.09 V to the trip level near 0.25 V. The loop overshoots to
+0.40 V and settles over about 1 us, and the coupling capacitors of the gain
+stage keep that movement as an offset with their 0.5 us time constant, which
+is still 25 mV at the pair when ``ready`` rises.
+Attempts: (1) the gain-control reference from the mean of ``gp`` (above)
+brought the figure to 54 mV at tt. (2) Holding the coupling shorts on through
+the 0.9 us acquisition window gave 106 mV, because the overload loop rings
+longer without the peak loop's damping, and was not kept. The row stays on the
+pending list; the next step is a better damped overload path.
