@@ -21,12 +21,13 @@ XMlb   stage1 mirror vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=0.
 * Output stage and integrator
 * ------------------------------------------------------------------------------
 
-* Mout is long so that it stays off with stage1 at the top of its range.
-XMout  vagc stage1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsink vagc nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* nMOS output at the mirror's current density, so the pair balances at the
+* threshold with no systematic offset at any corner
+XMout  vagc stage1 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
+XMsrc  vagc pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=0.68u ps=17.36u
 
-* Miller integrator with a zero, which cancels the slow decay of the hold
-* capacitor in the loop.
+* Miller integrator of 5 pF with a zero near 0.2 us
+* The zero cancels the slow decay of the hold capacitor in the loop.
 XCint  vagc zero cap_cmim w=57.7u l=57.7u
 XRzero zero stage1 vss rhigh w=0.5u l=15.6u b=0
 

@@ -30,11 +30,11 @@ XMrf2  refmid refmid ref vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.
 XChpk  pk  vss cap_cmim w=36.5u l=36.5u
 XChrf  ref vss cap_cmim w=36.5u l=36.5u
 
-* Matched bleed sinks near 150 nA, by length from nbias
-* Much less, and the followers need several us to recover from the
-* acquisition bleed.
-XMbpk  pk  nbias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMbrf  ref nbias vss vss sg13_lv_nmos w=0.3u l=20u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Matched bleed sinks near 300 nA, by length from nbias
+* The peak must droop as fast as the level of gp moves while the loop
+* acquires, or the loop takes several us to follow it.
+XMbpk  pk  nbias vss vss sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMbrf  ref nbias vss vss sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------------------------
 * Acquisition timer
