@@ -10,7 +10,7 @@ BENCHES  := ac noise loop cin offset power pd wake func eye1m eye2m
 STIM     := build/stim
 RTL      := build/rtl
 
-.PHONY: all build stim rtl typical test unit signoff clean
+.PHONY: all build stim rtl typical test unit signoff clean agc-levels
 
 all: typical
 
@@ -68,3 +68,26 @@ test: build unit signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Gain-control settling below 1 mA, outside CI
+# ------------------------------------------------------------------------------
+
+# Each level regenerates build/stim/light_level, so the runs go one at a time.
+LEVELS  ?= 10e-6 46e-6 215e-6
+CORNER  ?= tt
+AGC_DIR := build/agc
+
+agc-levels: build
+	@mkdir -p $(AGC_DIR)
+	@printf '%s\n' 'include = "signoff/savanna_rx.toml"' '' '[[bench]]' \
+	    'name = "eyelevel"' 'deck = "benches/eye_level.sp"' \
+	    'post = "python3 tools/eye.py --wave $$SIGNOFF_DIR/eye_level.dat --bits build/stim/light_level.json --pwd --vagc '"'"'v(xdut.vagc)'"'"' --origin 100e-9"' \
+	    > $(AGC_DIR)/levels.toml
+	@for level in $(LEVELS); do \
+	    $(PYTHON) tools/prbs.py --name light_level --ipp $$level --patterns 8 \
+	        --spice $(STIM)/light_level.spice --bits $(STIM)/light_level.json || exit 1; \
+	    echo "== $$level A p-p at $(CORNER)"; \
+	    $(SIGNOFF) sim $(AGC_DIR)/levels.toml eyelevel --corner $(CORNER) \
+	        --out $(AGC_DIR)/run | grep '^eyelevel' || exit 1; \
+	done

@@ -52,3 +52,36 @@ brought the figure to 54 mV at tt. (2) Holding the coupling shorts on through
 the 0.9 us acquisition window gave 106 mV, because the overload loop rings
 longer without the peak loop's damping, and was not kept. The row stays on the
 pending list; the next step is a better damped overload path.
+
+Gain-control threshold spread over corners
+------------------------------------------
+
+Run: ``signoff run signoff/savanna_rx.toml`` (schematic), then a DC sweep of
+agc_amp alone with ``pk - ref`` swept and ``vagc`` free.
+Seen: the eye at 1 mA p-p closed at ff_hot (2 errors, 60 mV at ``out``) and
+at 2 mA p-p (52 errors). The threshold read 17 mV at tt, 6.9 mV at ff_hot and
+23.8 mV at ss_cold.
+Cause: the output stage was a pMOS common source behind an nMOS mirror load.
+At balance the mirror holds the first stage near one nMOS Vgs, while the pMOS
+needs its gate near VDD less one pMOS Vgs to carry the sink current, so the
+first stage sat off balance by a systematic offset that moved with supply,
+process and temperature.
+Fix: an nMOS common source at the mirror's current density with a pMOS
+source from ``pbias``. The same sweep then reads 25.1 mV at tt, 25.0 mV at
+ff_hot, 22.9 mV at ss_cold and 24.9 mV at ss_hot.
+
+Slow approach of the gain control at ss_hot
+-------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml eye1m --corner ss_hot`` (schematic)
+and copies of its deck with single values changed.
+Seen: ``vagc`` still rose by about 0.1 V/us over the last patterns at 1 mA,
+so ``agc_drift_pct`` read 6.5 %.
+Cause: at ss_hot the shunt needs ``vagc`` near 1.06 V, so the loop must travel
+far, with a small error, while ``tia_out`` and with it the level of ``gp``
+still move. The peak follower could droop by only 75 mV/us.
+Attempts: a 300 nA bleed gave 3.6 %. A 2 pF integrator on top gave 2.35 % at
+ss_hot but 2.10 % at tt, and a 1 pF integrator gave 1.58 % at ss_hot but made
+``vagc`` hunt by 50 mV within a pattern at tt, closing the eye to 0.14 UI.
+The 300 nA bleed with the 5 pF integrator is kept, and the row stays on the
+pending list for ss_hot.
