@@ -82,7 +82,7 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - Peak and reference followers at different currents differ by 180 mV
        in Vgs and close the gain control in the dark.
      - serious
-     - Both followers run from matched 50 nA sinks. The threshold is set in
+     - Both followers run from matched 300 nA sinks. The threshold is set in
        agc_amp alone.
      - ``wake`` (dark case, ``vagc`` and ``pk - ref`` 3 us after ready) and
        ``func`` at every corner.
@@ -91,9 +91,10 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - The hold capacitor keeps the first overshoot after a step, so the
        gain control settles in 3 to 6 us. The coupling network adds noise.
      - moderate
-     - Fast-release bleed while ``pk - ref`` exceeds twice the threshold, and
-       a faster bleed for 0.9 us after precharge. Coupling of 5 pF and 0.5 us,
-       with its noise in the budget.
+     - Fast-release bleed while ``pk - ref`` exceeds about twice the
+       threshold, and a faster bleed for 0.9 us after precharge. Coupling of
+       5 pF and 0.5 us, with its noise in the budget. The threshold is 23 to
+       25 mV at ``pk - ref`` at every corner.
      - ``eye1m`` prints the settling time of ``vagc``; ``noise`` at every
        corner.
      - yes
@@ -129,14 +130,16 @@ smallest bench that shows it.
        and carries strong light into M1 until ``vagc`` rises. The power-down
        clamp stays on until the cascode bias is up.
      - ``wake`` prints the highest V(in) over the lit enable and over a step
-       from dark to 2 mA; ``pd`` prints it in power-down.
+       from dark to 2 mA; ``pd`` prints it in power-down. The worst is 1.11 V
+       at ss_hot, below the 1.2 V supply of the thin-oxide devices.
      - yes
    * - S2
      - With strong light at enable, ``ready`` could rise before the output
        DC level settles, and a dark-only wake run would not show it.
      - serious
      - The wake bench runs a second enable with 0.586 mA, the mean of 1 mA
-       p-p, present before ``en`` rises, and reports the worse case.
+       p-p, present before ``en`` rises, and reports the worse case. The lit
+       case misses at three corners and is on the pending list.
      - ``wake`` at every corner.
      - yes
    * - S3
@@ -150,8 +153,36 @@ smallest bench that shows it.
      - The gain-control loop is an integrator behind a slow detector, so it
        may hunt below 1 mA, where no row looks.
      - serious
-     - Not fixed yet. At 1 mA the loop acquires quickly and then creeps,
-       because the shunt's source follows ``vagc`` and the swing changes
-       little with it.
+     - Not closed. The creep at 1 mA came from the detector reference, which
+       is now the mean of ``gp``. ``make agc-levels`` runs the eye bench at
+       10, 46 and 215 uA p-p at one corner outside CI.
      - ``model`` transients at 10, 46, 215 and 1000 uA at every corner.
-     - no (model not built)
+     - ``make agc-levels`` yes; model no
+
+3. Changes to the plan
+======================
+
+The design departs from the plan in the places below. Each change answers a
+failing case met in simulation, which ``design_failures.rst`` describes. The
+changes have been simulated at the four corners but have not had a review of
+their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Failing case it answers
+     - Covering run
+   * - The detector reference takes the mean of ``gp`` over 0.33 us instead of
+       the common mode of ``gp`` and ``gn``.
+     - An offset across the coupling capacitors moved ``gp`` against the
+       common mode, and the loop crept for several us.
+     - ``eye1m`` and ``eye2m`` at every corner.
+   * - agc_amp has an nMOS output stage at the mirror's current density.
+     - The threshold varied from 6.9 mV to 23.8 mV over the corners, and the
+       1 mA eye closed at ff_hot.
+     - ``eye1m`` at every corner.
+   * - The input load resistor has a pMOS switch that opens in power-down.
+     - RL and Rf drew 134 uA from ``vdd`` into the clamped input.
+     - ``pd`` at ff_hot.

@@ -48,11 +48,31 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 ## 3. Results
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
-ff_hot) of `signoff run signoff/savanna_rx.toml`. Every figure comes from the
+ff_hot) of `signoff run signoff/savanna_rx.toml`, run on 2026-12-23 on the
+design as committed with this table. Every figure comes from the
 schematic with estimated wire loads. No block is drawn yet, so no figure comes
 from an extracted layout, and the model rows are not measured.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 79.9 dBohm | ff_hot | met |
+| -3 dB bandwidth | >= 100 MHz | 275 MHz | ss_hot | met |
+| Input noise, 10 kHz to 117 MHz | <= 80 nA | 26.5 nA | ff_hot | met |
+| PWD at 1 mA p-p | <= 15 % UI | 5.0 % | ss_cold | met |
+| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.55 mV | tt | met |
+| Supply power | <= 10 mW | 4.27 mW | tt | met |
+| Wake-up, en to ready | <= 2 us | 1.745 us | ss_cold | met |
+| Output level at ready, from final | <= 20 mV | 127.5 mV | ss_cold | missed (lit case) |
+| Bit errors at 5 uA p-p, tt | 0 | 0 | tt | met |
+| Bit errors at 5 uA p-p | 0 | 0 | every corner | met |
+| Phase margin, gain control idle | >= 45 deg | 68.5 deg | ss_cold, -40 C | met |
+| Phase margin, over the grid | >= 45 deg | 51.4 deg | ss_cold, -40 C | met |
+| Gain-control drift, last two patterns | <= 2 % | 3.60 % | ss_hot | missed |
+| PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | ff_hot | missed, 1.6 % to 6.2 % elsewhere |
+| Power-down current, ff_hot (stretch) | <= 5 uA | 3.24 uA | ff_hot | met |
+| Input capacitance of the core | reported | 314 fF to 329 fF | | measured |
+| Model agreement, sensitivity, dynamic range | | | | not built |
+| Sequencer bench, reset test, flow | | | | not built |
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints on every run.
@@ -76,6 +96,10 @@ make          # stimulus and sequencer build, then every bench at tt
 make test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
+`make agc-levels` runs the 1 mA eye bench at lower levels (10, 46 and
+215 uA p-p by default) at one corner, outside CI, to check that the gain
+control settles there too.
+
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list.
@@ -83,9 +107,26 @@ pending list.
 ## 5. CPU time
 
 The CPU time of each bench at one corner was measured with
-`signoff sim signoff/savanna_rx.toml BENCH --corner tt` on one core.
+`/usr/bin/time` around `signoff sim signoff/savanna_rx.toml BENCH --corner tt`,
+user and system time of the run and its simulator together.
 
-CPU_TABLE
+| Bench | Run | CPU s |
+|---|---|---|
+| ac | AC, gain control idle | 2 |
+| noise | noise, 10 kHz to 117 MHz | 2 |
+| cin | input capacitance | 2 |
+| offset | 30 mismatch samples, tt only | 150 |
+| power | transient supply current | 5 |
+| pd | power-down with 2 mA p-p light, ff_hot only | 15 |
+| loop | loop gain over the grid, three temperatures | 46 |
+| wake | dark and lit wake-up with the sequencer | 59 |
+| func | 5 uA p-p eye after wake-up | 58 |
+| eye1m | 1 mA p-p eye from enable | 151 |
+| eye2m | 2 mA p-p eye from enable | 152 |
+
+A whole `signoff run` simulates every bench at four corners, offset and pd
+at one corner each, about 34 CPU minutes in all, so it stays within 30
+minutes on 8 cores.
 
 ## 6. Tree
 
