@@ -47,11 +47,21 @@ Cause: after precharge the overload path raises ``vagc`` and lifts
 0.40 V and settles over about 1 us, and the coupling capacitors of the gain
 stage keep that movement as an offset with their 0.5 us time constant, which
 is still 25 mV at the pair when ``ready`` rises.
-Attempts: (1) the gain-control reference from the mean of ``gp`` (above)
-brought the figure to 54 mV at tt. (2) Holding the coupling shorts on through
-the 0.9 us acquisition window gave 106 mV, because the overload loop rings
-longer without the peak loop's damping, and was not kept. The row stays on the
-pending list; the next step is a better damped overload path.
+Attempts, each run with ``signoff sim ... wake`` at the corners named:
+(1) the gain-control reference from the mean of ``gp`` (above) brought the
+figure to 54 mV at tt. (2) Holding the coupling shorts on through the 0.9 us
+acquisition window gave 106 mV at tt, because the overload loop rings longer
+without the peak loop's damping. (3) Letting the overload path act during
+precharge, so that ``tia_out`` is near its level when the shorts open, gave
+89 mV at tt and 93 mV at ss_cold: the overload path, a comparator driving
+30 uA into the integrator, then settled into a limit cycle of about 30 mV at
+``tia_out``. (4) A resistor-loaded detector and a degenerated pull device, for
+a linear overload path of about 200 uA/V and 13 uA at most, removed the
+ringing but lost to the threshold pair's own current and took 0.8 us to lift
+``vagc``, giving 157 mV at tt. None of (2) to (4) was kept. The overload path
+needs its full current for acquisition and a linear, lower gain near its trip
+point, which neither form gives. The row stays on the pending list with its
+best figure, 127.5 mV at ss_cold from the committed design.
 
 Gain-control threshold spread over corners
 ------------------------------------------
