@@ -10,7 +10,7 @@ BENCHES  := ac noise loop cin offset power pd wake func eye1m eye2m
 STIM     := build/stim
 RTL      := build/rtl
 
-.PHONY: all build stim rtl typical test unit signoff clean agc-levels
+.PHONY: all build stim rtl typical test unit signoff clean agc-levels plots
 
 all: typical
 
@@ -91,3 +91,14 @@ agc-levels: build
 	    $(SIGNOFF) sim $(AGC_DIR)/levels.toml eyelevel --corner $(CORNER) \
 	        --out $(AGC_DIR)/run | grep '^eyelevel' || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from the last whole signoff run
+# ------------------------------------------------------------------------------
+
+PLOT_VENV := build/plotvenv
+
+plots: build
+	@test -x $(PLOT_VENV)/bin/python || { python3 -m venv $(PLOT_VENV) && \
+	    $(PLOT_VENV)/bin/pip install -q --disable-pip-version-check matplotlib; }
+	$(PLOT_VENV)/bin/python tools/plot_curves.py

@@ -155,7 +155,11 @@ smallest bench that shows it.
      - serious
      - Not closed. The creep at 1 mA came from the detector reference, which
        is now the mean of ``gp``. ``make agc-levels`` runs the eye bench at
-       10, 46 and 215 uA p-p at one corner outside CI.
+       10, 46 and 215 uA p-p at one corner outside CI. At tt it gave no
+       errors and an eye of 0.9 UI at each level, with a drift over the last
+       two patterns of 4.2 % at 10 uA (``vagc`` still rising at 0.2 V),
+       1.1 % at 46 uA and 2.0 % at 215 uA. The loop settles slowly there but
+       was not seen to hunt. Other corners were not run.
      - ``model`` transients at 10, 46, 215 and 1000 uA at every corner.
      - ``make agc-levels`` yes; model no
 
