@@ -51,10 +51,13 @@ $(RTL)/rx_sequencer.vvp: rtl/rx_sequencer.sv
 # Benches and tests
 # ------------------------------------------------------------------------------
 
+# Every bench runs, and the target fails at the end if any of them missed.
 typical: build
-	@for bench in $(BENCHES); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@missed=""; \
+	for bench in $(BENCHES); do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "benches with a miss or an error at tt:$$missed"; exit 1; fi
 
 unit:
 	$(PYTHON) -m pytest -q tests
