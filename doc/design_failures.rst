@@ -95,3 +95,21 @@ ss_hot but 2.10 % at tt, and a 1 pF integrator gave 1.58 % at ss_hot but made
 ``vagc`` hunt by 50 mV within a pattern at tt, closing the eye to 0.14 UI.
 The 300 nA bleed with the 5 pF integrator is kept, and the row stays on the
 pending list for ss_hot.
+
+Detector followers near ground at ss_cold (open)
+------------------------------------------------
+
+Run: a copy of the ``wake`` deck at ss_cold from ``signoff run
+signoff/savanna_rx.toml``, with ``pk``, ``ref`` and the overload nodes saved
+(schematic).
+Seen: after the lit enable, ``pk`` and ``ref`` sit between 0.05 V and 0.15 V
+and are still rising 3 us later, and ``vagc`` rings between 0.57 V and 1.10 V
+for about 0.8 us after precharge.
+Cause: each follower is two stacked nMOS at 300 nA. At -40 C and the slow
+corner two Vgs come to about 1 V, more than the level of ``gp``, so the bleed
+devices leave saturation and the followers recover only slowly after the
+acquisition bleed. The loop still settles at ss_cold because ``vagc`` reaches
+its ceiling there, but the lit wake-up suffers.
+Fix: not made yet. Single followers would keep ``pk`` near 0.35 V at ss_cold,
+but then leave too little headroom for the tail of the threshold pair at
+ss_cold, so the threshold amplifier's input stage must change with them.
