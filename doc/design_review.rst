@@ -167,7 +167,7 @@ smallest bench that shows it.
 ======================
 
 The design departs from the plan in the places below. Each change answers a
-failing case met in simulation, which ``design_failures.rst`` describes. The
+failing case met in simulation, which the design notes describe. The
 changes have been simulated at the four corners but have not had a review of
 their own.
 
