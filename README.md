@@ -100,6 +100,10 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 215 uA p-p by default) at one corner, outside CI, to check that the gain
 control settles there too.
 
+`make plots` draws the datasheet's plots in `doc/img` from the wave files of
+the last whole `signoff run`, with matplotlib in its own virtual environment.
+The datasheet is `doc/datasheet.rst`.
+
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list.
