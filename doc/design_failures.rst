@@ -30,10 +30,10 @@ capacitors pass that ramp as an offset across the pair. The offset moves
 ``gp`` against the common mode by more than the amplitude changes, so the
 loop could only follow at the rate the coupling network forgets the ramp.
 Fix: the reference follower takes the mean of ``gp`` alone, over 0.33 us,
-so an offset moves peak and reference together. The followers' bleed is
-150 nA and the acquisition bleed 0.6 uA, which shortens their recovery after
-acquisition. After the fix the same bench gives 0.27 % at tt, with 88 mV
-p-p at ``out`` and 2.7 % PWD.
+so an offset moves peak and reference together. The followers' bleed was
+raised to 150 nA (300 nA later, below) and the acquisition bleed lowered to
+0.6 uA, which shortens their recovery after acquisition. With this fix alone
+the same bench gave 0.27 % at tt, with 88 mV p-p at ``out`` and 2.7 % PWD.
 
 Output level at ready with light present at enable
 --------------------------------------------------
