@@ -29,7 +29,7 @@ As ``vagc`` rises, the level of ``tia_out`` rises with it, and the coupling
 capacitors pass that ramp as an offset across the pair. The offset moves
 ``gp`` against the common mode by more than the amplitude changes, so the
 loop could only follow at the rate the coupling network forgets the ramp.
-Fix: the reference follower takes the mean of ``gp`` alone, over 0.33 us,
+Fix: the reference follower takes the mean of ``gp`` alone, over about 0.4 us,
 so an offset moves peak and reference together. The followers' bleed was
 raised to 150 nA (300 nA later, below) and the acquisition bleed lowered to
 0.6 uA, which shortens their recovery after acquisition. With this fix alone

@@ -178,7 +178,7 @@ their own.
    * - Change
      - Failing case it answers
      - Covering run
-   * - The detector reference takes the mean of ``gp`` over 0.33 us instead of
+   * - The detector reference takes the mean of ``gp`` over about 0.4 us instead of
        the common mode of ``gp`` and ``gn``.
      - An offset across the coupling capacitors moved ``gp`` against the
        common mode, and the loop crept for several us.

@@ -39,6 +39,8 @@ XMinv2p    short     short_n   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.
 * The replica device runs at the pair's current density above 0.25 V, so the
 * tail keeps its headroom as the threshold moves. Its 110 uA, a local 1:10
 * pMOS mirror, also charges both coupling capacitors within the precharge.
+* The 10 uA sink and 8u/1u diode feed the 80u mirror, and Rsrc of about
+* 2.5 kohm lifts the replica about 0.27 V at 110 uA.
 XMrsink    rdiode    nbias     vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  ad=0.68p as=0.68p pd=4.68u   ps=4.68u
 XMrdiode   rdiode    rdiode    vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1  ad=2.72p as=2.72p pd=16.68u  ps=16.68u
 XMrmirror  vrep      rdiode    vdd  vdd  sg13_lv_pmos w=80u  l=1u    ng=10 ad=15.2p as=17.6p pd=83.8u   ps=100.4u
@@ -63,7 +65,8 @@ XMtail     tail      nbias     vss  vss  sg13_lv_nmos w=120u l=1u    ng=60 ad=22
 XMcassig   gp        vcas      dsig vss  sg13_lv_nmos w=80u  l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u  ps=96.68u
 XMcasref   gn        vcas      dref vss  sg13_lv_nmos w=80u  l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u  ps=96.68u
 
-* cascode gate 0.14 V below VDD, floats to VDD in power-down
+* cascode gate about 0.12 V below VDD, 10 uA through about 12 kohm, floats to VDD
+* in power-down
 XRcas      vdd       vcas      vss  rppd  w=1u   l=45u   b=0
 XMcassink  vcas      nbias     vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1  ad=0.68p as=0.68p pd=4.68u   ps=4.68u
 
