@@ -10,7 +10,7 @@ BENCHES  := ac noise loop cin offset power pd wake func eye1m eye2m
 STIM     := build/stim
 RTL      := build/rtl
 
-.PHONY: all build stim rtl typical test unit signoff clean agc-levels plots
+.PHONY: all build stim rtl typical test unit signoff clean agc-levels agc-threshold plots
 
 all: typical
 
@@ -73,26 +73,29 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
-# Gain-control settling below 1 mA, outside CI
+# Gain-control runs outside CI
 # ------------------------------------------------------------------------------
 
-# Each level regenerates build/stim/light_level, so the runs go one at a time.
+OUTSIDE := benches/outside_ci.toml
 LEVELS  ?= 10e-6 46e-6 215e-6
 CORNER  ?= tt
+CORNERS := tt ss_cold ss_hot ff_hot
 AGC_DIR := build/agc
 
+# Each level regenerates build/stim/light_level, so the runs go one at a time.
 agc-levels: build
-	@mkdir -p $(AGC_DIR)
-	@printf '%s\n' 'include = "signoff/savanna_rx.toml"' '' '[[bench]]' \
-	    'name = "eyelevel"' 'deck = "benches/eye_level.sp"' \
-	    'post = "python3 tools/eye.py --wave $$SIGNOFF_DIR/eye_level.dat --bits build/stim/light_level.json --pwd --vagc '"'"'v(xdut.vagc)'"'"' --origin 100e-9"' \
-	    > $(AGC_DIR)/levels.toml
 	@for level in $(LEVELS); do \
 	    $(PYTHON) tools/prbs.py --name light_level --ipp $$level --patterns 8 \
 	        --spice $(STIM)/light_level.spice --bits $(STIM)/light_level.json || exit 1; \
 	    echo "== $$level A p-p at $(CORNER)"; \
-	    $(SIGNOFF) sim $(AGC_DIR)/levels.toml eyelevel --corner $(CORNER) \
-	        --out $(AGC_DIR)/run | grep '^eyelevel' || exit 1; \
+	    $(SIGNOFF) sim $(OUTSIDE) eyelevel --corner $(CORNER) \
+	        --out $(AGC_DIR)/levels | grep '^eyelevel' || exit 1; \
+	done
+
+agc-threshold:
+	@for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(OUTSIDE) agcthreshold --corner $$corner \
+	        --out $(AGC_DIR)/threshold | grep '^agcthreshold' || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -97,7 +97,7 @@ Count  ``en_bias``  precharge    ready    Analog state
 
 The gain control compares the peak of ``gp`` with its mean. The threshold
 sits between 22.9 and 25.1 mV at ``pk - ref`` over the corners, from a DC
-sweep of the amplifier alone. It is crossed near 10 uA p-p, so the 5 uA
+sweep of the amplifier alone (``make agc-threshold``, schematic). It is crossed near 10 uA p-p, so the 5 uA
 function rows run with the gain control idle. At 1 mA p-p the swing at ``out``
 is regulated to 117 mV p-p at tt and 143 to 214 mV p-p at the other corners.
 

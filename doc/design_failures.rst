@@ -67,7 +67,8 @@ Gain-control threshold spread over corners
 ------------------------------------------
 
 Run: ``signoff run signoff/savanna_rx.toml`` (schematic), then a DC sweep of
-agc_amp alone with ``pk - ref`` swept and ``vagc`` free.
+agc_amp alone with ``pk - ref`` swept and ``vagc`` free, a hand deck at the
+time and now ``make agc-threshold`` (schematic).
 Seen: the eye at 1 mA p-p closed at ff_hot (2 errors, 60 mV at ``out``) and
 at 2 mA p-p (52 errors). The threshold read 17 mV at tt, 6.9 mV at ff_hot and
 23.8 mV at ss_cold.
@@ -77,8 +78,8 @@ needs its gate near VDD less one pMOS Vgs to carry the sink current, so the
 first stage sat off balance by a systematic offset that moved with supply,
 process and temperature.
 Fix: an nMOS common source at the mirror's current density with a pMOS
-source from ``pbias``. The same sweep then reads 25.1 mV at tt, 25.0 mV at
-ff_hot, 22.9 mV at ss_cold and 24.9 mV at ss_hot.
+source from ``pbias``. ``make agc-threshold`` then reads 25.1 mV at tt,
+25.0 mV at ff_hot, 22.9 mV at ss_cold and 24.8 mV at ss_hot.
 
 Slow approach of the gain control at ss_hot
 -------------------------------------------
@@ -113,3 +114,21 @@ its ceiling there, but the lit wake-up suffers.
 Fix: not made yet. Single followers would keep ``pk`` near 0.35 V at ss_cold,
 but then leave too little headroom for the tail of the threshold pair at
 ss_cold, so the threshold amplifier's input stage must change with them.
+
+Closed eye at 2 mA p-p at ff_hot (open)
+---------------------------------------
+
+Run: ``signoff run signoff/savanna_rx.toml`` (schematic), then a copy of the
+``eye2m`` deck at ff_hot with the inner nodes saved.
+Seen: 25 errors over the last pattern at 2 mA p-p, a stretch row. ``vagc``
+stays between 0.44 V and 0.61 V from 1.3 us to the end, ``in`` swings from
+0.50 V to 0.98 V and ``tia_out`` stays between 0.12 V and 0.28 V.
+Cause: the overload detector is a bare nMOS, so its trip follows the nMOS
+threshold. A DC sweep of agc_amp alone (a hand deck, schematic) puts it at
+0.15 V at ff_hot, against 0.24 V at tt and 0.33 V at ss_cold, which at ff_hot
+lies well inside the input stage's triode region. The low-passed ``tia_out`` settles on that trip
+point, so the overload path and the threshold pair balance with the shunt
+half open, and the input stage stays clipped. The clipped signal reads small
+at the detector, so the peak loop asks for more gain, not less.
+Fix: not made yet. The trip point should follow the input stage's own limit,
+the cascode bias less one threshold, rather than a bare nMOS threshold.

@@ -94,7 +94,8 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - Fast-release bleed while ``pk - ref`` exceeds about twice the
        threshold, and a faster bleed for 0.9 us after precharge. Coupling of
        5 pF and 0.5 us, with its noise in the budget. The threshold is 23 to
-       25 mV at ``pk - ref`` at every corner.
+       25 mV at ``pk - ref`` at every corner (``make agc-threshold``,
+       schematic).
      - ``eye1m`` prints the settling time of ``vagc``; ``noise`` at every
        corner.
      - yes
@@ -130,8 +131,9 @@ smallest bench that shows it.
        and carries strong light into M1 until ``vagc`` rises. The power-down
        clamp stays on until the cascode bias is up.
      - ``wake`` prints the highest V(in) over the lit enable and over a step
-       from dark to 2 mA; ``pd`` prints it in power-down. The worst is 1.11 V
-       at ss_hot, below the 1.2 V supply of the thin-oxide devices.
+       from dark to 2 mA; ``pd`` prints it in power-down. The worst in
+       ``signoff run`` is 1.11 V at ss_hot (schematic), below the 1.2 V
+       supply of the thin-oxide devices.
      - yes
    * - S2
      - With strong light at enable, ``ready`` could rise before the output
@@ -155,7 +157,7 @@ smallest bench that shows it.
      - serious
      - Not closed. The creep at 1 mA came from the detector reference, which
        is now the mean of ``gp``. ``make agc-levels`` runs the eye bench at
-       10, 46 and 215 uA p-p at one corner outside CI. At tt it gave no
+       10, 46 and 215 uA p-p at one corner outside CI. At tt (schematic) it gave no
        errors and an eye of 0.9 UI at each level, with a drift over the last
        two patterns of 4.2 % at 10 uA (``vagc`` still rising at 0.2 V),
        1.1 % at 46 uA and 2.0 % at 215 uA. The loop settles slowly there but

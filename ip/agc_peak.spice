@@ -2,14 +2,14 @@
 * agc_peak.spice  peak and reference followers of the gain control
 * ------------------------------------------------------------------------------
 
-.subckt agc_peak gp gn pk ref precharge nbias vdd vss
+.subckt agc_peak gp pk ref precharge nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Mean of gp
 * ------------------------------------------------------------------------------
 
-* The reference is the mean of gp over about 0.4 us. The common mode of gp and gn
-* would move against gp whenever the coupling capacitors hold an offset, as
+* The reference is the mean of gp over about 0.4 us. The common mode of gp and
+* gn would move against gp whenever the coupling capacitors hold an offset, as
 * they do while the tia_out level ramps, and the loop would then creep for
 * several us.
 * about 195 kohm and 2 pF

@@ -15,7 +15,7 @@
 Xbias    ibias en_bias nbias pbias vdd vss bias_gen
 
 * input stage, shunt and peak detector
-Xcore    in tia_out vagc gp gn pk ref en_bias precharge pbias nbias vdd vss rx_core
+Xcore    in tia_out vagc gp pk ref en_bias precharge pbias nbias vdd vss rx_core
 
 * gain control amplifier
 Xagc     pk ref tia_out vagc precharge en_bias pbias nbias vdd vss agc_amp

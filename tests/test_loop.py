@@ -140,18 +140,11 @@ def test_missing_run_fails(tmp_path):
         loop.read_wrdata(tmp_path / "absent.dat", 2)
 
 
-def test_garbled_run_fails(tmp_path):
+@pytest.mark.parametrize("bad_row", ["5e3 0.1 nan? 1.0 0.5", "5e3 0.1 -0.2"])
+def test_garbled_or_short_row_fails(tmp_path, bad_row):
     path = tmp_path / "run.dat"
     write_run(path, [(1e3 * (k + 1), 0.1, -0.2, 1.0, 0.5) for k in range(4)])
-    path.write_text(path.read_text() + "5e3 0.1 nan? 1.0 0.5\n")
-    with pytest.raises(loop.LoopError):
-        loop.read_wrdata(path, 2)
-
-
-def test_short_row_fails(tmp_path):
-    path = tmp_path / "run.dat"
-    write_run(path, [(1e3 * (k + 1), 0.1, -0.2, 1.0, 0.5) for k in range(4)])
-    path.write_text(path.read_text() + "5e3 0.1 -0.2\n")
+    path.write_text(path.read_text() + bad_row + "\n")
     with pytest.raises(loop.LoopError):
         loop.read_wrdata(path, 2)
 

@@ -98,7 +98,9 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 
 `make agc-levels` runs the 1 mA eye bench at lower levels (10, 46 and
 215 uA p-p by default) at one corner, outside CI, to check that the gain
-control settles there too.
+control settles there too. `make agc-threshold` sweeps the gain-control
+amplifier alone at the four corners and prints its threshold. Both use
+`benches/outside_ci.toml`, which CI does not run.
 
 `make plots` draws the datasheet's plots in `doc/img` from the wave files of
 the last whole `signoff run`, with matplotlib in its own virtual environment.
