@@ -10,7 +10,7 @@ BENCHES  := ac noise loop cin offset power pd wake func eye1m eye2m
 STIM     := build/stim
 RTL      := build/rtl
 
-.PHONY: all build stim rtl typical test unit signoff clean agc-levels agc-threshold plots
+.PHONY: all build stim rtl typical test unit signoff clean agc-levels agc-threshold crossings core-dc plots
 
 all: typical
 
@@ -20,7 +20,8 @@ build: stim rtl
 # Stimulus
 # ------------------------------------------------------------------------------
 
-stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice
+stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice \
+      $(STIM)/light_step_10u.spice $(STIM)/light_step_100u.spice $(STIM)/light_step_1m.spice
 
 $(STIM)/light_5ua.spice: tools/prbs.py
 	@mkdir -p $(STIM)
@@ -36,6 +37,16 @@ $(STIM)/light_2ma.spice: tools/prbs.py
 	@mkdir -p $(STIM)
 	$(PYTHON) tools/prbs.py --name light_2ma --ipp 2e-3 --patterns 8 \
 	    --spice $@ --bits $(STIM)/light_2ma.json
+
+# 6 dB steps after four patterns, for the gain-control step bench
+$(STIM)/light_step_%.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_step_$* --ipp $(STEP_$*) --patterns 8 \
+	    --step-pattern 4 --step-ratio 2 --spice $@ --bits $(STIM)/light_step_$*.json
+
+STEP_10u  := 10e-6
+STEP_100u := 100e-6
+STEP_1m   := 1e-3
 
 # ------------------------------------------------------------------------------
 # Sequencer for co-simulation
@@ -96,6 +107,31 @@ agc-threshold:
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(OUTSIDE) agcthreshold --corner $$corner \
 	        --out $(AGC_DIR)/threshold | grep '^agcthreshold' || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges and the core's DC sweep, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS       := ff_lv_hot_bcs ss_cold_bcs ff_lv_hot_wcs ss_hv_cold_wcs
+CROSSING_BENCH  := ac noise func eye1m wake
+CROSSING_DIR    := build/crossings
+
+# One worker a corner; each corner runs its benches in turn in its own folder.
+crossings: build
+	@rm -rf $(CROSSING_DIR); mkdir -p $(CROSSING_DIR)
+	@for corner in $(CROSSINGS); do \
+	    ( for bench in $(CROSSING_BENCH); do \
+	        $(SIGNOFF) sim $(OUTSIDE) $$bench --corner $$corner \
+	            --out $(CROSSING_DIR)/$$corner/$$bench; \
+	      done > $(CROSSING_DIR)/$$corner.log 2>&1 ) & \
+	done; wait
+	@cat $(addprefix $(CROSSING_DIR)/,$(addsuffix .log,$(CROSSINGS))) | grep -E '^[a-z0-9]+ [a-z_0-9]+:|^row'
+
+core-dc:
+	@for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(OUTSIDE) coredc --corner $$corner \
+	        --out $(AGC_DIR)/coredc/$$corner | grep '^coredc' || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -39,14 +39,19 @@ def levels(ipp, er_db):
     return low, low * ratio
 
 
-def waveform(bits, low, high, start, period=1.0 / BIT_RATE, edge=EDGE_10_90):
-    """PWL points: mean current until start, then the bits with linear edges."""
+def waveform(bits, low, high, start, period=1.0 / BIT_RATE, edge=EDGE_10_90,
+             step_bit=None, ratio=1.0):
+    """PWL points: mean current until start, then the bits with linear edges.
+
+    From bit step_bit on, both levels are scaled by ratio.
+    """
     ramp = edge / 0.8
     mean = 0.5 * (low + high)
     points = [(0.0, mean)]
     level = mean
     for index, bit in enumerate(bits):
-        target = high if bit else low
+        scale = ratio if step_bit is not None and index >= step_bit else 1.0
+        target = scale * (high if bit else low)
         edge_time = start + index * period
         if target != level:
             points.append((edge_time - ramp / 2, level))
@@ -79,15 +84,22 @@ def main(argv=None):
     parser.add_argument("--patterns", type=int, required=True, help="whole PRBS7 patterns")
     parser.add_argument("--start", type=float, default=10e-9, help="first bit edge, s")
     parser.add_argument("--seed", type=int, default=0x7F, help="LFSR start state")
+    parser.add_argument("--step-pattern", type=int, help="pattern from which the light is scaled")
+    parser.add_argument("--step-ratio", type=float, default=2.0, help="scale of the light step")
     parser.add_argument("--spice", required=True, help="SPICE file to write")
     parser.add_argument("--bits", required=True, help="JSON file of the sent bits")
     args = parser.parse_args(argv)
 
     if args.patterns < 1:
         parser.error("at least one pattern")
+    step_bit = None
+    if args.step_pattern is not None:
+        if not 0 < args.step_pattern < args.patterns or not args.step_ratio > 0:
+            parser.error("the step must fall inside the run, with a positive ratio")
+        step_bit = 127 * args.step_pattern
     bits = prbs7(args.seed, 127 * args.patterns)
     low, high = levels(args.ipp, args.er_db)
-    points = waveform(bits, low, high, args.start)
+    points = waveform(bits, low, high, args.start, step_bit=step_bit, ratio=args.step_ratio)
     command = "prbs.py " + " ".join(argv if argv is not None else sys.argv[1:])
 
     with open(args.spice, "w") as handle:
@@ -104,6 +116,9 @@ def main(argv=None):
         "mean": 0.5 * (low + high),
         "bits": bits,
     }
+    if step_bit is not None:
+        record["step_time"] = args.start + step_bit / BIT_RATE
+        record["step_ratio"] = args.step_ratio
     with open(args.bits, "w") as handle:
         json.dump(record, handle)
     return 0
