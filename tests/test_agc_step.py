@@ -99,6 +99,7 @@ def test_underdamped_overshoot_and_settling(tmp_path):
     code, figures = run(*write_case(tmp_path, [trace]), 1)
     assert code == 0
     assert figures["step_mv_l0"] == pytest.approx(200, abs=1)
+    assert figures["drift_before_mv_l0"] < 0.1
     # exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 % at zeta 0.5
     assert figures["overshoot_pct_l0"] == pytest.approx(16.3, abs=1.0)
     assert figures["settle_us_l0"] == pytest.approx(1e6 * band_exit(trace, 0.5, 0.7), rel=0.08)
@@ -137,6 +138,18 @@ def test_worst_over_traces_in_both_orders(tmp_path, order):
     assert figures["step_overshoot_pct"] == pytest.approx(37.2, abs=1.5)
     assert figures["step_settle_us"] == pytest.approx(
         max(figures["settle_us_l0"], figures["settle_us_l1"]))
+
+
+def test_drift_before_the_step(tmp_path):
+    # a ramp of 10 mV a pattern before the step
+    slope = 10e-3 / (127 * PERIOD)
+
+    def trace(t):
+        return 0.3 + slope * min(t, STEP_TIME) + (0.2 if t >= STEP_TIME else 0.0)
+    code, figures = run(*write_case(tmp_path, [trace]), 1)
+    assert code == 0
+    assert figures["drift_before_mv_l0"] == pytest.approx(10, abs=0.3)
+    assert figures["step_drift_before_mv"] == pytest.approx(10, abs=0.3)
 
 
 def test_idle_trace_is_left_out_of_the_worst(tmp_path):

@@ -45,6 +45,16 @@ def read_step(path):
 # One trace
 # ------------------------------------------------------------------------------
 
+def drift_before(time, value, period, step_time):
+    """Change of the pattern mean over the two patterns before the step."""
+    window = eye.PATTERN * period
+    if step_time - 2 * window < time[0]:
+        raise StepError("the wave does not hold two patterns before the step")
+    earlier = eye.window_mean(time, value, step_time - 2 * window, step_time - window, period / 4)
+    before = eye.window_mean(time, value, step_time - window, step_time, period / 4)
+    return before - earlier
+
+
 def step_response(time, value, period, step_time, end):
     """Step of the mean, overshoot in % of it and settling time in s."""
     window = eye.PATTERN * period
@@ -91,10 +101,13 @@ def measure(args):
         raise StepError("the wave ends before the last pattern")
 
     figures = []
-    overshoots, settles = [], []
+    overshoots, settles, drifts = [], [], []
     for label, value in zip(labels, values):
         step, overshoot, settle = step_response(time, value, period, step_time, end)
         figures.append(("step_mv_%s" % label, 1e3 * step))
+        drift = drift_before(time, value, period, step_time)
+        figures.append(("drift_before_mv_%s" % label, 1e3 * abs(drift)))
+        drifts.append(abs(drift))
         if overshoot is None:
             figures.append(("step_idle_%s" % label, 1))
             continue
@@ -106,6 +119,7 @@ def measure(args):
         raise StepError("no trace moved by %g mV on the step" % (1e3 * MIN_STEP))
     figures.append(("step_overshoot_pct", max(overshoots)))
     figures.append(("step_settle_us", 1e6 * max(settles)))
+    figures.append(("step_drift_before_mv", 1e3 * max(drifts)))
     return figures
 
 
