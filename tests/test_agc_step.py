@@ -152,6 +152,18 @@ def test_drift_before_the_step(tmp_path):
     assert figures["step_drift_before_mv"] == pytest.approx(10, abs=0.3)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_drift_before_in_both_orders(tmp_path, order):
+    def ramp(millivolts):
+        slope = millivolts * 1e-3 / (127 * PERIOD)
+        return lambda t: 0.3 + slope * min(t, STEP_TIME) + (0.2 if t >= STEP_TIME else 0.0)
+    traces = [ramp(4), ramp(12)]
+    traces = [traces[k] for k in order]
+    code, figures = run(*write_case(tmp_path, traces), 2)
+    assert code == 0
+    assert figures["step_drift_before_mv"] == pytest.approx(12, abs=0.3)
+
+
 def test_idle_trace_is_left_out_of_the_worst(tmp_path):
     traces = [lambda t: 0.01, underdamped(0.5, 0.7, 0.5, OMEGA)]
     code, figures = run(*write_case(tmp_path, traces), 2)
