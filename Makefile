@@ -20,7 +20,8 @@ build: stim rtl
 # Stimulus
 # ------------------------------------------------------------------------------
 
-stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice
+stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice \
+      $(STIM)/light_wake.spice
 
 $(STIM)/light_5ua.spice: tools/prbs.py
 	@mkdir -p $(STIM)
@@ -36,6 +37,13 @@ $(STIM)/light_2ma.spice: tools/prbs.py
 	@mkdir -p $(STIM)
 	$(PYTHON) tools/prbs.py --name light_2ma --ipp 2e-3 --patterns 8 \
 	    --spice $@ --bits $(STIM)/light_2ma.json
+
+# dark until the lit power-down of the wake bench, 1 mA p-p from there on
+$(STIM)/light_wake.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_wake --ipp 1e-3 --patterns 8 \
+	    --dark-until 5.9e-6 --start 5.91e-6 \
+	    --spice $@ --bits $(STIM)/light_wake.json
 
 # ------------------------------------------------------------------------------
 # Sequencer for co-simulation

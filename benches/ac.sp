@@ -42,19 +42,26 @@ op
 ac dec 40 100k 3G
 
 * A failed meas keeps its old value, so each one starts from a marker.
+* The bandwidth is read 3 dB below the midband level, the peak between 1 MHz
+* and 100 MHz, because at ff_hot 1 MHz still lies on the coupling high-pass.
 let tz_1m = -1e30
+let tz_mid = -1e30
 let bw = -1
 let tz = db(v(out))
 meas ac tz_1m find tz at=1e6
-let tz_3db = tz_1m - 3
+meas ac tz_mid max tz from=1e6 to=100e6
+let tz_3db = tz_mid - 3
 meas ac bw when tz=tz_3db fall=1 from=1e6
 
 if tz_1m > -1e29
   echo "tz_dbohm = $&tz_1m"
 end
-if bw > 0
-  let bw_mhz = bw / 1e6
-  echo "bw_mhz = $&bw_mhz"
+if tz_mid > -1e29
+  echo "tz_mid_dbohm = $&tz_mid"
+  if bw > 0
+    let bw_mhz = bw / 1e6
+    echo "bw_mhz = $&bw_mhz"
+  end
 end
 .endc
 

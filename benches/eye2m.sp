@@ -21,16 +21,26 @@ Ren     en_src  en      50
 
 Xdut    vdd 0 in out ibias en_bias precharge rx_analog
 Xseq    en clk en_bias precharge ready vdd 0 seq_harness
+* The model's reference starts from the level that out holds in a long
+* power-down, because en is low at the operating point.
 Xla     out vdd 0 la_input
 Xpd     in cathode light_2ma
 
 .control
 set num_threads=1
-save out xdut.vagc ready
+save out xdut.vagc ready xla.outp xla.outn in
 tran 100p 6.58u
 set wr_singlescale
 set wr_vecnames
-wrdata eye2m.dat v(out) v(xdut.vagc)
+wrdata eye2m.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)
+
+* highest input voltage over the run, with vagc idle until acquisition
+let vin_max = -1
+meas tran vin_max max v(in)
+if vin_max gt 0
+  let vin_max_mv = vin_max / 1e-3
+  echo "vin_max_mv = $&vin_max_mv"
+end
 .endc
 
 .end

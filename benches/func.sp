@@ -21,16 +21,18 @@ Ren     en_src  en      50
 
 Xdut    vdd 0 in out ibias en_bias precharge rx_analog
 Xseq    en clk en_bias precharge ready vdd 0 seq_harness
+* The model's reference starts from the level that out holds in a long
+* power-down, because en is low at the operating point.
 Xla     out vdd 0 la_input
 Xpd     in cathode light_5ua
 
 .control
 set num_threads=1
-save out xdut.vagc ready
+save out xdut.vagc ready xla.outp xla.outn
 tran 100p 3.31u
 set wr_singlescale
 set wr_vecnames
-wrdata func.dat v(out) v(xdut.vagc)
+wrdata func.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)
 .endc
 
 .end

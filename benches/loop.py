@@ -24,7 +24,8 @@ from pathlib import Path
 
 VAGC_POINTS = [0.0, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
 IDC_POINTS = [0.0, 100e-6, 300e-6, 600e-6, 1.2e-3]
-VAGC_CEILING_DROP = 0.06
+# vagc settles as high as 4 mV below vdd, so the grid ends there.
+VAGC_CEILING_DROP = 0.004
 AC_SWEEP = "dec 20 100k 30g"
 
 PROBE_NODE = "loop_gate"
@@ -180,11 +181,19 @@ def top_netlist(root):
     return "\n".join(out) + "\n"
 
 
+def vagc_grid(vdd):
+    """Gain-control voltages of the grid, up to the ceiling of vagc."""
+    ceiling = round(vdd - VAGC_CEILING_DROP, 4)
+    if ceiling <= 0:
+        raise LoopError("supply of %.3g V leaves no range for vagc" % vdd)
+    return sorted({min(vagc, ceiling) for vagc in VAGC_POINTS} | {ceiling})
+
+
 def deck(header, core, top, la_input, vdd, data_dir):
     points = [("idle", None, 0.0)]
-    for vagc in VAGC_POINTS:
+    for vagc in vagc_grid(vdd):
         for idc in IDC_POINTS:
-            points.append(("p%d" % len(points), min(vagc, vdd - VAGC_CEILING_DROP), idc))
+            points.append(("p%d" % len(points), vagc, idc))
 
     probe_v = "v.xdut.xcore.xinput.%s" % PROBE_V
     probe_i = "i.xdut.xcore.xinput.%s" % PROBE_I

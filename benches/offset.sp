@@ -25,16 +25,20 @@ Xla     out vdd 0 la_input
 
 .control
 set num_threads=1
-save out
+save out xdut.vagc
 tran 1n 3.5u
 
 * The gain-stage coupling settles with 0.5 us, so the level is read 3 us
-* after the precharge ends.
+* after the precharge ends. vagc is read over the same window, because a
+* sample whose gain control closes in the dark would pass on out alone.
 let tend = time[length(time)-1]
 if tend >= 3.5u
   meas tran vout_dark avg v(out) from=3.4u to=3.5u
+  meas tran vagc_dark avg v(xdut.vagc) from=3.4u to=3.5u
   let vout_dark_mv = vout_dark*1000
+  let vagc_dark_mv = vagc_dark*1000
   echo "vout_dark_mv = $&vout_dark_mv"
+  echo "vagc_dark_mv = $&vagc_dark_mv"
 end
 .endc
 

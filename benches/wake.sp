@@ -5,6 +5,7 @@
 .include ../ip/rx_analog.spice
 .include seq_harness.spice
 .include la_input.spice
+.include $ROOT/build/stim/light_wake.spice
 
 * For hand runs only. The sign-off tool drops this line and supplies the kit
 * cells that the harness instantiates.
@@ -31,15 +32,16 @@ Rclk     clk_src  clk      50
 * ngspice run. The first enable is in the dark, and the light comes on in the
 * power-down before the second. Each enable edge lands 5 ns after a falling
 * clock edge, the slowest phase short of a setup race.
-Ven      en_src   0        PWL(0 0  513.5n 0  514.5n {vdd}  5.4u {vdd}  5.401u 0
-+                              6.5836u 0  6.5846u {vdd})
+Ven      en_src   0        PWL(0 0  513.5n 0  514.5n {vdd}  5.7u {vdd}  5.701u 0
++                              6.8922u 0  6.8932u {vdd})
 Ren      en_src   en       50
 
-* photodiode, 0.586 mA is the mean of 1 mA p-p at 11 dB extinction
-* A step from dark to 2 mA comes 0.1 us before the first enable ends, after the
-* dark case has been measured, so the input clamps see it while enabled.
-Cpd      in       cathode  0.6p
-Iph      cathode  in       PWL(0 0  5.3u 0  5.301u 2m  5.6u 2m  5.601u 0.586m)
+* The 2 mA step comes 0.1 us before the dark case ends, after it has been
+* measured even with a 2 us wake-up, so the input clamps see it while enabled
+* and then through the entry into power-down. From 5.9 us the photodiode
+* carries 1 mA p-p PRBS7, which the peak loop sees from the lit enable on.
+Istep    cathode  in       PWL(0 0  5.6u 0  5.601u 2m  5.9u 2m  5.901u 0)
+Xpd      in       cathode  light_wake
 
 * ------------------------------------------------------------------------------
 * Macro and load
@@ -56,11 +58,11 @@ Xla      out vdd 0 la_input
 .control
 set num_threads=1
 save v(vdd) v(en) v(ready) v(out) v(in) xdut.vagc xdut.pk xdut.ref
-tran 2n 11.4u
+tran 2n 11.9u
 
 * A measure that fails leaves its sentinel behind, and no figure is printed.
-let period = 51.44e-9
-let late   = 3e-6
+let pattern = 127 / 155.52e6
+let late    = 3e-6
 meas tran supply find v(vdd) at=100n
 let mid = supply / 2
 
@@ -75,17 +77,18 @@ meas tran ready_dark when v(ready)=mid rise=1
 meas tran en_light when v(en)=mid rise=1 td=6u
 meas tran ready_light when v(ready)=mid rise=1 td=6u
 meas tran ready_low_dark find v(ready) at=500n
-meas tran ready_low_light find v(ready) at=6.55u
+meas tran ready_low_light find v(ready) at=6.85u
 
-* output DC level over one clock period, at ready and 3 us later
-let valid_dark = en_dark gt 0 and ready_dark gt en_dark and ready_dark + late lt 5.4e-6
+* Output DC level as the mean over one whole PRBS7 pattern, the one ending
+* at ready and the one ending 3 us later. The dark case uses the same windows.
+let valid_dark = en_dark gt 0 and ready_dark gt en_dark + pattern and ready_dark + late lt 5.6e-6
 let valid_dark = valid_dark and ready_low_dark ge 0 and ready_low_dark lt mid
-let valid_light = en_light gt 0 and ready_light gt en_light and ready_light + late lt 11.4e-6
+let valid_light = en_light gt 0 and ready_light gt en_light and ready_light + late lt 11.9e-6
 let valid_light = valid_light and ready_low_light ge 0 and ready_low_light lt mid
 
 if valid_dark
-  let from_ready = ready_dark - period
-  let from_final = ready_dark + late - period
+  let from_ready = ready_dark - pattern
+  let from_final = ready_dark + late - pattern
   let to_final = ready_dark + late
   let out_ready_dark = -1
   let out_final_dark = -1
@@ -100,8 +103,8 @@ if valid_dark
 end
 
 if valid_light
-  let from_ready = ready_light - period
-  let from_final = ready_light + late - period
+  let from_ready = ready_light - pattern
+  let from_final = ready_light + late - pattern
   let to_final = ready_light + late
   let out_ready_light = -1
   let out_final_light = -1
@@ -128,19 +131,27 @@ if vagc_dark gt -1 and pk_ref_dark gt -1
   echo "pk_ref_dark_mv = $&pk_ref_dark_mv"
 end
 
-* input voltage over the dark-to-2 mA step and over the lit enable
+* input voltage over the 2 mA step while enabled, in power-down under light
+* and over the lit enable
 let vin_step = -1
+let vin_pd = -1
 let vin_enable = -1
-meas tran vin_step max v(in) from=5.3u to=5.4u
-meas tran vin_enable max v(in) from=6.5u to=9u
-if vin_step gt 0 and vin_enable gt 0
+meas tran vin_step max v(in) from=5.6u to=5.7u
+meas tran vin_pd max v(in) from=5.7u to=6.89u
+meas tran vin_enable max v(in) from=6.89u to=9.5u
+if vin_step gt 0 and vin_pd gt 0 and vin_enable gt 0
   let vin_step_mv = vin_step / 1e-3
+  let vin_pd_mv = vin_pd / 1e-3
   let vin_enable_mv = vin_enable / 1e-3
   let vin_max_mv = vin_step_mv
+  if vin_pd_mv gt vin_max_mv
+    let vin_max_mv = vin_pd_mv
+  end
   if vin_enable_mv gt vin_max_mv
     let vin_max_mv = vin_enable_mv
   end
   echo "vin_step_mv = $&vin_step_mv"
+  echo "vin_pd_mv = $&vin_pd_mv"
   echo "vin_enable_mv = $&vin_enable_mv"
   echo "vin_max_mv = $&vin_max_mv"
 end

@@ -12,4 +12,10 @@ XMfollow   vdd       gp        buf  vss  sg13_lv_nmos w=80u  l=0.3u  ng=16 ad=15
 * ss_cold and buf above 0.18 V at the lowest gp.
 XMsink     buf       nbias     vss  vss  sg13_lv_nmos w=80u  l=1u    ng=40 ad=15.2p as=15.8p pd=95.2u  ps=99.8u
 
+* power-down pull-up, about 300 kohm
+* With nbias at vss both follower and sink are off, so buf would float. Holding
+* it at vdd keeps the output pMOS off against the hold on out. Enabled it adds
+* 2 uA to the 0.4 mA sink.
+XRpull     vdd       buf       vss  rhigh w=0.5u l=101u  b=0
+
 .ends sf_buffer

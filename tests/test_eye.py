@@ -94,6 +94,39 @@ def test_prbs_rejects_zero_seed():
         prbs.prbs7(0, 10)
 
 
+def level_at(points, t):
+    times = [p[0] for p in points]
+    return eye.value_at(times, [p[1] for p in points], t)
+
+
+def test_dark_lead_in_then_mean_then_bits():
+    bits = prbs.prbs7(0x7F, 127)
+    low, high = prbs.levels(1e-3, 11.0)
+    points = prbs.waveform(bits, low, high, 2e-6, dark_until=1.5e-6)
+    assert level_at(points, 1.0e-6) == 0
+    assert level_at(points, 1.7e-6) == pytest.approx(0.5 * (low + high))
+    assert level_at(points, 2e-6 + 3.5 * PERIOD) == pytest.approx(high if bits[3] else low)
+    assert points == sorted(points)
+
+
+@pytest.mark.parametrize("dark_until", [2.0e-6, 2.1e-6, 0.0])
+def test_dark_lead_in_must_end_before_the_first_bit(dark_until):
+    bits = prbs.prbs7(0x7F, 127)
+    with pytest.raises(ValueError):
+        prbs.waveform(bits, 0.1e-3, 1.1e-3, 2e-6, dark_until=dark_until)
+
+
+def test_prbs_command_rejects_a_late_lead_in(tmp_path):
+    tool = os.path.join(HERE, "..", "tools", "prbs.py")
+    done = subprocess.run([sys.executable, tool, "--name", "light", "--ipp", "1e-3",
+                           "--patterns", "1", "--start", "1e-6", "--dark-until", "2e-6",
+                           "--spice", str(tmp_path / "light.spice"),
+                           "--bits", str(tmp_path / "light.json")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not (tmp_path / "light.spice").exists()
+
+
 # ------------------------------------------------------------------------------
 # Bit errors and phase
 # ------------------------------------------------------------------------------
@@ -197,6 +230,159 @@ def test_drift_and_settling_of_an_exponential(tmp_path):
     assert 1.0 < figures["agc_settle_us"] < 1.8
     assert figures["agc_drift_pct"] < 0.01
     assert figures["vagc_final_mv"] == pytest.approx(800, abs=1)
+
+
+# ------------------------------------------------------------------------------
+# Decision of the limiting amplifier
+# ------------------------------------------------------------------------------
+
+def dense(rows, step=0.2e-9):
+    """Rows resampled on a fine grid, so that sums of columns stay exact."""
+    points = []
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        steps = max(1, int((t1 - t0) / step))
+        for k in range(steps):
+            points.append((t0 + (t1 - t0) * k / steps, v0 + (v1 - v0) * k / steps))
+    points.append(rows[-1])
+    return points
+
+
+def with_decision(out_rows, decision_rows, swap=False):
+    """Columns time, out, outp, outn, with outp - outn following decision_rows."""
+    decision = dense(decision_rows)
+    times = [t for t, _ in decision]
+    out = [eye.value_at([t for t, _ in out_rows], [v for _, v in out_rows], t) for t in times]
+    table = []
+    for t, v, d in zip(times, out, [d for _, d in decision]):
+        outp, outn = 0.8 + 0.5 * d, 0.8 - 0.5 * d
+        table.append((t, v, outn, outp) if swap else (t, v, outp, outn))
+    return table
+
+
+DIFF_NAMES = ("time", "v(out)", "v(xla.outp)", "v(xla.outn)")
+DIFF_ARGS = ("--diff", "v(xla.outp)", "v(xla.outn)", "--pwd")
+
+
+def shifted(rows, offset):
+    return [(t, v - offset) for t, v in rows]
+
+
+@pytest.mark.parametrize("share", [0.10, -0.10, 0.25])
+def test_decision_pwd_known_and_recentred_clean(tmp_path, share):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = received(bits)
+    decision = shifted(received(bits, widen=share * PERIOD), 0.95)
+    wave, bits_path = write_case(tmp_path, with_decision(out, decision), bits, DIFF_NAMES)
+    code, figures = run("--wave", wave, "--bits", bits_path, *DIFF_ARGS)
+    assert code == 0
+    assert figures["errors"] == 0
+    assert figures["pwd_pct"] == pytest.approx(100 * abs(share), abs=0.5)
+    assert figures["errors_recentred"] == 0
+    assert figures["pwd_recentred_pct"] < 0.5
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_decision_offset_of_either_sign(tmp_path, offset):
+    # A 3 ns edge over 0.1 V moves each crossing by 0.6 ns per 20 mV, which
+    # narrows one level by 1.2 ns and widens the other by as much.
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = received(bits, edge=3e-9)
+    decision = shifted(out, 0.95 + offset)
+    wave, bits_path = write_case(tmp_path, with_decision(out, decision), bits, DIFF_NAMES)
+    code, figures = run("--wave", wave, "--bits", bits_path, *DIFF_ARGS)
+    assert code == 0
+    assert figures["errors"] == 0
+    assert figures["pwd_pct"] == pytest.approx(100 * 1.2e-9 / PERIOD, abs=0.5)
+    assert figures["pwd_recentred_pct"] < 0.5
+    assert figures["eye_open_ui"] < figures["eye_open_recentred_ui"]
+
+
+def test_swapped_pair_reads_every_bit_in_error(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = received(bits)
+    table = with_decision(out, shifted(out, 0.95), swap=True)
+    wave, bits_path = write_case(tmp_path, table, bits, DIFF_NAMES)
+    code, figures = run("--wave", wave, "--bits", bits_path, *DIFF_ARGS)
+    assert code == 0
+    assert figures["errors"] == 127
+    assert figures["eye_closed"] == 1
+    assert figures["pwd_pct"] == 100
+    assert figures["errors_recentred"] == 0
+
+
+def test_offset_beyond_the_swing_reads_the_zeros_in_error(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = received(bits)
+    wave, bits_path = write_case(tmp_path, with_decision(out, shifted(out, 0.85)), bits, DIFF_NAMES)
+    code, figures = run("--wave", wave, "--bits", bits_path, *DIFF_ARGS)
+    assert code == 0
+    assert figures["errors"] == 127 - 64
+    assert figures["eye_open_ui"] == 0
+    assert figures["errors_recentred"] == 0
+    assert figures["eye_open_recentred_ui"] > 0.8
+
+
+@pytest.mark.parametrize("flip_decision", [True, False])
+def test_decision_and_recentred_are_judged_apart(tmp_path, flip_decision):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    flipped = received(bits, flips=(200, 201))
+    clean = received(bits)
+    out, decision = (clean, flipped) if flip_decision else (flipped, clean)
+    table = with_decision(out, shifted(decision, 0.95))
+    wave, bits_path = write_case(tmp_path, table, bits, DIFF_NAMES)
+    code, figures = run("--wave", wave, "--bits", bits_path, *DIFF_ARGS)
+    assert code == 0
+    assert figures["errors"] == (2 if flip_decision else 0)
+    assert figures["errors_recentred"] == (0 if flip_decision else 2)
+
+
+def test_decision_column_missing_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = received(bits)
+    wave, bits_path = write_case(tmp_path, out, bits)
+    code, figures = run("--wave", wave, "--bits", bits_path, *DIFF_ARGS)
+    assert code != 0 and not figures
+
+
+def test_decision_column_garbled_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = received(bits)
+    wave, bits_path = write_case(tmp_path, with_decision(out, shifted(out, 0.95)), bits, DIFF_NAMES)
+    with open(wave, "a") as handle:
+        handle.write("1.0e-5 0.9 0.8 x\n")
+    code, figures = run("--wave", wave, "--bits", bits_path, *DIFF_ARGS)
+    assert code != 0 and not figures
+
+
+def test_decision_needs_two_columns(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = received(bits)
+    wave, bits_path = write_case(tmp_path, with_decision(out, shifted(out, 0.95)), bits, DIFF_NAMES)
+    code, figures = run("--wave", wave, "--bits", bits_path, "--diff", "v(xla.outp)")
+    assert code != 0 and not figures
+
+
+# ------------------------------------------------------------------------------
+# Drift of the output level
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [10e-3, -10e-3, 20e-3])
+def test_out_drift_over_the_last_two_patterns(tmp_path, slope):
+    bits = prbs.prbs7(0x7F, 3 * 127)
+    window = 127 * PERIOD
+    rows = [(t, v + slope * t / window) for t, v in dense(received(bits))]
+    wave, bits_path = write_case(tmp_path, rows, bits)
+    code, figures = run("--wave", wave, "--bits", bits_path)
+    assert code == 0
+    assert figures["out_drift_mv"] == pytest.approx(1e3 * abs(slope), abs=0.3)
+
+
+def test_out_drift_needs_two_patterns(tmp_path):
+    bits = prbs.prbs7(0x7F, 127)
+    wave, bits_path = write_case(tmp_path, received(bits), bits)
+    code, figures = run("--wave", wave, "--bits", bits_path)
+    assert code == 0
+    assert "out_drift_mv" not in figures
 
 
 # ------------------------------------------------------------------------------

@@ -170,3 +170,35 @@ def test_break_loop_moves_only_the_gate_of_m1():
 def test_break_loop_without_m1_fails():
     with pytest.raises(loop.LoopError):
         loop.break_loop(CORE.replace("XM1 ", "XM7 "))
+
+
+# ------------------------------------------------------------------------------
+# Grid of the gain control
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd", [1.14, 1.20, 1.26])
+def test_grid_reaches_the_top_of_vagc(vdd):
+    grid = loop.vagc_grid(vdd)
+    assert max(grid) == pytest.approx(vdd - 0.004)
+    assert grid == sorted(set(grid))
+    assert grid[0] == 0.0
+    assert 1.1 in grid
+
+
+def test_grid_clips_points_above_the_ceiling():
+    grid = loop.vagc_grid(1.05)
+    assert max(grid) == pytest.approx(1.046)
+    assert 1.1 not in grid
+    assert len(grid) == len(loop.VAGC_POINTS)
+
+
+def test_grid_without_supply_fails():
+    with pytest.raises(loop.LoopError):
+        loop.vagc_grid(0.002)
+
+
+def test_deck_covers_the_grid_at_every_current(tmp_path):
+    text, names = loop.deck("h", "c", "t", "l", 1.14, tmp_path)
+    assert len(names) == 1 + len(loop.vagc_grid(1.14)) * len(loop.IDC_POINTS)
+    assert "alter @vforce[dc] = 1.1360" in text
+    assert "alter @vforce[dc] = 1.1400" not in text

@@ -7,6 +7,10 @@
 The wave file is ngspice wrdata output with wr_singlescale and wr_vecnames
 set: one header line of vector names, then one row of numbers per time point.
 The bits file is the JSON that tools/prbs.py writes beside the stimulus.
+
+With --diff the bits are decided where the limiting amplifier decides, on
+its differential output sliced at 0 V. The single-ended output, sliced at the
+middle of its own last pattern, is then reported under the *_recentred names.
 """
 
 import argparse
@@ -140,18 +144,29 @@ def errors_at(time, value, level, bits, period, start, delay):
 
 
 def best_phase(time, value, level, bits, period, start, max_latency):
-    """Fewest errors over the sampling delay, and the delay at the eye's centre."""
+    """Errors at the eye's centre, that delay, and the width of the open eye.
+
+    The phase is chosen on the distance from either polarity, so a signal of
+    the wrong sense reads as nearly every bit in error instead of slipping by
+    a few bits to a chance agreement of about half the pattern.
+    """
     step = period / STEPS_PER_BIT
     last = start + len(bits) * period
     tries = []
+    counts = {}
     delay = 0.0
     while delay <= max_latency and last + delay - period <= time[-1]:
-        tries.append((delay, errors_at(time, value, level, bits, period, start, delay)))
+        count = errors_at(time, value, level, bits, period, start, delay)
+        counts[delay] = count
+        tries.append((delay, min(count, PATTERN - count)))
         delay += step
     if not tries:
         raise MeasureError("the wave ends before the last pattern")
-    fewest, centre, width = centre_of_fewest(tries)
-    return fewest, centre, width * step
+    _, centre, width = centre_of_fewest(tries)
+    errors = counts[centre]
+    if errors:
+        width = 0
+    return errors, centre, width * step
 
 
 def centre_of_fewest(tries):
@@ -234,33 +249,52 @@ def settling(time, value, origin, final, band, window, step):
 # Command line
 # ------------------------------------------------------------------------------
 
+def eye_figures(time, value, level, bits, period, start, args, suffix=""):
+    errors, delay, opening = best_phase(time, value, level, bits, period, start, args.max_latency)
+    figures = [("errors" + suffix, errors), ("eye_open" + suffix + "_ui", opening / period)]
+    if args.pwd:
+        latency = delay - 0.5 * period
+        pwd = pulse_width_distortion(time, value, level, bits, period, start, latency)
+        if pwd is None:
+            figures.append(("eye_closed" + suffix, 1))
+            pwd = 100.0
+        figures.append(("pwd" + suffix + "_pct", pwd))
+    return figures
+
+
 def measure(args):
-    columns = [args.out] + ([args.vagc] if args.vagc else [])
+    columns = [args.out]
+    if args.diff:
+        columns += list(args.diff)
+    if args.vagc:
+        columns.append(args.vagc)
     time, values = read_wave(args.wave, columns)
     out = values[0]
     bits, period, start = read_bits(args.bits)
     step = period / STEPS_PER_BIT
+    window = PATTERN * period
     first = start + (len(bits) - PATTERN) * period
     last = start + len(bits) * period
 
     level, swing = mid_level(time, out, first, last, step)
-    errors, delay, opening = best_phase(time, out, level, bits, period, start, args.max_latency)
-    figures = [("errors", errors), ("swing_mv", 1e3 * swing), ("eye_open_ui", opening / period)]
+    figures = [("swing_mv", 1e3 * swing)]
+    if args.diff:
+        decision = [p - n for p, n in zip(values[1], values[2])]
+        figures += eye_figures(time, decision, 0.0, bits, period, start, args)
+        figures += eye_figures(time, out, level, bits, period, start, args, "_recentred")
+    else:
+        figures += eye_figures(time, out, level, bits, period, start, args)
 
-    if args.pwd:
-        latency = delay - 0.5 * period
-        pwd = pulse_width_distortion(time, out, level, bits, period, start, latency)
-        if pwd is None:
-            figures.append(("eye_closed", 1))
-            pwd = 100.0
-        figures.append(("pwd_pct", pwd))
+    if len(bits) >= 2 * PATTERN:
+        final = window_mean(time, out, last - window, last, step)
+        before = window_mean(time, out, last - 2 * window, last - window, step)
+        figures.append(("out_drift_mv", 1e3 * abs(final - before)))
 
     if args.vagc:
-        vagc = values[1]
+        vagc = values[-1]
         vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not vdd > 0:
             raise MeasureError("no supply voltage given")
-        window = PATTERN * period
         final = window_mean(time, vagc, last - window, last, step)
         before = window_mean(time, vagc, last - 2 * window, last - window, step)
         figures.append(("agc_drift_pct", 100.0 * abs(final - before) / vdd))
@@ -275,7 +309,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wave", required=True)
     parser.add_argument("--bits", required=True)
-    parser.add_argument("--out", default="v(out)", help="output column")
+    parser.add_argument("--out", default="v(out)", help="single-ended output column")
+    parser.add_argument("--diff", nargs=2, metavar=("POS", "NEG"),
+                        help="columns of the decision, a one where POS - NEG > 0")
     parser.add_argument("--vagc", help="gain-control column, for drift and settling")
     parser.add_argument("--vdd", type=float, help="supply, V (default: SIGNOFF_VDD)")
     parser.add_argument("--origin", type=float, help="time settling counts from, s")

@@ -39,11 +39,19 @@ def levels(ipp, er_db):
     return low, low * ratio
 
 
-def waveform(bits, low, high, start, period=1.0 / BIT_RATE, edge=EDGE_10_90):
-    """PWL points: mean current until start, then the bits with linear edges."""
+def waveform(bits, low, high, start, period=1.0 / BIT_RATE, edge=EDGE_10_90, dark_until=None):
+    """PWL points: mean current until start, then the bits with linear edges.
+
+    With dark_until the light is off until that time and rises to the mean
+    there, at the same edge rate as the bits.
+    """
     ramp = edge / 0.8
     mean = 0.5 * (low + high)
     points = [(0.0, mean)]
+    if dark_until is not None:
+        if dark_until - ramp / 2 <= 0 or dark_until + ramp > start - ramp / 2:
+            raise ValueError("the light must come on after 0 and a whole edge before the first bit")
+        points = [(0.0, 0.0), (dark_until - ramp / 2, 0.0), (dark_until + ramp / 2, mean)]
     level = mean
     for index, bit in enumerate(bits):
         target = high if bit else low
@@ -78,6 +86,7 @@ def main(argv=None):
     parser.add_argument("--er-db", type=float, default=11.0, help="extinction ratio, dB")
     parser.add_argument("--patterns", type=int, required=True, help="whole PRBS7 patterns")
     parser.add_argument("--start", type=float, default=10e-9, help="first bit edge, s")
+    parser.add_argument("--dark-until", type=float, help="no light before this time, s")
     parser.add_argument("--seed", type=int, default=0x7F, help="LFSR start state")
     parser.add_argument("--spice", required=True, help="SPICE file to write")
     parser.add_argument("--bits", required=True, help="JSON file of the sent bits")
@@ -87,7 +96,10 @@ def main(argv=None):
         parser.error("at least one pattern")
     bits = prbs7(args.seed, 127 * args.patterns)
     low, high = levels(args.ipp, args.er_db)
-    points = waveform(bits, low, high, args.start)
+    try:
+        points = waveform(bits, low, high, args.start, dark_until=args.dark_until)
+    except ValueError as error:
+        parser.error(str(error))
     command = "prbs.py " + " ".join(argv if argv is not None else sys.argv[1:])
 
     with open(args.spice, "w") as handle:
@@ -96,6 +108,7 @@ def main(argv=None):
         "generator": "tools/prbs.py",
         "bit_period": 1.0 / BIT_RATE,
         "start": args.start,
+        "dark_until": args.dark_until,
         "pattern_bits": 127,
         "patterns": args.patterns,
         "ipp": args.ipp,
