@@ -29,10 +29,6 @@ Xla     out vdd_la 0 la_input
 
 .control
 set num_threads=1
-* The power-down operating point at ss_cold converges only with the tighter
-* abstol. Without it ngspice falls back to a transient operating point, which
-* leaves the hold capacitors of the detector and of the model at 0.5 V.
-option abstol=1e-13
 save in out vdd#branch
 tran 0.5n 4.5u
 
