@@ -32,7 +32,7 @@ save out xdut.vagc ready xla.outp xla.outn in
 tran 100p 6.58u
 set wr_singlescale
 set wr_vecnames
-wrdata eye2m.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)
+wrdata eye2m.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn) v(in)
 
 * highest input voltage over the run, with vagc idle until acquisition
 let vin_max = -1

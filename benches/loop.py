@@ -22,7 +22,7 @@ from pathlib import Path
 # Grid
 # ------------------------------------------------------------------------------
 
-VAGC_POINTS = [0.0, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
+VAGC_POINTS = [0.0, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
 IDC_POINTS = [0.0, 100e-6, 300e-6, 600e-6, 1.2e-3]
 # vagc settles as high as 4 mV below vdd, so the grid ends there.
 VAGC_CEILING_DROP = 0.004

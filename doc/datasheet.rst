@@ -18,6 +18,11 @@ loads, in the whole run ``signoff run signoff/savanna_rx.toml`` of 2026-12-23
 on the committed design. No block is drawn yet, so no figure comes from an
 extracted layout.
 
+The eye figures of that run were taken on ``out`` re-centred on each
+waveform. The benches now judge at the limiting-amplifier model's own
+decision and hold ``out`` in power-down. The README gives their figures from
+runs of one bench at one corner, which are not yet in this datasheet.
+
 2. Operating conditions
 =======================
 
@@ -96,8 +101,10 @@ Count  ``en_bias``  precharge    ready    Analog state
 ===============
 
 The gain control compares the peak of ``gp`` with its mean. The threshold
-sits between 22.9 and 25.1 mV at ``pk - ref`` over the corners, from a DC
-sweep of the amplifier alone (``make agc-threshold``, schematic). It is crossed near 10 uA p-p, so the 5 uA
+sits between 24.1 and 27.1 mV at ``pk - ref`` over the corners, from a DC
+sweep of the amplifier alone with ``pk``, ``ref`` and ``tia_out`` at the
+levels of a dark operating point of the macro, 162 mV (ss_cold) to 599 mV
+(ff_hot) at ``ref`` (``make agc-threshold``, schematic). It is crossed near 10 uA p-p, so the 5 uA
 function rows run with the gain control idle. At 1 mA p-p the swing at ``out``
 is regulated to 117 mV p-p at tt and 143 to 214 mV p-p at the other corners.
 

@@ -132,3 +132,92 @@ half open, and the input stage stays clipped. The clipped signal reads small
 at the detector, so the peak loop asks for more gain, not less.
 Fix: not made yet. The trip point should follow the input stage's own limit,
 the cascode bias less one threshold, rather than a bare nMOS threshold.
+
+Output floating in power-down
+-----------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml pd --corner CORNER`` at the four
+corners, with the enabled dark phase added to the deck (schematic).
+Seen: ``out`` sat at 982 mV in power-down at tt against its enabled dark
+level of 931 mV, and 1023 mV against 978 mV at ff_hot, 908 mV against 850 mV
+at ss_hot and 967 mV against 876 mV at ss_cold. Every enable was a DC step of
+45 to 92 mV into the limiting amplifier, whose reference starts from the
+power-down level.
+Cause: both output followers are off in power-down, and ``buf`` and ``out``
+were set only by leakage.
+Fix: an rhigh divider of about 3 Mohm from ``vdd`` to ``vss`` through
+``out``, at a ratio of 0.762, and a 300 kohm pull-up from ``vdd`` to ``buf``,
+which keeps the output pMOS off. The same bench then gives ``out`` in
+power-down within -16.6 mV of the enabled level at tt, -7.7 mV at ss_cold,
++19.7 mV at ss_hot and -2.8 mV at ff_hot, and 3.80 uA of power-down current
+at ff_hot (3.24 uA before). The few millivolts aimed for are not reached.
+The enabled level depends on ``ibias`` through the gain-stage loads and on
+both followers, and no reference current reaches these blocks in power-down
+(``nbias`` and ``pbias`` are clamped to the rails), so a fixed share of
+``vdd`` is the closest they can hold. The enabled dark level lies between
+0.746 and 0.776 of ``vdd`` over the corners.
+
+Transient operating point at ss_cold
+------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml func --corner ss_cold``, the same
+for ``eye1m``, ``wake`` and ``pd`` (schematic), with ``run.log`` read for
+the stepping notes.
+Seen: gmin and source stepping failed and ngspice fell back to a transient
+operating point. In ``func`` that left ``out`` at 742 mV and the model's
+reference at 522 mV, so the bench read 63 errors at the amplifier's decision
+and ``eye1m`` a closed eye, both from the simulator alone. The divider on
+``out`` made ``pd`` fall back at ss_cold too.
+Cause: the harness gave precharge low at the operating point, because
+d_cosim drives no output there, while the real power-down has precharge
+high. Apart from that, nodes of the detector (``pk``, ``ref`` and the timer)
+are held in power-down only by leakage, which at -40 C is far below a
+picoampere. A tighter abstol helped ``pd`` but not ``func``.
+Fix: the harness repeats the RTL's OR of precharge with ``en`` low in XSPICE
+gates, which are solved at the operating point, and the simulator options
+add ``rshunt=1e12``, a shunt of 1 pA/V on every node. After the fix none of
+``pd``, ``func``, ``wake``, ``eye1m`` and ``eye2m`` falls back at ss_cold,
+``func`` reads 0 errors at the decision there and ``eye1m`` 5.2 % PWD.
+
+Closed eye at the amplifier's decision at 1 mA, tt
+--------------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml eye1m --corner tt`` with the
+decision taken on ``v(xla.outp) - v(xla.outn)`` (schematic).
+Seen: 40 errors over the last pattern at the decision and no open eye, while
+the re-centred output has no errors and 0.91 UI. ``out_drift_mv`` reads
+20.3 mV.
+Cause: the pattern mean of ``out`` falls from 927 mV to between 817 and
+835 mV from 0.8 us to 4.1 us after the light starts, and comes back to
+939 mV in the last pattern. The model's 4 us reference follows it down and
+then lags, so the amplifier reads most zeros of the last pattern as ones.
+This is the travel of ``vagc`` through the coupling network of the gain stage.
+Fix: not made yet. It needs the gain control to settle before ``ready`` and
+a coupling network that rejects slow moves of ``tia_out``.
+
+Lit wake-up with modulated light
+--------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml wake --corner CORNER`` with 1 mA
+p-p PRBS7 present before the lit enable, the level taken as the mean over
+whole patterns (schematic).
+Seen: the output level at ``ready`` is 43.8 mV from its value 3 us later at
+tt, 43.7 mV at ss_cold and 14.3 mV at ff_hot, against 20 mV. The dark case
+stays within 0.2 mV.
+Cause: the same slow travel of the output level as at 1 mA in ``eye1m``.
+The earlier lit case with DC light gave the peak loop no signal.
+Fix: not made yet.
+
+Input voltage at 2 mA with the gain control idle
+------------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml eye2m --corner CORNER`` with
+``vin_max_mv`` added (schematic).
+Seen: V(in) reaches 1802 mV at tt, 2054 mV at ss_cold and 2069 mV at
+ss_hot while 2 mA p-p arrives with ``vagc`` held idle, above the 1.2 V
+rating of M1's gate. At ss_hot the peak comes 0.25 us after the light
+starts, 0.15 us after ``en`` rises, with ``vagc`` at 8 mV. The highest V(in)
+in ``wake`` is 1208 mV at tt, at the lit enable with 1 mA p-p.
+Cause: not traced yet. The peak falls in the precharge, while only the
+diode from ``in`` to ``tia_out`` and the input stage carry the light.
+Fix: not made yet.

@@ -50,8 +50,8 @@ run that covers it. "Exists" tells whether that run is in the project now.
        the input pole onto the ``tia_out`` pole.
      - serious
      - A load shunt in the input stage closes before the main shunt.
-       ``loop.pm_agc_deg`` is the least margin over nine values of ``vagc``
-       and five DC input currents.
+       ``loop.pm_agc_deg`` is the least margin over ``vagc`` from 0 to
+       ``vdd`` - 4 mV and five DC input currents.
      - ``loop`` at every corner, at -40, 27 and 85 C.
      - yes
    * - R5
@@ -133,7 +133,8 @@ smallest bench that shows it.
      - ``wake`` prints the highest V(in) over the lit enable and over a step
        from dark to 2 mA; ``pd`` prints it in power-down. The worst in
        ``signoff run`` is 1.11 V at ss_hot (schematic), below the 1.2 V
-       supply of the thin-oxide devices.
+       supply of the thin-oxide devices. ``eye2m`` now prints it as well and
+       reads up to 2.07 V at ss_hot (D7 below).
      - yes
    * - S2
      - With strong light at enable, ``ready`` could rise before the output
@@ -192,3 +193,78 @@ their own.
    * - The input load resistor has a pMOS switch that opens in power-down.
      - RL and Rf drew 134 uA from ``vdd`` into the clamped input.
      - ``pd`` at ff_hot.
+
+4. Findings on the first cut
+============================
+
+The first cut was reviewed from the waveforms of a whole run. The table
+lists the findings that concern the benches and the output stage, how they
+are answered, and the run that covers each. The findings on the gain control
+and the sequencer (D1, D3 and D4) are answered in the gain-control and
+sequencer designs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Exists
+   * - D1
+     - The eye rows re-centre on each waveform and miss the wander of the
+       output DC level.
+     - serious
+     - ``func``, ``eye1m`` and ``eye2m`` judge errors and PWD at the
+       limiting-amplifier model's decision, ``v(xla.outp) - v(xla.outn)``
+       sliced at 0 V, and print the re-centred figures beside them.
+       ``out_drift_mv`` is held at 20 mV by ``out_drift_1ma`` and the
+       stretch row ``out_drift_2ma``.
+     - ``func``, ``eye1m`` and ``eye2m`` at every corner;
+       ``tests/test_eye.py``.
+     - yes
+   * - D2
+     - ``out`` floats in power-down, and ss_cold falls back to a transient
+       operating point.
+     - serious
+     - A 3 Mohm rhigh divider holds ``out`` at 0.762 of ``vdd`` and a pull-up
+       holds ``buf`` at ``vdd``. The harness gives precharge high at the
+       operating point, and every node has a 1e12 ohm shunt.
+     - ``pd`` prints ``vout_pd_mv``, ``vout_dark_mv`` and
+       ``vout_pd_error_mv``; ``run.log`` of every bench.
+     - yes
+   * - D5
+     - The lit wake case uses DC light.
+     - serious
+     - 1 mA p-p PRBS7 is present before the lit enable, and the level is the
+       mean of ``out`` over the pattern ending at ``ready`` and the one
+       ending 3 us later, in both cases.
+     - ``wake`` at every corner.
+     - yes
+   * - D6
+     - ``ac``, ``loop`` and ``agc_threshold`` read at the wrong place.
+     - moderate
+     - The bandwidth is read 3 dB below the peak between 1 MHz and 100 MHz.
+       The loop grid ends at ``vdd`` - 4 mV. The threshold bench takes
+       ``pk``, ``ref`` and ``tia_out`` from a dark operating point of the
+       whole macro.
+     - ``ac`` and ``loop`` at every corner, ``make agc-threshold``;
+       ``tests/test_loop.py``.
+     - yes
+   * - D7
+     - No highest V(in) in ``eye2m`` or over the entry into power-down.
+     - moderate
+     - ``eye2m`` prints ``vin_max_mv``. ``wake`` prints the highest V(in)
+       over the 2 mA step, in power-down under light and over the lit
+       enable, and the highest of the three.
+     - ``eye2m`` and ``wake`` at every corner.
+     - yes
+   * - D8
+     - ``offset`` does not check ``vagc``.
+     - moderate
+     - ``offset`` prints ``vagc_dark_mv``, held below 200 mV in every
+       sample by ``offset_vagc_dark``.
+     - ``offset`` over its 30 samples.
+     - yes

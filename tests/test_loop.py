@@ -183,13 +183,14 @@ def test_grid_reaches_the_top_of_vagc(vdd):
     assert grid == sorted(set(grid))
     assert grid[0] == 0.0
     assert 1.1 in grid
+    assert (1.2 in grid) == (vdd - 0.004 > 1.2)
 
 
 def test_grid_clips_points_above_the_ceiling():
     grid = loop.vagc_grid(1.05)
     assert max(grid) == pytest.approx(1.046)
     assert 1.1 not in grid
-    assert len(grid) == len(loop.VAGC_POINTS)
+    assert len(grid) == len(loop.VAGC_POINTS) - 1
 
 
 def test_grid_without_supply_fails():

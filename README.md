@@ -74,8 +74,28 @@ from an extracted layout, and the model rows are not measured.
 | Model agreement, sensitivity, dynamic range | | | | not built |
 | Sequencer bench, reset test, flow | | | | not built |
 
-Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`, which CI prints on every run.
+Since that run, `func`, `eye1m` and `eye2m` judge errors and PWD at the
+limiting-amplifier model's own decision, its differential output sliced at
+0 V, with the model's reference starting from the power-down level of `out`.
+`wake` has 1 mA p-p PRBS7 present at the lit enable, and `out` is held in
+power-down. These benches were run one corner at a time with `signoff sim`,
+not in a whole `signoff run`, on the schematic. The table gives what was run.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| -3 dB bandwidth, from the midband peak | >= 100 MHz | 305 MHz | 301 MHz | 270 MHz | 297 MHz |
+| Bit errors at 5 uA p-p, at the decision | 0 | 0 | 0 | 0 | 0 |
+| PWD at 1 mA p-p, at the decision | <= 15 % UI | closed, 40 errors | 5.2 % | 1.0 % | 10.6 % |
+| Output drift at 1 mA, last two patterns | <= 20 mV | 20.3 mV | 42.6 mV | 25.3 mV | 18.9 mV |
+| PWD at 2 mA p-p, at the decision (stretch) | <= 15 % UI | closed, 32 errors | 9.4 % | 1.6 % | closed, 4 errors |
+| Output drift at 2 mA (stretch) | <= 20 mV | 16.4 mV | 28.7 mV | 31.2 mV | 0.0 mV |
+| Highest V(in) at 2 mA p-p | reported | 1802 mV | 2054 mV | 2069 mV | 1718 mV |
+| Output level at ready, lit, from 3 us later | <= 20 mV | 43.8 mV | 43.7 mV | 6.0 mV | 14.3 mV |
+| `out` in power-down less its enabled dark level | reported | -16.6 mV | -7.7 mV | +19.7 mV | -2.8 mV |
+| Power-down current | <= 5 uA at ff_hot | 0.47 uA | 0.26 uA | 0.56 uA | 3.80 uA |
+
+Rows that are not met, and parts not built yet,
+are listed in `signoff/pending`, which CI prints on every run.
 
 ## 4. Use
 
@@ -99,7 +119,8 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 `make agc-levels` runs the 1 mA eye bench at lower levels (10, 46 and
 215 uA p-p by default) at one corner, outside CI, to check that the gain
 control settles there too. `make agc-threshold` sweeps the gain-control
-amplifier alone at the four corners and prints its threshold. Both use
+amplifier alone at the four corners, with `pk`, `ref` and `tia_out` at the
+levels of a dark operating point of the macro, and prints its threshold. Both use
 `benches/outside_ci.toml`, which CI does not run.
 
 `make plots` draws the datasheet's plots in `doc/img` from the wave files of
@@ -121,17 +142,17 @@ user and system time of the run and its simulator together.
 | ac | AC, gain control idle | 2 |
 | noise | noise, 10 kHz to 117 MHz | 2 |
 | cin | input capacitance | 2 |
-| offset | 30 mismatch samples, tt only | 150 |
-| power | transient supply current | 5 |
-| pd | power-down with 2 mA p-p light, ff_hot only | 15 |
+| offset | 30 mismatch samples, tt only | 133 |
+| power | transient supply current | 4 |
+| pd | power-down with 2 mA p-p light, then enabled dark, ff_hot only | 15 |
 | loop | loop gain over the grid, three temperatures | 46 |
-| wake | dark and lit wake-up with the sequencer | 59 |
+| wake | dark and lit wake-up with the sequencer | 91 |
 | func | 5 uA p-p eye after wake-up | 58 |
-| eye1m | 1 mA p-p eye from enable | 151 |
-| eye2m | 2 mA p-p eye from enable | 152 |
+| eye1m | 1 mA p-p eye from enable | 126 |
+| eye2m | 2 mA p-p eye from enable | 128 |
 
 A whole `signoff run` simulates every bench at four corners, offset and pd
-at one corner each, about 34 CPU minutes in all, so it stays within 30
+at one corner each, about 33 CPU minutes in all, so it stays within 30
 minutes on 8 cores.
 
 ## 6. Tree
