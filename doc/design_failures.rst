@@ -202,8 +202,8 @@ Run: ``signoff sim signoff/savanna_rx.toml wake --corner CORNER`` with 1 mA
 p-p PRBS7 present before the lit enable, the level taken as the mean over
 whole patterns (schematic).
 Seen: the output level at ``ready`` is 43.8 mV from its value 3 us later at
-tt, 43.7 mV at ss_cold and 14.3 mV at ff_hot, against 20 mV. The dark case
-stays within 0.2 mV.
+tt, 43.7 mV at ss_cold, 6.0 mV at ss_hot and 14.4 mV at ff_hot, against
+20 mV. The dark case stays within 0.2 mV.
 Cause: the same slow travel of the output level as at 1 mA in ``eye1m``.
 The earlier lit case with DC light gave the peak loop no signal.
 Fix: not made yet.
@@ -220,4 +220,17 @@ starts, 0.15 us after ``en`` rises, with ``vagc`` at 8 mV. The highest V(in)
 in ``wake`` is 1208 mV at tt, at the lit enable with 1 mA p-p.
 Cause: not traced yet. The peak falls in the precharge, while only the
 diode from ``in`` to ``tia_out`` and the input stage carry the light.
+Fix: not made yet.
+
+Eye at the amplifier's decision below 1 mA
+------------------------------------------
+
+Run: ``make agc-levels`` at tt, 10, 46 and 215 uA p-p present at enable,
+with the decision taken on ``v(xla.outp) - v(xla.outn)`` (schematic).
+Seen: at 10 uA the eye is open at the decision (0 errors, 2.0 % PWD), at
+46 uA the PWD is 13.1 % against 3.1 % re-centred, and at 215 uA the eye is
+closed with 5 errors while the re-centred output has none. ``agc_drift_pct``
+reads 4.2 %, 1.2 % and 1.9 %.
+Cause: the same slow travel of the output level as at 1 mA, which the
+re-centred figures did not show.
 Fix: not made yet.

@@ -162,7 +162,10 @@ smallest bench that shows it.
        errors and an eye of 0.9 UI at each level, with a drift over the last
        two patterns of 4.2 % at 10 uA (``vagc`` still rising at 0.2 V),
        1.1 % at 46 uA and 2.0 % at 215 uA. The loop settles slowly there but
-       was not seen to hunt. Other corners were not run.
+       was not seen to hunt. Other corners were not run. Judged at the
+       amplifier's decision, the same runs give 0, 0 and 5 errors, with the
+       eye closed at 215 uA (design notes, "Eye at the amplifier's decision
+       below 1 mA").
      - ``model`` transients at 10, 46, 215 and 1000 uA at every corner.
      - ``make agc-levels`` yes; model no
 

@@ -85,17 +85,21 @@ not in a whole `signoff run`, on the schematic. The table gives what was run.
 |---|---|---|---|---|---|
 | -3 dB bandwidth, from the midband peak | >= 100 MHz | 305 MHz | 301 MHz | 270 MHz | 297 MHz |
 | Bit errors at 5 uA p-p, at the decision | 0 | 0 | 0 | 0 | 0 |
-| PWD at 1 mA p-p, at the decision | <= 15 % UI | closed, 40 errors | 5.2 % | 1.0 % | 10.6 % |
-| Output drift at 1 mA, last two patterns | <= 20 mV | 20.3 mV | 42.6 mV | 25.3 mV | 18.9 mV |
+| PWD at 1 mA p-p, at the decision | <= 15 % UI | closed, 40 errors | 5.2 % | 2.0 % | 10.6 % |
+| Output drift at 1 mA, last two patterns | <= 20 mV | 20.3 mV | 42.6 mV | 28.7 mV | 18.9 mV |
+| Gain-control drift at 1 mA | <= 2 % | 1.76 % | 1.27 % | 2.62 % | 0.27 % |
 | PWD at 2 mA p-p, at the decision (stretch) | <= 15 % UI | closed, 32 errors | 9.4 % | 1.6 % | closed, 4 errors |
 | Output drift at 2 mA (stretch) | <= 20 mV | 16.4 mV | 28.7 mV | 31.2 mV | 0.0 mV |
 | Highest V(in) at 2 mA p-p | reported | 1802 mV | 2054 mV | 2069 mV | 1718 mV |
-| Output level at ready, lit, from 3 us later | <= 20 mV | 43.8 mV | 43.7 mV | 6.0 mV | 14.3 mV |
+| Output level at ready, lit, from 3 us later | <= 20 mV | 43.8 mV | 43.7 mV | 6.0 mV | 14.4 mV |
 | `out` in power-down less its enabled dark level | reported | -16.6 mV | -7.7 mV | +19.7 mV | -2.8 mV |
 | Power-down current | <= 5 uA at ff_hot | 0.47 uA | 0.26 uA | 0.56 uA | 3.80 uA |
+| Phase margin over the grid, vagc to vdd - 4 mV | >= 45 deg | 53.2 deg | 51.4 deg | not run | 53.7 deg |
+| Dark vagc, highest of 30 samples | <= 200 mV | 19.7 mV | | | |
 
-Rows that are not met, and parts not built yet,
-are listed in `signoff/pending`, which CI prints on every run.
+The phase margin is the least over -40, 27 and 85 C at each corner. Rows
+that are not met, and parts not built yet, are listed in `signoff/pending`,
+which CI prints on every run.
 
 ## 4. Use
 
