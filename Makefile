@@ -21,6 +21,7 @@ build: stim rtl
 # ------------------------------------------------------------------------------
 
 stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice \
+      $(STIM)/light_wake.spice \
       $(STIM)/light_step_10u.spice $(STIM)/light_step_100u.spice $(STIM)/light_step_1m.spice
 
 $(STIM)/light_5ua.spice: tools/prbs.py
@@ -37,6 +38,13 @@ $(STIM)/light_2ma.spice: tools/prbs.py
 	@mkdir -p $(STIM)
 	$(PYTHON) tools/prbs.py --name light_2ma --ipp 2e-3 --patterns 8 \
 	    --spice $@ --bits $(STIM)/light_2ma.json
+
+# dark until the lit power-down of the wake bench, 1 mA p-p from there on
+$(STIM)/light_wake.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_wake --ipp 1e-3 --patterns 8 \
+	    --dark-until 5.9e-6 --start 5.91e-6 \
+	    --spice $@ --bits $(STIM)/light_wake.json
 
 # 6 dB steps after four patterns, for the gain-control step bench
 $(STIM)/light_step_%.spice: tools/prbs.py

@@ -40,14 +40,20 @@ def levels(ipp, er_db):
 
 
 def waveform(bits, low, high, start, period=1.0 / BIT_RATE, edge=EDGE_10_90,
-             step_bit=None, ratio=1.0):
+             dark_until=None, step_bit=None, ratio=1.0):
     """PWL points: mean current until start, then the bits with linear edges.
 
-    From bit step_bit on, both levels are scaled by ratio.
+    With dark_until the light is off until that time and rises to the mean
+    there, at the same edge rate as the bits. From bit step_bit on, both
+    levels are scaled by ratio.
     """
     ramp = edge / 0.8
     mean = 0.5 * (low + high)
     points = [(0.0, mean)]
+    if dark_until is not None:
+        if dark_until - ramp / 2 <= 0 or dark_until + ramp > start - ramp / 2:
+            raise ValueError("the light must come on after 0 and a whole edge before the first bit")
+        points = [(0.0, 0.0), (dark_until - ramp / 2, 0.0), (dark_until + ramp / 2, mean)]
     level = mean
     for index, bit in enumerate(bits):
         scale = ratio if step_bit is not None and index >= step_bit else 1.0
@@ -83,6 +89,7 @@ def main(argv=None):
     parser.add_argument("--er-db", type=float, default=11.0, help="extinction ratio, dB")
     parser.add_argument("--patterns", type=int, required=True, help="whole PRBS7 patterns")
     parser.add_argument("--start", type=float, default=10e-9, help="first bit edge, s")
+    parser.add_argument("--dark-until", type=float, help="no light before this time, s")
     parser.add_argument("--seed", type=int, default=0x7F, help="LFSR start state")
     parser.add_argument("--step-pattern", type=int, help="pattern from which the light is scaled")
     parser.add_argument("--step-ratio", type=float, default=2.0, help="scale of the light step")
@@ -99,7 +106,11 @@ def main(argv=None):
         step_bit = 127 * args.step_pattern
     bits = prbs7(args.seed, 127 * args.patterns)
     low, high = levels(args.ipp, args.er_db)
-    points = waveform(bits, low, high, args.start, step_bit=step_bit, ratio=args.step_ratio)
+    try:
+        points = waveform(bits, low, high, args.start, dark_until=args.dark_until,
+                          step_bit=step_bit, ratio=args.step_ratio)
+    except ValueError as error:
+        parser.error(str(error))
     command = "prbs.py " + " ".join(argv if argv is not None else sys.argv[1:])
 
     with open(args.spice, "w") as handle:
@@ -108,6 +119,7 @@ def main(argv=None):
         "generator": "tools/prbs.py",
         "bit_period": 1.0 / BIT_RATE,
         "start": args.start,
+        "dark_until": args.dark_until,
         "pattern_bits": 127,
         "patterns": args.patterns,
         "ipp": args.ipp,
