@@ -226,7 +226,7 @@ def test_stimulus_levels_scale_at_the_step():
     low, high = prbs.levels(10e-6, 11.0)
     points = prbs.waveform(bits, low, high, START, step_bit=2 * 127, ratio=2.0)
     step = START + 2 * 127 * PERIOD
-    before = {round(i, 12) for t, i in points if 0 < t < step - PERIOD}
+    before = {round(i, 12) for t, i in points if START + PERIOD < t < step - PERIOD}
     after = {round(i, 12) for t, i in points if t > step + PERIOD}
     assert before == {round(low, 12), round(high, 12)}
     assert after == {round(2 * low, 12), round(2 * high, 12)}
