@@ -9,12 +9,15 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := ac noise loop cin offset power pd wake func eye1m eye2m
 STIM     := build/stim
 RTL      := build/rtl
+GDS      := build/gds
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  ?= klayout
 
-.PHONY: all build stim rtl typical test unit signoff clean agc-levels agc-threshold plots
+.PHONY: all build stim rtl layout layout-image typical test unit signoff clean agc-levels agc-threshold plots
 
 all: typical
 
-build: stim rtl
+build: stim rtl layout
 
 # ------------------------------------------------------------------------------
 # Stimulus
@@ -46,6 +49,18 @@ rtl: $(RTL)/rx_sequencer.vvp
 $(RTL)/rx_sequencer.vvp: rtl/rx_sequencer.sv
 	@mkdir -p $(RTL)
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
+
+layout: $(GDS)/rx_core.gds
+
+$(GDS)/rx_core.gds: layout/rx_core.py
+	@mkdir -p $(GDS)
+	$(KLAYOUT_RUN) -r layout/rx_core.py -rd out=$@
 
 # ------------------------------------------------------------------------------
 # Benches and tests

@@ -18,6 +18,4 @@ XMshunt in vagc tia_out vss sg13_lv_nmos w=160u l=0.13u ng=32 ad=27.2p as=28.9p 
 * cost about 50 MHz of bandwidth.
 XCvagc  vagc vss cap_cmim w=36.5u l=36.5u
 
-Cwire_in  in  vss 15f
-
 .ends rx_core
