@@ -39,13 +39,10 @@ Xla      out vdd 0 la_input
 set num_threads=1
 op
 
-* output noise from 10 kHz to 117 MHz, and the feedback resistor's part of it
-noise v(out) Iph dec 40 10k 117meg 1
-setplot noise1
-let rf_density = onoise_n.xdut.xcore.xinput.xrf.nr1
-let rf_integral = sqrt(integ(rf_density^2))
-let rf_last = rf_integral[length(rf_integral) - 1]
-set rf_rms = $&rf_last
+* output noise from 10 kHz to 117 MHz
+* The drawn core's devices are renumbered on extraction, so Rf's own share
+* can no longer be read here by name.
+noise v(out) Iph dec 40 10k 117meg
 setplot noise2
 set out_rms = $&onoise_total
 
@@ -53,13 +50,9 @@ set out_rms = $&onoise_total
 ac lin 1 1e6 1e6
 let tz_1m = mag(v(out))
 let in_rms_na = $out_rms / tz_1m * 1e9
-let rf_noise_na = $rf_rms / tz_1m * 1e9
 if tz_1m > 0
   if in_rms_na > 0
     echo "in_rms_na = $&in_rms_na"
-  end
-  if rf_noise_na > 0
-    echo "rf_noise_na = $&rf_noise_na"
   end
 end
 .endc
