@@ -137,9 +137,24 @@ def margin_from_runs(voltage_run, current_run):
 # Netlist with the loop broken
 # ------------------------------------------------------------------------------
 
+FLAT_CASCODE = "xinput_casc"
+
+
+def has_tia_input(netlist):
+    return any(line.split()[:2] == [".subckt", "tia_input"]
+               for line in netlist.lower().splitlines())
+
+
 def break_loop(netlist):
-    """Copy of the rx_core netlist with M1's gate on the probe node."""
+    """Copy of the rx_core netlist with M1's gate on the probe node.
+
+    In the schematic M1 is XM1 inside tia_input. In an extracted core the
+    netlist is flat and M1's fingers are the devices with their gate on in
+    and a channel end on the cascode node.
+    """
     lines = netlist.splitlines()
+    flat = not has_tia_input(netlist)
+    scope = "rx_core" if flat else "tia_input"
     out = []
     inside = False
     moved = 0
@@ -148,21 +163,32 @@ def break_loop(netlist):
         if words and words[0].lower() == ".include":
             continue
         if words and words[0].lower() == ".subckt" and len(words) > 1:
-            inside = words[1].lower() == "tia_input"
+            inside = words[1].lower() == scope
         if inside and words and words[0].lower() == ".ends":
             out.append("%s in %s DC 0 AC 1" % (PROBE_V, PROBE_NODE))
             out.append("%s 0 in DC 0 AC 0" % PROBE_I)
             inside = False
-        if inside and words and re.fullmatch(r"xm1(_\w+)?", words[0].lower()):
+        if inside and words and not flat and re.fullmatch(r"xm1(_\w+)?", words[0].lower()):
             if len(words) < 5 or words[2] != "in":
                 raise LoopError("M1 does not have its gate on in")
             words[2] = PROBE_NODE
             line = " ".join(words)
             moved += 1
+        if (inside and flat and len(words) >= 6 and words[2] == "in"
+                and FLAT_CASCODE in (words[1].lower(), words[3].lower())
+                and words[5].lower() == "sg13_lv_nmos"):
+            words[2] = PROBE_NODE
+            line = " ".join(words)
+            moved += 1
         out.append(line)
     if moved == 0:
-        raise LoopError("no M1 found in tia_input")
+        raise LoopError("no M1 found in %s" % scope)
     return "\n".join(out) + "\n"
+
+
+def probe_path(netlist):
+    """Hierarchical prefix of the probe sources for this core netlist."""
+    return "xdut.xcore.xinput" if has_tia_input(netlist) else "xdut.xcore"
 
 
 def top_netlist(root):
@@ -180,14 +206,14 @@ def top_netlist(root):
     return "\n".join(out) + "\n"
 
 
-def deck(header, core, top, la_input, vdd, data_dir):
+def deck(header, core, top, la_input, vdd, data_dir, scope="xdut.xcore.xinput"):
     points = [("idle", None, 0.0)]
     for vagc in VAGC_POINTS:
         for idc in IDC_POINTS:
             points.append(("p%d" % len(points), min(vagc, vdd - VAGC_CEILING_DROP), idc))
 
-    probe_v = "v.xdut.xcore.xinput.%s" % PROBE_V
-    probe_i = "i.xdut.xcore.xinput.%s" % PROBE_I
+    probe_v = "v.%s.%s" % (scope, PROBE_V)
+    probe_i = "i.%s.%s" % (scope, PROBE_I)
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name, vagc, idc in points:
         if vagc is None:
@@ -258,7 +284,8 @@ def main():
 
     try:
         core = run_dir / "loop_core.spice"
-        core.write_text(break_loop(netlist.read_text()))
+        core_text = netlist.read_text()
+        core.write_text(break_loop(core_text))
         top = run_dir / "loop_top.spice"
         top.write_text(top_netlist(root))
         data_dir = run_dir / "loop_data"
@@ -266,7 +293,7 @@ def main():
         for old in data_dir.glob("*.dat"):
             old.unlink()
         text, names = deck(header, core, top, root / "benches" / "la_input.spice",
-                           vdd, data_dir)
+                           vdd, data_dir, probe_path(core_text))
         deck_path = run_dir / "loop.sp"
         deck_path.write_text(text)
     except (OSError, LoopError) as error:

@@ -170,3 +170,29 @@ def test_break_loop_moves_only_the_gate_of_m1():
 def test_break_loop_without_m1_fails():
     with pytest.raises(loop.LoopError):
         loop.break_loop(CORE.replace("XM1 ", "XM7 "))
+
+
+FLAT_CORE = """.subckt rx_core in tia_out vagc gp pk ref en_bias precharge pbias nbias vdd vss
+X0 vss in xinput_casc vss sg13_lv_nmos w=5u l=0.13u
+X1 xinput_casc in vss vss sg13_lv_nmos w=5u l=0.13u
+X2 in in tia_out vss sg13_lv_nmos w=5u l=0.13u
+X3 in vagc tia_out vss sg13_lv_nmos w=5u l=0.13u
+C0 in vss 1f
+.ends
+"""
+
+
+def test_break_loop_on_an_extracted_core_moves_every_m1_finger():
+    text = loop.break_loop(FLAT_CORE)
+    assert "X0 vss loop_gate xinput_casc vss" in text
+    assert "X1 xinput_casc loop_gate vss vss" in text
+    assert "X2 in in tia_out" in text
+    assert "X3 in vagc tia_out" in text
+    assert "vloop in loop_gate DC 0 AC 1" in text
+    assert loop.probe_path(FLAT_CORE) == "xdut.xcore"
+    assert loop.probe_path(CORE) == "xdut.xcore.xinput"
+
+
+def test_break_loop_on_an_extracted_core_without_m1_fails():
+    with pytest.raises(loop.LoopError):
+        loop.break_loop(FLAT_CORE.replace("xinput_casc", "xinput_other"))
