@@ -62,6 +62,10 @@ $(GDS)/rx_core.gds: layout/rx_core.py
 	@mkdir -p $(GDS)
 	$(KLAYOUT_RUN) -r layout/rx_core.py -rd out=$@
 
+# The picture is committed, so it is remade only on request.
+layout-image: $(GDS)/rx_core.gds
+	$(KLAYOUT_RUN) -r layout/rx_core_image.py -rd gds=$< -rd png=doc/img/rx_core_layout.png
+
 # ------------------------------------------------------------------------------
 # Benches and tests
 # ------------------------------------------------------------------------------
