@@ -218,17 +218,25 @@ def draw_mos(x, kind, w, l, ng, nets):
     left = x + (slot - width) / 2
     place(cell, left, 0.0)
 
+    # Wide fingers take both bars over the active, drains at the top end and
+    # sources at the bottom end, which keeps the drain and source metal from
+    # running side by side beyond the fingers.
     bar = 0.5 if ng >= 4 else 0.3
-    drain_y = finger + 0.45 + bar / 2
-    source_y = drain_y + bar + 0.45
-    strips = [b for b in boxes(cell, "metal1")]
-    strips = sorted({(b.left, b.right) for b in strips})
+    inside = finger >= 2.0
+    if inside:
+        drain_y = finger - 0.1 - bar / 2
+        source_y = 0.1 + bar / 2
+    else:
+        drain_y = finger + 0.45 + bar / 2
+        source_y = drain_y + bar + 0.45
+    strips = sorted({(b.left, b.right) for b in boxes(cell, "metal1")})
 
     # strips alternate source and drain
     for index, (x1, x2) in enumerate(strips):
         centre = left + (x1 + x2) / 2000.0
         reach = source_y if index % 2 == 0 else drain_y
-        rect("metal1", left + x1 / 1000.0, finger - 0.01, left + x2 / 1000.0, reach)
+        if not inside:
+            rect("metal1", left + x1 / 1000.0, finger - 0.01, left + x2 / 1000.0, reach)
         square("metal1", centre, reach, 0.29)
         square("via1", centre, reach, VIA)
     rect("metal2", x + 0.1, drain_y - bar / 2, x + slot - 0.1, drain_y + bar / 2)
@@ -253,7 +261,7 @@ def draw_mos(x, kind, w, l, ng, nets):
     stub_up(gate, gate_x, -0.48)
     stub_up(drain, drain_x, drain_y)
     stub_up(source, source_x, source_y)
-    row_a_top[0] = max(row_a_top[0], source_y + bar / 2)
+    row_a_top[0] = max(row_a_top[0], max(drain_y, source_y) + bar / 2, finger)
     return slot
 
 
