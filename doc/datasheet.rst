@@ -13,10 +13,10 @@ shunt across the feedback resistor as the signal grows, and a DC overload
 path closes it whenever the input stage leaves its linear range. A sequencer
 clocked at 19.44 MHz powers the macro up and raises ``ready`` after 32 clocks.
 
-Every figure in this datasheet comes from the schematic with estimated wire
+Every figure in sections 3 to 5 comes from the schematic with estimated wire
 loads, in the whole run ``signoff run signoff/savanna_rx.toml`` of 2026-12-23
-on the committed design. No block is drawn yet, so no figure comes from an
-extracted layout.
+on the design as committed before rx_core was drawn. Section 6 gives the
+drawn core and its figures from the extracted layout.
 
 2. Operating conditions
 =======================
@@ -118,7 +118,150 @@ below, at the four corners.
 The plots are drawn by ``make plots`` (``tools/plot_curves.py``) from the
 wave files of the same run.
 
-6. Misses
+6. Drawn core
+=============
+
+6.1 Floorplan
+-------------
+
+rx_core is drawn by ``layout/rx_core.py``, a KLayout script that places the
+kit's PCells from two device tables, one for the input stage and one for the
+peak detector. ``make layout`` runs it and writes ``build/gds/rx_core.gds``.
+The cell is about 305 um by 105 um.
+
+The transistors and the two short resistors (Rls and Roff) stand in one row
+along the bottom edge, in four sections: input-stage nMOS, input-stage pMOS,
+detector pMOS and detector nMOS. Each pMOS section has its own n-well. Above
+the row runs a channel of Metal4 tracks, one for each net, with ``vss`` and
+``vdd`` 1.5 um wide and ``in`` placed between ``vss`` and ``en_bias``. The
+long resistors (Rf, RL, Rcb and Rcm) and the seven MIM capacitors stand in a
+second row above the channel. Every terminal reaches its track by a vertical
+stub, on Metal3 from the transistor row and on Metal5 from the upper row, so
+wires of different nets never run on the same layer where they cross.
+
+Every multi-finger device is one PCell with the schematic's ng. Fingers of
+2 um and more are joined by Metal2 bars over the active, drains at the top end
+and sources at the bottom end, which keeps drain and source metal from running
+side by side beyond the fingers. Narrower fingers are joined by bars above the
+device. The gates of each device are joined by a poly bar below its fingers.
+A p+ tie strip runs below every nMOS section and an n+ strip below every pMOS
+section inside its well, each tied to its rail at both ends of the section
+and at least every 15 um. Rf is drawn straight at its schematic length of
+57.8 um.
+
+.. image:: img/rx_core_layout.png
+
+The picture is generated from the GDS by ``make layout-image``
+(``layout/rx_core_image.py``), with implant and marker layers hidden.
+
+6.2 Matching
+------------
+
+The follower stacks of the peak detector are placed in the order XMpk1,
+XMrf1, XMrf2, XMpk2 between two dummies of 2u/1u, so the level shifts of
+``pk`` and ``ref`` share one centroid. The bleed sinks XMbpk and XMbrf are
+one device each in the schematic, so they stand side by side between two
+dummies of 0.3u/10u. A common-centroid pair of sinks needs each sink split in
+two in the detector's schematic. Every dummy has its gate, drain and source on
+``vss``, so LVS drops it.
+
+6.3 Ports
+---------
+
+Every port is a Metal4 label at the left end of its track. The ports are
+those of the schematic, in this order:
+
+==========  ==============================  ================
+Port        Function                        Track width (um)
+==========  ==============================  ================
+in          photodiode input                0.3
+tia_out     input stage output              0.3
+vagc        gain-control voltage            0.3
+gp          gain stage output, detector in  0.3
+pk          peak follower output            0.3
+ref         reference follower output       0.3
+en_bias     bias enable                     0.3
+precharge   detector precharge              0.3
+pbias       pMOS bias                       0.3
+nbias       nMOS bias                       0.3
+vdd         supply                          1.5
+vss         ground and substrate            1.5
+==========  ==============================  ================
+
+6.4 Verification
+----------------
+
+The core is checked by ``signoff run signoff/rx_core.toml``, which gave the
+results below on the committed script.
+
+================================  ==============================================
+Check                             Result
+================================  ==============================================
+DRC, kit deck                     no errors
+LVS, Magic and netgen             matched, 36 nets
+Area                              {area} um2
+Extracted wiring                  {wiring} fF
+Core bandwidth at four corners    met, 225.3 MHz at worst (ss_hot), limit 100 MHz
+Planted fault rcb_drawn_short     caught, 53.2 to 87.4 MHz at the four corners
+================================  ==============================================
+
+The planted fault draws Rcb at 4.8 um for 48 um. LVS still matches, because
+resistor bodies are not compared, and the low cascode bias then takes the
+core bandwidth below its limit. ``signoff run signoff/rx_core.toml --only
+faults`` runs it in about 13 CPU seconds.
+
+6.5 Extracted figures
+---------------------
+
+The table compares the extracted core with the schematic, bench by bench.
+Each figure comes from ``signoff sim CONFIG BENCH --corner CORNER``, with
+``--schematic`` for the schematic column. The schematic column is taken
+without the 15 fF estimate on ``in`` that the schematic carried before the
+drawing. The other blocks are schematics in both columns.
+
+===================================  =======  =========  =========
+Figure (bench, configuration)        Corner   Schematic  Extracted
+===================================  =======  =========  =========
+Core bandwidth, MHz (core, rx_core)  tt       341.5      256.6
+Core bandwidth, MHz (core, rx_core)  ss_cold  331.8      252.2
+Core bandwidth, MHz (core, rx_core)  ss_hot   300.8      225.3
+Core bandwidth, MHz (core, rx_core)  ff_hot   333.7      251.9
+Transimpedance, dBohm (ac)           tt       83.0       83.0
+Transimpedance, dBohm (ac)           ff_hot   79.9       79.9
+Bandwidth, MHz (ac)                  tt       318.6      222.8
+Bandwidth, MHz (ac)                  ff_hot   328.1      239.9
+Input noise, nA (noise)              tt       21.2       20.8
+Input noise, nA (noise)              ff_hot   26.4       26.0
+Input capacitance, fF (cin)          tt       310.4      385.8
+Input capacitance, fF (cin)          ff_hot   313.9      386.1
+===================================  =======  =========  =========
+
+{tt_table}
+
+The bandwidth falls mostly because of capacitance across Rf. The extracted
+netlist holds 23.2 fF between ``in`` and ``tia_out``. Re-extracting copies of
+the layout with one device's ``tia_out`` terminal moved to ``in`` puts about
+18.7 fF of it in the side-by-side drain and source strips of the 32 fingers of
+XMshunt, 2.2 fF in XMcl and 2.2 fF at the ends of Rf. A 27 fF capacitor across
+Rf in the schematic gives 256 MHz in the core bench at tt, against 341 MHz
+without it. The strips belong to the kit's PCell, and their facing length is
+the shunt's total width whatever the finger count, so only a narrower shunt
+would lower the figure.
+
+6.6 Redrawing the detector
+--------------------------
+
+The detector's devices are the table ``DETECTOR`` in ``layout/rx_core.py``,
+one row for each device of ``agc_peak.spice`` (name, kind, w, l, ng and nets),
+drawn in the order of the table within their row. ``DETECTOR_MATCHED`` names
+the matched groups, each placed in its order between dummies of its first
+device's size, and ``DETECTOR_TRACKS`` orders the detector's tracks. A net
+missing from that list still gets a track, above the others. MOS nets are
+drain, gate and source, resistor nets its two ends, and capacitor nets the
+top plate first. After an edit, ``make layout`` and ``signoff run
+signoff/rx_core.toml`` check the new drawing.
+
+7. Misses
 =========
 
 The rows below are not met and stand in ``signoff/pending``:

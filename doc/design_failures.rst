@@ -132,3 +132,32 @@ half open, and the input stage stays clipped. The clipped signal reads small
 at the detector, so the peak loop asks for more gain, not less.
 Fix: not made yet. The trip point should follow the input stage's own limit,
 the cascode bias less one threshold, rather than a bare nMOS threshold.
+
+Capacitor top plate open in the first core drawing
+--------------------------------------------------
+
+Run: ``signoff extract signoff/rx_core.toml rx_core`` (drawn core).
+Seen: LVS found 37 nets in the layout against 36 in the schematic, with the
+top plate of Ccas on a net of its own and ``vcas`` short of one capacitor.
+Cause: the cmim PCell insets its TopMetal1 plate from the MIM edge by a
+margin that depends on the size. It is 0.51 um on the 30 um Ccas and under
+0.1 um on the 36 um capacitors, so the top-plate tab, drawn to a fixed
+height, stopped short of the plate on Ccas alone.
+Fix: the tab is drawn up to the plate that the PCell actually holds. The
+same command then reports a match.
+
+Benches that named schematic devices
+------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml noise --corner tt`` and ``signoff
+sim signoff/savanna_rx.toml loop --corner tt`` (extracted core).
+Seen: the noise bench stopped with "rf_rms equals what?" and the loop bench
+with "no M1 found in tia_input", so neither gave a figure.
+Cause: the extracted core is one flat subcircuit with its devices
+renumbered. The noise bench read Rf's share by its schematic name, and the
+loop bench looked for XM1 inside tia_input.
+Fix: the noise bench prints only the total, which is the locked figure. The
+loop bench finds M1's fingers in a flat core by their gate on ``in`` and a
+channel end on the cascode node, and keeps the old search for the
+schematic. It then gives 80.8 degrees idle and 52.96 degrees over the grid at
+tt (extracted), against 69.0 and 52.9 degrees on the schematic.

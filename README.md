@@ -26,7 +26,8 @@ The signal path and the gain-control loop are shown below.
 ```
 
 The blocks are one SPICE subcircuit each in `ip/`. `rx_core` holds the input
-stage, the shunt and the peak detector, and is the part to be drawn.
+stage, the shunt and the peak detector, and is drawn by `layout/rx_core.py`
+with the kit's PCells. Every bench simulates its extracted netlist.
 `rx_analog` is the top of the analog blocks. The sequencer is SystemVerilog in
 `rtl/`.
 
@@ -49,9 +50,10 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml`, run on 2026-12-23 on the
-design as committed with this table. Every figure comes from the
-schematic with estimated wire loads. No block is drawn yet, so no figure comes
-from an extracted layout, and the model rows are not measured.
+design as committed with this table, before rx_core was drawn. Every figure
+comes from the schematic with estimated wire loads, and the model rows are not
+measured. The drawn core's own figures, from its extracted layout, are in
+section 6 of the datasheet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -87,14 +89,20 @@ The project needs these tools on the path:
 | ngspice 45  | every bench, with the kit's OSDI models                   |
 | Icarus 13   | the sequencer inside the benches, through d_cosim         |
 | python3     | stimulus, eye measurement and the loop-gain bench         |
+| KLayout     | the core layout script, with the kit's PCells             |
 | IHP SG13G2  | the process kit under `$PDK_ROOT`                         |
 
 Two commands drive the project:
 
 ```
-make          # stimulus and sequencer build, then every bench at tt
+make          # stimulus, sequencer and core layout build, then every bench at tt
 make test     # unit tests, then signoff run on each configuration in signoff/
 ```
+
+`make layout` draws `build/gds/rx_core.gds` in `klayout -zz` with the kit's
+PCell library. `signoff run signoff/rx_core.toml` checks the drawn core alone
+(DRC, LVS and its bandwidth row), and `make layout-image` redraws
+`doc/img/rx_core_layout.png` from the GDS.
 
 `make agc-levels` runs the 1 mA eye bench at lower levels (10, 46 and
 215 uA p-p by default) at one corner, outside CI, to check that the gain
@@ -140,6 +148,7 @@ minutes on 8 cores.
 |-----------|-----------------------------------------------------------|
 | `ip/`     | analog blocks, one subcircuit a file                      |
 | `rtl/`    | sequencer                                                 |
+| `layout/` | layout script of rx_core and the script of its picture    |
 | `benches/`| ngspice decks, bench models and the loop-gain bench       |
 | `tools/`  | PRBS7 stimulus generator and eye measurement              |
 | `tests/`  | tests of the measurement code                             |
