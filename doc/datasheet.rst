@@ -145,8 +145,8 @@ and sources at the bottom end, which keeps drain and source metal from running
 side by side beyond the fingers. Narrower fingers are joined by bars above the
 device. The gates of each device are joined by a poly bar below its fingers.
 A p+ tie strip runs below every nMOS section and an n+ strip below every pMOS
-section inside its well, each tied to its rail at both ends of the section
-and at least every 15 um. Rf is drawn straight at its schematic length of
+section inside its well. Each strip is connected to its rail at both ends of
+the section and again between devices after every 15 um or so. Rf is drawn straight at its schematic length of
 57.8 um.
 
 .. image:: img/rx_core_layout.png

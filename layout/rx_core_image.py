@@ -8,7 +8,7 @@ GDS = globals().get("gds", "build/gds/rx_core.gds")
 PNG = globals().get("png", "doc/img/rx_core_layout.png")
 
 # Fill, implant and marker layers are hidden to keep the picture readable.
-HIDDEN = {(14, 0), (7, 0), (28, 0), (111, 0), (128, 0), (51, 0), (52, 0),
+HIDDEN = {(14, 0), (7, 0), (28, 0), (111, 0), (51, 0), (52, 0),
           (63, 0), (40, 0), (32, 0), (50, 2), (8, 2), (5, 2), (31, 2)}
 
 view = pya.LayoutView()
