@@ -432,18 +432,42 @@ for kind, entries in row_a:
     sections.append((kind, start, x))
     x += 2.5
 
-# ties and wells
-for kind, x1, x2 in sections:
-    rect("activ", x1 + 0.1, -2.2, x2 - 0.1, -1.5)
-    rect("metal1", x1 + 0.1, -2.05, x2 - 0.1, -1.65)
-    position = x1 + 0.3
-    while position + 0.16 < x2 - 0.2:
-        square("cont", position + 0.08, -1.85, 0.16)
+# ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+
+# Each section is closed by a tie ring, p+ on vss around the nMOS and n+ on
+# vdd inside the well around the pMOS. The rail stubs land on the bottom side.
+def tie_strip(x1, y1, x2, y2, skip=()):
+    rect("activ", x1, y1, x2, y2)
+    rect("metal1", x1 + 0.15, y1 + 0.15, x2 - 0.15, y2 - 0.15)
+    horizontal = x2 - x1 > y2 - y1
+    start, stop = (x1, x2) if horizontal else (y1, y2)
+    position = start + 0.3
+    while position + 0.46 < stop:
+        centre = position + 0.08
+        if not any(low - 0.3 < centre < high + 0.3 for low, high in skip):
+            if horizontal:
+                square("cont", centre, (y1 + y2) / 2, 0.16)
+            else:
+                square("cont", (x1 + x2) / 2, centre, 0.16)
         position += 0.5
+
+
+ring_bottom = (-2.2, -1.5)
+ring_top = (row_a_top[0] + 0.8, row_a_top[0] + 1.5)
+for kind, x1, x2 in sections:
+    tie_strip(x1 + 0.1, ring_bottom[0], x2 - 0.1, ring_bottom[1])
+    tie_strip(x1 + 0.1, ring_top[0], x2 - 0.1, ring_top[1])
+    for left in (x1 + 0.1, x2 - 0.8):
+        tie_strip(left, ring_bottom[0], left + 0.7, ring_top[1], skip=(ring_bottom, ring_top))
     if kind == "nmos":
-        rect("psd", x1, -2.3, x2, -1.4)
+        rect("psd", x1, ring_bottom[0] - 0.1, x2, ring_bottom[1] + 0.1)
+        rect("psd", x1, ring_top[0] - 0.1, x2, ring_top[1] + 0.1)
+        rect("psd", x1, ring_bottom[0] - 0.1, x1 + 1.0, ring_top[1] + 0.1)
+        rect("psd", x2 - 1.0, ring_bottom[0] - 0.1, x2, ring_top[1] + 0.1)
     else:
-        rect("nwell", x1 - 0.4, -2.6, x2 + 0.4, row_a_top[0])
+        rect("nwell", x1 - 0.4, ring_bottom[0] - 0.4, x2 + 0.4, ring_top[1] + 0.4)
 
 row_a_right = x
 
@@ -454,7 +478,7 @@ row_a_right = x
 order = TRACK_ORDER + [net for net in DETECTOR_TRACKS if net not in TRACK_ORDER]
 all_nets = {net for net, _, _ in stubs_up + stubs_down}
 order += sorted(all_nets - set(order))
-channel_bottom = row_a_top[0] + 1.0
+channel_bottom = ring_top[1] + 1.0
 track_y = {}
 y = channel_bottom
 for net in order:
