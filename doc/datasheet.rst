@@ -199,10 +199,10 @@ Check                             Result
 ================================  ==============================================
 DRC, kit deck                     no errors
 LVS, Magic and netgen             matched, 36 nets
-Area                              {area} um2
-Extracted wiring                  {wiring} fF
-Core bandwidth at four corners    met, 225.3 MHz at worst (ss_hot), limit 100 MHz
-Planted fault rcb_drawn_short     caught, 53.2 to 87.4 MHz at the four corners
+Area                              32,620 um2
+Extracted wiring                  921.8 fF
+Core bandwidth at four corners    met, 224.6 MHz at worst (ss_hot), limit 100 MHz
+Planted fault rcb_drawn_short     caught, 53.1 to 87.2 MHz at the four corners
 ================================  ==============================================
 
 The planted fault draws Rcb at 4.8 um for 48 um. LVS still matches, because
@@ -222,27 +222,27 @@ drawing. The other blocks are schematics in both columns.
 ===================================  =======  =========  =========
 Figure (bench, configuration)        Corner   Schematic  Extracted
 ===================================  =======  =========  =========
-Core bandwidth, MHz (core, rx_core)  tt       341.5      256.6
-Core bandwidth, MHz (core, rx_core)  ss_cold  331.8      252.2
-Core bandwidth, MHz (core, rx_core)  ss_hot   300.8      225.3
-Core bandwidth, MHz (core, rx_core)  ff_hot   333.7      251.9
+Core bandwidth, MHz (core, rx_core)  tt       341.5      255.7
+Core bandwidth, MHz (core, rx_core)  ss_cold  331.8      251.4
+Core bandwidth, MHz (core, rx_core)  ss_hot   300.8      224.6
+Core bandwidth, MHz (core, rx_core)  ff_hot   333.7      251.1
 Transimpedance, dBohm (ac)           tt       83.0       83.0
 Transimpedance, dBohm (ac)           ff_hot   79.9       79.9
-Bandwidth, MHz (ac)                  tt       318.6      222.8
-Bandwidth, MHz (ac)                  ff_hot   328.1      239.9
+Bandwidth, MHz (ac)                  tt       318.6      222.0
+Bandwidth, MHz (ac)                  ff_hot   328.1      239.1
 Input noise, nA (noise)              tt       21.2       20.8
 Input noise, nA (noise)              ff_hot   26.4       26.0
-Input capacitance, fF (cin)          tt       310.4      385.8
-Input capacitance, fF (cin)          ff_hot   313.9      386.1
+Input capacitance, fF (cin)          tt       310.4      386.8
+Input capacitance, fF (cin)          ff_hot   313.9      387.1
 ===================================  =======  =========  =========
 
 {tt_table}
 
 The bandwidth falls mostly because of capacitance across Rf. The extracted
-netlist holds 23.2 fF between ``in`` and ``tia_out``. Re-extracting copies of
+netlist holds 23.5 fF between ``in`` and ``tia_out``. Re-extracting copies of
 the layout with one device's ``tia_out`` terminal moved to ``in`` puts about
-18.7 fF of it in the side-by-side drain and source strips of the 32 fingers of
-XMshunt, 2.2 fF in XMcl and 2.2 fF at the ends of Rf. A 27 fF capacitor across
+18.8 fF of it in the side-by-side drain and source strips of the 32 fingers of
+XMshunt, 2.3 fF in XMcl and 2.2 fF at the ends of Rf. A 27 fF capacitor across
 Rf in the schematic gives 256 MHz in the core bench at tt, against 341 MHz
 without it. The strips belong to the kit's PCell, and their facing length is
 the shunt's total width whatever the finger count, so only a narrower shunt

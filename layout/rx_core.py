@@ -469,7 +469,6 @@ for kind, x1, x2 in sections:
     else:
         rect("nwell", x1 - 0.4, ring_bottom[0] - 0.4, x2 + 0.4, ring_top[1] + 0.4)
 
-row_a_right = x
 
 # ------------------------------------------------------------------------------
 # Channel
