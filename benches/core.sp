@@ -40,9 +40,8 @@ save tia_out
 op
 ac dec 40 100k 3G
 
-* The midband level is taken at 20 MHz, above the gain stage's coupling
-* corner and the low-frequency lift of the load mirror. A failed meas keeps
-* its old value, so each one starts from a marker.
+* The midband level is read at 20 MHz, well below the roll-off. A failed
+* meas keeps its old value, so each one starts from a marker.
 let tz_mid = -1e30
 let bw = -1
 let tz = db(v(tia_out))

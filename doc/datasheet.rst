@@ -236,7 +236,30 @@ Input capacitance, fF (cin)          tt       310.4      386.8
 Input capacitance, fF (cin)          ff_hot   313.9      387.1
 ===================================  =======  =========  =========
 
-{tt_table}
+The longer benches were run at tt only on the extracted core, each with
+``signoff sim signoff/savanna_rx.toml BENCH --corner tt``. Their schematic
+column is the whole run of sections 3 and 4, which still carried the 15 fF
+estimate on ``in``, and the pd figure was run with ``--schematic`` at tt.
+
+========================================  =========  =========
+Figure at tt (bench)                      Schematic  Extracted
+========================================  =========  =========
+Phase margin, gain control idle (loop)    69.0 deg   80.9 deg
+Phase margin, over the grid (loop)        52.9 deg   53.0 deg
+Dark offset, sigma of 30 (offset)         4.55 mV    5.23 mV
+Supply power (power)                      4.27 mW    4.27 mW
+Power-down current (pd)                   0.103 uA   0.103 uA
+Bit errors at 5 uA p-p (func)             0          0
+Wake-up, ``en`` to ``ready`` (wake)       1.745 us   1.745 us
+Output level at ``ready`` (wake)          55.1 mV    55.1 mV
+PWD at 1 mA p-p (eye1m)                   0.7 %      0.85 %
+Gain-control drift at 1 mA (eye1m)        1.66 %     1.73 %
+PWD at 2 mA p-p (eye2m)                   2.9 %      3.03 %
+========================================  =========  =========
+
+The phase margins are the least over -40 C, 27 C and 85 C, and the
+schematic margins come from ``signoff sim signoff/savanna_rx.toml loop
+--corner tt --schematic``.
 
 The bandwidth falls mostly because of capacitance across Rf. The extracted
 netlist holds 23.5 fF between ``in`` and ``tia_out``. Re-extracting copies of
@@ -252,10 +275,11 @@ would lower the figure.
 --------------------------
 
 The detector's devices are the table ``DETECTOR`` in ``layout/rx_core.py``,
-one row for each device of ``agc_peak.spice`` (name, kind, w, l, ng and nets),
-drawn in the order of the table within their row. ``DETECTOR_MATCHED`` names
-the matched groups, each placed in its order between dummies of its first
-device's size, and ``DETECTOR_TRACKS`` orders the detector's tracks. A net
+one row for each device of ``agc_peak.spice`` (name, kind, w, l, ng and nets).
+``DETECTOR_MATCHED`` names the matched groups, which open the detector's nMOS
+section, each in its own order between dummies of its first device's size.
+The other devices follow in the order of the table, and ``DETECTOR_TRACKS``
+orders the detector's tracks. A net
 missing from that list still gets a track, above the others. MOS nets are
 drain, gate and source, resistor nets its two ends, and capacitor nets the
 top plate first. After an edit, ``make layout`` and ``signoff run
