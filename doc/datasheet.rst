@@ -208,7 +208,7 @@ Planted fault rcb_drawn_short     caught, 53.1 to 87.2 MHz at the four corners
 The planted fault draws Rcb at 4.8 um for 48 um. LVS still matches, because
 resistor bodies are not compared, and the low cascode bias then takes the
 core bandwidth below its limit. ``signoff run signoff/rx_core.toml --only
-faults`` runs it in about 13 CPU seconds.
+faults`` runs it in about 12 CPU seconds.
 
 6.5 Extracted figures
 ---------------------

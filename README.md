@@ -142,7 +142,7 @@ A whole `signoff run` simulates every bench at four corners, offset and pd
 at one corner each, about 34 CPU minutes in all, so it stays within 30
 minutes on 8 cores.
 
-`signoff run signoff/rx_core.toml` took 26 CPU seconds, with DRC, LVS, the
+`signoff run signoff/rx_core.toml` takes 22 to 26 CPU seconds, with DRC, LVS, the
 core bench at four corners and the planted fault.
 
 ## 6. Tree
