@@ -144,10 +144,10 @@ Every multi-finger device is one PCell with the schematic's ng. Fingers of
 and sources at the bottom end, which keeps drain and source metal from running
 side by side beyond the fingers. Narrower fingers are joined by bars above the
 device. The gates of each device are joined by a poly bar below its fingers.
-A p+ tie strip runs below every nMOS section and an n+ strip below every pMOS
-section inside its well. Each strip is connected to its rail at both ends of
-the section and again between devices after every 15 um or so. Rf is drawn straight at its schematic length of
-57.8 um.
+A p+ tie ring on ``vss`` closes every nMOS section, and an n+ ring on ``vdd``
+inside the well closes every pMOS section. Each ring is connected to its rail
+at both ends of the section and again between devices after every 15 um or
+so. Rf is drawn straight at its schematic length of 57.8 um.
 
 .. image:: img/rx_core_layout.png
 
