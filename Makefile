@@ -9,12 +9,15 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := ac noise loop cin offset power pd wake func eye1m eye2m
 STIM     := build/stim
 RTL      := build/rtl
+GDS      := build/gds
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  ?= klayout
 
-.PHONY: all build stim rtl typical test unit signoff clean agc-levels agc-threshold crossings core-dc plots
+.PHONY: all build stim rtl layout layout-image typical test unit signoff clean agc-levels agc-threshold crossings core-dc plots
 
 all: typical
 
-build: stim rtl
+build: stim rtl layout
 
 # ------------------------------------------------------------------------------
 # Stimulus
@@ -65,6 +68,22 @@ rtl: $(RTL)/rx_sequencer.vvp
 $(RTL)/rx_sequencer.vvp: rtl/rx_sequencer.sv
 	@mkdir -p $(RTL)
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
+
+layout: $(GDS)/rx_core.gds
+
+$(GDS)/rx_core.gds: layout/rx_core.py
+	@mkdir -p $(GDS)
+	$(KLAYOUT_RUN) -r layout/rx_core.py -rd out=$@
+
+# The picture is committed, so it is remade only on request.
+layout-image: $(GDS)/rx_core.gds
+	$(KLAYOUT_RUN) -r layout/rx_core_image.py -rd gds=$< -rd png=doc/img/rx_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Benches and tests
