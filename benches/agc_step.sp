@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include ../ip/rx_analog.spice
+.include seq_harness.spice
 .include la_input.spice
 .include $ROOT/build/stim/light_step_10u.spice
 .include $ROOT/build/stim/light_step_100u.spice
@@ -16,34 +17,30 @@ Vdd      vdd       0         {vdd}
 Vpd      cathode   0         2.5
 Vibsup   ibsup     0         2.5
 
-* Three macros share one transient. Icarus runs once in a deck, so the
-* controls come from sources with the sequencer's timing: enable at 0.1 us,
-* precharge released at count 8 of the 51.44 ns clock.
+* Three macros share one transient and one sequencer, because Icarus runs
+* once in a deck. Its kit buffers drive the three loads.
+Vclk     clk_src   0         PULSE(0 {vdd} 5n 1n 1n 24.72n 51.44n)
+Rclk     clk_src   clk       50
 Ven      en_src    0         PWL(0 0 100n 0 101n {vdd})
-Vpre     pre_src   0         PWL(0 {vdd} 614n {vdd} 615n 0)
+Ren      en_src    en        50
+Xseq     en clk en_bias precharge ready vdd 0 seq_harness
 
 * ------------------------------------------------------------------------------
 * Macros at 10 uA, 100 uA and 1 mA p-p, each stepped to twice that
 * ------------------------------------------------------------------------------
 
 Iib10    ibsup     ibias10   50u
-Ren10    en_src    en10      1k
-Rpre10   pre_src   pre10     1k
-Xdut10   vdd 0 in10 out10 ibias10 en10 pre10 rx_analog
+Xdut10   vdd 0 in10 out10 ibias10 en_bias precharge rx_analog
 Xla10    out10 vdd 0 la_input
 Xpd10    in10 cathode light_step_10u
 
 Iib100   ibsup     ibias100  50u
-Ren100   en_src    en100     1k
-Rpre100  pre_src   pre100    1k
-Xdut100  vdd 0 in100 out100 ibias100 en100 pre100 rx_analog
+Xdut100  vdd 0 in100 out100 ibias100 en_bias precharge rx_analog
 Xla100   out100 vdd 0 la_input
 Xpd100   in100 cathode light_step_100u
 
 Iib1m    ibsup     ibias1m   50u
-Ren1m    en_src    en1m      1k
-Rpre1m   pre_src   pre1m     1k
-Xdut1m   vdd 0 in1m out1m ibias1m en1m pre1m rx_analog
+Xdut1m   vdd 0 in1m out1m ibias1m en_bias precharge rx_analog
 Xla1m    out1m vdd 0 la_input
 Xpd1m    in1m cathode light_step_1m
 
