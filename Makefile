@@ -132,8 +132,8 @@ agc-levels: build
 
 agc-threshold:
 	@for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(OUTSIDE) agcthreshold --corner $$corner \
-	        --out $(AGC_DIR)/threshold | grep '^agcthreshold' || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) detthr --corner $$corner \
+	        --out $(AGC_DIR)/threshold/$$corner | grep '^detthr' || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
