@@ -105,6 +105,19 @@ def test_underdamped_overshoot_and_settling(tmp_path):
     assert figures["settle_us_l0"] == pytest.approx(1e6 * band_exit(trace, 0.5, 0.7), rel=0.08)
 
 
+def test_ripple_that_follows_the_pattern_is_not_overshoot(tmp_path):
+    clean = underdamped(0.5, 0.7, 0.5, OMEGA)
+    pattern = 127 * PERIOD
+
+    def trace(t):
+        return clean(t) + 0.03 * math.sin(2 * math.pi * t / pattern)
+    code, figures = run(*write_case(tmp_path, [trace]), 1)
+    assert code == 0
+    assert figures["step_mv_l0"] == pytest.approx(200, abs=1)
+    assert figures["overshoot_pct_l0"] == pytest.approx(16.3, abs=1.0)
+    assert figures["settle_us_l0"] == pytest.approx(1e6 * band_exit(clean, 0.5, 0.7), rel=0.08)
+
+
 def test_exponential_has_no_overshoot(tmp_path):
     tau = 0.3e-6
     code, figures = run(*write_case(tmp_path, [exponential(0.4, 0.6, tau)]), 1)

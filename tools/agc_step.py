@@ -8,6 +8,7 @@ the worst of each over the traces that moved."""
 
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -56,7 +57,13 @@ def drift_before(time, value, period, step_time):
 
 
 def step_response(time, value, period, step_time, end):
-    """Step of the mean, overshoot in % of it and settling time in s."""
+    """Step of the mean, overshoot in % of it and settling time in s.
+
+    The light repeats with the pattern, so the settled trace does too. Each
+    point after the step is compared with the point of the same phase in the
+    last pattern, which takes the ripple that follows the data out of both
+    the overshoot and the settling.
+    """
     window = eye.PATTERN * period
     if step_time - window < time[0] or end - window < step_time:
         raise StepError("the wave does not hold a pattern on each side of the step")
@@ -72,10 +79,12 @@ def step_response(time, value, period, step_time, end):
     peak = 0.0
     last_out = step_time
     t = step_time + half
-    while t <= end - half:
-        mean = eye.window_mean(time, value, t - half, t + half, period / 4)
-        peak = max(peak, sense * (mean - final))
-        if abs(mean - final) > band:
+    while t <= end - window - half:
+        shift = window * math.ceil((end - window - half - t) / window)
+        error = (eye.window_mean(time, value, t - half, t + half, period / 4)
+                 - eye.window_mean(time, value, t + shift - half, t + shift + half, period / 4))
+        peak = max(peak, sense * error)
+        if abs(error) > band:
             last_out = t
         t += period
     return step, 100.0 * peak / abs(step), last_out - step_time
