@@ -2,73 +2,94 @@
 * agc_amp.spice  threshold integrator and overload path for vagc
 * ------------------------------------------------------------------------------
 
-.subckt agc_amp pk ref tia_out vagc precharge en_bias pbias nbias vdd vss
+.subckt agc_amp pk ref in tia_out vagc en_bias pbias nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Threshold pair
 * ------------------------------------------------------------------------------
 
-* The threshold is the drop across Rthr at half the tail current, so the pair
-* balances with pk above ref by that much. The tail is 20 uA from pbias, the
-* pair runs in weak inversion for its gain, Rthr of about 2 kohm gives 25 mV
-* with the pair's own imbalance, and the mirror is 1u long for its matching.
-XMtail tail pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=0.68u ps=17.36u
-XMqa   stage1 pk tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
-XRthr  tail thsrc vss rppd w=1u l=7.5u b=0
-XMqb   mirror ref thsrc vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
-XMla   mirror mirror vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
-XMlb   stage1 mirror vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
+* The pair is nMOS because the single followers put pk and ref between about
+* 0.5 V (ss_cold) and 0.87 V (ff_hot), above the range of a pMOS pair. The
+* threshold is the drop across Rthr at half the tail, so the pair balances with
+* pk above ref by about 17 mV.
+* 10 uA tail, the 2u/1u unit of nbias
+XMtail  tail   nbias  vss    vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* weak inversion, so the tail keeps 0.1 V at ss_cold with ref near 0.5 V
+XMqa    stage1 pk     thsrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
+* about 3.4 kohm, 17 mV at 5 uA
+XRthr   thsrc  tail   vss    rppd w=1u l=13u b=0
+XMqb    mirror ref    tail   vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
+* wide, so the drains sit high enough to keep the pair saturated at ff_hot
+* with pk near 0.87 V
+XMla    mirror mirror vdd    vdd  sg13_lv_pmos w=8u  l=1u   ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
+XMlb    stage1 mirror vdd    vdd  sg13_lv_pmos w=8u  l=1u   ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
 
 * ------------------------------------------------------------------------------
 * Output stage and integrator
 * ------------------------------------------------------------------------------
 
-* nMOS output at the mirror's current density, so the pair balances at the
-* threshold with no systematic offset at any corner
-XMout  vagc stage1 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
-* The 20 uA source is what Mout carries at the mirror's density.
-XMsrc  vagc pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=0.68u ps=17.36u
+* pMOS output at half the mirror's current density. It is wide for its 10 uA
+* so that vagc reaches its ceiling with little further travel of stage1 at
+* ss_cold, and the first stage's gain keeps the offset this adds below 1 mV.
+XMout  vagc   stage1 vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=11.4u
+* 10 uA sink
+XMsrc  vagc   nbias  vss vss sg13_lv_nmos w=2u  l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Miller integrator of 5 pF with a zero near 0.25 us (Rzero about 51 kohm)
-* The zero cancels the slow decay of the hold capacitor in the loop. At 1 pF
-* vagc hunts within a pattern at 1 mA, and 2 pF already adds drift at tt.
-XCint  vagc zero cap_cmim w=57.7u l=57.7u
-XRzero zero stage1 vss rhigh w=0.5u l=15.6u b=0
+XCint  vagc   zero   cap_cmim w=57.7u l=57.7u
+XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 
 * ------------------------------------------------------------------------------
 * Overload path
 * ------------------------------------------------------------------------------
 
-* tia_out low-passed over 180 ns, longer than a run of seven bits
-XRlp   tia_out tia_lp vss rhigh w=0.5u l=94u b=0
-XClp   tia_lp vss cap_cmim w=20u l=20u
+* The path compares the DC drop across the feedback, the low-passed difference
+* of in and tia_out, with a trip of 75 mV set by Rtrip, and sinks a bounded
+* current from stage1 only while the drop is above the trip. The drop is zero
+* in the dark and 55 to 78 mV in regulation, and it grows to several hundred mV
+* once the input stage leaves its range, because in stays at the Vgs of M1.
+* The path therefore acquires vagc during precharge, while the coupling of the
+* gain stage is still shorted, and the threshold pair only trims after release.
 
-* Mdet trips near 1 uA, where its gate sits about 0.25 V below the Vgs of M1
-* in the input stage. Mdetp is the 1 uA reference, a 0.8u/1u copy of pbias.
-XMdet  overload tia_lp vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
-XMdetp overload pbias vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* drop low-pass, 80 kohm and 2 pF for 160 ns, longer than a run of seven bits
+XRlpin  in      in_lp  vss  rppd w=0.5u l=158u b=0
+XClpin  in_lp   vss    cap_cmim w=36.5u l=36.5u
+XRlp    tia_out tia_lp vss  rppd w=0.5u l=158u b=0
+XClp    tia_lp  vss    cap_cmim w=36.5u l=36.5u
 
-* pull stage1 down with 30 uA, above the most the pair can push
-* Mplim sets the 30 uA from nbias; the two switches are short and 2u wide so
-* they drop little of it.
-XMpull stage1 overload pull1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMpgat pull1 prech_n pull2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMplim pull2 nbias vss vss sg13_lv_nmos w=6u l=1u ng=3 ad=1.36p as=1.36p pd=1.36u ps=5.36u
+* trip pair, 10 uA tail
+* Rtrip of about 15 kohm puts the balance at 75 mV of drop. in sits 0.4 to
+* 0.6 V above vss, which leaves the tail 0.15 V at ss_cold near the trip.
+XMotail otail   nbias  vss   vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMoa    oa      in_lp  osrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
+XRtrip  osrc    otail  vss   rppd w=1u l=57.5u b=0
+XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
+
+* rectifier
+* The trip side's current is mirrored against a 5 uA sink, half the tail, and
+* only the excess reaches the diode. Below the trip ox falls near vss and the
+* path adds nothing to the threshold pair. The diode and its 1:8 mirror are
+* narrow and 2u long, because at ff_hot the subthreshold current of a 2u/1u
+* pair at that ox level lowered the threshold to 7.5 mV and the trip to 29 mV.
+XModa   oa      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
+XMomir  ox      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
+XMofix  ox      nbias  vss   vss  sg13_lv_nmos w=1u   l=1u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMorect ox      ox     vss   vss  sg13_lv_nmos w=0.5u l=2u   ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* 1:8 into stage1, so at most 40 uA, 8 V/us on vagc
+* The current enters the integrator beside the threshold pair, so the
+* overload loop has the same zero and stays linear near its trip.
+XMopull stage1  ox     vss   vss  sg13_lv_nmos w=4u   l=2u   ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
 
 * ------------------------------------------------------------------------------
-* Idle hold
+* Power-down hold
 * ------------------------------------------------------------------------------
 
-* minimum inverters; the holds are 2u wide, so vagc reaches ground within
-* about 20 ns, and the stage1 pull-ups are minimum
-XMpinv_p prech_n precharge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMpinv_n prech_n precharge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMeinv_p enable_n en_bias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMeinv_n enable_n en_bias vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-XMhold1 vagc precharge vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMhold2 vagc enable_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMoff   stage1 en_bias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMoffp  stage1 prech_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Nothing holds vagc during precharge. In the dark the threshold pair sees pk
+* equal to ref and keeps vagc at vss, and with light the overload path lifts it.
+XMeinv_p enable_n en_bias  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMeinv_n enable_n en_bias  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMhold   vagc     enable_n vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMoff    stage1   en_bias  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .ends agc_amp

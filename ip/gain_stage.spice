@@ -15,22 +15,29 @@ XCsig      tia_out   gate_sig  cap_cmim w=57.7u l=57.7u
 XCref      gate_ref  vss       cap_cmim w=57.7u l=57.7u
 
 * bias resistors, 100 kohm for 0.5 us
-XRsig      gate_sig  vrep      vss  rhigh w=0.5u l=33.6u b=0
-XRref      gate_ref  vrep      vss  rhigh w=0.5u l=33.6u b=0
+* rppd rather than rhigh, because rhigh would stretch the time constant to
+* 0.8 us at ss_cold and shrink it to 0.36 us at ff_hot, and any move of
+* tia_out left after release decays at this rate.
+XRsig      gate_sig  vrep      vss  rppd  w=0.5u l=197u b=0
+XRref      gate_ref  vrep      vss  rppd  w=0.5u l=197u b=0
 
-* precharge shorts, wide enough for 5 pF within 20 ns at ss_cold
-XMsigsn    gate_sig  short     vrep vss  sg13_lv_nmos w=4u   l=0.13u ng=1  ad=1.36p as=1.36p pd=8.68u   ps=8.68u
-XMsigsp    gate_sig  short_n   vrep vdd  sg13_lv_pmos w=8u   l=0.13u ng=1  ad=2.72p as=2.72p pd=16.68u  ps=16.68u
-XMrefsn    gate_ref  short     vrep vss  sg13_lv_nmos w=4u   l=0.13u ng=1  ad=1.36p as=1.36p pd=8.68u   ps=8.68u
-XMrefsp    gate_ref  short_n   vrep vdd  sg13_lv_pmos w=8u   l=0.13u ng=1  ad=2.72p as=2.72p pd=16.68u  ps=16.68u
+* precharge shorts
+* Each short has about 8 kohm in series, 40 ns with the coupling capacitor, so
+* the capacitor is left holding the mean of tia_out over several bits when the
+* short opens, not the level of the bit at that instant. The switches are then
+* minimum.
+XRpsig     gate_sig  psig      vss  rhigh w=0.5u l=2.5u b=0
+XRpref     gate_ref  pref      vss  rhigh w=0.5u l=2.5u b=0
+XMsigsn    psig      short     vrep vss  sg13_lv_nmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsigsp    psig      short_n   vrep vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrefsn    pref      short     vrep vss  sg13_lv_nmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrefsp    pref      short_n   vrep vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * short control, minimum inverters
-* A control that keeps the shorts on while the gain control acquires replaces
-* the first inverter by a NOR2 of precharge and that control.
-XMinv1n    short_n   precharge vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u   ps=1.68u
-XMinv1p    short_n   precharge vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u   ps=2.68u
-XMinv2n    short     short_n   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u   ps=1.68u
-XMinv2p    short     short_n   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u   ps=2.68u
+XMinv1n    short_n   precharge vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMinv1p    short_n   precharge vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMinv2n    short     short_n   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMinv2p    short     short_n   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------------------------
 * Gate bias replica

@@ -18,7 +18,7 @@ Xbias    ibias en_bias nbias pbias vdd vss bias_gen
 Xcore    in tia_out vagc gp pk ref en_bias precharge pbias nbias vdd vss rx_core
 
 * gain control amplifier
-Xagc     pk ref tia_out vagc precharge en_bias pbias nbias vdd vss agc_amp
+Xagc     pk ref in tia_out vagc en_bias pbias nbias vdd vss agc_amp
 
 * signal path
 Xgain    tia_out gp gn precharge nbias vdd vss gain_stage
@@ -30,5 +30,6 @@ Cwire_tia_out  tia_out vss 10f
 Cwire_gp       gp      vss 8f
 Cwire_buf      buf     vss 8f
 Cwire_vagc     vagc    vss 10f
+Cwire_in       in      vss 5f
 
 .ends rx_analog

@@ -16,8 +16,11 @@ module rx_sequencer (
   // Sequence counts
   // ---------------------------------------------------------------------------
 
-  localparam int unsigned RELEASE_COUNT = 8;
-  localparam int unsigned READY_COUNT   = 32;
+  // The gain control acquires through its overload path while precharge holds
+  // the coupling shorted, so precharge lasts 20 counts. Ready at 35 counts
+  // leaves the peak loop 0.77 us to trim and the wake-up 0.11 us inside 2 us.
+  localparam int unsigned RELEASE_COUNT = 20;
+  localparam int unsigned READY_COUNT   = 35;
   localparam int unsigned COUNT_WIDTH   = 6;
 
   // ---------------------------------------------------------------------------
