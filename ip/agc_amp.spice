@@ -14,7 +14,7 @@
 * pk above ref by about 17 mV.
 * 10 uA tail, the 2u/1u unit of nbias
 XMtail  tail   nbias  vss    vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* weak inversion, so the tail keeps 0.1 V at ss_cold with ref near 0.5 V
+* weak inversion, so the tail keeps 0.17 V at ss_cold with ref near 0.53 V
 XMqa    stage1 pk     thsrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
 * about 3.4 kohm, 17 mV at 5 uA
 XRthr   thsrc  tail   vss    rppd w=1u l=13u b=0
@@ -44,12 +44,14 @@ XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 * ------------------------------------------------------------------------------
 
 * The path compares the DC drop across the feedback, the low-passed difference
-* of in and tia_out, with a trip of 75 mV set by Rtrip, and sinks a bounded
-* current from stage1 only while the drop is above the trip. The drop is zero
-* in the dark and 55 to 78 mV in regulation, and it grows to several hundred mV
-* once the input stage leaves its range, because in stays at the Vgs of M1.
-* The path therefore acquires vagc during precharge, while the coupling of the
-* gain stage is still shorted, and the threshold pair only trims after release.
+* of in and tia_out, with a trip of about 64 mV set by Rtrip, and sinks a
+* bounded current from stage1 only while the drop is above the trip. The drop
+* is zero in the dark and 55 to 78 mV in regulation at 1 mA p-p, and it grows
+* to several hundred mV once the input stage leaves its range, because in
+* stays at the Vgs of M1. The path therefore acquires vagc during precharge,
+* while the coupling of the gain stage is still shorted, and the threshold pair
+* only trims after release. During precharge the pair pushes vagc down with pk
+* equal to ref, so the two settle where the drop is 65 to 89 mV.
 
 * drop low-pass, 80 kohm and 2 pF for 160 ns, longer than a run of seven bits
 XRlpin  in      in_lp  vss  rppd w=0.5u l=158u b=0
@@ -58,11 +60,11 @@ XRlp    tia_out tia_lp vss  rppd w=0.5u l=158u b=0
 XClp    tia_lp  vss    cap_cmim w=36.5u l=36.5u
 
 * trip pair, 10 uA tail
-* Rtrip of about 15 kohm puts the balance at 75 mV of drop. in sits 0.4 to
-* 0.6 V above vss, which leaves the tail 0.15 V at ss_cold near the trip.
+* Rtrip of about 12.7 kohm puts the balance at 64 mV of drop. in sits 0.4 to
+* 0.6 V above vss, which leaves the tail 0.18 V at ss_cold in regulation.
 XMotail otail   nbias  vss   vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMoa    oa      in_lp  osrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
-XRtrip  osrc    otail  vss   rppd w=1u l=57.5u b=0
+XRtrip  osrc    otail  vss   rppd w=1u l=49u b=0
 XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
 
 * rectifier
