@@ -46,9 +46,9 @@ XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 * The path compares the DC drop across the feedback, the low-passed difference
 * of in and tia_out, with a trip of about 64 mV set by Rtrip, and sinks a
 * bounded current from stage1 only while the drop is above the trip. The drop
-* is zero in the dark and 55 to 78 mV in regulation at 1 mA p-p, and it grows
-* to several hundred mV once the input stage leaves its range, because in
-* stays at the Vgs of M1. The path therefore acquires vagc during precharge,
+* is zero in the dark and 56 to 69 mV in regulation at 1 mA p-p (105 mV at
+* ss_cold, where vagc sits at its ceiling), and it grows to several hundred mV
+* once the input stage leaves its range, because in stays at the Vgs of M1. The path therefore acquires vagc during precharge,
 * while the coupling of the gain stage is still shorted, and the threshold pair
 * only trims after release. During precharge the pair pushes vagc down with pk
 * equal to ref, so the two settle where the drop is 65 to 89 mV.

@@ -17,10 +17,10 @@ module rx_sequencer (
   // ---------------------------------------------------------------------------
 
   // The gain control acquires through its overload path while precharge holds
-  // the coupling shorted, so precharge lasts 20 counts. Ready at 35 counts
-  // leaves the peak loop 0.77 us to trim and the wake-up 0.11 us inside 2 us.
+  // the coupling shorted, so precharge lasts 20 counts. That leaves the peak
+  // loop 0.62 us to trim before ready.
   localparam int unsigned RELEASE_COUNT = 20;
-  localparam int unsigned READY_COUNT   = 35;
+  localparam int unsigned READY_COUNT   = 32;
   localparam int unsigned COUNT_WIDTH   = 6;
 
   // ---------------------------------------------------------------------------
