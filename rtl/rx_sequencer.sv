@@ -16,7 +16,10 @@ module rx_sequencer (
   // Sequence counts
   // ---------------------------------------------------------------------------
 
-  localparam int unsigned RELEASE_COUNT = 8;
+  // The gain control acquires through its overload path while precharge holds
+  // the coupling shorted, so precharge lasts 20 counts. That leaves the peak
+  // loop 0.62 us to trim before ready.
+  localparam int unsigned RELEASE_COUNT = 20;
   localparam int unsigned READY_COUNT   = 32;
   localparam int unsigned COUNT_WIDTH   = 6;
 
