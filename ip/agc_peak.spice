@@ -21,8 +21,11 @@ XCcm  cm vss cap_cmim w=36.5u l=36.5u
 * Single followers keep pk and ref near 0.5 V at ss_cold, so the bleed sinks
 * stay saturated at every corner. They are 1u long so that the pair matches
 * within the common-centroid group.
-XMpk  vdd gp pk  vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
-XMrf  vdd cm ref vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
+* Each follower is two 2u halves, placed ABBA in the layout.
+XMpk_a vdd gp pk  vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpk_b vdd gp pk  vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrf_a vdd cm ref vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrf_b vdd cm ref vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * hold capacitors, 2 pF each
 XChpk pk  vss cap_cmim w=36.5u l=36.5u

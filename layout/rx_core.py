@@ -59,14 +59,14 @@ DETECTOR = [
     # name       kind     w        l        ng  nets
     ("XRcm",     "rhigh", "0.5u",  "60u",   1,  "gp cm"),
     ("XCcm",     "cmim",  "36.5u", "36.5u", 1,  "cm vss"),
-    ("XMpk1",    "nmos",  "2u",    "1u",    1,  "vdd gp pkmid"),
-    ("XMpk2",    "nmos",  "2u",    "1u",    1,  "pkmid pkmid pk"),
-    ("XMrf1",    "nmos",  "2u",    "1u",    1,  "vdd cm refmid"),
-    ("XMrf2",    "nmos",  "2u",    "1u",    1,  "refmid refmid ref"),
+    ("XMpk_a",   "nmos",  "2u",    "1u",    1,  "vdd gp pk"),
+    ("XMpk_b",   "nmos",  "2u",    "1u",    1,  "vdd gp pk"),
+    ("XMrf_a",   "nmos",  "2u",    "1u",    1,  "vdd cm ref"),
+    ("XMrf_b",   "nmos",  "2u",    "1u",    1,  "vdd cm ref"),
     ("XChpk",    "cmim",  "36.5u", "36.5u", 1,  "pk vss"),
     ("XChrf",    "cmim",  "36.5u", "36.5u", 1,  "ref vss"),
-    ("XMbpk",    "nmos",  "0.3u",  "10u",   1,  "pk nbias vss"),
-    ("XMbrf",    "nmos",  "0.3u",  "10u",   1,  "ref nbias vss"),
+    ("XMbpk",    "nmos",  "0.3u",  "30u",   1,  "pk nbias vss"),
+    ("XMbrf",    "nmos",  "0.3u",  "30u",   1,  "ref nbias vss"),
     ("XMtinv_p", "pmos",  "1u",    "0.13u", 1,  "prech_n precharge vdd"),
     ("XMtinv_n", "nmos",  "0.5u",  "0.13u", 1,  "prech_n precharge vss"),
     ("XMtset",   "pmos",  "1u",    "0.13u", 1,  "timer prech_n vdd"),
@@ -81,31 +81,34 @@ DETECTOR = [
     ("XMapk",    "nmos",  "0.4u",  "3.3u",  1,  "apk nbias vss"),
     ("XMarf_s",  "nmos",  "0.5u",  "0.13u", 1,  "ref acquire arf"),
     ("XMarf",    "nmos",  "0.4u",  "3.3u",  1,  "arf nbias vss"),
-    ("XMfsink",  "nmos",  "0.5u",  "1u",    1,  "fdiode nbias vss"),
-    ("XMfdiode", "pmos",  "2u",    "1u",    1,  "fdiode fdiode vdd"),
-    ("XMftail",  "pmos",  "4u",    "1u",    2,  "ftail fdiode vdd"),
-    ("XMfa",     "pmos",  "4u",    "0.5u",  2,  "fa pk ftail"),
-    ("XRoff",    "rhigh", "0.5u",  "5u",    1,  "ftail fsrc"),
-    ("XMfb",     "pmos",  "4u",    "0.5u",  2,  "fout ref fsrc"),
-    ("XMfla",    "nmos",  "2u",    "1u",    1,  "fa fa vss"),
-    ("XMflb",    "nmos",  "2u",    "1u",    1,  "fout fa vss"),
+    ("XMftail",  "nmos",  "1u",    "1u",    1,  "ftail nbias vss"),
+    ("XMfa",     "nmos",  "8u",    "0.5u",  2,  "fa pk fsrc"),
+    ("XRoff",    "rppd",  "1u",    "46u",   1,  "fsrc ftail"),
+    ("XMfb",     "nmos",  "8u",    "0.5u",  2,  "vdd ref ftail"),
+    ("XMfla",    "pmos",  "8u",    "1u",    2,  "fa fa vdd"),
+    ("XMflb",    "pmos",  "8u",    "1u",    2,  "fout fa vdd"),
+    ("XMfhalf",  "nmos",  "0.5u",  "1u",    1,  "fout nbias vss"),
     ("XMfsw",    "nmos",  "0.5u",  "0.13u", 1,  "pk fout frel"),
     ("XMfrel",   "nmos",  "0.4u",  "1u",    1,  "frel nbias vss"),
     ("XMpre",    "nmos",  "1u",    "0.13u", 1,  "pk precharge ref"),
+    ("XMppk_s",  "nmos",  "0.5u",  "0.13u", 1,  "pk precharge ppk"),
+    ("XMppk",    "nmos",  "1u",    "1u",    1,  "ppk nbias vss"),
+    ("XMprf_s",  "nmos",  "0.5u",  "0.13u", 1,  "ref precharge prf"),
+    ("XMprf",    "nmos",  "1u",    "1u",    1,  "prf nbias vss"),
 ]
 
 # Each group is placed in this order between two dummies of its own size.
-# The follower stacks form ABBA. The sinks are one device each in the
+# The follower halves form ABBA. The sinks are one device each in the
 # schematic, so they can only sit side by side at the middle of their group.
 DETECTOR_MATCHED = [
-    ["XMpk1", "XMrf1", "XMrf2", "XMpk2"],
+    ["XMpk_a", "XMrf_a", "XMrf_b", "XMpk_b"],
     ["XMbpk", "XMbrf"],
 ]
 
 DETECTOR_TRACKS = [
-    "gp", "cm", "pkmid", "refmid", "pk", "ref", "precharge", "prech_n",
-    "timer", "tsink", "acquire_n", "acquire", "apk", "arf", "fdiode", "ftail",
-    "fa", "fsrc", "fout", "frel", "vdd",
+    "gp", "cm", "pk", "ref", "precharge", "prech_n", "timer", "tsink",
+    "acquire_n", "acquire", "apk", "arf", "ftail", "fa", "fsrc", "fout",
+    "frel", "ppk", "prf", "vdd",
 ]
 
 # ------------------------------------------------------------------------------
