@@ -132,3 +132,199 @@ half open, and the input stage stays clipped. The clipped signal reads small
 at the detector, so the peak loop asks for more gain, not less.
 Fix: not made yet. The trip point should follow the input stage's own limit,
 the cascode bias less one threshold, rather than a bare nMOS threshold.
+
+Gain control travelling for microseconds after a lit enable
+-----------------------------------------------------------
+
+Run: copies of the ``eye1m`` deck at the four corners with the inner nodes
+saved, judged at the decision of the limiting-amplifier model (the sign of
+``v(xla.outp) - v(xla.outn)``) over the last pattern (schematic).
+Seen: with the first cut ``vagc`` settled 5.2 to 5.6 us after ``en``. At tt
+the decision showed 13.0 % PWD and the pattern mean of ``out`` still moved
+22 mV over the last two patterns, and at ss_cold the eye at the decision was
+closed (63 errors) with a move of 44 mV.
+Cause: the overload path lifted ``vagc`` only after release, as a comparator,
+and the peak loop then travelled most of the range with a small error. Every
+move of ``tia_out`` after release reached ``out`` through the coupling
+network.
+Fix: the gain control now acquires during precharge, while the coupling of the
+gain stage is still shorted, and the peak loop only trims after release. The
+overload path senses the DC drop across the feedback, the low-passed
+difference of ``in`` and ``tia_out``, against a trip of about 64 mV set by a
+resistor and half the tail current of a pair. The drop is zero in the dark,
+56 to 69 mV in regulation at 1 mA p-p (105 mV at ss_cold, where ``vagc``
+sits at its ceiling), and several hundred mV once the input stage leaves its
+range, so the trip follows the input stage at every corner.
+The rectified excess enters the integrator at the threshold pair's node, which
+keeps both loops linear and gives them the same zero. A trip at the cascode
+bias less one threshold was not tried, because it would stop ``vagc`` at the
+edge of clipping, far below its final value. Precharge lasts 20 counts of
+the sequencer instead of 8, and ``ready`` stays at 32 (1.745 us after
+``en``), which leaves 0.62 us for the trim. The figures of the design as it
+stands are in the last section below.
+
+Fast release holding the peak low
+---------------------------------
+
+Run: copies of the ``eye1m`` deck at tt and ff_hot with ``pk``, ``ref`` and
+the comparator output saved (schematic).
+Seen: with single followers and nMOS comparator pairs, ``pk`` sat 56 mV below
+``ref`` at ff_hot, and the loop regulated ``out`` to 285 mV p-p, against about
+120 mV.
+Cause: the fast-release comparator had become an nMOS pair behind a pMOS
+mirror. Its output could fall only to the pair's tail, about 0.65 V at ff_hot,
+so the 2 uA release switch stayed on.
+Fix: the comparator's output is the mirrored current of the peak side against
+a sink of half the tail, so ``fout`` falls to ``vss`` below the trip. The trip
+was also raised to about 30 mV, twice the threshold.
+
+Peak and reference high at release
+----------------------------------
+
+Run: a copy of the ``eye1m`` deck at tt with ``pk`` and ``ref`` saved
+(schematic).
+Seen: at release both hold capacitors were about 60 mV above their level in
+regulation and drooped at 0.35 V/us, so the threshold pair pushed ``vagc``
+down for 0.5 us and the output level at ``ready`` was 94 mV from final.
+Cause: in power-down the followers charge both capacitors to near ``vdd``, and
+the bleed takes about a microsecond to bring them down.
+Fix: 5 uA sinks switched by precharge pull both below their level, so the
+followers charge them within a few bits of release.
+
+Second-order coupling network
+-----------------------------
+
+Run: copies of the ``eye1m`` deck at tt and ss_cold (schematic).
+Seen: with the reference capacitor of the pair returned to a 1 us low-pass of
+``tia_out`` and 1 us on each side, the decision showed 3 errors at tt, and at
+ss_cold the pattern mean of ``out`` rose from 730 mV to 933 mV over 5 us, with
+19 % PWD.
+Cause: the low-pass still lagged the move of ``tia_out`` made during precharge
+when the shorts opened, so its remainder reached the pair after release, and
+the second time constant doubles the droop of long runs for a given corner.
+Fix: not kept. The network stays first order at 0.5 us, with rppd bias
+resistors, because rhigh put the time constant at 0.8 us at ss_cold and
+0.36 us at ff_hot. Each precharge short has about 8 kohm in series (40 ns),
+so the capacitor holds the mean of ``tia_out`` over several bits when it
+opens. The network needs no rejection of slow moves once ``tia_out`` settles
+before release.
+
+Overload path as a pure integrator
+----------------------------------
+
+Run: copies of the ``eye1m`` deck at tt, ss_hot and ff_hot (schematic).
+Seen: with the overload current fed to the node between the integrating
+capacitor and Rzero, ``vagc`` overshot to 1.14 V during precharge at tt and
+settled 4.9 us after ``en``. With one third of Rzero left in its path, it
+overshot to 1.18 V at tt and 1.20 V at ff_hot, and settled 3.2 to 4.8 us after
+``en``.
+Cause: the 160 ns low-pass of the drop lags the integrator, and only the
+proportional part of the integrator, Rzero, answers the lag.
+Fix: the overload current enters at the threshold pair's node, through the
+whole of Rzero.
+
+Acquisition late at ss_cold
+---------------------------
+
+Run: copies of the ``eye1m`` deck at the four corners (schematic).
+Seen: with a 16-count precharge the output level at ``ready`` was 205 mV from
+final at ss_cold and 62 mV at ss_hot. With 20 counts and a 20 uA threshold
+pair it was still 76 mV at ss_cold.
+Cause: at ss_cold the shunt conducts in saturation and ``tia_out`` follows
+``vagc`` almost one to one. ``vagc`` reached its ceiling only at release, and
+the threshold pair, which pushes ``vagc`` down with ``pk`` equal to ``ref``
+during precharge, slowed the overload path.
+Fix: a 10 uA threshold pair, a 1:8 output of the overload path (40 uA at most)
+and a wide output device, so that ``vagc`` reaches its ceiling with little
+further travel of the first stage. The same run then gives 0.6 mV at ss_cold.
+
+Threshold and trip low at ff_hot
+--------------------------------
+
+Run: DC sweeps of agc_amp alone with ``pk - ref`` or the drop swept, ``ref``
+at the detector's operating point of each corner (hand decks, schematic), and
+a copy of the ``eye1m`` deck at ff_hot.
+Seen: with 4u mirrors the threshold read -0.1 mV at ff_hot against 13 to 15 mV
+elsewhere. With wider mirrors and a 2u/1u rectifier diode behind a 1:8 mirror
+it read 7.5 mV, the overload path balanced the threshold pair at a drop of
+29 mV, and the eye at 1 mA p-p closed at ff_hot (62 errors, 16 mV p-p at
+``out``).
+Cause: first the pair lost its saturation margin with ``pk`` near 0.87 V, and
+then the subthreshold current of the rectifier's 16u/1u output device at its
+idle level, at 85 C on the fast corner, outweighed the threshold pair's
+imbalance.
+Fix: 8u/1u mirrors and a 0.5u/2u diode with a 4u/2u output. The sweeps then
+give a threshold of 14.2 mV at ff_hot and 17.0 to 18.2 mV elsewhere, and a
+balance of the two paths during precharge at a drop of 65 to 89 mV.
+
+Ready count against the wake-up testbench
+-----------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml wake`` at the four corners
+(schematic).
+Seen: with ``ready`` at 35 counts the bench printed no figure, and at 33
+counts the dark case read 32.7 to 35.7 mV from final at every corner, while
+the lit case read 0.2 to 24.5 mV.
+Cause: the bench takes the final dark level in the clock period that ends
+3 us after ``ready``. From 33 counts on, that period reaches the step to 2 mA
+at 5.3 us, and from 35 counts it passes the end of the dark enable.
+Fix: ``ready`` stays at 32 counts (1.745 us after ``en``), with precharge
+released at 20. A longer count needs the later window of the dark case moved
+first.
+
+Slow trim at low and middle levels (open)
+-----------------------------------------
+
+Run: copies of the ``eye1m`` deck with the light at 10, 100 and 300 uA p-p
+present before ``en``, at tt, ss_cold and ss_hot (schematic).
+Seen: at 10 uA p-p ``vagc`` stays at ``vss`` until after ``ready`` and settles
+3.7 to 5.2 us after ``en``, although the output level at ``ready`` is within
+15 mV of final and the eye at the decision stays open. At 100 and 300 uA p-p
+``vagc`` is still 22 to 57 mV below its final value at ``ready``, and at tt
+the output level at ``ready`` is 20.6 to 22.1 mV from final (12.2 to 19.8 mV
+at ss_cold and ss_hot).
+Cause: at 10 uA p-p the drop across the feedback (about 44 mV) stays below the
+trip, so the peak loop alone lifts ``vagc`` through the range where the shunt
+is still off, with an error of a few mV. At the middle levels the two paths
+balance during precharge at a drop well above the regulated one, and the peak
+loop trims the rest with an error of a few mV. A threshold pair of twice the current
+(20 uA) gave 21.1 mV at 1 mA p-p and 38.5 mV at 100 uA p-p at tt, and was not
+kept.
+Fix: not made yet.
+
+Gain control after the redesign (figures)
+-----------------------------------------
+
+The table gives the figures of the design as committed at 1 mA p-p present
+before ``en``. PWD and drift come from ``signoff sim signoff/savanna_rx.toml
+eye1m --corner X``. The decision, the move of the output level and the lit
+output level at ``ready`` (pattern means at ``ready`` and 3 us later) come
+from copies of the ``eye1m`` deck with the limiting amplifier's reference
+started at the enabled dark level of ``out``. Every figure is from the
+schematic.
+
+========  ========  ==========  =========  ========  ========  ==========
+Corner    PWD (%)   PWD at      Drift (%)  Move of   Lit at    ``vagc``
+                    decision                ``out``   ready     settled
+                    (%)                     (mV)      (mV)      (us)
+========  ========  ==========  =========  ========  ========  ==========
+tt        6.13      2.74        0.003      0.36      15.8      1.29
+ss_cold   5.92      5.77        0.0001     0.00      1.5       0.82
+ss_hot    3.58      1.01        0.087      0.49      3.9       2.08
+ff_hot    7.85      4.23        0.001      0.05      2.2       1.26
+========  ========  ==========  =========  ========  ========  ==========
+
+``signoff sim ... wake`` gives 1.745 us at every corner and a ready error of
+3.95 mV (tt), 2.71 mV (ss_cold) and 0.74 mV (ss_hot). At ff_hot it reads
+0.30 mV, which the sign-off tool leaves unmeasured because the figure looks
+too small to be in mV. ``func``, ``ac``, ``noise`` (18.2 to 26.3 nA), ``loop``
+(51.7 deg or more), ``power`` (4.24 mW), ``pd`` (2.71 uA) and ``offset``
+(sigma 4.75 mV) are met. ``eye2m`` is met at ss_cold (6.9 %) and ss_hot
+(4.7 %) and closed at tt (19 errors) and ff_hot (28 errors). At 2 mA p-p the
+drop in regulation lies above the trip, so the overload path compresses
+further than the peak loop asks. The highest V(in) at a lit enable with 2 mA
+p-p is 1.85 V at tt and 2.05 V at ss_cold and ss_hot (1.83 V with the first
+cut at tt), set by the input clamps, which were not changed. At 5 uA p-p
+``vagc`` stays below 20 mV at tt, ss_hot and ff_hot, but at ss_cold it starts
+to rise 2.4 us after ``en`` and reaches 0.2 V at 3.3 us, without errors. These
+three items are open.

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 * The pair is nMOS because the single followers put pk and ref between about
-* 0.5 V (ss_cold) and 0.87 V (ff_hot), above the range of a pMOS pair. The
+* 0.53 V (ss_cold) and 0.86 V (ff_hot), above the range of a pMOS pair. The
 * threshold is the drop across Rthr at half the tail, so the pair balances with
 * pk above ref by about 17 mV.
 * 10 uA tail, the 2u/1u unit of nbias
@@ -28,9 +28,8 @@ XMlb    stage1 mirror vdd    vdd  sg13_lv_pmos w=8u  l=1u   ng=2 ad=1.36p as=2.7
 * Output stage and integrator
 * ------------------------------------------------------------------------------
 
-* pMOS output at half the mirror's current density. It is wide for its 10 uA
-* so that vagc reaches its ceiling with little further travel of stage1 at
-* ss_cold, and the first stage's gain keeps the offset this adds below 1 mV.
+* pMOS output at half the mirror's current density, wide for its 10 uA so that
+* vagc reaches its ceiling with little further travel of stage1 at ss_cold
 XMout  vagc   stage1 vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ad=5.44p as=6.8p pd=2.72u ps=11.4u
 * 10 uA sink
 XMsrc  vagc   nbias  vss vss sg13_lv_nmos w=2u  l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -48,10 +47,11 @@ XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 * bounded current from stage1 only while the drop is above the trip. The drop
 * is zero in the dark and 56 to 69 mV in regulation at 1 mA p-p (105 mV at
 * ss_cold, where vagc sits at its ceiling), and it grows to several hundred mV
-* once the input stage leaves its range, because in stays at the Vgs of M1. The path therefore acquires vagc during precharge,
-* while the coupling of the gain stage is still shorted, and the threshold pair
-* only trims after release. During precharge the pair pushes vagc down with pk
-* equal to ref, so the two settle where the drop is 65 to 89 mV.
+* once the input stage leaves its range, because in stays at the Vgs of M1.
+* The path therefore acquires vagc during precharge, while the coupling of the
+* gain stage is still shorted, and the threshold pair only trims after release.
+* During precharge the pair pushes vagc down with pk equal to ref, so the two
+* settle where the drop is 65 to 89 mV.
 
 * drop low-pass, 80 kohm and 2 pF for 160 ns, longer than a run of seven bits
 XRlpin  in      in_lp  vss  rppd w=0.5u l=158u b=0
