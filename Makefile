@@ -115,19 +115,25 @@ clean:
 # ------------------------------------------------------------------------------
 
 OUTSIDE := benches/outside_ci.toml
-LEVELS  ?= 10e-6 46e-6 215e-6
-CORNER  ?= tt
+LEVELS  ?= 10e-6 100e-6 300e-6 2e-3
 CORNERS := tt ss_cold ss_hot ff_hot
 AGC_DIR := build/agc
 
-# Each level regenerates build/stim/light_level, so the runs go one at a time.
+# Each level regenerates build/stim/light_level, so the levels go one at a
+# time and the corners of one level run side by side.
 agc-levels: build
+	@rm -rf $(AGC_DIR)/levels; mkdir -p $(AGC_DIR)/levels
 	@for level in $(LEVELS); do \
 	    $(PYTHON) tools/prbs.py --name light_level --ipp $$level --patterns 8 \
 	        --spice $(STIM)/light_level.spice --bits $(STIM)/light_level.json || exit 1; \
-	    echo "== $$level A p-p at $(CORNER)"; \
-	    $(SIGNOFF) sim $(OUTSIDE) eyelevel --corner $(CORNER) \
-	        --out $(AGC_DIR)/levels | grep '^eyelevel' || exit 1; \
+	    for corner in $(CORNERS); do \
+	        $(SIGNOFF) sim $(OUTSIDE) eyelevel --corner $$corner \
+	            --out $(AGC_DIR)/levels/$$level/$$corner > $(AGC_DIR)/levels/$$level.$$corner.log 2>&1 & \
+	    done; wait; \
+	    for corner in $(CORNERS); do \
+	        echo "== $$level A p-p at $$corner"; \
+	        grep '^eyelevel' $(AGC_DIR)/levels/$$level.$$corner.log || exit 1; \
+	    done; \
 	done
 
 agc-threshold:

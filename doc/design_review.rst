@@ -189,10 +189,45 @@ their own.
      - An offset across the coupling capacitors moved ``gp`` against the
        common mode, and the loop crept for several us.
      - ``eye1m`` and ``eye2m`` at every corner.
-   * - agc_amp has an nMOS output stage at the mirror's current density.
-     - The threshold varied from 6.9 mV to 23.8 mV over the corners, and the
-       1 mA eye closed at ff_hot.
-     - ``eye1m`` at every corner.
+   * - agc_amp has an nMOS threshold pair and a pMOS output stage. The
+       first cut's nMOS output stage is gone with the stacked followers.
+     - The single followers put ``pk`` and ``ref`` at 0.53 to 0.86 V, above
+       the range of a pMOS pair.
+     - ``eye1m`` at every corner; ``detthr`` (threshold and its sigma over
+       30 samples at tt).
+   * - The overload path is a linear transconductor on the low-passed drop
+       across the feedback (``in`` less ``tia_out``) with a 64 mV trip, and
+       its rectified current enters the integrator beside the threshold
+       pair. It acts during precharge, which now lasts 20 counts instead
+       of 8.
+     - The bare-nMOS comparator tripped at 0.15 V to 0.33 V of ``tia_out``
+       over the corners, rang inside the integrating loop and let ``vagc``
+       travel for 5 us after enable (D1).
+     - ``eye1m``, ``eye2m``, ``wake`` and ``agcstep`` at every corner.
+   * - The detector followers are single nMOS devices, each split in two
+       halves placed ABBA, on 100 nA matched sinks. Precharge pulls both
+       hold capacitors below their level.
+     - Stacked followers ran near ground at ss_cold, and the hold capacitors
+       started 60 mV high at release.
+     - ``eye1m`` and ``wake`` at ss_cold; ``detthr``.
+   * - The coupling bias resistors of the gain stage are rppd, and each
+       precharge short has 8 kohm in series.
+     - rhigh spread the coupling time constant from 0.36 us to 0.8 us over
+       the corners, and a short opening on one bit left that bit's level on
+       the capacitor.
+     - ``eye1m`` and ``noise`` at every corner.
+   * - ``out`` is held at 0.762 of ``vdd`` in power-down by a 3 Mohm rhigh
+       divider, and ``buf`` is pulled to ``vdd``.
+     - ``out`` floated in power-down, so every enable was a step into the
+       limiting amplifier (D2).
+     - ``pd`` prints the power-down level beside the enabled dark level.
+   * - The simulator options carry a 1e12 ohm shunt on every node.
+     - At ss_cold the power-down operating point did not converge and fell
+       back to a transient start, with the hold nodes of the detector set by
+       leakage below 1 pA. The shunt is a convergence aid of the benches,
+       not a device of the macro, and stays until those nodes get a defined
+       level of their own.
+     - ``run.log`` of every bench.
    * - The input load resistor has a pMOS switch that opens in power-down.
      - RL and Rf drew 134 uA from ``vdd`` into the clamped input.
      - ``pd`` at ff_hot.
@@ -201,10 +236,9 @@ their own.
 ============================
 
 The first cut was reviewed from the waveforms of a whole run. The table
-lists the findings that concern the benches and the output stage, how they
-are answered, and the run that covers each. The findings on the gain control
-and the sequencer (D1, D3 and D4) are answered in the gain-control and
-sequencer designs.
+lists each finding, how it is answered, and the run that covers it. D3 and
+D4 concern the sequencer, whose reset and clock gating are not built yet,
+and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +251,17 @@ sequencer designs.
      - Covering run
      - Exists
    * - D1
+     - The level of ``tia_out`` moves with ``vagc``, which travels for 4 to
+       6 us after enable, and the coupling network turns that into a wander
+       of the output DC level.
+     - serious
+     - The gain control acquires during precharge through a linear overload
+       path on the drop across the feedback, while the coupling is still
+       shorted, and the peak loop only trims after release (section 3).
+     - ``eye1m``, ``wake`` and ``agcstep`` at every corner; ``make
+       agc-levels`` at 10, 100 and 300 uA and 2 mA outside CI.
+     - yes
+   * - D1 (decision)
      - The eye rows re-centre on each waveform and miss the wander of the
        output DC level.
      - serious
@@ -247,13 +292,14 @@ sequencer designs.
      - ``wake`` at every corner.
      - yes
    * - D6
-     - ``ac``, ``loop`` and ``agc_threshold`` read at the wrong place.
+     - ``ac``, ``loop`` and the threshold bench read at the wrong place.
      - moderate
      - The bandwidth is read 3 dB below the peak between 1 MHz and 100 MHz.
-       The loop grid ends at ``vdd`` - 4 mV. The threshold bench takes
-       ``pk``, ``ref`` and ``tia_out`` from a dark operating point of the
-       whole macro.
-     - ``ac`` and ``loop`` at every corner, ``make agc-threshold``;
+       The loop grid ends at ``vdd`` - 4 mV. The threshold bench ``detthr``
+       runs on the whole macro in the dark: it reads the follower offset at
+       the operating point, then forces ``pk`` and finds the trip of
+       ``vagc``.
+     - ``ac``, ``loop`` and ``detthr`` at every corner;
        ``tests/test_loop.py``.
      - yes
    * - D7
@@ -271,3 +317,18 @@ sequencer designs.
        sample by ``offset_vagc_dark``.
      - ``offset`` over its 30 samples.
      - yes
+   * - D3
+     - The sequencer clears only on ``en`` falling, so with ``en`` high at
+       power-up its outputs are unknown and its count can wrap.
+     - moderate
+     - Not made yet. It belongs with the sequencer's testbench and reset
+       test.
+     - Reset test in Icarus and the sequencer's testbench.
+     - no
+   * - D4
+     - The sequencer's clock keeps running in power-down.
+     - moderate
+     - Not made yet. The clock is to be gated by ``en`` through the kit's
+       clock-gate cell, and ``pd`` is to count the synthesised sequencer.
+     - ``pd`` with the synthesised sequencer.
+     - no
