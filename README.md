@@ -128,12 +128,15 @@ PCell library. `signoff run signoff/rx_core.toml` checks the drawn core alone
 (DRC, LVS and its bandwidth row), and `make layout-image` redraws
 `doc/img/rx_core_layout.png` from the GDS.
 
-`make agc-levels` runs the 1 mA eye bench at lower levels (10, 46 and
-215 uA p-p by default) at one corner, outside CI, to check that the gain
-control settles there too. `make agc-threshold` sweeps the gain-control
-amplifier alone at the four corners, with `pk`, `ref` and `tia_out` at the
-levels of a dark operating point of the macro, and prints its threshold. Both use
-`benches/outside_ci.toml`, which CI does not run.
+`make agc-levels` runs the eye bench at 10 uA, 100 uA, 300 uA and 2 mA p-p
+at the four corners, outside CI, to check that the gain control settles
+there too. `make agc-threshold` runs the detector threshold bench `detthr`
+at the four corners. `make crossings` runs ac, noise, func, eye1m and wake
+at the four crossings of the ranges (fast and hot at 1.14 V with fast and
+with slow passives, slow and cold at 1.14 V with fast passives, slow and
+cold at 1.26 V with slow passives), and `make core-dc` sweeps the core's
+photocurrent from 86 uA to 1.086 mA with `vagc` 60 mV below `vdd`. These
+targets use `benches/outside_ci.toml`, which CI does not run.
 
 `make plots` draws the datasheet's plots in `doc/img` from the wave files of
 the last whole `signoff run`, with matplotlib in its own virtual environment.
