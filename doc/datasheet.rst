@@ -15,8 +15,12 @@ clocked at 19.44 MHz powers the macro up and raises ``ready`` after 32 clocks.
 
 Every figure in sections 3 to 5 comes from the schematic with estimated wire
 loads, in the whole run ``signoff run signoff/savanna_rx.toml`` of 2026-12-23
-on the design as committed before rx_core was drawn. Section 6 gives the
-drawn core and its figures from the extracted layout.
+on the first cut, before the gain control was redesigned and before rx_core
+was drawn, so they describe that first cut. The figures of the committed
+design, with the gain control that acquires during precharge and the
+extracted core, are in section 3 of the README, from a whole run on the
+same day. Section 6 gives the drawn core and its figures from the extracted
+layout.
 
 The eye figures of that run were taken on ``out`` re-centred on each
 waveform. The benches now judge at the limiting-amplifier model's own

@@ -50,56 +50,42 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml`, run on 2026-12-23 on the
-design as committed with this table, before rx_core was drawn. Every figure
-comes from the schematic with estimated wire loads, and the model rows are not
-measured. The drawn core's own figures, from its extracted layout, are in
-section 6 of the datasheet.
+design as committed with this table. rx_core is simulated from its extracted
+layout (capacitance only), and every other block from its schematic with
+estimated wire loads. Errors and PWD are taken at the limiting-amplifier
+model's own decision.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 79.9 dBohm | ff_hot | met |
-| -3 dB bandwidth | >= 100 MHz | 275 MHz | ss_hot | met |
-| Input noise, 10 kHz to 117 MHz | <= 80 nA | 26.5 nA | ff_hot | met |
-| PWD at 1 mA p-p | <= 15 % UI | 5.0 % | ss_cold | met |
-| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.55 mV | tt | met |
-| Supply power | <= 10 mW | 4.27 mW | tt | met |
+| Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 80.1 dBohm | ff_hot | met |
+| -3 dB bandwidth, from the midband level | >= 100 MHz | 185 MHz | ss_hot | met |
+| Input noise, 10 kHz to 117 MHz | <= 80 nA | 25.8 nA | ff_hot | met |
+| PWD at 1 mA p-p | <= 15 % UI | 6.24 % | ss_cold | met |
+| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.15 mV | tt | met |
+| Supply power | <= 10 mW | 4.24 mW | tt | met |
 | Wake-up, en to ready | <= 2 us | 1.745 us | ss_cold | met |
-| Output level at ready, from final | <= 20 mV | 127.5 mV | ss_cold | missed (lit case) |
-| Bit errors at 5 uA p-p, tt | 0 | 0 | tt | met |
+| Output level at ready, from final | <= 20 mV | 20.1 mV | tt (lit) | missed, 2.2 to 5.1 mV elsewhere |
 | Bit errors at 5 uA p-p | 0 | 0 | every corner | met |
-| Phase margin, gain control idle | >= 45 deg | 68.5 deg | ss_cold, -40 C | met |
-| Phase margin, over the grid | >= 45 deg | 51.4 deg | ss_cold, -40 C | met |
-| Gain-control drift, last two patterns | <= 2 % | 3.60 % | ss_hot | missed |
-| PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | ff_hot | missed, 1.6 % to 6.2 % elsewhere |
-| Power-down current, ff_hot (stretch) | <= 5 uA | 3.24 uA | ff_hot | met |
-| Input capacitance of the core | reported | 314 fF to 329 fF | | measured |
+| Phase margin, gain control idle | >= 45 deg | 81.1 deg | ss_cold, -40 C | met |
+| Phase margin, over the grid | >= 45 deg | 51.3 deg | ss_cold, -40 C | met |
+| Gain-control drift, last two patterns | <= 2 % | 0.086 % | ss_hot | met |
+| Output level drift at 1 mA, last two patterns | <= 20 mV | 0.51 mV | ss_hot | met |
+| PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | tt, ff_hot | missed, 5.98 % and 6.76 % at ss_hot and ss_cold |
+| Power-down current, ff_hot (stretch) | <= 5 uA | 3.28 uA | ff_hot | met |
+| Input capacitance of the core | reported | 392 fF to 400 fF | | measured, extracted |
+| Detector threshold, sigma of 30 samples | reported | 2.71 mV | tt | measured |
+| vagc on a 6 dB light step, overshoot and settling | reported | 44 %, 2.29 us | | measured |
 | Model agreement, sensitivity, dynamic range | | | | not built |
 | Sequencer bench, reset test, flow | | | | not built |
 
-Since that run, `func`, `eye1m` and `eye2m` judge errors and PWD at the
-limiting-amplifier model's own decision, its differential output sliced at
-0 V, with the model's reference starting from the power-down level of `out`.
-`wake` has 1 mA p-p PRBS7 present at the lit enable, and `out` is held in
-power-down. These benches were run one corner at a time with `signoff sim`,
-not in a whole `signoff run`, on the schematic. The table gives what was run.
+`signoff run signoff/rx_core.toml` ends SIGNOFF PASS on the same commit: DRC
+clean, LVS matched, 42,039 um2, and the core bandwidth from the photodiode
+current to `tia_out` met at the four corners on the extracted netlist.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| -3 dB bandwidth, from the midband peak | >= 100 MHz | 305 MHz | 301 MHz | 270 MHz | 297 MHz |
-| Bit errors at 5 uA p-p, at the decision | 0 | 0 | 0 | 0 | 0 |
-| PWD at 1 mA p-p, at the decision | <= 15 % UI | closed, 40 errors | 5.2 % | 2.0 % | 10.6 % |
-| Output drift at 1 mA, last two patterns | <= 20 mV | 20.3 mV | 42.6 mV | 28.7 mV | 18.9 mV |
-| Gain-control drift at 1 mA | <= 2 % | 1.76 % | 1.27 % | 2.62 % | 0.27 % |
-| PWD at 2 mA p-p, at the decision (stretch) | <= 15 % UI | closed, 32 errors | 9.4 % | 1.6 % | closed, 4 errors |
-| Output drift at 2 mA (stretch) | <= 20 mV | 16.4 mV | 28.7 mV | 31.2 mV | 0.0 mV |
-| Highest V(in) at 2 mA p-p | reported | 1802 mV | 2054 mV | 2069 mV | 1718 mV |
-| Output level at ready, lit, from 3 us later | <= 20 mV | 43.8 mV | 43.7 mV | 6.0 mV | 14.4 mV |
-| `out` in power-down less its enabled dark level | reported | -16.6 mV | -7.7 mV | +19.7 mV | -2.8 mV |
-| Power-down current | <= 5 uA at ff_hot | 0.47 uA | 0.26 uA | 0.56 uA | 3.80 uA |
-| Phase margin over the grid, vagc to vdd - 4 mV | >= 45 deg | 53.2 deg | 51.4 deg | not run | 53.7 deg |
-| Dark vagc, highest of 30 samples | <= 200 mV | 19.7 mV | | | |
-
-The phase margin is the least over -40, 27 and 85 C at each corner. Rows
+The light-step figures need care. At 10 uA and 100 uA p-p the gain control
+has not settled before the step (it is still 216 to 524 mV from its level
+one pattern earlier), so those overshoots describe a loop still trimming.
+At 1 mA p-p the step gives 9.8 % overshoot and 0.25 us settling at tt. Rows
 that are not met, and parts not built yet, are listed in `signoff/pending`,
 which CI prints on every run.
 
@@ -165,10 +151,14 @@ user and system time of the run and its simulator together.
 | func | 5 uA p-p eye after wake-up | 58 |
 | eye1m | 1 mA p-p eye from enable | 126 |
 | eye2m | 2 mA p-p eye from enable | 128 |
+| agcstep | three macros, 6 dB light steps | 330 |
+| detthr | detector threshold, 30 mismatch samples, tt only | 43 |
 
-A whole `signoff run` simulates every bench at four corners, offset and pd
-at one corner each, about 33 CPU minutes in all, so it stays within 30
-minutes on 8 cores.
+These per-bench times were taken on the first cut; agcstep and detthr on
+the committed design. A whole `signoff run signoff/savanna_rx.toml` on the
+committed design, with the planted fault, took 22 minutes of wall time and
+112 CPU minutes on 8 cores, so it stays within 30 minutes there. The
+bandwidth and noise benches now simulate the extracted core.
 
 `signoff run signoff/rx_core.toml` takes 22 to 26 CPU seconds, with DRC, LVS, the
 core bench at four corners and the planted fault.
