@@ -202,8 +202,13 @@ vss         ground and substrate            1.5
 6.4 Verification
 ----------------
 
-The core is checked by ``signoff run signoff/rx_core.toml``, which gave the
-results below on the committed script.
+The core is checked by ``signoff run signoff/rx_core.toml``. The tables of
+this section and the next were taken on the first drawing, which held the
+first-cut detector with stacked followers. The detector was then redrawn
+with its split followers placed ABBA, and the same run on the committed
+script ends SIGNOFF PASS (DRC clean, LVS matched, core bandwidth met at the
+four corners, the planted fault caught) with an area of 42,039 um2 (396 by
+106 um). Its other figures were not copied into these tables.
 
 ================================  ==============================================
 Check                             Result
