@@ -93,8 +93,9 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - moderate
      - Fast-release bleed while ``pk - ref`` exceeds about twice the
        threshold, and a faster bleed for 0.9 us after precharge. Coupling of
-       5 pF and 0.5 us, with its noise in the budget. The threshold is 23 to
-       25 mV at ``pk - ref`` at every corner (``make agc-threshold``,
+       5 pF and 0.5 us, with its noise in the budget. The detector's
+       threshold referred to ``gp`` is 17.2 mV at tt, with a sigma of
+       2.71 mV over 30 mismatch samples (``detthr`` in the whole run,
        schematic).
      - ``eye1m`` prints the settling time of ``vagc``; ``noise`` at every
        corner.
