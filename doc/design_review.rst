@@ -94,9 +94,9 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - Fast-release bleed while ``pk - ref`` exceeds about twice the
        threshold, and a faster bleed for 0.9 us after precharge. Coupling of
        5 pF and 0.5 us, with its noise in the budget. The detector's
-       threshold referred to ``gp`` is 17.2 mV at tt, with a sigma of
-       2.71 mV over 30 mismatch samples (``detthr`` in the whole run,
-       schematic).
+       threshold referred to ``gp`` is 17.2 mV at tt (``signoff sim ...
+       detthr --corner tt --schematic``), with a sigma of 2.71 mV over 30
+       mismatch samples in the whole run.
      - ``eye1m`` prints the settling time of ``vagc``; ``noise`` at every
        corner.
      - yes
