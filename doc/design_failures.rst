@@ -400,8 +400,11 @@ Cause: the bench takes the final dark level in the clock period that ends
 3 us after ``ready``. From 33 counts on, that period reaches the step to 2 mA
 at 5.3 us, and from 35 counts it passes the end of the dark enable.
 Fix: ``ready`` stays at 32 counts (1.745 us after ``en``), with precharge
-released at 20. A longer count needs the later window of the dark case moved
-first.
+released at 20. The wake bench was later re-timed so that a wake-up of up
+to 2 us fits its windows. With that bench, 35 counts gave 20.2 mV for the lit
+case at tt against 19.4 mV at 32 counts (``signoff sim
+signoff/savanna_rx.toml wake --corner tt --schematic``), so the longer count
+does not help and 32 is kept.
 
 Slow trim at low and middle levels (open)
 -----------------------------------------

@@ -2,7 +2,7 @@
 * agc_amp.spice  threshold integrator and overload path for vagc
 * ------------------------------------------------------------------------------
 
-.subckt agc_amp pk ref in tia_out vagc en_bias pbias nbias vdd vss
+.subckt agc_amp pk ref in tia_out vagc en_bias nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Threshold pair

@@ -18,7 +18,7 @@ Xbias    ibias en_bias nbias pbias vdd vss bias_gen
 Xcore    in tia_out vagc gp pk ref en_bias precharge pbias nbias vdd vss rx_core
 
 * gain control amplifier
-Xagc     pk ref in tia_out vagc en_bias pbias nbias vdd vss agc_amp
+Xagc     pk ref in tia_out vagc en_bias nbias vdd vss agc_amp
 
 * signal path
 Xgain    tia_out gp gn precharge nbias vdd vss gain_stage
