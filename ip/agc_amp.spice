@@ -43,7 +43,7 @@ XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 * ------------------------------------------------------------------------------
 
 * The path compares the DC drop across the feedback, the low-passed difference
-* of in and tia_out, with a trip of about 64 mV set by Rtrip, and sinks a
+* of in and tia_out, with a trip of about 56 mV set by Rtrip, and sinks a
 * bounded current from stage1 only while the drop is above the trip. The drop
 * is zero in the dark and 56 to 69 mV in regulation at 1 mA p-p (105 mV at
 * ss_cold, where vagc sits at its ceiling), and it grows to several hundred mV
@@ -51,7 +51,9 @@ XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 * The path therefore acquires vagc during precharge, while the coupling of the
 * gain stage is still shorted, and the threshold pair only trims after release.
 * During precharge the pair pushes vagc down with pk equal to ref, so the two
-* settle where the drop is 65 to 89 mV.
+* settle at a drop above the trip. The trip sits at the low end of the
+* regulated drop, because a 64 mV trip left vagc short of its final value at
+* release and the output level 20.1 mV from final at ready at tt.
 
 * drop low-pass, 80 kohm and 2 pF for 160 ns, longer than a run of seven bits
 XRlpin  in      in_lp  vss  rppd w=0.5u l=158u b=0
@@ -60,11 +62,11 @@ XRlp    tia_out tia_lp vss  rppd w=0.5u l=158u b=0
 XClp    tia_lp  vss    cap_cmim w=36.5u l=36.5u
 
 * trip pair, 10 uA tail
-* Rtrip of about 12.7 kohm puts the balance at 64 mV of drop. in sits 0.4 to
+* Rtrip of about 11.1 kohm puts the balance at 56 mV of drop. in sits 0.4 to
 * 0.6 V above vss, which leaves the tail 0.18 V at ss_cold in regulation.
 XMotail otail   nbias  vss   vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMoa    oa      in_lp  osrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
-XRtrip  osrc    otail  vss   rppd w=1u l=49u b=0
+XRtrip  osrc    otail  vss   rppd w=1u l=43u b=0
 XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
 
 * rectifier
