@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/savanna_rx.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise loop cin offset power pd wake func eye1m eye2m
+BENCHES  := ac noise loop cin offset power pd wake func eye10u eye100u eye300u eye1m eye2m
 STIM     := build/stim
 RTL      := build/rtl
 GDS      := build/gds
@@ -24,6 +24,7 @@ build: stim rtl layout
 # ------------------------------------------------------------------------------
 
 stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice \
+      $(STIM)/light_10ua.spice $(STIM)/light_100ua.spice $(STIM)/light_300ua.spice \
       $(STIM)/light_wake.spice \
       $(STIM)/light_step_10u.spice $(STIM)/light_step_100u.spice $(STIM)/light_step_1m.spice
 
@@ -41,6 +42,12 @@ $(STIM)/light_2ma.spice: tools/prbs.py
 	@mkdir -p $(STIM)
 	$(PYTHON) tools/prbs.py --name light_2ma --ipp 2e-3 --patterns 8 \
 	    --spice $@ --bits $(STIM)/light_2ma.json
+
+# middle levels of the gain control, eight patterns each
+$(STIM)/light_%ua.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_$*ua --ipp $*e-6 --patterns 8 \
+	    --spice $@ --bits $(STIM)/light_$*ua.json
 
 # dark until the lit power-down of the wake bench, 1 mA p-p from there on
 $(STIM)/light_wake.spice: tools/prbs.py

@@ -406,6 +406,48 @@ case at tt against 19.4 mV at 32 counts (``signoff sim
 signoff/savanna_rx.toml wake --corner tt --schematic``), so the longer count
 does not help and 32 is kept.
 
+Output level at ready at tt
+---------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml wake --corner tt`` on copies of
+the design with one value changed, then ``wake`` at the other corners and
+``eye1m`` at the four corners for the values kept or nearly kept (extracted
+core, other blocks schematic).
+Seen: the lit case of ``wake`` (1 mA p-p PRBS7 present before ``en``) read
+20.145 mV from final at ``ready`` at tt against 20 mV, with ``out`` 912 mV at
+``ready`` and 932 mV 3 us later. The other corners read 2.2 to 5.1 mV.
+Cause: at release ``vagc`` was still short of the value that the peak loop
+settles at, so the trim after release moved ``tia_out``, and the coupling
+network passed that move to ``out`` with its 0.5 us time constant.
+Attempts (figure of the lit case at tt):
+
+=====================================================  ============
+Change                                                 Lit (mV)
+=====================================================  ============
+none (trip 64 mV, threshold 17 mV, release at 20)      20.145
+``ready`` at 35 counts                                 20.2
+threshold of 26 mV (Rthr 19.5 um long)                 20.67
+precharge released at 22 counts                        19.52
+trip of 60 mV (Rtrip 46 um long)                       18.30
+trip of 56 mV (Rtrip 43 um long)                       16.44
+trip of 49 mV (Rtrip 38 um long)                       12.92
+=====================================================  ============
+
+A lower trip lets the overload path bring ``vagc`` nearer its final value
+during precharge, but the drop in regulation at 1 mA p-p lies between 56 and
+69 mV, so the path also joins the regulation and compresses the output. With
+the 49 mV trip the 1 mA eye at tt closed at the decision (2 errors, 73.6 mV
+p-p at ``out``).
+Fix: the 56 mV trip is kept. ``wake`` then reads 16.44 mV at tt, 2.53 mV at
+ss_cold, 1.09 mV at ss_hot and 3.56 mV at ff_hot, and ``eye1m`` gives PWD at
+the decision of 1.52 % (tt), 6.22 % (ss_cold), 4.76 % (ss_hot) and 5.18 %
+(ff_hot), against 0.28 %, 6.22 %, 3.73 % and 3.83 % with the 64 mV trip. The
+output swing at 1 mA p-p is 76 mV at tt and 54 mV at ff_hot, against 77 mV
+and 60 mV before. The re-centred figures, sliced at the middle of the 5th
+and 95th percentiles of ``out``, now show one error at tt and at ff_hot,
+while the decision of the limiting-amplifier model has none. The 60 mV trip
+kept that re-centred eye open (0.81 UI at tt) at 18.30 mV.
+
 Slow trim at low and middle levels (open)
 -----------------------------------------
 
@@ -462,3 +504,31 @@ cut at tt), set by the input clamps, which were not changed. At 5 uA p-p
 ``vagc`` stays below 20 mV at tt, ss_hot and ff_hot, but at ss_cold it starts
 to rise 2.4 us after ``en`` and reaches 0.2 V at 3.3 us, without errors. These
 three items are open.
+
+Output step at enable at the crossings (open)
+---------------------------------------------
+
+Run: ``make crossings`` on the committed design, then ``signoff sim
+benches/outside_ci.toml pd --corner X`` at the four crossings (extracted
+core, other blocks schematic).
+Seen: at ff 1.14 V 85 C with slow passives (``ff_lv_hot_wcs``) ``func``
+read 67 errors at the decision and ``eye1m`` 3 errors, and at ss 1.14 V
+-40 C with fast passives (``ss_cold_bcs``) ``func`` read 47 errors. The
+re-centred figures of the same runs have no errors (0.98 UI at 5 uA p-p).
+``pd`` gives ``out`` in power-down 67.4 mV above its enabled dark level at
+``ff_lv_hot_wcs`` and 55.1 mV below it at ``ss_cold_bcs`` (10.8 mV and
+-21.1 mV at the other two crossings).
+Cause: the enabled dark level of ``out`` is ``vdd`` less the drop across the
+gain-stage load, an rppd resistor carrying a share of the bench's fixed
+``ibias``, less the nMOS follower's gate-source voltage, plus the pMOS
+follower's. The resistor corner alone moves the drop by about 45 mV each
+way, so the level runs from 0.72 to 0.81 of ``vdd`` at the crossings, while
+the power-down divider holds a fixed 0.762 of ``vdd``. The limiting
+amplifier's reference starts from the power-down level and follows ``out``
+with 4 us, so the last pattern of ``func``, 3.2 us after ``en``, is still
+sliced off centre.
+Fix: not made yet. Because ``ibias`` keeps flowing into its diode in
+power-down, a small mirror of it could carry a replica of the load drop on
+an rppd resistor in power-down, so that the held level follows the
+resistor corner as the enabled level does. That costs about 0.5 uA of the
+power-down current.

@@ -157,18 +157,17 @@ smallest bench that shows it.
      - The gain-control loop is an integrator behind a slow detector, so it
        may hunt below 1 mA, where no row looks.
      - serious
-     - Not closed. The creep at 1 mA came from the detector reference, which
-       is now the mean of ``gp``. ``make agc-levels`` runs the eye bench at
-       10, 46 and 215 uA p-p at one corner outside CI. At tt (schematic) it gave no
-       errors and an eye of 0.9 UI at each level, with a drift over the last
-       two patterns of 4.2 % at 10 uA (``vagc`` still rising at 0.2 V),
-       1.1 % at 46 uA and 2.0 % at 215 uA. The loop settles slowly there but
-       was not seen to hunt. Other corners were not run. Judged at the
-       amplifier's decision, the same runs give 0, 0 and 5 errors, with the
-       eye closed at 215 uA (design notes, "Eye at the amplifier's decision
-       below 1 mA").
-     - ``model`` transients at 10, 46, 215 and 1000 uA at every corner.
-     - ``make agc-levels`` yes; model no
+     - The creep at 1 mA came from the detector reference, which is now the
+       mean of ``gp``. ``make agc-levels`` on the committed design runs 10 uA,
+       100 uA, 300 uA and 2 mA p-p at the four corners: the eye is open at the
+       decision from 10 to 300 uA everywhere and no hunting was seen, but
+       ``vagc`` settles after ``ready`` at 10 uA (3.7 to 5.3 us after ``en``)
+       and at 100 and 300 uA at the slow corners (README, "Runs outside
+       CI"). Those three levels are now CI benches with rows of the
+       project's own, whose settling rows stand in ``signoff/pending``.
+     - ``eye10u``, ``eye100u`` and ``eye300u`` at every corner; ``model``
+       transients at 10, 46, 215 and 1000 uA.
+     - CI benches yes; model no
 
 3. Changes to the plan
 ======================
@@ -197,7 +196,7 @@ their own.
      - ``eye1m`` at every corner; ``detthr`` (threshold and its sigma over
        30 samples at tt).
    * - The overload path is a linear transconductor on the low-passed drop
-       across the feedback (``in`` less ``tia_out``) with a 64 mV trip, and
+       across the feedback (``in`` less ``tia_out``) with a 56 mV trip, and
        its rectified current enters the integrator beside the threshold
        pair. It acts during precharge, which now lasts 20 counts instead
        of 8.

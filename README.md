@@ -89,6 +89,47 @@ At 1 mA p-p the step gives 9.8 % overshoot and 0.25 us settling at tt. Rows
 that are not met, and parts not built yet, are listed in `signoff/pending`,
 which CI prints on every run.
 
+### Runs outside CI
+
+`make agc-levels` was run on the committed design (56 mV overload trip) on
+2026-12-23, with the light present before `en` and the decision taken at the
+limiting-amplifier model (extracted core, other blocks schematic). The table
+gives PWD at the decision, or the errors where the eye is closed, and the
+time from `en` until `vagc` stays within 1 % of `vdd` of its final value.
+`ready` rises 1.745 us after `en`.
+
+| Level p-p | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 10 uA | 0.61 %, 3.73 us | 4.14 %, 5.25 us | 7.65 %, 5.30 us | 2.71 %, 4.50 us |
+| 100 uA | 6.91 %, 1.77 us | 8.84 %, 2.44 us | 2.66 %, 2.57 us | 2.80 %, 1.44 us |
+| 300 uA | 5.45 %, 1.39 us | 5.25 %, 2.16 us | 1.24 %, 2.39 us | 1.65 %, 1.39 us |
+| 2 mA | 18 errors, 1.29 us | 6.78 %, 0.75 us | 6.22 %, 0.77 us | 101 errors, 0.82 us |
+
+The eye stays open at the decision from 10 uA to 300 uA p-p at every corner,
+and the move of the output level over the last two patterns is at most
+2.6 mV. `vagc` settles after `ready` at 10 uA everywhere and at 100 and
+300 uA at the slow corners. These three levels are now benches of CI
+(`eye10u`, `eye100u`, `eye300u`), with rows of the project's own for PWD, the
+output drift and the settling before `ready`; the settling rows stand in
+`signoff/pending`. The 2 mA level is the stretch row `pwd_2ma`.
+
+`make crossings` was run on the same design on 2026-12-23 (extracted core,
+other blocks schematic). The table gives the figures of ac, noise, func,
+eye1m and wake at each crossing.
+
+| Crossing | Tz (dBohm) | BW (MHz) | Noise (nA) | func errors | PWD 1 mA | Lit at ready (mV) |
+|---|---|---|---|---|---|---|
+| ff 1.14 V 85 C, fast passives | 79.8 | 200 | 26.0 | 0 | 6.45 % | 3.50 |
+| ss 1.14 V -40 C, fast passives | 82.0 | 228 | 21.3 | 47 | 7.59 % | 5.52 |
+| ff 1.14 V 85 C, slow passives | 83.7 | 176 | 21.5 | 67 | 3 errors | 15.57 |
+| ss 1.26 V -40 C, slow passives | 86.3 | 213 | 17.3 | 0 | 0.52 % | 12.33 |
+
+Wake-up is 1.744 to 1.745 us at every crossing. The errors of `func` and
+`eye1m` at two crossings come from the output level in power-down, which
+sits 67.4 mV above and 55.1 mV below the enabled dark level there (`pd`),
+while the re-centred eyes stay open. This miss is listed in
+`signoff/pending` as `crossing_pd_step` and described in the design notes.
+
 ## 4. Use
 
 The project needs these tools on the path:
