@@ -527,8 +527,17 @@ the power-down divider holds a fixed 0.762 of ``vdd``. The limiting
 amplifier's reference starts from the power-down level and follows ``out``
 with 4 us, so the last pattern of ``func``, 3.2 us after ``en``, is still
 sliced off centre.
-Fix: not made yet. Because ``ibias`` keeps flowing into its diode in
-power-down, a small mirror of it could carry a replica of the load drop on
-an rppd resistor in power-down, so that the held level follows the
-resistor corner as the enabled level does. That costs about 0.5 uA of the
-power-down current.
+Attempt: because ``ibias`` keeps flowing into its diode in power-down, a
+mirror of it (twenty 2u/1u devices in series, about 0.5 uA) carried a
+replica of the load drop on 580 kohm of rppd from ``vdd``, and 1 Mohm of
+rhigh joined that node to ``out`` in place of the divider. ``pd`` (copy of
+the design, extracted core) then gave ``out`` in power-down 4.4 mV from the
+enabled dark level at tt, -11.3 mV at ss_cold, -2.2 mV at ss_hot, -9.4 mV at
+``ss_cold_bcs`` and 2.7 mV at ``ss_hv_cold_wcs``, but 53.9 mV at ff_hot,
+68.5 mV at ``ff_lv_hot_wcs`` and 45.5 mV at ``ff_lv_hot_bcs``. At ff_hot the
+replica sat 14 mV above ``gp``, leakage of the output source device lifted
+``out`` a further 14 mV above the replica, and the two followers put the
+enabled ``out`` 26 mV below ``gp`` (4 mV above it at tt). It was not kept.
+Fix: not made yet. A hold that follows the enabled level at the fast hot
+corners needs a lower impedance than a few hundred kohm against the leakage,
+and a replica of the two followers' offset, within the power-down current.
