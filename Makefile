@@ -63,11 +63,22 @@ STEP_1m   := 1e-3
 # Sequencer for co-simulation
 # ------------------------------------------------------------------------------
 
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CLOCK_GATE   := $(RTL)/sg13g2_slgcp_1.v
+
 rtl: $(RTL)/rx_sequencer.vvp
 
-$(RTL)/rx_sequencer.vvp: rtl/rx_sequencer.sv
+# Icarus can't compile the kit's whole cell file (edge paths with ifnone), so
+# the clock gate and its latch primitive are cut out of it into build/.
+$(CLOCK_GATE): $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 	@mkdir -p $(RTL)
-	iverilog -g2012 -o $@ $<
+	{ echo '`timescale 1ns/10ps'; \
+	  sed -n '/^primitive ihp_latch (/,/^endprimitive/p' $(CELL_VERILOG)/sg13g2_udp.v; \
+	  sed -n '/^module sg13g2_slgcp_1 /,/^endmodule/p' $(CELL_VERILOG)/sg13g2_stdcell.v; } > $@
+	grep -q '^endprimitive' $@ && grep -q '^endmodule' $@ || { rm -f $@; exit 1; }
+
+$(RTL)/rx_sequencer.vvp: rtl/rx_sequencer.sv $(CLOCK_GATE)
+	iverilog -g2012 -s rx_sequencer -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Layout of the core
