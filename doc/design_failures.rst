@@ -462,3 +462,95 @@ cut at tt), set by the input clamps, which were not changed. At 5 uA p-p
 ``vagc`` stays below 20 mV at tt, ss_hot and ff_hot, but at ss_cold it starts
 to rise 2.4 us after ``en`` and reaches 0.2 V at 3.3 us, without errors. These
 three items are open.
+
+Sequencer and power-on reset
+----------------------------
+
+The notes below cover the sequencer with its power-on reset (findings D3 and
+D4 of the first-cut review) and its benches in Icarus.
+
+Power-on reset coming up released at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: a hand ngspice deck of the por alone with the kit's ff corner at 85 C,
+``vdd`` ramped from 0 V to 1.26 V in 100 us (schematic).
+Seen: ``rst_n`` followed ``vdd`` from 0.15 V on, so the reset was never
+asserted. tt, ss_cold and ss_hot and every 1 us ramp were correct.
+Cause: the latch's pull-up on ``trip`` was a 0.15/2 um pMOS. Below 0.1 V
+supply the leakage of the detector and of the keeper beat it, the latch
+settled released, and the release then switched the detector off for good.
+Fix: a wide pull-up (4/0.5 um) whose current at the trip is set by a series
+rhigh, two long detector devices in series, and a sense node one pMOS
+threshold below ``vdd``, so the detector has no drive below about 0.3 V.
+After the fix ``rst_n`` stays below 30 mV at 0.1 V supply at the four
+corners.
+
+Power-on reset chattering at release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/savanna_rx.toml por --corner tt`` (schematic).
+Seen: ``high_pct`` read -0.08 % on the 100 us ramp. ``rst_n`` rose and fell
+back five times within 1 us of its first release, at 0.82 V.
+Cause: ``rst_n`` opened the sense switch while ``good`` was still at half of
+``vdd``. The pull-up was then still on, ``trip`` rose again and the latch
+re-armed.
+Fix: the stage after ``good`` is skewed (nMOS 0.15/2 um), so ``rst_n`` rises
+only once ``good`` is at about 70 % of ``vdd``, where the pull-up is off and
+the keeper on. The pMOS of the latch inverter is twice as wide. After the fix
+``high_pct`` is 99.85 % or more at the four corners.
+
+Sequencer unknown behind the clock gate in co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: a small Icarus test of a flip-flop whose asynchronous clear is low from
+time 0, with the inputs set before the processes start, as d_cosim sets them.
+Seen: the flip-flop stayed unknown.
+Cause: Icarus sees no edge on a value set at time 0. Before the clock gate,
+clock edges with ``en`` low cleared the flip-flops in the harness. With the
+gate, no clock reaches them in power-down, and the benches start with ``vdd``
+already up, so the por gives no pulse either.
+Fix: the harness shows the logic ``en`` high from 1 ns to 2 ns, and the
+falling edge clears it. ``en_bias`` and ``ready`` are held low in XSPICE from
+0.5 ns to 3 ns, so the unknown outputs of that pulse never reach the analog.
+``signoff sim ... wake --corner tt`` then gives ready at 2.2585 us and
+8.637 us and ``wake_us`` 1.7445, as before the change, and ``ready_error_mv``
+20.149 against 20.145. ``func`` gives 0 errors and ``out_drift_mv`` 0.51143
+against 0.51152 (both schematic).
+
+Unknown reported on known outputs in the reset test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``sh benches/seq/run.sh seqreset``.
+Seen: ``unknowns = 1`` at 2 ns, while the same statement printed the
+outputs as 0, 1 and 0.
+Cause: Icarus 13's ``$isunknown`` on a concatenation of bit-selects with a
+loop index. The reason inside the simulator was not found.
+Fix: the test compares the XOR reduction of the outputs with ``x``, which a
+single ``x`` or ``z`` bit sets. With the clear made to ignore ``rst_n``, the
+test counts 14,994 unknowns and stops with an error.
+
+Power-on reset and sequencer (figures)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the figures of ``signoff sim signoff/savanna_rx.toml por
+--corner X`` on the por as committed (schematic). The low level is the
+highest ``rst_n`` while ``vdd`` is under 0.6 V, over both ramps.
+
+========  ===========  ===========  ==========  ==========
+Corner    Release,     Release,     Low level   Current
+          1 us ramp    100 us ramp  (mV)        after
+          (V)          (V)                      release (nA)
+========  ===========  ===========  ==========  ==========
+tt        0.907        0.814        52.9        0.99
+ss_cold   1.036        0.940        93.5        0.11
+ss_hot    0.959        0.850        53.8        0.51
+ff_hot    0.787        0.701        24.1        15.0
+========  ===========  ===========  ==========  ==========
+
+``signoff sim signoff/savanna_rx.toml seq`` gives 0 failures over 3,550
+comparisons and a level at ``ready`` 13.16 mV from final at 1 mA p-p and
+0 mV dark, both from the model at its typical parameters (model of the model
+branch, copied in for the run). ``seqreset`` gives 0 unknowns over 19,992
+samples. With the planted fault ``precharge_late`` applied to a copy, ``seq``
+gives 59 failures. The por was not run on the extracted layout, since it is
+not drawn, and ``pd`` does not yet count the sequencer.

@@ -128,6 +128,24 @@ targets use `benches/outside_ci.toml`, which CI does not run.
 the last whole `signoff run`, with matplotlib in its own virtual environment.
 The datasheet is `doc/datasheet.rst`.
 
+The sequencer has two benches in Icarus, both command benches without
+corners that `benches/seq/run.sh` compiles and runs. `seq` drives the RTL and
+the real-number model at its typical parameters and prints `failures`. It
+checks every count of the sequence, `en` dropped at every count and at 60
+random phases (fixed seed), a stopped clock, `en` high from power-up with the
+reset pulse of the por, counts forced above the ready count, and that the
+pattern mean of `out` at `ready` lies within 20 mV of its value 3 us later,
+dark and at 1 mA p-p. `seqreset` powers up four sequencers with `en` high,
+low and unknown and counts unknown outputs after reset. The planted fault
+`precharge_late` releases precharge one count late and fails `seq_bench`.
+The power-on reset inside the macro is checked by `por` on supply ramps from
+0 V lasting 1 us and 100 us. It holds `rst_n` below 0.1 V while `vdd` is
+under 0.6 V and releases it between 0.70 V and 1.04 V. `en` may be high from
+power-up, because the sequencer is cleared until the release and starts its
+count there, but `ready` then rises 1.75 us after the release, possibly
+before `vdd` is within its range. For a `ready` that means a settled output,
+`en` must rise only once `vdd` is within 1.14 V to 1.26 V.
+
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list.
