@@ -33,8 +33,9 @@ save v(vdd_fast) v(vdd_slow) v(rst_fast) v(rst_slow) i(vfast) i(vslow)
 tran 100n 300u
 
 * A measure that fails leaves its sentinel behind, and no figure is printed.
-* rst_n counts as low below 0.1 V while vdd is under 0.6 V, and as released
-* once it crosses half of vdd after vdd has passed 0.3 V.
+* low_mv is the highest rst_n while vdd is under 0.6 V. rst_n counts as
+* released once it crosses half of vdd after vdd has passed 0.3 V, because
+* near 0 V both are a few tens of mV and a crossing there means nothing.
 meas tran supply find v(vdd_slow) at=299u
 let t_low_fast = 0.6 / supply * 1e-6
 let t_low_slow = 0.6 / supply * 100e-6
