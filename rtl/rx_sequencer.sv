@@ -7,6 +7,7 @@
 module rx_sequencer (
   input  logic clk,
   input  logic en,
+  input  logic rst_n,
   output logic en_bias,
   output logic precharge,
   output logic ready
@@ -24,14 +25,36 @@ module rx_sequencer (
   localparam int unsigned COUNT_WIDTH   = 6;
 
   // ---------------------------------------------------------------------------
+  // Clear and clock gate
+  // ---------------------------------------------------------------------------
+
+  // run clears every flip-flop while low and stops their clock in the gate.
+  logic run;
+  logic clk_gated;
+
+  assign run = en && rst_n;
+
+  // The gate's latch takes run unsynchronised. A rise of run close to the
+  // rising clock edge can cut the first gated pulse short. Only en_meta has
+  // D unequal to Q on that edge, and it is the synchroniser's first stage.
+  // A fall of run clears every flip-flop at once, so a short last pulse is
+  // harmless too.
+  sg13g2_slgcp_1 clock_gate (
+    .GCLK (clk_gated),
+    .GATE (run),
+    .CLK  (clk),
+    .SCE  (1'b0)
+  );
+
+  // ---------------------------------------------------------------------------
   // Enable synchroniser
   // ---------------------------------------------------------------------------
 
   logic en_meta;
   logic en_sync;
 
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge clk_gated or negedge run) begin
+    if (!run) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
     end else begin
@@ -47,10 +70,11 @@ module rx_sequencer (
   logic [COUNT_WIDTH-1:0] count;
   logic [COUNT_WIDTH-1:0] count_next;
 
-  // Saturates at the ready count, so a long enable never drops ready.
+  // Saturates at the ready count. The compare is a less-than, so a count
+  // that ever stands above it is held and never wraps through zero.
   always_comb begin
     count_next = count;
-    if (en_sync && count != COUNT_WIDTH'(READY_COUNT))
+    if (en_sync && count < COUNT_WIDTH'(READY_COUNT))
       count_next = count + 1'b1;
   end
 
@@ -63,8 +87,8 @@ module rx_sequencer (
   logic precharge_flag;
   logic ready_flag;
 
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge clk_gated or negedge run) begin
+    if (!run) begin
       count          <= '0;
       precharge_flag <= 1'b1;
       ready_flag     <= 1'b0;
@@ -79,11 +103,10 @@ module rx_sequencer (
   // Power-down gating
   // ---------------------------------------------------------------------------
 
-  // en gates every output directly, so the power-down state holds even
-  // before the first clock edge, while the flip-flops are still unknown.
-  // Precharge is asserted in power-down to hold the gain control and its
-  // hold capacitors at idle. The bias is enabled at count 0, straight from
-  // the synchroniser.
+  // en gates every output directly, so the power-down state holds before the
+  // first clock edge. Precharge is asserted in power-down to hold the gain
+  // control and its hold capacitors at idle. The bias is enabled at count 0,
+  // straight from the synchroniser.
   assign en_bias   = en && en_sync;
   assign precharge = !en || precharge_flag;
   assign ready     = en && ready_flag;
