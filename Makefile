@@ -13,11 +13,11 @@ GDS      := build/gds
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  ?= klayout
 
-.PHONY: all build stim rtl layout layout-image typical test unit signoff clean agc-levels agc-threshold crossings core-dc plots
+.PHONY: all build stim rtl cells layout layout-image typical test unit signoff clean agc-levels agc-threshold crossings core-dc plots
 
 all: typical
 
-build: stim rtl layout
+build: stim rtl cells layout
 
 # ------------------------------------------------------------------------------
 # Stimulus
@@ -68,6 +68,23 @@ rtl: $(RTL)/rx_sequencer.vvp
 $(RTL)/rx_sequencer.vvp: rtl/rx_sequencer.sv
 	@mkdir -p $(RTL)
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Sequencer in kit cells
+# ------------------------------------------------------------------------------
+
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+cells: $(RTL)/rx_sequencer_cells.spice
+
+$(RTL)/rx_sequencer_cells.json: rtl/rx_sequencer.sv flow/synth_cells.tcl
+	@mkdir -p $(RTL)
+	SEQ_LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib SEQ_RTL=$< SEQ_JSON=$@ \
+	    yosys -q -l $(RTL)/rx_sequencer_cells.log -c flow/synth_cells.tcl
+
+$(RTL)/rx_sequencer_cells.spice: $(RTL)/rx_sequencer_cells.json flow/cells_spice.py
+	$(PYTHON) flow/cells_spice.py --json $< --kit $(STDCELL)/spice/sg13g2_stdcell.spice \
+	    --top rx_sequencer --name rx_sequencer_cells --out $@
 
 # ------------------------------------------------------------------------------
 # Layout of the core
