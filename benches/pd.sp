@@ -4,51 +4,112 @@
 
 .include ../ip/rx_analog.spice
 .include la_input.spice
+.include $ROOT/build/rtl/rx_sequencer_cells.spice
 
-* supplies, the limiting-amplifier model on its own
-Vdd     vdd      0        {vdd}
-Vpd     cathode  0        2.5
-Vibsup  ibsup    0        2.5
-Vla     vdd_la   0        {vdd}
-Iib     ibsup    ibias    50u
+* For hand runs only. The sign-off tool drops this line and supplies the kit
+* cells that the synthesised sequencer and its interface instantiate.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+* The sequencer and its interface cells have a supply of their own, so their
+* share of the power-down current can be read apart from the analog.
+Vdd      vdd      0        {vdd}
+Vseq     vdd_seq  0        {vdd}
+Vpd      cathode  0        2.5
+Vibsup   ibsup    0        2.5
+Vla      vdd_la   0        {vdd}
+Iib      ibsup    ibias    50u
+
+* The macro's power-on reset is not in this deck, so rst_n is held high.
+Rrst     vdd_seq  rst_n    10k
+
+* ------------------------------------------------------------------------------
+* Clock, enable and light
+* ------------------------------------------------------------------------------
+
+* 19.44 MHz, running through power-down and sampled on its falling edge
+Vclk     clk_src  0        PULSE(0 {vdd} 20n 1n 1n 24.72n 51.44n)
+Rclk     clk_src  clk      50
+
+* Power-down from the operating point to 1.1 us, then enabled in the dark.
+* The enable edge lands halfway between two falling clock edges.
+Ven      en_src   0        PWL(0 0 1.1u 0 1.101u {vdd})
+Ren      en_src   en       50
 
 * photodiode, 0 to 2 mA at 155.52 Mb/s alternating bits for 1 us, then dark
-Cpd     in       cathode  0.6p
-Ipd     cathode  in       PULSE(0 2m 10n 0.5n 0.5n 5.93n 12.86n 77)
+Cpd      in       cathode  0.6p
+Ipd      cathode  in       PULSE(0 2m 10n 0.5n 0.5n 5.93n 12.86n 77)
 
-* Power-down from the operating point to 1.1 us, then a short enabled dark
-* phase for the level that out must hold. Precharge is released 0.4 us after
-* enable as in the offset bench.
-Ven     en_src   0        PWL(0 0 1.1u 0 1.101u {vdd})
-Ren     en_src   en_bias  1k
-Vpre    pre_src  0        PWL(0 {vdd} 1.5u {vdd} 1.501u 0)
-Rpre    pre_src  precharge 1k
+* ------------------------------------------------------------------------------
+* Sequencer in kit cells
+* ------------------------------------------------------------------------------
 
-Xdut    vdd 0 in out ibias en_bias precharge rx_analog
-Xla     out vdd_la 0 la_input
+* same interface cells as the co-simulated sequencer of the other benches
+Xclk_inv    clk_n      clk            vdd_seq 0  sg13g2_inv_1
+Xen_buf     en_in      en             vdd_seq 0  sg13g2_buf_1
+Xseq        clk_n en_in rst_n en_bias_int precharge_int ready_int vdd_seq 0  rx_sequencer_cells
+Xbias_buf   en_bias    en_bias_int    vdd_seq 0  sg13g2_buf_2
+Xpre_buf    precharge  precharge_int  vdd_seq 0  sg13g2_buf_2
+Xready_buf  ready      ready_int      vdd_seq 0  sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Macro and load
+* ------------------------------------------------------------------------------
+
+Xdut     vdd 0 in out ibias en_bias precharge rx_analog
+Xla      out vdd_la 0 la_input
+
+* ------------------------------------------------------------------------------
+* Measurement
+* ------------------------------------------------------------------------------
 
 .control
 set num_threads=1
-save in out vdd#branch
-tran 0.5n 4.5u
+save v(vdd) in out precharge ready vdd#branch vseq#branch
 
-* power-down figures from the light, the enabled level 3 us after precharge
+* The step is held to 0.1 ns. At 0.5 ns the transient stopped with timestep
+* too small on a rising clock edge while the sequencer counted.
+tran 0.1n 5.6u
+
+* Power-down figures over ten clock periods under light. The enabled dark
+* level is taken 3 us after precharge falls.
 let tend = time[length(time)-1]
-if tend >= 4.5u
-  meas tran idd avg vdd#branch from=0.5u to=1u
+meas tran supply find v(vdd) at=100n
+let mid = supply / 2
+let release = -1
+let ready_rise = -1
+meas tran release when v(precharge)=mid fall=1 td=1.1u
+meas tran ready_rise when v(ready)=mid rise=1 td=1.1u
+
+if tend >= 5.6u and release gt 1.1u and release lt 2.5u and ready_rise gt release
+  let dark_from = release + 2.9u
+  let dark_to = release + 3u
+  meas tran idd_analog avg vdd#branch from=0.5u to=1.0144u
+  meas tran idd_seq avg vseq#branch from=0.5u to=1.0144u
   meas tran vin_max max v(in) from=0 to=1.1u
   meas tran vout_pd avg v(out) from=0.5u to=1u
-  meas tran vout_dark avg v(out) from=4.4u to=4.5u
-  let idd_ua = -idd*1e6
+  meas tran vout_dark avg v(out) from=$&dark_from to=$&dark_to
+  let idd_ua = -(idd_analog + idd_seq)*1e6
+  let idd_seq_ua = -idd_seq*1e6
+  let idd_analog_ua = -idd_analog*1e6
   let vin_max_mv = vin_max*1000
   let vout_pd_mv = vout_pd*1000
   let vout_dark_mv = vout_dark*1000
   let vout_pd_error_mv = vout_pd_mv - vout_dark_mv
+  let release_us = (release - 1.1u)/1e-6
+  let ready_us = (ready_rise - 1.1u)/1e-6
   echo "idd_ua = $&idd_ua"
+  echo "idd_analog_ua = $&idd_analog_ua"
+  echo "idd_seq_ua = $&idd_seq_ua"
   echo "vin_max_mv = $&vin_max_mv"
   echo "vout_pd_mv = $&vout_pd_mv"
   echo "vout_dark_mv = $&vout_dark_mv"
   echo "vout_pd_error_mv = $&vout_pd_error_mv"
+  echo "release_us = $&release_us"
+  echo "ready_us = $&ready_us"
 end
 .endc
 
