@@ -462,3 +462,67 @@ cut at tt), set by the input clamps, which were not changed. At 5 uA p-p
 ``vagc`` stays below 20 mV at tt, ss_hot and ff_hot, but at ss_cold it starts
 to rise 2.4 us after ``en`` and reaches 0.2 V at 3.3 us, without errors. These
 three items are open.
+
+Sequencer flow and the synthesised sequencer
+--------------------------------------------
+
+The notes below come from ``flow/run_flow.sh`` run by hand in a scratch
+folder and from ``signoff sim signoff/savanna_rx.toml pd`` with the
+sequencer in kit cells.
+
+Stock supply grid wider than the block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``flow/run_flow.sh`` with the platform's own ``pdn.tcl``.
+Seen: the flow stopped in floorplan with PDN-0185, insufficient width
+(47.04 um) for straps on TopMetal1 of 40 um total width at 13.6 um offset.
+Cause: the platform grid places a TopMetal1 and TopMetal2 ring and straps at
+a 75.6 um pitch, and the sequencer's core is 47 um wide at 30 % utilisation.
+Fix: ``flow/pdn.tcl`` keeps the grid on Metal1 to Metal5, with a ring on
+Metal4 and Metal5 and Metal4 straps at a 20 um pitch.
+
+Density rules on the block alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: the flow's ``make drc`` on ``6_final.gds``.
+Seen: 15 items, every one a global density or fill rule (AFil.g, AFil.g2,
+GFil.g, M1.j to M5.j, M1Fil.h to M5Fil.h, TM1.c, TM2.c) over the whole 82 um
+die. No other rule fired.
+Cause: these rules hold over a chip with its fill, and the block carries no
+fill of its own.
+Fix: the bench runs the platform's deck with ``densityRules=false``. Density
+is left to the macro and is not checked on the sequencer.
+
+Power-down transient stalling on clock edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/savanna_rx.toml pd --corner tt`` and ``--corner
+ff_hot`` with the sequencer in kit cells (schematic analog).
+Seen: ngspice stopped with timestep too small between 1.36 us and 2.13 us,
+always on a rising edge of the bench clock while the sequencer counted,
+naming ``ibias`` or ``rst_n`` as the trouble node. Power-down itself ran
+clean. A higher iteration limit (itl4=100), trapezoidal integration,
+reltol=1e-3, 2 ns clock edges and small capacitors on ``ibias`` and ``rst_n``
+each failed at ff_hot or tt.
+Cause: not found. The nodes named are static, so the failing Newton
+iteration is taken to start in the kit cells' switching.
+Fix: the deck holds the transient step to 0.1 ns. It then ran at tt and
+ff_hot with the original 1 ns clock edges, at about 770 CPU seconds a
+corner against 15 before.
+
+Power-down current with the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/savanna_rx.toml pd`` at tt and ff_hot, before and
+after the synthesised sequencer was added (schematic analog, kit cells at
+transistor level, ``rst_n`` held high through 10 kohm).
+Seen: ``idd_ua`` rose from 0.451 to 0.903 uA at tt and from 3.279 to
+4.315 uA at ff_hot. The sequencer's own supply carries 0.450 uA at tt and
+1.031 uA at ff_hot, with its clock gated by ``en``.
+Cause: in power-down the clock still toggles the input inverter and the
+clock input of the clock gate, and the kit cells leak more at 85 C on the
+fast corner. The split between the two was not measured. With 2 ns clock
+edges and a 1 kohm source resistance the sequencer drew 1.369 uA at ff_hot,
+so the figure depends on the clock's edge rate.
+Fix: none needed for the 5 uA stretch limit, which holds with 0.685 uA to
+spare at ff_hot.

@@ -128,6 +128,26 @@ targets use `benches/outside_ci.toml`, which CI does not run.
 the last whole `signoff run`, with matplotlib in its own virtual environment.
 The datasheet is `doc/datasheet.rst`.
 
+The bench `flow` runs the stock OpenROAD-flow-scripts in `$FLOW_HOME` on
+`rtl/rx_sequencer.sv` for the ihp-sg13g2 platform, with its work folder in
+the run folder. `flow/run_flow.sh` takes the flow to its final report with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 %
+derate, then times the routed block at each corner alone and runs the
+platform's KLayout DRC without the density rules, which hold over a whole
+chip. It prints `violations` (routing DRC, antennas, slew,
+capacitance, fanout, unclocked registers and layout DRC, each also on its
+own line), `setup_slack_ns` at the slow corner and `hold_slack_ns` at the
+fast corner. The SDC clocks the sequencer's own `clk` pin at 51.44 ns. The
+macro drives that pin with the bench clock inverted, and every flip-flop
+takes the same edge, so the inversion moves no check. `en` and `rst_n` are
+asynchronous and are not timed. One run took 74 CPU seconds (58 user, 16
+system) with `signoff sim signoff/savanna_rx.toml flow`.
+
+`make cells`, part of `make build`, maps the sequencer to the kit's cells
+with Yosys on the typical Liberty and writes
+`build/rtl/rx_sequencer_cells.spice`, which `pd` simulates at transistor
+level with the clock running.
+
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list.
@@ -145,7 +165,7 @@ user and system time of the run and its simulator together.
 | cin | input capacitance | 2 |
 | offset | 30 mismatch samples, tt only | 133 |
 | power | transient supply current | 4 |
-| pd | power-down with 2 mA p-p light, then enabled dark, ff_hot only | 15 |
+| pd | power-down with 2 mA p-p light and the sequencer in kit cells, then enabled dark, ff_hot only | 763 |
 | loop | loop gain over the grid, three temperatures | 46 |
 | wake | dark and lit wake-up with the sequencer | 91 |
 | func | 5 uA p-p eye after wake-up | 58 |
@@ -153,9 +173,12 @@ user and system time of the run and its simulator together.
 | eye2m | 2 mA p-p eye from enable | 128 |
 | agcstep | three macros, 6 dB light steps | 330 |
 | detthr | detector threshold, 30 mismatch samples, tt only | 43 |
+| flow | OpenROAD flow of the sequencer, timing, DRC, no corners | 74 |
 
 These per-bench times were taken on the first cut; agcstep and detthr on
-the committed design. A whole `signoff run signoff/savanna_rx.toml` on the
+the committed design. pd (at ff_hot) and flow were timed with the
+synthesised sequencer, and pd holds its step to 0.1 ns for the kit cells'
+clock edges. A whole `signoff run signoff/savanna_rx.toml` on the
 committed design, with the planted fault, took 22 minutes of wall time and
 112 CPU minutes on 8 cores, so it stays within 30 minutes there. The
 bandwidth and noise benches now simulate the extracted core.
