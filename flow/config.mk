@@ -36,6 +36,8 @@ export PLACE_DENSITY    = 0.60
 # The platform's tracks are off the cells' grid, which slows the router.
 export MAKE_TRACKS   = $(SEQ_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(SEQ_ROOT)/flow/fastroute.tcl
+
+# supply grid sized to the block
 export PDN_TCL       = $(SEQ_ROOT)/flow/pdn.tcl
 
 # filler only, no decaps
