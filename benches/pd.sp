@@ -4,6 +4,7 @@
 
 .include ../ip/rx_analog.spice
 .include la_input.spice
+.include ../ip/por.spice
 .include $ROOT/build/rtl/rx_sequencer_cells.spice
 
 * For hand runs only. The sign-off tool drops this line and supplies the kit
@@ -23,8 +24,8 @@ Vibsup   ibsup    0        2.5
 Vla      vdd_la   0        {vdd}
 Iib      ibsup    ibias    50u
 
-* The macro's power-on reset is not in this deck, so rst_n is held high.
-Rrst     vdd_seq  rst_n    10k
+* power-on reset of the macro, on the sequencer's supply
+Xpor     vdd_seq  0        rst_n    por
 
 * ------------------------------------------------------------------------------
 * Clock, enable and light
