@@ -60,21 +60,24 @@ model's own decision.
 | Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 80.1 dBohm | ff_hot | met |
 | -3 dB bandwidth, from the midband level | >= 100 MHz | 185 MHz | ss_hot | met |
 | Input noise, 10 kHz to 117 MHz | <= 80 nA | 25.8 nA | ff_hot | met |
-| PWD at 1 mA p-p | <= 15 % UI | 6.24 % | ss_cold | met |
+| PWD at 1 mA p-p | <= 15 % UI | 6.22 % | ss_cold | met |
 | Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.15 mV | tt | met |
 | Supply power | <= 10 mW | 4.24 mW | tt | met |
 | Wake-up, en to ready | <= 2 us | 1.745 us | ss_cold | met |
-| Output level at ready, from final | <= 20 mV | 20.1 mV | tt (lit) | missed, 2.2 to 5.1 mV elsewhere |
+| Output level at ready, from final | <= 20 mV | 16.4 mV | tt (lit) | met, 1.1 to 3.6 mV elsewhere |
 | Bit errors at 5 uA p-p | 0 | 0 | every corner | met |
 | Phase margin, gain control idle | >= 45 deg | 81.1 deg | ss_cold, -40 C | met |
 | Phase margin, over the grid | >= 45 deg | 51.3 deg | ss_cold, -40 C | met |
-| Gain-control drift, last two patterns | <= 2 % | 0.086 % | ss_hot | met |
-| Output level drift at 1 mA, last two patterns | <= 20 mV | 0.51 mV | ss_hot | met |
-| PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | tt, ff_hot | missed, 5.98 % and 6.76 % at ss_hot and ss_cold |
+| Gain-control drift, last two patterns | <= 2 % | 0.041 % | ss_hot | met |
+| Output level drift at 1 mA, last two patterns | <= 20 mV | 0.30 mV | ss_hot | met |
+| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 7.65 %, 8.84 %, 5.45 % | ss_hot, ss_cold, tt | met |
+| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 2.63 mV, 1.56 mV, 0.87 mV | tt, ss_cold, ss_hot | met |
+| vagc settled before ready at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.30 us, 2.57 us, 2.39 us | ss_hot | missed |
+| PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | tt, ff_hot | missed, 6.22 % and 6.78 % at ss_hot and ss_cold |
 | Power-down current, ff_hot (stretch) | <= 5 uA | 3.28 uA | ff_hot | met |
 | Input capacitance of the core | reported | 392 fF to 400 fF | | measured, extracted |
 | Detector threshold, sigma of 30 samples | reported | 2.71 mV | tt | measured |
-| vagc on a 6 dB light step, overshoot and settling | reported | 44 %, 2.29 us | | measured |
+| vagc on a 6 dB light step, overshoot and settling | reported | 31.8 %, 1.58 us | tt | measured |
 | Model agreement, sensitivity, dynamic range | | | | not built |
 | Sequencer bench, reset test, flow | | | | not built |
 
@@ -82,10 +85,12 @@ model's own decision.
 clean, LVS matched, 42,039 um2, and the core bandwidth from the photodiode
 current to `tia_out` met at the four corners on the extracted netlist.
 
-The light-step figures need care. At 10 uA and 100 uA p-p the gain control
-has not settled before the step (it is still 216 to 524 mV from its level
-one pattern earlier), so those overshoots describe a loop still trimming.
-At 1 mA p-p the step gives 9.8 % overshoot and 0.25 us settling at tt. Rows
+The light-step figures need care. At 10 uA p-p the gain control has not
+settled before the step (it is still 245 to 524 mV from its level one
+pattern earlier), so that overshoot describes a loop still trimming. At
+100 uA p-p the drift before the step is 5 to 21 mV and the step gives 4.0 %
+to 31.8 % overshoot and 0.37 to 1.58 us settling, and at 1 mA p-p 0.03 % to
+12.8 % and 0.25 to 0.98 us. Rows
 that are not met, and parts not built yet, are listed in `signoff/pending`,
 which CI prints on every run.
 
@@ -197,9 +202,12 @@ user and system time of the run and its simulator together.
 
 These per-bench times were taken on the first cut; agcstep and detthr on
 the committed design. A whole `signoff run signoff/savanna_rx.toml` on the
-committed design, with the planted fault, took 22 minutes of wall time and
-112 CPU minutes on 8 cores, so it stays within 30 minutes there. The
-bandwidth and noise benches now simulate the extracted core.
+design before the eye benches at 10, 100 and 300 uA, with the planted fault,
+took 22 minutes of wall time and 112 CPU minutes on 8 cores. The whole
+`.ci/run` with those three benches, on a clean clone on 2026-12-23, took
+46 minutes of wall time and 208 CPU minutes, while other simulations shared
+the same 8 cores, so it was not timed alone and the 30-minute aim is not
+shown. The bandwidth and noise benches simulate the extracted core.
 
 `signoff run signoff/rx_core.toml` takes 22 to 26 CPU seconds, with DRC, LVS, the
 core bench at four corners and the planted fault.
