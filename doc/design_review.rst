@@ -26,8 +26,9 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - serious
      - Rf of 7.5 kohm and a pair gain of at least 2.4 at tt, so the budget
        keeps 1 dB at ff_hot.
-     - ``ac`` at every corner; crossing run at ff, 85 C, 1.14 V.
-     - ``ac`` yes; crossing run no
+     - ``ac`` at every corner; ``make crossings``, which gives 79.8 dBohm
+       at ff, 85 C, 1.14 V with fast passives (README, "Runs outside CI").
+     - yes
    * - R2
      - At ss_cold the shunt can't reach triode, so a small shunt sets a
        regulated swing far above the plan.
@@ -35,8 +36,11 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - Shunt of W/L 1230 (160 um by 0.13 um), sized from its saturated swing
        at ss_cold, with its capacitance in the input budgets.
      - ``eye1m`` and ``eye2m`` at ss_cold; DC sweep of rx_core at ss_cold
-       with ``vagc`` at its ceiling.
-     - eyes yes; DC sweep no
+       with ``vagc`` at its ceiling (``signoff sim benches/outside_ci.toml
+       coredc --corner ss_cold``, extracted core): 88.8 mV of swing at
+       ``tia_out`` from 86 uA to 1.086 mA, ``tia_out`` down to 437 mV and
+       ``in`` up to 667 mV.
+     - yes
    * - R3
      - A gain-control curve taken in the dark is flat at ss_cold, so a model
        built from it misses by many dB.
@@ -44,7 +48,7 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - The core is characterised on a grid of ``vagc`` and DC input current
        from 0 to 1.2 mA.
      - ``model`` at every corner, at 46, 215 and 1000 uA p-p.
-     - no (model not built)
+     - yes
    * - R4
      - The worst phase margin lies mid-range, where the closing shunt brings
        the input pole onto the ``tia_out`` pole.
@@ -237,8 +241,7 @@ their own.
 
 The first cut was reviewed from the waveforms of a whole run. The table
 lists each finding, how it is answered, and the run that covers it. D3 and
-D4 concern the sequencer, whose reset and clock gating are not built yet,
-and stand in ``signoff/pending``.
+D4 concern the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -321,14 +324,18 @@ and stand in ``signoff/pending``.
      - The sequencer clears only on ``en`` falling, so with ``en`` high at
        power-up its outputs are unknown and its count can wrap.
      - moderate
-     - Not made yet. It belongs with the sequencer's testbench and reset
-       test.
-     - Reset test in Icarus and the sequencer's testbench.
-     - no
+     - A power-on reset (``ip/por.spice``) clears the sequencer while
+       ``vdd`` rises, with no static current once released, and the count
+       stops at the ready count. ``en`` may be high from power-up.
+     - ``seqreset`` (``en`` high, low and unknown from time 0), ``seq``
+       (``en`` high from power-up, counts forced above the ready count),
+       ``por`` at every corner on 1 us and 100 us ramps.
+     - yes
    * - D4
      - The sequencer's clock keeps running in power-down.
      - moderate
-     - Not made yet. The clock is to be gated by ``en`` through the kit's
-       clock-gate cell, and ``pd`` is to count the synthesised sequencer.
-     - ``pd`` with the synthesised sequencer.
-     - no
+     - The clock reaches the flip-flops through the kit's clock gate
+       sg13g2_slgcp_1, enabled by ``en`` and ``rst_n``.
+     - ``pd`` at ff_hot with the sequencer synthesised to kit cells at
+       transistor level, the power-on reset and the clock running.
+     - yes
