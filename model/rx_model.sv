@@ -1,0 +1,254 @@
+// -----------------------------------------------------------------------------
+// rx_model.sv  real-number model of the savanna-rx front end
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+`ifndef RX_MODEL_PARAMS
+`define RX_MODEL_PARAMS "rx_model_tt.svh"
+`endif
+
+module rx_model (
+  input  real  in_current,
+  input  logic en_bias,
+  input  logic precharge,
+  output real  out,
+  output real  vagc,
+  output real  tia_out
+);
+
+  // ---------------------------------------------------------------------------
+  // Corner parameters and block tables
+  // ---------------------------------------------------------------------------
+
+  `include `RX_MODEL_PARAMS
+
+  localparam real STEP_NS = 0.1;
+
+  // ---------------------------------------------------------------------------
+  // Table look-up
+  // ---------------------------------------------------------------------------
+
+  // Bilinear in vagc and DC current on the core grid. Both axes are uniform,
+  // and points beyond the grid take its edge.
+  function automatic real core_lookup(input real control, input real current, input bit input_node);
+    real   x, y, fx, fy;
+    int    ix, iy;
+    real   v00, v01, v10, v11;
+    x = control / CORE_VAGC_STEP;
+    y = current / CORE_CURRENT_STEP;
+    if (x < 0.0) x = 0.0;
+    if (y < 0.0) y = 0.0;
+    if (x > CORE_VAGC_COUNT - 1) x = CORE_VAGC_COUNT - 1;
+    if (y > CORE_CURRENT_COUNT - 1) y = CORE_CURRENT_COUNT - 1;
+    ix = $rtoi(x);
+    iy = $rtoi(y);
+    if (ix > CORE_VAGC_COUNT - 2) ix = CORE_VAGC_COUNT - 2;
+    if (iy > CORE_CURRENT_COUNT - 2) iy = CORE_CURRENT_COUNT - 2;
+    fx = x - ix;
+    fy = y - iy;
+    if (input_node) begin
+      v00 = core_in[ix * CORE_CURRENT_COUNT + iy];
+      v01 = core_in[ix * CORE_CURRENT_COUNT + iy + 1];
+      v10 = core_in[(ix + 1) * CORE_CURRENT_COUNT + iy];
+      v11 = core_in[(ix + 1) * CORE_CURRENT_COUNT + iy + 1];
+    end else begin
+      v00 = core_tia[ix * CORE_CURRENT_COUNT + iy];
+      v01 = core_tia[ix * CORE_CURRENT_COUNT + iy + 1];
+      v10 = core_tia[(ix + 1) * CORE_CURRENT_COUNT + iy];
+      v11 = core_tia[(ix + 1) * CORE_CURRENT_COUNT + iy + 1];
+    end
+    return (1.0 - fx) * ((1.0 - fy) * v00 + fy * v01) + fx * ((1.0 - fy) * v10 + fy * v11);
+  endfunction
+
+  // Later stages against the differential input of the pair, uniform axis
+  function automatic real later_lookup(input real drive, input bit gp_node);
+    real x, f;
+    int  i;
+    x = (drive - LATER_DRIVE_FIRST) / LATER_DRIVE_STEP;
+    if (x < 0.0) x = 0.0;
+    if (x > LATER_COUNT - 1) x = LATER_COUNT - 1;
+    i = $rtoi(x);
+    if (i > LATER_COUNT - 2) i = LATER_COUNT - 2;
+    f = x - i;
+    if (gp_node)
+      return (1.0 - f) * later_gp[i] + f * later_gp[i + 1];
+    return (1.0 - f) * later_out[i] + f * later_out[i + 1];
+  endfunction
+
+  // Rate of vagc from the detector, against pk - ref, in V/ns
+  function automatic real detector_rate(input real difference);
+    int i;
+    if (difference <= detector_level[0])
+      return detector_slope[0] * 1e-3;
+    for (i = 1; i < DETECTOR_COUNT; i++)
+      if (difference < detector_level[i])
+        return 1e-3 * (detector_slope[i - 1] + (detector_slope[i] - detector_slope[i - 1])
+               * (difference - detector_level[i - 1]) / (detector_level[i] - detector_level[i - 1]));
+    return detector_slope[DETECTOR_COUNT - 1] * 1e-3;
+  endfunction
+
+  // Rate of vagc from the overload path, against the low-passed drop, in V/ns
+  function automatic real overload_rate(input real drop);
+    int i;
+    if (drop <= overload_drop[0])
+      return overload_slope[0] * 1e-3;
+    for (i = 1; i < OVERLOAD_COUNT; i++)
+      if (drop < overload_drop[i])
+        return 1e-3 * (overload_slope[i - 1] + (overload_slope[i] - overload_slope[i - 1])
+               * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]));
+    return overload_slope[OVERLOAD_COUNT - 1] * 1e-3;
+  endfunction
+
+  // A source follower on a hold capacitor: its subthreshold current grows
+  // exponentially with the gate drive, against a bleed and any extra sink.
+  // The step is bounded so the follower never passes its gate.
+  function automatic real follow(input real level, input real gate, input real extra_v_per_us);
+    real change;
+    real argument;
+    argument = (gate - level) / FOLLOWER_SLOPE;
+    if (argument > 30.0) argument = 30.0;
+    change = 1e-3 * STEP_NS * (BLEED_V_PER_US * ($exp(argument) - 1.0) - extra_v_per_us);
+    if (change > 0.0 && level + change > gate)
+      return gate;
+    return level + change;
+  endfunction
+
+  function automatic real smoothing(input real tau_ns);
+    return 1.0 - $exp(-STEP_NS / tau_ns);
+  endfunction
+
+  real wake_share;
+  real core_share;
+  real precharge_share;
+  real coupling_share;
+  real later_share;
+  real mean_share;
+  real overload_share;
+
+  initial begin
+    wake_share      = smoothing(WAKE_TAU_NS);
+    core_share      = smoothing(CORE_TAU_NS);
+    precharge_share = smoothing(PRECHARGE_TAU_NS);
+    coupling_share  = smoothing(COUPLING_TAU_NS);
+    later_share     = smoothing(LATER_TAU_NS);
+    mean_share      = smoothing(MEAN_TAU_NS);
+    overload_share  = smoothing(OVERLOAD_TAU_NS);
+  end
+
+  // ---------------------------------------------------------------------------
+  // State
+  // ---------------------------------------------------------------------------
+
+  real bias_level;
+  real core_current;
+  real in_level;
+  real tia_level;
+  real coupling_level;
+  real pair_drive;
+  real gp_level;
+  real out_level;
+  real peak;
+  real mean;
+  real reference;
+  real extra;
+  real drop_filtered;
+  real integrator;
+  real rate;
+  real acquire_left;
+
+  initial begin
+    bias_level       = 0.0;
+    core_current     = 0.0;
+    in_level         = 0.0;
+    tia_level        = 0.0;
+    coupling_level   = 0.0;
+    pair_drive       = 0.0;
+    gp_level         = LATER_GP_DARK;
+    out_level        = OUT_POWER_DOWN;
+    peak             = 0.0;
+    mean             = 0.0;
+    reference        = 0.0;
+    extra            = 0.0;
+    drop_filtered    = 0.0;
+    integrator       = 0.0;
+    rate             = 0.0;
+    acquire_left     = 0.0;
+    out              = OUT_POWER_DOWN;
+    vagc             = 0.0;
+    tia_out          = 0.0;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Time step
+  // ---------------------------------------------------------------------------
+
+  always #(STEP_NS) begin
+
+    // bias start
+    if (en_bias === 1'b1)
+      bias_level += (1.0 - bias_level) * wake_share;
+    else
+      bias_level = 0.0;
+
+    // input stage, one pole on the current, static map on the grid
+    core_current += (in_current - core_current) * core_share;
+    tia_level = bias_level * core_lookup(vagc, core_current, 1'b0);
+    in_level  = bias_level * core_lookup(vagc, core_current, 1'b1);
+
+    // coupling high-pass, shorted in precharge
+    if (precharge === 1'b1)
+      coupling_level += (tia_level - coupling_level) * precharge_share;
+    else
+      coupling_level += (tia_level - coupling_level) * coupling_share;
+
+    // pair, followers and the later poles
+    pair_drive += (COUPLING_DIVIDER * (tia_level - coupling_level) - pair_drive) * later_share;
+    gp_level  = later_lookup(pair_drive, 1'b1);
+    out_level = OUT_POWER_DOWN + bias_level * (later_lookup(pair_drive, 1'b0) - OUT_POWER_DOWN);
+
+    // followers of the peak and of the mean of gp
+    mean += (gp_level - mean) * mean_share;
+    if (en_bias !== 1'b1) begin
+      peak = mean;
+      reference = mean;
+      acquire_left = 0.0;
+    end else if (precharge === 1'b1) begin
+      reference = follow(reference, mean, PRECHARGE_DROOP_V_PER_US);
+      peak = reference;
+      acquire_left = ACQUIRE_NS;
+    end else begin
+      extra = 0.0;
+      if (acquire_left > 0.0) begin
+        extra = ACQUIRE_DROOP_V_PER_US;
+        acquire_left -= STEP_NS;
+      end
+      reference = follow(reference, mean, extra);
+      if (peak - reference > FAST_TRIP)
+        extra += FAST_DROOP_V_PER_US;
+      peak = follow(peak, gp_level, extra);
+    end
+
+    // overload drop across the feedback
+    drop_filtered += ((in_level - tia_level) - drop_filtered) * overload_share;
+
+    // integrator with its zero
+    if (en_bias === 1'b1) begin
+      rate = detector_rate(peak - reference) + overload_rate(drop_filtered);
+      integrator += rate * STEP_NS;
+      if (integrator < 0.0) integrator = 0.0;
+      if (integrator > VAGC_CEILING) integrator = VAGC_CEILING;
+      vagc = integrator + ZERO_TAU_NS * rate;
+      if (vagc < 0.0) vagc = 0.0;
+      if (vagc > VAGC_CEILING) vagc = VAGC_CEILING;
+    end else begin
+      rate       = 0.0;
+      integrator = 0.0;
+      vagc       = 0.0;
+    end
+
+    tia_out = tia_level;
+    out     = out_level;
+  end
+
+endmodule

@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_figures.py  measurements of the real-number model bench
+# ------------------------------------------------------------------------------
+
+import bisect
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import eye  # noqa: E402
+
+PATTERN = 127
+
+
+class FigureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Scale and the named columns of an ngspice wrdata file.
+
+    The file holds one header line of vector names (wr_vecnames), then rows of
+    numbers. A complex vector takes two columns, real and imaginary, which are
+    returned as one complex column when its name is given with a leading '~'.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise FigureError("cannot read %s: %s" % (path.name, error))
+    if not lines:
+        raise FigureError("%s is empty" % path.name)
+    header = [word.lower() for word in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise FigureError("%s line %d has %d fields, header has %d"
+                              % (path.name, number, len(fields), len(header)))
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FigureError("%s line %d is not numeric" % (path.name, number))
+        if any(not math.isfinite(value) for value in values):
+            raise FigureError("%s line %d holds nan or inf" % (path.name, number))
+        rows.append(values)
+    if len(rows) < 2:
+        raise FigureError("%s holds too few rows" % path.name)
+
+    scale = [row[0] for row in rows]
+    columns = []
+    for name in names:
+        wanted = name.lstrip("~").lower()
+        if wanted not in header:
+            raise FigureError("%s lacks %s (has %s)" % (path.name, wanted, " ".join(header)))
+        index = header.index(wanted)
+        if name.startswith("~"):
+            if index + 1 >= len(header) or header[index + 1] != wanted:
+                raise FigureError("%s holds %s as a real vector" % (path.name, wanted))
+            columns.append([complex(row[index], row[index + 1]) for row in rows])
+        else:
+            columns.append([row[index] for row in rows])
+    return scale, columns
+
+
+def read_samples(path):
+    """Model samples by tag: time (s), out, vagc and decision, in time order."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise FigureError("cannot read %s: %s" % (path.name, error))
+    traces = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 5:
+            raise FigureError("%s line %d has %d fields, not 5" % (path.name, number, len(fields)))
+        try:
+            tag = int(fields[0])
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise FigureError("%s line %d is not numeric" % (path.name, number))
+        if any(not math.isfinite(value) for value in values):
+            raise FigureError("%s line %d holds nan or inf" % (path.name, number))
+        trace = traces.setdefault(tag, ([], [], [], []))
+        if trace[0] and values[0] * 1e-9 <= trace[0][-1]:
+            raise FigureError("%s line %d goes back in time" % (path.name, number))
+        trace[0].append(values[0] * 1e-9)
+        for column, value in zip(trace[1:], values[1:]):
+            column.append(value)
+    if not traces:
+        raise FigureError("%s holds no samples" % path.name)
+    return traces
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def pattern_swing(time, value, start, stop):
+    """Peak-to-peak swing between the 5th and 95th percentiles, as the eye bench."""
+    if start < time[0] or stop > time[-1]:
+        raise FigureError("the window %.4g to %.4g s is not inside the wave" % (start, stop))
+    step = (stop - start) / (PATTERN * 64)
+    try:
+        _, swing = eye.mid_level(time, value, start, stop, step)
+    except eye.MeasureError as error:
+        raise FigureError(str(error))
+    return swing
+
+
+def window_mean(time, value, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise FigureError("the window %.4g to %.4g s is not inside the wave" % (start, stop))
+    return eye.window_mean(time, value, start, stop, (stop - start) / 512)
+
+
+def settle_time(time, value, origin, stop, band, window):
+    """Time from origin until the running mean stays within band of its final value.
+
+    The final value is the mean over the last window before stop.
+    """
+    if not band > 0:
+        raise FigureError("the settling band must be positive")
+    inside = bisect.bisect_right(time, stop)
+    trace_time, trace_value = time[:inside], value[:inside]
+    if not trace_time or origin < trace_time[0] or stop - window <= origin:
+        raise FigureError("no room for settling between %.4g and %.4g s" % (origin, stop))
+    final = window_mean(trace_time, trace_value, stop - window, stop)
+    try:
+        return eye.settling(trace_time, trace_value, origin, final, band, window, window / 16)
+    except eye.MeasureError as error:
+        raise FigureError(str(error))
+
+
+def decision_pwd(time, decision, bits, period, start):
+    """PWD in % UI of the last pattern at the decision sliced at 0 V, None if closed."""
+    try:
+        errors, delay, _ = eye.best_phase(time, decision, 0.0, bits, period, start, 4 * period)
+        pwd = eye.pulse_width_distortion(time, decision, 0.0, bits, period, start,
+                                         delay - 0.5 * period)
+    except eye.MeasureError as error:
+        raise FigureError(str(error))
+    return errors, pwd
+
+
+# ------------------------------------------------------------------------------
+# Block characterisation
+# ------------------------------------------------------------------------------
+
+def zero_crossing(xs, ys):
+    """x where y first changes sign, interpolated linearly."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise FigureError("need two or more points of equal count")
+    for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]):
+        if y0 == 0:
+            return x0
+        if (y0 < 0) != (y1 < 0) or y1 == 0:
+            return x0 + (x1 - x0) * y0 / (y0 - y1)
+    raise FigureError("no sign change between %.4g and %.4g" % (xs[0], xs[-1]))
+
+
+def level_crossing(xs, ys, level):
+    """First x where y reaches level, interpolated linearly."""
+    return zero_crossing(xs, [y - level for y in ys])
+
+
+def corner_frequency(frequencies, gains, reference, side):
+    """Frequency where |gain| falls 3 dB below reference, above or below it.
+
+    side is "high" for the upper corner (searched upward from the reference
+    frequency) or "low" for the lower corner (searched downward).
+    """
+    if len(frequencies) != len(gains) or len(frequencies) < 3:
+        raise FigureError("too few points for a corner")
+    level = abs(reference) / math.sqrt(2.0)
+    order = range(len(frequencies)) if side == "high" else range(len(frequencies) - 1, -1, -1)
+    order = list(order)
+    peak = max(range(len(gains)), key=lambda k: abs(gains[k]))
+    start = order.index(peak)
+    for a, b in zip(order[start:], order[start + 1:]):
+        ma, mb = abs(gains[a]), abs(gains[b])
+        if ma >= level > mb:
+            la, lb = math.log10(frequencies[a]), math.log10(frequencies[b])
+            share = (ma - level) / (ma - mb)
+            return 10 ** (la + share * (lb - la))
+    raise FigureError("no %s corner within the sweep" % side)
+
+
+def follower_law(time, down, up, at, step):
+    """Bleed (V/s) and exponential slope (V) of a follower on its hold capacitor.
+
+    down is the held level after its gate steps far down at time at, so the
+    follower is off and the level falls at the bleed rate. up is the held
+    level after a gate step of step volts up, whose first 12 ns give the
+    charging rate bleed * (exp((step - x) / slope) - 1) at a rise x.
+    """
+    base_down = window_mean(time, down, at - 20e-9, at)
+    fall = window_mean(time, down, at + 80e-9, at + 90e-9) - window_mean(time, down, at + 10e-9, at + 20e-9)
+    bleed = -fall / 70e-9
+    if not bleed > 0:
+        raise FigureError("the held level does not fall after the step down")
+    if base_down - window_mean(time, down, at + 80e-9, at + 90e-9) > 0.5 * step:
+        raise FigureError("the held level falls too far for a bleed")
+    base_up = window_mean(time, up, at - 20e-9, at)
+    rise = window_mean(time, up, at + 11e-9, at + 13e-9) - window_mean(time, up, at + 1e-9, at + 3e-9)
+    if not rise > 0:
+        raise FigureError("the held level does not rise after the step up")
+    speed = rise / 10e-9
+    climbed = window_mean(time, up, at + 1e-9, at + 13e-9) - base_up
+    if not 0 <= climbed < step:
+        raise FigureError("the held level rose %.4g V on a step of %.4g V" % (climbed, step))
+    slope = (step - climbed) / math.log(1.0 + speed / bleed)
+    return bleed, slope
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def amplitude_error_db(model, transistors):
+    """Worst |20 log10(model / transistors)| over the levels, and its level."""
+    if not transistors or set(model) != set(transistors):
+        raise FigureError("model and transistors must cover the same levels")
+    worst, where = -1.0, None
+    for level in sorted(transistors):
+        a, b = model[level], transistors[level]
+        if not (a > 0 and b > 0):
+            raise FigureError("non-positive amplitude at %.4g A" % level)
+        error = abs(20.0 * math.log10(a / b))
+        if error > worst:
+            worst, where = error, level
+    return worst, where
+
+
+def sensitivity(noise_rms, q=6.0, extinction_db=11.0, responsivity=0.9):
+    """Average optical power in dBm, and the p-p current, for BER at q.
+
+    The noise is taken equal on ones and zeros, so the p-p current is 2 q
+    times the rms noise.
+    """
+    if not noise_rms > 0 or not q > 0 or not responsivity > 0 or not extinction_db > 0:
+        raise FigureError("noise, Q, responsivity and extinction must be positive")
+    ratio = 10.0 ** (extinction_db / 10.0)
+    swing = 2.0 * q * noise_rms
+    average = swing * (ratio + 1.0) / (2.0 * (ratio - 1.0))
+    return 10.0 * math.log10(average / responsivity / 1e-3), swing
+
+
+def dynamic_range_db(overload_swing, sensitivity_swing):
+    """Overload over sensitivity in optical dB, at one extinction ratio."""
+    if not overload_swing > 0 or not sensitivity_swing > 0:
+        raise FigureError("swings must be positive")
+    return 10.0 * math.log10(overload_swing / sensitivity_swing)
