@@ -34,6 +34,13 @@ VAGC_POINTS = 25
 # vagc settles as high as 4 mV below vdd, so the grid ends there
 VAGC_CEILING_DROP = 0.004
 
+# The core's closed loop is a pole pair whose Q rises where the shunt closes,
+# taken by AC on a coarser grid. Above 1.5 GHz its frequency no longer
+# matters at 155 Mb/s, and the model's step stays stable below it.
+POLE_VAGC_EVERY = 3
+POLE_CURRENT_STEP = 0.3e-3
+POLE_CEILING = 1.5e9
+
 # later stages, differential drive of the pair
 DRIVE_FIRST = -0.3
 DRIVE_STEP = 0.002
@@ -43,6 +50,10 @@ DRIVE_LAST = 0.3
 DETECTOR_AMPLITUDES = [0.0, 0.06, 0.09, 0.12, 0.15, 0.2, 0.3]
 DETECTOR_BITS = 96
 DETECTOR_STEP = "0.2n"
+FIT_SETTLE_PATTERNS = 3
+MODEL_STEP = 0.1e-9
+# in rises with the light, which moves the trip of the overload pair
+OVERLOAD_IN_RISE = 0.1
 OVERLOAD_DROPS = [0.0, 0.03, 0.05, 0.06, 0.07, 0.08, 0.09, 0.1, 0.12, 0.15, 0.2, 0.3, 0.5]
 SERVO_SIEMENS = 1e-3
 DETECTOR_SETTLE_BITS = 32
@@ -60,7 +71,7 @@ FAST_TRIP = 0.03
 
 # comparison with the transistors
 COMPARE_LEVELS = [10e-6, 46e-6, 215e-6, 1000e-6]
-COMPARE_PATTERNS = 5
+COMPARE_PATTERNS = 6
 PRESETTLE = 6e-6
 
 # model runs
@@ -169,6 +180,14 @@ def vagc_grid(vdd):
 # Core: transimpedance grid, poles of the chain, dark levels
 # ------------------------------------------------------------------------------
 
+def pole_vagc(grid):
+    return grid[::POLE_VAGC_EVERY]
+
+
+def pole_currents():
+    return [POLE_CURRENT_STEP * k for k in range(int(round(CURRENT_TOP / POLE_CURRENT_STEP)) + 1)]
+
+
 def core_runs(run):
     vdd = run["vdd"]
     grid = vagc_grid(vdd)
@@ -191,6 +210,14 @@ Rforce   force     xdut.vagc 1e12
                "wrdata core_ac.dat v(xdut.tia_out) v(out) v(xdut.xgain.gate_sig)",
                "destroy all",
                "alter @rforce[resistance] = 1"]
+    for i, vagc in enumerate(pole_vagc(grid)):
+        control.append("alter @vforce[dc] = %.5f" % vagc)
+        for j, current in enumerate(pole_currents()):
+            control.append("alter @idc[dc] = %g" % current)
+            control.append("ac dec 40 1meg 10g")
+            control.append("wrdata core_pole_%02d_%02d.dat v(xdut.tia_out)" % (i, j))
+            control.append("destroy all")
+    control.append("alter @idc[dc] = 0")
     for index, vagc in enumerate(grid):
         control.append("alter @vforce[dc] = %.5f" % vagc)
         control.append("dc idc 0 %g %g" % (CURRENT_TOP, CURRENT_STEP))
@@ -216,11 +243,20 @@ Rforce   force     xdut.vagc 1e12
     mid = min(range(len(frequency)), key=lambda k: abs(frequency[k] - 10e6))
     later = [o / t for o, t in zip(out_ac, tia_ac)]
     core_pole = figures.corner_frequency(frequency, tia_ac, tia_ac[0], "high")
+    poles = []
+    for i in range(len(pole_vagc(grid))):
+        row = []
+        for j in range(len(pole_currents())):
+            scale, (response,) = figures.read_columns(
+                run["dir"] / ("core_pole_%02d_%02d.dat" % (i, j)), ["~v(xdut.tia_out)"])
+            row.append(figures.second_order(scale, response, POLE_CEILING))
+        poles.append(row)
     later_pole = figures.corner_frequency(frequency, later, later[mid], "high")
     coupling_corner = figures.corner_frequency(frequency, later, later[mid], "low")
     return {
         "grid": grid, "tia": tia, "in": level_in, "dark": dark,
         "core_pole": core_pole, "later_pole": later_pole, "coupling_corner": coupling_corner,
+        "poles": poles,
         "divider": abs(gate_ac[mid] / tia_ac[mid]),
         "later_gain": abs(later[mid]),
         "tz_dbohm": 20 * math.log10(abs(out_ac[mid])),
@@ -295,6 +331,10 @@ def copy_device(words, name, nodes):
     return " ".join([name] + nodes + rest)
 
 
+def overload_levels(dark):
+    return [("low", dark["in"]), ("high", dark["in"] + OVERLOAD_IN_RISE)]
+
+
 def operating_deck(run, dark, netlist):
     """Overload rates by DC servo, stage1's level, and the drawn time constants."""
     middle = run["vdd"] / 2
@@ -307,20 +347,22 @@ def operating_deck(run, dark, netlist):
              "Xcoredark indark tiadark vagcdark gpdark pkdark refdark en_bias pre0 pbias nbias vdd 0 rx_core",
              "Xampdark pkdark refdark indark tiadark vagcdark en_bias nbias vdd 0 agc_amp",
              "Bservodark xampdark.stage1 0 I = %g * (%.5f - v(vagcdark))" % (SERVO_SIEMENS, middle),
-             "Vpk      pkover    0         DC %.5f" % dark["pk"],
-             "Vin      inover    0         DC %.5f" % dark["in"]]
+             "Vpk      pkover    0         DC %.5f" % dark["pk"]]
 
-    # overload path with pk equal to ref, the drop set directly
-    for j, drop in enumerate(OVERLOAD_DROPS):
-        lines.append("Vtia%d tiaover%d 0 DC %.5f" % (j, j, dark["in"] - drop))
-        lines.append("Xover%d pkover pkover inover tiaover%d vagcover%d en_bias nbias vdd 0 agc_amp"
-                     % (j, j, j))
-        lines.append("Bservoover%d xover%d.stage1 0 I = %g * (%.5f - v(vagcover%d))"
-                     % (j, j, SERVO_SIEMENS, middle, j))
+    # overload path with pk equal to ref, the drop set directly, at two levels of in
+    for side, level in overload_levels(dark):
+        lines.append("Vin%s in%s 0 DC %.5f" % (side, side, level))
+        for j, drop in enumerate(OVERLOAD_DROPS):
+            names = (side, j)
+            lines.append("Vtia%s%d tia%s%d 0 DC %.5f" % (names + names + (level - drop,)))
+            lines.append("Xover%s%d pkover pkover in%s tia%s%d vagc%s%d en_bias nbias vdd 0 agc_amp"
+                         % (names + (side,) + names + names))
+            lines.append("Bservo%s%d xover%s%d.stage1 0 I = %g * (%.5f - v(vagc%s%d))"
+                         % (names + names + (SERVO_SIEMENS, middle) + names))
 
     # the highest vagc, with the overload path free
     lines.append("Vtiaceil tiaceil 0 DC %.5f" % (dark["in"] - OVERLOAD_DROPS[-1]))
-    lines.append("Xceil pkover pkover inover tiaceil vagcceil en_bias nbias vdd 0 agc_amp")
+    lines.append("Xceil pkover pkover inlow tiaceil vagcceil en_bias nbias vdd 0 agc_amp")
 
     # copies of drawn devices whose time constants the model takes
     copies = [("cint", "agc_amp", "XCint"), ("rzero", "agc_amp", "XRzero"),
@@ -338,7 +380,8 @@ def operating_deck(run, dark, netlist):
     control = ["op"]
     probes = [("vagc_ceiling", "v(vagcceil)"), ("stage1", "v(xampdark.stage1)"),
               ("vagc_dark", "v(vagcdark)")]
-    probes += [("vagc_over%d" % j, "v(vagcover%d)" % j) for j in range(len(OVERLOAD_DROPS))]
+    probes += [("vagc_%s%d" % (side, j), "v(vagc%s%d)" % (side, j))
+               for side, _ in overload_levels(dark) for j in range(len(OVERLOAD_DROPS))]
     probes += [("i_%s" % name, "abs(i(v%s))" % name) for name in ("rzero", "rlp", "rpsig")]
     for name, expression in probes:
         control.append("let %s = %s" % (name, expression))
@@ -391,6 +434,20 @@ def detector_deck(run, dark, stage1, bits, stop):
     return names
 
 
+def unit_wave(patterns):
+    """PRBS of 1 V p-p about 0, sampled at the model's step."""
+    bits = prbs.prbs7(SEED, PATTERN * patterns)
+    points = prbs.waveform(bits, -0.5, 0.5, FIRST_BIT)
+    wave, index = [], 0
+    for n in range(int((FIRST_BIT + len(bits) * PERIOD) / MODEL_STEP)):
+        t = (n + 1) * MODEL_STEP
+        while index < len(points) - 2 and points[index + 1][0] <= t:
+            index += 1
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        wave.append(v0 if t <= t0 else v1 if t >= t1 else v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+    return wave
+
+
 def gain_control(run, core, later):
     dark = core["dark"]
     netlist = Path(run["netlist"]).read_text()
@@ -413,10 +470,13 @@ def gain_control(run, core, later):
 
     # A servo's current is what stage1 would take, and the integrator runs at
     # that current over Cint.
-    overload = [SERVO_SIEMENS * (echoed(log, "vagc_over%d" % j) - middle) / cint * 1e-6
-                for j in range(len(OVERLOAD_DROPS))]
-    if not overload[-1] > overload[0]:
-        raise ModelError("the overload path does not lift vagc at %.0f mV" % (1e3 * OVERLOAD_DROPS[-1]))
+    overload = {}
+    for side, _ in overload_levels(dark):
+        rates = [SERVO_SIEMENS * (echoed(log, "vagc_%s%d" % (side, j)) - middle) / cint * 1e-6
+                 for j in range(len(OVERLOAD_DROPS))]
+        if not rates[-1] > rates[0]:
+            raise ModelError("the overload path does not lift vagc at %.0f mV" % (1e3 * OVERLOAD_DROPS[-1]))
+        overload[side] = [r - rates[0] for r in rates]
 
     bits = prbs.prbs7(SEED, 2 * PATTERN)
     start = FIRST_BIT + DETECTOR_SETTLE_BITS * PERIOD
@@ -438,13 +498,25 @@ def gain_control(run, core, later):
         if not b > a:
             raise ModelError("pk - ref does not grow with the amplitude at gp")
 
-    bleed, slope = figures.follower_law(time, trace["v(pkdown)"], trace["v(pkup)"],
-                                        FOLLOWER_STEP_AT, FOLLOWER_STEP_UP)
+    # The bleed comes from the step down. The slope from the step up is only a
+    # start, because the follower is slower on the short bits of PRBS, so it
+    # is fitted to give the transistors' pk - ref at the balance amplitude.
+    bleed, step_slope = figures.follower_law(time, trace["v(pkdown)"], trace["v(pkup)"],
+                                             FOLLOWER_STEP_AT, FOLLOWER_STEP_UP)
+    offset = differences[0]
+    differences = [d - offset for d in differences]
+    target = figures.interpolate(DETECTOR_AMPLITUDES, differences, balance)
+    settle = int(round(FIT_SETTLE_PATTERNS * PATTERN * PERIOD / MODEL_STEP))
+    unit = unit_wave(FIT_SETTLE_PATTERNS + 1)
+    slope = figures.fit_follower_slope(unit, balance, target, bleed, MODEL_STEP, MEAN_TAU,
+                                       FAST_TRIP, FAST_SINK / HOLD_CAP, settle)
 
     return {
         "detector_levels": differences, "detector_rates": detector,
-        "overload_drops": OVERLOAD_DROPS, "overload_rates": [r - overload[0] for r in overload],
-        "balance_pp": balance, "bleed": bleed, "follower_slope": slope, "ceiling": ceiling,
+        "overload_drops": OVERLOAD_DROPS, "overload_rates": overload["low"],
+        "overload_rates_high": overload["high"], "overload_in": [l for _, l in overload_levels(dark)],
+        "balance_pp": balance, "bleed": bleed, "follower_slope": slope, "step_slope": step_slope,
+        "follower_offset": offset, "ceiling": ceiling,
         "zero_tau": rzero * cint, "overload_tau": rlp * clp, "precharge_tau": rpsig * csig,
         "cint": cint,
     }
@@ -522,8 +594,10 @@ def parameter_file(run, core, later, control, command):
         ("CORE_VAGC_STEP", "%.6f" % (grid[1] - grid[0]), ""),
         ("CORE_CURRENT_COUNT", "%d" % count, ""),
         ("CORE_CURRENT_STEP", "%.4e" % CURRENT_STEP, ""),
-        ("CORE_TAU_NS", "%.5f" % (1e9 / (2 * math.pi * core["core_pole"])),
-         "core pole, AC from in to tia_out, gain control idle"),
+        ("POLE_VAGC_COUNT", "%d" % len(core["poles"]), "core pole pair, AC at points of the grid"),
+        ("POLE_VAGC_STEP", "%.6f" % (grid[POLE_VAGC_EVERY] - grid[0]), ""),
+        ("POLE_CURRENT_COUNT", "%d" % len(core["poles"][0]), ""),
+        ("POLE_CURRENT_STEP", "%.4e" % POLE_CURRENT_STEP, ""),
         ("COUPLING_TAU_NS", "%.3f" % (1e9 / (2 * math.pi * core["coupling_corner"])),
          "coupling high-pass, AC from tia_out to out"),
         ("COUPLING_DIVIDER", "%.5f" % core["divider"], "AC from tia_out to the pair gate at 10 MHz"),
@@ -541,7 +615,7 @@ def parameter_file(run, core, later, control, command):
         ("BLEED_V_PER_US", "%.5f" % (1e-6 * control["bleed"]),
          "detector run, peak after a step down"),
         ("FOLLOWER_SLOPE", "%.5f" % control["follower_slope"],
-         "detector run, peak after a step up"),
+         "detector runs, pk - ref at the balance amplitude"),
         ("ACQUIRE_NS", "%.1f" % (1e9 * ACQUIRE_TIME), "agc_peak acquisition timer as drawn"),
         ("ACQUIRE_DROOP_V_PER_US", "%.4f" % (1e-6 * ACQUIRE_SINK / HOLD_CAP),
          "agc_peak acquisition sinks as drawn"),
@@ -555,6 +629,8 @@ def parameter_file(run, core, later, control, command):
         ("DETECTOR_COUNT", "%d" % len(control["detector_levels"]),
          "gain-control run, servo on stage1"),
         ("OVERLOAD_COUNT", "%d" % len(control["overload_drops"]), ""),
+        ("OVERLOAD_IN_LOW", "%.5f" % control["overload_in"][0], "in of the two overload tables"),
+        ("OVERLOAD_IN_HIGH", "%.5f" % control["overload_in"][1], ""),
     ]
     lines = ["// " + "-" * 77,
              "// %s  model parameters at %s" % (run["param_name"], run["corner"]),
@@ -571,12 +647,15 @@ def parameter_file(run, core, later, control, command):
     lines += ["",
               "real core_tia        [0:%d];" % (len(grid) * count - 1),
               "real core_in         [0:%d];" % (len(grid) * count - 1),
+              "real pole_frequency  [0:%d];" % (len(core["poles"]) * len(core["poles"][0]) - 1),
+              "real pole_quality    [0:%d];" % (len(core["poles"]) * len(core["poles"][0]) - 1),
               "real later_gp        [0:%d];" % (len(later["gp"]) - 1),
               "real later_out       [0:%d];" % (len(later["gp"]) - 1),
               "real detector_level  [0:%d];" % (len(control["detector_levels"]) - 1),
               "real detector_slope  [0:%d];" % (len(control["detector_levels"]) - 1),
               "real overload_drop   [0:%d];" % (len(control["overload_drops"]) - 1),
               "real overload_slope  [0:%d];" % (len(control["overload_drops"]) - 1),
+              "real overload_high   [0:%d];" % (len(control["overload_drops"]) - 1),
               "",
               "initial begin"]
     for i in range(len(grid)):
@@ -584,14 +663,21 @@ def parameter_file(run, core, later, control, command):
             k = i * count + j
             lines.append("  core_tia[%d] = %.6f; core_in[%d] = %.6f;"
                          % (k, core["tia"][i][j], k, core["in"][i][j]))
+    columns = len(core["poles"][0])
+    for i, row in enumerate(core["poles"]):
+        for j, (frequency, quality) in enumerate(row):
+            lines.append("  pole_frequency[%d] = %.5e; pole_quality[%d] = %.4f;"
+                         % (i * columns + j, frequency, i * columns + j, quality))
     for k, (gp, out) in enumerate(zip(later["gp"], later["out"])):
         lines.append("  later_gp[%d] = %.6f; later_out[%d] = %.6f;" % (k, gp, k, out))
     order = sorted(range(len(control["detector_levels"])), key=lambda k: control["detector_levels"][k])
     for n, k in enumerate(order):
         lines.append("  detector_level[%d] = %.6f; detector_slope[%d] = %.6f;"
                      % (n, control["detector_levels"][k], n, control["detector_rates"][k]))
-    for k, (drop, rate) in enumerate(zip(control["overload_drops"], control["overload_rates"])):
-        lines.append("  overload_drop[%d] = %.4f; overload_slope[%d] = %.6f;" % (k, drop, k, rate))
+    for k, (drop, rate, high) in enumerate(zip(control["overload_drops"], control["overload_rates"],
+                                               control["overload_rates_high"])):
+        lines.append("  overload_drop[%d] = %.4f; overload_slope[%d] = %.6f; overload_high[%d] = %.6f;"
+                     % (k, drop, k, rate, k, high))
     lines.append("end")
     return "\n".join(lines) + "\n"
 

@@ -61,6 +61,30 @@ module rx_model (
     return (1.0 - fx) * ((1.0 - fy) * v00 + fy * v01) + fx * ((1.0 - fy) * v10 + fy * v11);
   endfunction
 
+  // Pole pair of the core on its coarser grid, frequency in Hz or Q
+  function automatic real pole_lookup(input real control, input real current, input bit quality);
+    real x, y, fx, fy;
+    int  ix, iy, k;
+    x = control / POLE_VAGC_STEP;
+    y = current / POLE_CURRENT_STEP;
+    if (x < 0.0) x = 0.0;
+    if (y < 0.0) y = 0.0;
+    if (x > POLE_VAGC_COUNT - 1) x = POLE_VAGC_COUNT - 1;
+    if (y > POLE_CURRENT_COUNT - 1) y = POLE_CURRENT_COUNT - 1;
+    ix = $rtoi(x);
+    iy = $rtoi(y);
+    if (ix > POLE_VAGC_COUNT - 2) ix = POLE_VAGC_COUNT - 2;
+    if (iy > POLE_CURRENT_COUNT - 2) iy = POLE_CURRENT_COUNT - 2;
+    fx = x - ix;
+    fy = y - iy;
+    k = ix * POLE_CURRENT_COUNT + iy;
+    if (quality)
+      return (1.0 - fx) * ((1.0 - fy) * pole_quality[k] + fy * pole_quality[k + 1])
+             + fx * ((1.0 - fy) * pole_quality[k + POLE_CURRENT_COUNT] + fy * pole_quality[k + POLE_CURRENT_COUNT + 1]);
+    return (1.0 - fx) * ((1.0 - fy) * pole_frequency[k] + fy * pole_frequency[k + 1])
+           + fx * ((1.0 - fy) * pole_frequency[k + POLE_CURRENT_COUNT] + fy * pole_frequency[k + POLE_CURRENT_COUNT + 1]);
+  endfunction
+
   // Later stages against the differential input of the pair, uniform axis
   function automatic real later_lookup(input real drive, input bit gp_node);
     real x, f;
@@ -88,16 +112,29 @@ module rx_model (
     return detector_slope[DETECTOR_COUNT - 1] * 1e-3;
   endfunction
 
-  // Rate of vagc from the overload path, against the low-passed drop, in V/ns
-  function automatic real overload_rate(input real drop);
-    int i;
-    if (drop <= overload_drop[0])
-      return overload_slope[0] * 1e-3;
-    for (i = 1; i < OVERLOAD_COUNT; i++)
-      if (drop < overload_drop[i])
-        return 1e-3 * (overload_slope[i - 1] + (overload_slope[i] - overload_slope[i - 1])
-               * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]));
-    return overload_slope[OVERLOAD_COUNT - 1] * 1e-3;
+  // Rate of vagc from the overload path, against the low-passed drop, in V/ns.
+  // The two tables are taken at two levels of in and interpolated between.
+  function automatic real overload_rate(input real drop, input real level);
+    int  i;
+    real low, high, share;
+    share = (level - OVERLOAD_IN_LOW) / (OVERLOAD_IN_HIGH - OVERLOAD_IN_LOW);
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    if (drop <= overload_drop[0]) begin
+      low  = overload_slope[0];
+      high = overload_high[0];
+    end else if (drop >= overload_drop[OVERLOAD_COUNT - 1]) begin
+      low  = overload_slope[OVERLOAD_COUNT - 1];
+      high = overload_high[OVERLOAD_COUNT - 1];
+    end else begin
+      i = 1;
+      while (drop >= overload_drop[i]) i++;
+      low  = overload_slope[i - 1] + (overload_slope[i] - overload_slope[i - 1])
+             * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
+      high = overload_high[i - 1] + (overload_high[i] - overload_high[i - 1])
+             * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
+    end
+    return 1e-3 * (low + share * (high - low));
   endfunction
 
   // A source follower on a hold capacitor: its subthreshold current grows
@@ -119,7 +156,6 @@ module rx_model (
   endfunction
 
   real wake_share;
-  real core_share;
   real precharge_share;
   real coupling_share;
   real later_share;
@@ -128,7 +164,6 @@ module rx_model (
 
   initial begin
     wake_share      = smoothing(WAKE_TAU_NS);
-    core_share      = smoothing(CORE_TAU_NS);
     precharge_share = smoothing(PRECHARGE_TAU_NS);
     coupling_share  = smoothing(COUPLING_TAU_NS);
     later_share     = smoothing(LATER_TAU_NS);
@@ -142,6 +177,8 @@ module rx_model (
 
   real bias_level;
   real core_current;
+  real core_speed;
+  real natural;
   real in_level;
   real tia_level;
   real coupling_level;
@@ -153,6 +190,7 @@ module rx_model (
   real reference;
   real extra;
   real drop_filtered;
+  real in_filtered;
   real integrator;
   real rate;
   real acquire_left;
@@ -160,6 +198,8 @@ module rx_model (
   initial begin
     bias_level       = 0.0;
     core_current     = 0.0;
+    core_speed       = 0.0;
+    natural          = 0.0;
     in_level         = 0.0;
     tia_level        = 0.0;
     coupling_level   = 0.0;
@@ -171,6 +211,7 @@ module rx_model (
     reference        = 0.0;
     extra            = 0.0;
     drop_filtered    = 0.0;
+    in_filtered      = 0.0;
     integrator       = 0.0;
     rate             = 0.0;
     acquire_left     = 0.0;
@@ -191,8 +232,13 @@ module rx_model (
     else
       bias_level = 0.0;
 
-    // input stage, one pole on the current, static map on the grid
-    core_current += (in_current - core_current) * core_share;
+    // input stage, a pole pair on the current, static map on the grid
+    // The damping is taken implicitly, which keeps the step stable up to the
+    // highest frequency of the table.
+    natural = 2.0 * 3.141592653589793e-9 * pole_lookup(vagc, core_current, 1'b0);
+    core_speed = (core_speed + STEP_NS * natural * natural * (in_current - core_current))
+                 / (1.0 + STEP_NS * natural / pole_lookup(vagc, core_current, 1'b1));
+    core_current += STEP_NS * core_speed;
     tia_level = bias_level * core_lookup(vagc, core_current, 1'b0);
     in_level  = bias_level * core_lookup(vagc, core_current, 1'b1);
 
@@ -231,10 +277,11 @@ module rx_model (
 
     // overload drop across the feedback
     drop_filtered += ((in_level - tia_level) - drop_filtered) * overload_share;
+    in_filtered   += (in_level - in_filtered) * overload_share;
 
     // integrator with its zero
     if (en_bias === 1'b1) begin
-      rate = detector_rate(peak - reference) + overload_rate(drop_filtered);
+      rate = detector_rate(peak - reference) + overload_rate(drop_filtered, in_filtered);
       integrator += rate * STEP_NS;
       if (integrator < 0.0) integrator = 0.0;
       if (integrator > VAGC_CEILING) integrator = VAGC_CEILING;

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import bisect
+import cmath
 import math
 import sys
 from pathlib import Path
@@ -169,6 +170,16 @@ def zero_crossing(xs, ys):
     raise FigureError("no sign change between %.4g and %.4g" % (xs[0], xs[-1]))
 
 
+def interpolate(xs, ys, x):
+    """y at x, linear between points, xs rising."""
+    if len(xs) != len(ys) or len(xs) < 2 or not xs[0] <= x <= xs[-1]:
+        raise FigureError("%.4g lies outside %.4g to %.4g" % (x, xs[0], xs[-1]))
+    for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]):
+        if x0 <= x <= x1 and x1 > x0:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise FigureError("the points do not rise")
+
+
 def level_crossing(xs, ys, level):
     """First x where y reaches level, interpolated linearly."""
     return zero_crossing(xs, [y - level for y in ys])
@@ -196,6 +207,31 @@ def corner_frequency(frequencies, gains, reference, side):
     raise FigureError("no %s corner within the sweep" % side)
 
 
+def second_order(frequencies, response, ceiling):
+    """Natural frequency and Q of a low-pass pole pair from its AC response.
+
+    The natural frequency is where the phase has turned 90 degrees from the
+    lowest frequency, and Q is the gain there over the gain at the lowest
+    frequency. A response that turns less within the sweep, or whose
+    frequency lies above ceiling, gives the ceiling with a Q of 0.5.
+    """
+    if len(frequencies) != len(response) or len(frequencies) < 3:
+        raise FigureError("too few points for a pole pair")
+    if response[0] == 0:
+        raise FigureError("no response at the lowest frequency")
+    turned = [-math.degrees(cmath.phase(value / response[0])) for value in response]
+    for k in range(1, len(frequencies)):
+        if turned[k] >= 90.0 > turned[k - 1]:
+            share = (90.0 - turned[k - 1]) / (turned[k] - turned[k - 1])
+            lf = math.log10(frequencies[k - 1]) + share * (math.log10(frequencies[k]) - math.log10(frequencies[k - 1]))
+            magnitude = abs(response[k - 1]) + share * (abs(response[k]) - abs(response[k - 1]))
+            natural = 10 ** lf
+            if natural > ceiling:
+                break
+            return natural, max(0.5, magnitude / abs(response[0]))
+    return ceiling, 0.5
+
+
 def follower_law(time, down, up, at, step):
     """Bleed (V/s) and exponential slope (V) of a follower on its hold capacitor.
 
@@ -221,6 +257,57 @@ def follower_law(time, down, up, at, step):
         raise FigureError("the held level rose %.4g V on a step of %.4g V" % (climbed, step))
     slope = (step - climbed) / math.log(1.0 + speed / bleed)
     return bleed, slope
+
+
+def follower_difference(unit_wave, amplitude, bleed, slope, step, mean_tau,
+                        fast_trip, fast_droop, settle_steps):
+    """Mean of peak - reference of the model's detector for a wave scaled to amplitude.
+
+    This repeats the update of the model's followers (rx_model.sv) step by
+    step: the mean of gp, the reference follower on it, the fast release and
+    the peak follower on gp.
+    """
+    def follow(level, gate, extra):
+        argument = min((gate - level) / slope, 30.0)
+        change = step * (bleed * (math.exp(argument) - 1.0) - extra)
+        if change > 0 and level + change > gate:
+            return gate
+        return level + change
+
+    share = 1.0 - math.exp(-step / mean_tau)
+    mean = peak = reference = 0.0
+    total, count = 0.0, 0
+    for n, unit in enumerate(unit_wave):
+        gp = amplitude * unit
+        mean += (gp - mean) * share
+        reference = follow(reference, mean, 0.0)
+        extra = fast_droop if peak - reference > fast_trip else 0.0
+        peak = follow(peak, gp, extra)
+        if n >= settle_steps:
+            total += peak - reference
+            count += 1
+    if count == 0:
+        raise FigureError("the wave is shorter than its settling")
+    return total / count
+
+
+def fit_follower_slope(unit_wave, amplitude, target, bleed, step, mean_tau,
+                       fast_trip, fast_droop, settle_steps, low=0.005, high=0.5):
+    """Exponential slope that gives the target peak - reference at amplitude."""
+    def difference(slope):
+        return follower_difference(unit_wave, amplitude, bleed, slope, step, mean_tau,
+                                   fast_trip, fast_droop, settle_steps)
+    if not target > 0 or not amplitude > 0:
+        raise FigureError("amplitude and target must be positive")
+    if not difference(low) > target > difference(high):
+        raise FigureError("no slope between %.3g and %.3g V gives %.4g V" % (low, high, target))
+    for _ in range(30):
+        middle = math.sqrt(low * high)
+        if difference(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 # ------------------------------------------------------------------------------
