@@ -572,7 +572,7 @@ Rpre     pre_src   precharge 1k
 Xpd      in cathode light_model
 """ + CIRCUIT + "\n" + stimulus
     control = ["save out",
-               "tran 100p %.5e" % stop,
+               "tran 100p %.5e" % (stop + 2e-9),
                "wrdata %s.dat v(out)" % name]
     run_deck(run, name, deck_text("model comparison at %g A p-p" % level, run, body,
                                   "\n".join(control)))
