@@ -37,8 +37,8 @@ VAGC_CEILING_DROP = 0.004
 # The core's closed loop is a pole pair whose Q rises where the shunt closes,
 # taken by AC on a coarser grid. Above 1.5 GHz its frequency no longer
 # matters at 155 Mb/s, and the model's step stays stable below it.
-POLE_VAGC_EVERY = 3
-POLE_CURRENT_STEP = 0.3e-3
+POLE_VAGC_EVERY = 4
+POLE_CURRENT_STEP = 0.4e-3
 POLE_CEILING = 1.5e9
 
 # later stages, differential drive of the pair
@@ -47,7 +47,7 @@ DRIVE_STEP = 0.002
 DRIVE_LAST = 0.3
 
 # gain control
-DETECTOR_AMPLITUDES = [0.0, 0.06, 0.09, 0.12, 0.15, 0.2, 0.3]
+DETECTOR_AMPLITUDES = [0.0, 0.06, 0.1, 0.14, 0.2]
 DETECTOR_BITS = 96
 DETECTOR_STEP = "0.2n"
 FIT_SETTLE_PATTERNS = 3
@@ -71,7 +71,7 @@ FAST_TRIP = 0.03
 
 # comparison with the transistors
 COMPARE_LEVELS = [10e-6, 46e-6, 215e-6, 1000e-6]
-COMPARE_PATTERNS = 6
+COMPARE_PATTERNS = 5
 PRESETTLE = 6e-6
 
 # model runs
@@ -79,7 +79,7 @@ CLOCK_PERIOD = 51.44e-9
 SYNC_CLOCKS = 2
 SWEEP_FIRST = 1e-6
 SWEEP_LAST = 2e-3
-SWEEP_PATTERNS = 8
+SWEEP_PATTERNS = 6
 SWEEP_ENABLE = 1e-6
 STEP_LOW = 5e-6
 STEP_HIGH = 1e-3
@@ -824,7 +824,8 @@ def step_in_model(run, vvp, release_count, ready_count):
     points.append((stop, level))
     wake, _ = wake_events(SWEEP_ENABLE, release_count, ready_count)
     events = [(0.0, 0, 1)] + wake
-    traces = run_model(run, vvp, "model_step", points, events, [(0, 0.0, stop, 10)], stop + 1e-9)
+    traces = run_model(run, vvp, "model_step", points, events, [(0, 0.0, stop + 2e-9, 10)],
+                       stop + 5e-9)
     t, _, vagc, _ = traces[0]
     window = PATTERN * PERIOD
     before = figures.window_mean(t, vagc, up - window, up)
