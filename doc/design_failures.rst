@@ -462,3 +462,59 @@ cut at tt), set by the input clamps, which were not changed. At 5 uA p-p
 ``vagc`` stays below 20 mV at tt, ss_hot and ff_hot, but at ss_cold it starts
 to rise 2.4 us after ``en`` and reaches 0.2 V at 3.3 us, without errors. These
 three items are open.
+
+Real-number model
+-----------------
+
+The notes below come from building the model bench ``model``. Every figure is
+from the model bench at tt with the extracted core, or from copies of its
+decks and model runs at tt.
+
+Servo on the integrator stalls the detector runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/savanna_rx.toml model --corner tt``, first cut of
+the bench.
+Seen: the gain-control deck, nine cores with their amplifiers on PRBS at
+``gp``, ran for more than five minutes without reaching 1 us. One core alone
+took 6.5 minutes for 0.3 us.
+Cause: each amplifier's ``vagc`` was held at mid-supply by a behavioural
+current source on ``stage1`` in the transient, and that loop forced the
+simulator to very small steps.
+Fix: the servo is kept for the operating point only, where it gives the
+overload path's rate against the drop. In the transient each ``stage1`` is
+held at its operating level by a voltage source, whose current is the
+integrator's drive. The detector deck then takes about two minutes.
+
+Follower law from a step regulates the model low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: the model bench's comparison at tt (copies of its runs).
+Seen: with the detector's exponential slope taken from a 40 mV step at
+``gp`` (33 mV), the model's swing at ``out`` was 66.9, 65.7 and 68.4 mV p-p at
+46, 215 and 1000 uA p-p, against 72.4, 74.0 and 77.0 mV from the transistors.
+Cause: on the single bits of PRBS the peak follower charges less than its
+law from a long step predicts. At the detector's balance amplitude (105 mV
+p-p at ``gp``) the detector runs give 17 mV of ``pk - ref``, while the law
+from the step gives 29 mV, so the model's loop closes at a smaller swing.
+Fix: the slope is fitted so that the model's followers give the detector
+runs' ``pk - ref`` at the balance amplitude (62 mV at tt). The swing at
+``out`` then came out at 80 to 89 mV p-p, above the transistors.
+
+Transistor swing still moving in the last pattern (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: the model bench's transistor transients at tt, swing taken pattern by
+pattern, and the same levels in the model.
+Seen: from the operating point at the mean photocurrent the transistors'
+swing at 46 uA p-p goes 121, 76, 61, 62 and 72 mV over five patterns, and at
+1 mA p-p 74, 65, 66, 73 and 77 mV. The model goes 179, 111, 77, 70 and 80 mV,
+and 141, 109, 90, 86 and 89 mV. The last patterns therefore compare two
+loops that have not settled, and the error at 1 mA p-p is about 1.3 dB.
+Cause: not traced yet. The first pattern shows that the transistors start
+with ``vagc`` higher than the model, and the detector's slow bleed (about
+0.05 V/us) then releases the loop over microseconds. A second table of the
+overload path, taken 0.1 V higher on ``in``, did not change the model's
+swing.
+Fix: not made yet. Longer transients (eight patterns) cost about 2.5 CPU
+minutes each and exceed the bench's budget.

@@ -132,7 +132,7 @@ def settle_time(time, value, origin, stop, band, window):
     """
     if not band > 0:
         raise FigureError("the settling band must be positive")
-    inside = bisect.bisect_right(time, stop)
+    inside = min(len(time), bisect.bisect_right(time, stop) + 1)
     trace_time, trace_value = time[:inside], value[:inside]
     if not trace_time or origin < trace_time[0] or stop - window <= origin:
         raise FigureError("no room for settling between %.4g and %.4g s" % (origin, stop))
