@@ -207,8 +207,10 @@ core-dc:
 # ------------------------------------------------------------------------------
 
 PLOT_VENV := build/plotvenv
+PLOT_RUN  ?= build/signoff/savanna_rx/spec
 
-plots: build
+# Every plot is tried, and the script names each one it could not draw.
+plots: stim
 	@test -x $(PLOT_VENV)/bin/python || { python3 -m venv $(PLOT_VENV) && \
 	    $(PLOT_VENV)/bin/pip install -q --disable-pip-version-check matplotlib; }
-	$(PLOT_VENV)/bin/python tools/plot_curves.py
+	$(PLOT_VENV)/bin/python tools/plot_curves.py $(PLOT_RUN)

@@ -63,6 +63,11 @@ if tz_mid > -1e29
     echo "bw_mhz = $&bw_mhz"
   end
 end
+
+* response for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat v(out)
 .endc
 
 .end

@@ -171,6 +171,11 @@ if valid_dark and valid_light
     echo "ready_error_mv = $&ready_error_mv"
   end
 end
+
+* waves for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(en) v(ready) v(out) v(xdut.vagc)
 .endc
 
 .end
