@@ -174,6 +174,49 @@ def test_lit_window_dead_enable():
 
 
 # ------------------------------------------------------------------------------
+# Envelope and pattern mean of out
+# ------------------------------------------------------------------------------
+
+def test_envelope_of_sine():
+    time = [k * 1e-10 for k in range(2001)]
+    value = [0.9 + 0.05 * math.sin(2 * math.pi * 1e8 * t) for t in time]
+    centres, lows, highs = plot.envelope(time, value, 0.0, 200e-9, 20e-9)
+    assert len(centres) == 10 and centres[0] == pytest.approx(10e-9)
+    assert all(high == pytest.approx(0.95, abs=1e-4) for high in highs)
+    assert all(low == pytest.approx(0.85, abs=1e-4) for low in lows)
+
+
+def test_envelope_outside_wave():
+    time = [k * 1e-10 for k in range(100)]
+    with pytest.raises(PlotError, match="no samples"):
+        plot.envelope(time, [0.0] * 100, 1e-6, 2e-6, 20e-9)
+
+
+def test_trailing_mean_of_ramp():
+    time = [k * 1e-9 for k in range(1001)]
+    value = [t / 1e-6 for t in time]
+    ends, means = plot.trailing_mean(time, value, 0.0, 1e-6, 200e-9, 100e-9)
+    assert ends[0] == pytest.approx(200e-9)
+    assert len(ends) == 9
+    # a ramp averages to its value half a window earlier
+    for end, mean in zip(ends, means):
+        assert mean == pytest.approx((end - 100e-9) / 1e-6, abs=1e-6)
+
+
+def test_trailing_mean_of_square():
+    time = [k * 1e-10 for k in range(20001)]
+    value = [1.0 if int(t / 10e-9) % 2 else 0.0 for t in time]
+    _, means = plot.trailing_mean(time, value, 0.0, 2e-6, 200e-9, 50e-9)
+    assert all(mean == pytest.approx(0.5, abs=0.01) for mean in means)
+
+
+def test_trailing_mean_short_wave():
+    time = [k * 1e-9 for k in range(100)]
+    with pytest.raises(PlotError, match="shorter"):
+        plot.trailing_mean(time, [0.0] * 100, 0.0, 1e-6, 200e-9, 10e-9)
+
+
+# ------------------------------------------------------------------------------
 # Decision eye
 # ------------------------------------------------------------------------------
 
