@@ -321,3 +321,12 @@ def test_main_reports_failed_plot(tmp_path, capsys):
 def test_main_without_run(tmp_path, capsys):
     assert plot.main([str(tmp_path / "absent"), "--out", str(tmp_path / "img")]) == 2
     assert "no run folder" in capsys.readouterr().err
+
+
+def test_main_names_crashed_plot(tmp_path, capsys, monkeypatch):
+    def crash(run, stim, target):
+        raise ValueError("bad axis")
+
+    monkeypatch.setattr(plot, "plots", lambda stim: [("broken.png", crash)])
+    assert plot.main([str(tmp_path), "--out", str(tmp_path / "img")]) == 1
+    assert "broken.png not drawn, ValueError: bad axis" in capsys.readouterr().err

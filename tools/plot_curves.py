@@ -441,6 +441,11 @@ def main(argv=None):
             print("plot_curves: %s not drawn: %s" % (name, error), file=sys.stderr)
             failed.append(name)
             continue
+        except Exception as error:
+            print("plot_curves: %s not drawn, %s: %s" % (name, type(error).__name__, error),
+                  file=sys.stderr)
+            failed.append(name)
+            continue
         print("plot_curves: %s drawn" % (out / name))
     if failed:
         print("plot_curves: %d of %d plots failed: %s" % (len(failed), len(chosen), " ".join(failed)),
