@@ -350,6 +350,10 @@ def vagc_plot(run, stim, target):
     finish(plt, figure, target, run)
 
 
+def microseconds(times, origin):
+    return [(t - origin) * 1e6 for t in times]
+
+
 def wake_plot(run, stim, target):
     period = 1.0 / prbs.BIT_RATE
     traces = {}
@@ -371,15 +375,16 @@ def wake_plot(run, stim, target):
         3, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [3, 2, 1]})
     for corner, trace in traces.items():
         colour = COLOURS[corner]
-        micro = lambda times: [(t - trace["enable"]) * 1e6 for t in times]  # noqa: E731
+        origin = trace["enable"]
         centres, lows, highs = trace["band"]
-        out_axis.fill_between(micro(centres), lows, highs, color=colour, alpha=0.2,
-                              linewidth=0.4)
         ends, means = trace["mean"]
-        out_axis.plot(micro(ends), means, linewidth=0.9, color=colour)
-        vagc_axis.plot(micro(trace["time"]), trace["vagc"], linewidth=0.8, color=colour,
-                       label=corner)
-        ready_axis.plot(micro(trace["time"]), trace["ready"], linewidth=0.8, color=colour)
+        out_axis.fill_between(microseconds(centres, origin), lows, highs, color=colour,
+                              alpha=0.2, linewidth=0.4)
+        out_axis.plot(microseconds(ends, origin), means, linewidth=0.9, color=colour)
+        vagc_axis.plot(microseconds(trace["time"], origin), trace["vagc"], linewidth=0.8,
+                       color=colour, label=corner)
+        ready_axis.plot(microseconds(trace["time"], origin), trace["ready"], linewidth=0.8,
+                        color=colour)
     out_axis.set_ylabel("out (V)", fontsize=8)
     vagc_axis.set_ylabel("vagc (V)", fontsize=8)
     ready_axis.set_ylabel("ready (V)", fontsize=8)
@@ -448,8 +453,8 @@ def main(argv=None):
             continue
         print("plot_curves: %s drawn" % (out / name))
     if failed:
-        print("plot_curves: %d of %d plots failed: %s" % (len(failed), len(chosen), " ".join(failed)),
-              file=sys.stderr)
+        print("plot_curves: %d of %d plots failed: %s"
+              % (len(failed), len(chosen), " ".join(failed)), file=sys.stderr)
         return 1
     return 0
 
