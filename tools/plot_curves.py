@@ -248,7 +248,7 @@ def finish(plt, figure, target, run):
 
 
 def style(axis):
-    axis.tick_params(labelsize=7)
+    axis.tick_params(which="both", labelsize=7)
     axis.grid(True, linewidth=0.3, alpha=0.5)
 
 
@@ -301,6 +301,7 @@ def model_sweep_plot(run, stim, target):
     vagc_axis.set_ylabel("vagc (mV)", fontsize=8)
     plain = plt.FuncFormatter(lambda value, _: "%g" % value)
     swing_axis.yaxis.set_major_formatter(plain)
+    swing_axis.yaxis.set_minor_formatter(plain)
     for axis in (swing_axis, vagc_axis):
         axis.xaxis.set_major_formatter(plain)
         axis.set_xlabel("input (uA p-p)", fontsize=8)
