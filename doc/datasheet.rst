@@ -123,7 +123,8 @@ sequencer starts its count at the release, but ``ready`` then rises before
 ``en`` must rise once ``vdd`` is within 1.14 V to 1.26 V.
 
 The plot below shows the lit wake-up at the four corners, with 1 mA p-p
-PRBS7 present before ``en`` rises.
+PRBS7 present before ``en`` rises: the envelope of ``out`` with its mean over
+the preceding pattern, then ``vagc`` and ``ready``.
 
 .. image:: img/wake_lit.png
 
@@ -143,17 +144,22 @@ The plot below shows the output amplitude and ``vagc`` against the input
 level from the model's sweep of 1 uA to 2 mA p-p in 1 dB steps, with the
 transistor points of the same run.
 
-.. image:: img/dynamic_range.png
+.. image:: img/model_sweep.png
 
 The transimpedance against frequency, with the gain control idle, is shown
 below.
 
-.. image:: img/transimpedance.png
+.. image:: img/tz_ac.png
 
-The eye at the limiting amplifier's decision at 1 mA p-p over the last
-pattern is shown below.
+The eyes at the limiting amplifier's decision, ``v(xla.outp) -
+v(xla.outn)``, over the last pattern at 1 mA p-p and at 5 uA p-p are shown
+below, followed by ``vagc`` with 1 mA p-p present before ``en`` rises.
 
-.. image:: img/eye_1ma_decision.png
+.. image:: img/eye_1ma.png
+
+.. image:: img/eye_5ua.png
+
+.. image:: img/vagc_1ma.png
 
 7. Real-number model
 ====================
@@ -282,5 +288,6 @@ MISSES_LIST
 =========
 
 The plots of sections 5 and 6 are drawn by ``make plots``
-(``tools/plot_curves.py``) from the run folders of the run of section 4, and
+(``tools/plot_curves.py``) from the run folders of the run of section 4
+(``make plots PLOT_RUN=FOLDER`` for a run kept elsewhere), and
 the layout picture by ``make layout-image`` (``layout/rx_core_image.py``).

@@ -170,8 +170,9 @@ cold at 1.26 V with slow passives), and `make core-dc` sweeps the core's
 photocurrent from 86 uA to 1.086 mA with `vagc` 60 mV below `vdd`. These
 targets use `benches/outside_ci.toml`, which CI does not run.
 
-`make plots` draws the datasheet's plots in `doc/img` from the wave files of
-the last whole `signoff run`, with matplotlib in its own virtual environment.
+`make plots` draws the datasheet's plots in `doc/img` from the run folders of
+the last whole `signoff run` (`PLOT_RUN=FOLDER` names another run's spec
+folder), with matplotlib in its own virtual environment.
 The datasheet is `doc/datasheet.rst`.
 
 The sequencer has two benches in Icarus, both command benches without
