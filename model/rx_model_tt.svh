@@ -10,10 +10,10 @@ localparam int  CORE_VAGC_COUNT          = 25;  // core grid, DC sweeps at force
 localparam real CORE_VAGC_STEP           = 0.049833;
 localparam int  CORE_CURRENT_COUNT       = 241;
 localparam real CORE_CURRENT_STEP        = 1.0000e-05;
-localparam int  POLE_VAGC_COUNT          = 9;  // core pole pair, AC at points of the grid
-localparam real POLE_VAGC_STEP           = 0.149500;
-localparam int  POLE_CURRENT_COUNT       = 9;
-localparam real POLE_CURRENT_STEP        = 3.0000e-04;
+localparam int  POLE_VAGC_COUNT          = 7;  // core pole pair, AC at points of the grid
+localparam real POLE_VAGC_STEP           = 0.199333;
+localparam int  POLE_CURRENT_COUNT       = 7;
+localparam real POLE_CURRENT_STEP        = 4.0000e-04;
 localparam real COUPLING_TAU_NS          = 582.343;  // coupling high-pass, AC from tia_out to out
 localparam real COUPLING_DIVIDER         = 0.91351;  // AC from tia_out to the pair gate at 10 MHz
 localparam real LATER_TAU_NS             = 0.18621;  // later poles, AC from tia_out to out
@@ -25,8 +25,8 @@ localparam real LATER_GP_DARK            = 0.926872;  // dark operating point
 localparam real OUT_POWER_DOWN           = 0.914257;  // wake-up run, en_bias low
 localparam real WAKE_TAU_NS              = 40.366;  // wake-up run, rise of tia_out
 localparam real MEAN_TAU_NS              = 390.000;  // agc_peak Rcm and Ccm as drawn
-localparam real BLEED_V_PER_US           = 0.04816;  // detector run, peak after a step down
-localparam real FOLLOWER_SLOPE           = 0.06164;  // detector runs, pk - ref at the balance amplitude
+localparam real BLEED_V_PER_US           = 0.04832;  // detector run, peak after a step down
+localparam real FOLLOWER_SLOPE           = 0.06184;  // detector runs, pk - ref at the balance amplitude
 localparam real ACQUIRE_NS               = 800.0;  // agc_peak acquisition timer as drawn
 localparam real ACQUIRE_DROOP_V_PER_US   = 0.3000;  // agc_peak acquisition sinks as drawn
 localparam real PRECHARGE_DROOP_V_PER_US = 2.5000;  // agc_peak precharge sinks as drawn
@@ -35,19 +35,19 @@ localparam real FAST_DROOP_V_PER_US      = 1.0000;
 localparam real OVERLOAD_TAU_NS          = 161.088;  // Rlp and Clp of agc_amp
 localparam real ZERO_TAU_NS              = 254.334;  // Rzero and Cint of agc_amp
 localparam real VAGC_CEILING             = 1.19224;  // agc_amp with the overload path free
-localparam int  DETECTOR_COUNT           = 7;  // gain-control run, servo on stage1
+localparam int  DETECTOR_COUNT           = 5;  // gain-control run, servo on stage1
 localparam int  OVERLOAD_COUNT           = 13;
 localparam real OVERLOAD_IN_LOW          = 0.56781;  // in of the two overload tables
 localparam real OVERLOAD_IN_HIGH         = 0.66781;
 
 real core_tia        [0:6024];
 real core_in         [0:6024];
-real pole_frequency  [0:80];
-real pole_quality    [0:80];
+real pole_frequency  [0:48];
+real pole_quality    [0:48];
 real later_gp        [0:300];
 real later_out       [0:300];
-real detector_level  [0:6];
-real detector_slope  [0:6];
+real detector_level  [0:4];
+real detector_slope  [0:4];
 real overload_drop   [0:12];
 real overload_slope  [0:12];
 real overload_high   [0:12];
@@ -6079,86 +6079,54 @@ initial begin
   core_tia[6023] = 0.536577; core_in[6023] = 0.634386;
   core_tia[6024] = 0.536452; core_in[6024] = 0.634824;
   pole_frequency[0] = 2.96159e+08; pole_quality[0] = 0.6106;
-  pole_frequency[1] = 1.27154e+09; pole_quality[1] = 0.5000;
-  pole_frequency[2] = 1.11046e+09; pole_quality[2] = 0.5658;
+  pole_frequency[1] = 1.32917e+09; pole_quality[1] = 0.5000;
+  pole_frequency[2] = 1.50000e+09; pole_quality[2] = 0.5000;
   pole_frequency[3] = 1.50000e+09; pole_quality[3] = 0.5000;
   pole_frequency[4] = 1.50000e+09; pole_quality[4] = 0.5000;
   pole_frequency[5] = 1.50000e+09; pole_quality[5] = 0.5000;
   pole_frequency[6] = 1.50000e+09; pole_quality[6] = 0.5000;
-  pole_frequency[7] = 1.50000e+09; pole_quality[7] = 0.5000;
-  pole_frequency[8] = 1.50000e+09; pole_quality[8] = 0.5000;
-  pole_frequency[9] = 2.95748e+08; pole_quality[9] = 0.6109;
-  pole_frequency[10] = 1.27019e+09; pole_quality[10] = 0.5000;
-  pole_frequency[11] = 1.10962e+09; pole_quality[11] = 0.5655;
+  pole_frequency[7] = 2.95609e+08; pole_quality[7] = 0.6110;
+  pole_frequency[8] = 1.32750e+09; pole_quality[8] = 0.5000;
+  pole_frequency[9] = 1.50000e+09; pole_quality[9] = 0.5000;
+  pole_frequency[10] = 1.50000e+09; pole_quality[10] = 0.5000;
+  pole_frequency[11] = 1.50000e+09; pole_quality[11] = 0.5000;
   pole_frequency[12] = 1.50000e+09; pole_quality[12] = 0.5000;
   pole_frequency[13] = 1.50000e+09; pole_quality[13] = 0.5000;
-  pole_frequency[14] = 1.50000e+09; pole_quality[14] = 0.5000;
-  pole_frequency[15] = 1.50000e+09; pole_quality[15] = 0.5000;
+  pole_frequency[14] = 2.94246e+08; pole_quality[14] = 0.6026;
+  pole_frequency[15] = 1.34526e+09; pole_quality[15] = 0.5000;
   pole_frequency[16] = 1.50000e+09; pole_quality[16] = 0.5000;
   pole_frequency[17] = 1.50000e+09; pole_quality[17] = 0.5000;
-  pole_frequency[18] = 2.95280e+08; pole_quality[18] = 0.6105;
-  pole_frequency[19] = 1.26983e+09; pole_quality[19] = 0.5000;
-  pole_frequency[20] = 1.11194e+09; pole_quality[20] = 0.5637;
-  pole_frequency[21] = 1.50000e+09; pole_quality[21] = 0.5000;
+  pole_frequency[18] = 1.50000e+09; pole_quality[18] = 0.5000;
+  pole_frequency[19] = 1.50000e+09; pole_quality[19] = 0.5000;
+  pole_frequency[20] = 1.50000e+09; pole_quality[20] = 0.5000;
+  pole_frequency[21] = 2.75348e+08; pole_quality[21] = 0.5327;
   pole_frequency[22] = 1.50000e+09; pole_quality[22] = 0.5000;
   pole_frequency[23] = 1.50000e+09; pole_quality[23] = 0.5000;
   pole_frequency[24] = 1.50000e+09; pole_quality[24] = 0.5000;
-  pole_frequency[25] = 1.50000e+09; pole_quality[25] = 0.5000;
+  pole_frequency[25] = 5.71038e+08; pole_quality[25] = 1.2844;
   pole_frequency[26] = 1.50000e+09; pole_quality[26] = 0.5000;
-  pole_frequency[27] = 2.92573e+08; pole_quality[27] = 0.5915;
-  pole_frequency[28] = 1.32210e+09; pole_quality[28] = 0.5000;
-  pole_frequency[29] = 1.27474e+09; pole_quality[29] = 0.5000;
+  pole_frequency[27] = 1.50000e+09; pole_quality[27] = 0.5000;
+  pole_frequency[28] = 2.78310e+08; pole_quality[28] = 0.5000;
+  pole_frequency[29] = 1.50000e+09; pole_quality[29] = 0.5000;
   pole_frequency[30] = 1.50000e+09; pole_quality[30] = 0.5000;
   pole_frequency[31] = 1.50000e+09; pole_quality[31] = 0.5000;
   pole_frequency[32] = 1.50000e+09; pole_quality[32] = 0.5000;
   pole_frequency[33] = 1.50000e+09; pole_quality[33] = 0.5000;
   pole_frequency[34] = 1.50000e+09; pole_quality[34] = 0.5000;
-  pole_frequency[35] = 1.50000e+09; pole_quality[35] = 0.5000;
-  pole_frequency[36] = 2.75348e+08; pole_quality[36] = 0.5327;
+  pole_frequency[35] = 1.25661e+09; pole_quality[35] = 0.7795;
+  pole_frequency[36] = 1.50000e+09; pole_quality[36] = 0.5000;
   pole_frequency[37] = 1.50000e+09; pole_quality[37] = 0.5000;
   pole_frequency[38] = 1.50000e+09; pole_quality[38] = 0.5000;
   pole_frequency[39] = 1.50000e+09; pole_quality[39] = 0.5000;
   pole_frequency[40] = 1.50000e+09; pole_quality[40] = 0.5000;
-  pole_frequency[41] = 1.20549e+09; pole_quality[41] = 0.6656;
+  pole_frequency[41] = 1.50000e+09; pole_quality[41] = 0.5000;
   pole_frequency[42] = 1.50000e+09; pole_quality[42] = 0.5000;
   pole_frequency[43] = 1.50000e+09; pole_quality[43] = 0.5000;
   pole_frequency[44] = 1.50000e+09; pole_quality[44] = 0.5000;
-  pole_frequency[45] = 2.65579e+08; pole_quality[45] = 0.5000;
+  pole_frequency[45] = 1.50000e+09; pole_quality[45] = 0.5000;
   pole_frequency[46] = 1.50000e+09; pole_quality[46] = 0.5000;
   pole_frequency[47] = 1.50000e+09; pole_quality[47] = 0.5000;
   pole_frequency[48] = 1.50000e+09; pole_quality[48] = 0.5000;
-  pole_frequency[49] = 1.50000e+09; pole_quality[49] = 0.5000;
-  pole_frequency[50] = 1.50000e+09; pole_quality[50] = 0.5000;
-  pole_frequency[51] = 1.50000e+09; pole_quality[51] = 0.5000;
-  pole_frequency[52] = 1.50000e+09; pole_quality[52] = 0.5000;
-  pole_frequency[53] = 1.50000e+09; pole_quality[53] = 0.5000;
-  pole_frequency[54] = 4.91230e+08; pole_quality[54] = 0.5584;
-  pole_frequency[55] = 1.50000e+09; pole_quality[55] = 0.5000;
-  pole_frequency[56] = 1.50000e+09; pole_quality[56] = 0.5000;
-  pole_frequency[57] = 1.50000e+09; pole_quality[57] = 0.5000;
-  pole_frequency[58] = 1.50000e+09; pole_quality[58] = 0.5000;
-  pole_frequency[59] = 1.50000e+09; pole_quality[59] = 0.5000;
-  pole_frequency[60] = 1.50000e+09; pole_quality[60] = 0.5000;
-  pole_frequency[61] = 1.50000e+09; pole_quality[61] = 0.5000;
-  pole_frequency[62] = 1.50000e+09; pole_quality[62] = 0.5000;
-  pole_frequency[63] = 1.50000e+09; pole_quality[63] = 0.5000;
-  pole_frequency[64] = 1.50000e+09; pole_quality[64] = 0.5000;
-  pole_frequency[65] = 1.50000e+09; pole_quality[65] = 0.5000;
-  pole_frequency[66] = 1.50000e+09; pole_quality[66] = 0.5000;
-  pole_frequency[67] = 1.50000e+09; pole_quality[67] = 0.5000;
-  pole_frequency[68] = 1.50000e+09; pole_quality[68] = 0.5000;
-  pole_frequency[69] = 1.50000e+09; pole_quality[69] = 0.5000;
-  pole_frequency[70] = 1.50000e+09; pole_quality[70] = 0.5000;
-  pole_frequency[71] = 1.50000e+09; pole_quality[71] = 0.5000;
-  pole_frequency[72] = 1.50000e+09; pole_quality[72] = 0.5000;
-  pole_frequency[73] = 1.50000e+09; pole_quality[73] = 0.5000;
-  pole_frequency[74] = 1.50000e+09; pole_quality[74] = 0.5000;
-  pole_frequency[75] = 1.50000e+09; pole_quality[75] = 0.5000;
-  pole_frequency[76] = 1.50000e+09; pole_quality[76] = 0.5000;
-  pole_frequency[77] = 1.50000e+09; pole_quality[77] = 0.5000;
-  pole_frequency[78] = 1.50000e+09; pole_quality[78] = 0.5000;
-  pole_frequency[79] = 1.50000e+09; pole_quality[79] = 0.5000;
-  pole_frequency[80] = 1.50000e+09; pole_quality[80] = 0.5000;
   later_gp[0] = 1.199837; later_out[0] = 1.134876;
   later_gp[1] = 1.199827; later_out[1] = 1.134871;
   later_gp[2] = 1.199816; later_out[2] = 1.134865;
@@ -6460,13 +6428,11 @@ initial begin
   later_gp[298] = 0.612377; later_out[298] = 0.669041;
   later_gp[299] = 0.612244; later_out[299] = 0.668931;
   later_gp[300] = 0.612114; later_out[300] = 0.668823;
-  detector_level[0] = 0.000000; detector_slope[0] = -0.352707;
-  detector_level[1] = 0.006125; detector_slope[1] = -0.228219;
-  detector_level[2] = 0.012926; detector_slope[2] = -0.088673;
-  detector_level[3] = 0.021451; detector_slope[3] = 0.086665;
-  detector_level[4] = 0.031163; detector_slope[4] = 0.284703;
-  detector_level[5] = 0.041979; detector_slope[5] = 0.502132;
-  detector_level[6] = 0.048844; detector_slope[6] = 0.636354;
+  detector_level[0] = 0.000000; detector_slope[0] = -0.352749;
+  detector_level[1] = 0.006128; detector_slope[1] = -0.228231;
+  detector_level[2] = 0.015607; detector_slope[2] = -0.033595;
+  detector_level[3] = 0.027845; detector_slope[3] = 0.217250;
+  detector_level[4] = 0.041979; detector_slope[4] = 0.501968;
   overload_drop[0] = 0.0000; overload_slope[0] = 0.000000; overload_high[0] = 0.000000;
   overload_drop[1] = 0.0300; overload_slope[1] = 0.001399; overload_high[1] = 0.001399;
   overload_drop[2] = 0.0500; overload_slope[2] = 0.005596; overload_high[2] = 0.005397;
