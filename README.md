@@ -175,6 +175,16 @@ as in the eye benches. The sensitivity uses Q = 6, an extinction ratio of
 11 dB and 0.9 A/W, with equal noise on ones and zeros. It is an estimate from
 the integrated noise of `.noise`, not from a bit-error count.
 
+The table gives the figures of `signoff sim signoff/savanna_rx.toml model
+--corner CORNER` on the committed design, with the extracted core. Only tt
+and ss_cold were run. The model misses the 1 dB row at both, see the design
+notes, "Transistor swing still moving in the last pattern".
+
+| Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)               | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
+|---------|---------------------------------------------------------|--------------------------|--------------|-----------------|------------------|------------|------------|
+| tt      | 87.0 / 72.4 / 74.0 / 77.0                               | 94.9 / 79.4 / 78.7 / 89.2 | 1.28         | -37.76          | 35.9             | 0.41       | 9.44       |
+| ss_cold | 101.9 / 51.1 / 81.8 / 194.4                             | 76.2 / 64.6 / 83.0 / 210.0 | 2.53         | -38.63          | 36.8             | 0.41       | 6.74       |
+
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list.
