@@ -85,7 +85,9 @@ The table below gives every row of the specification and the project's own
 rows, with the worst value at each corner over temperatures and mismatch
 samples. Errors and PWD are taken at the limiting-amplifier model's own
 decision, its differential output sliced at 0 V. Rows with one corner are
-specified at that corner only. RUN_SENTENCE
+specified at that corner only. The figures come from the whole run that
+``.ci/run`` made on a clean clone of commit 67b1f85 on 2026-12-23 (``signoff
+run signoff/savanna_rx.toml``).
 
 .. include:: electrical_table.rst
 
@@ -170,7 +172,26 @@ writes the model's parameters, runs transistor transients at 10, 46, 215 and
 1000 uA p-p that the model never takes parameters from, and compares the
 output amplitude of the two (``amp_error_db`` in section 4). The model then
 runs the dynamic-range sweep and the step from 5 uA to 1 mA p-p and back.
-MODEL_SENTENCE
+The table below gives the output amplitude at ``out`` over the last pattern
+from the model bench of the same run, transistors against model.
+
+=========  ==============  ==============  ==============  ==============
+Level p-p  tt (mV)         ss_cold (mV)    ss_hot (mV)     ff_hot (mV)
+=========  ==============  ==============  ==============  ==============
+10 uA      86.9 / 94.5     101.9 / 76.2    71.3 / 138.2    69.4 / 79.3
+46 uA      73.2 / 81.2     54.0 / 67.0     70.2 / 86.0     71.0 / 78.9
+215 uA     74.8 / 81.7     82.3 / 82.9     72.0 / 94.1     69.0 / 76.0
+1000 uA    76.4 / 88.5     194.3 / 210.0   77.9 / 99.9     53.4 / 61.9
+=========  ==============  ==============  ==============  ==============
+
+The model reads high at almost every point, by 1.27 dB at best (ff_hot) and
+5.75 dB at worst (ss_hot, 10 uA), so ``model_agreement`` misses its 1 dB
+limit at every corner. The transistor swing is still moving in the last
+pattern at several levels, and the model's loop follows a different path
+after enable, so two unsettled loops are compared. The design notes record
+the attempts. In the model, the step from 5 uA to 1 mA p-p is acquired in
+0.41 us at every corner, and the release back to 5 uA takes 3.6 us (ff_hot)
+to 9.2 us (tt).
 
 8. Sequencer logic
 ==================
@@ -259,7 +280,10 @@ vss         ground and substrate            1.5
 ``signoff run signoff/rx_core.toml`` checks the drawn core: DRC with the
 kit's deck, LVS with Magic and netgen, and the bandwidth from the
 photodiode current to ``tia_out`` at the four corners on the extracted
-netlist. CORE_SENTENCE
+netlist. In the ``.ci/run`` of section 4 it ends SIGNOFF PASS: DRC clean,
+LVS matched, an area of 42,039 um2 (396 by 106 um) and the planted fault
+``rcb_drawn_short`` caught. The extracted input capacitance is given in
+section 4.
 
 9.5 Redrawing the detector
 --------------------------
@@ -282,7 +306,21 @@ The rows missed in the run of section 4 are listed under its table. The
 parts below are not met either and stand in ``signoff/pending`` with their
 figures and causes:
 
-MISSES_LIST
+- V(in) reaches 1.8 V to 2.1 V when 2 mA p-p is present at enable, while
+  ``vagc`` is still low, above the 1.2 V rating of the input device's gate
+  (``eye2m``).
+- At 2 mA p-p (stretch) the eye at the decision is closed at tt and ff_hot,
+  because the overload path compresses further than the peak loop asks.
+- ``out`` is held at 0.762 of ``vdd`` in power-down. At the crossings of fast
+  transistors with slow passives and of slow transistors with fast passives,
+  that level lies 67 mV above and 55 mV below the enabled dark level, and
+  ``func`` reads 67 and 47 errors at the decision there (``make crossings``).
+- At 5 uA p-p and ss_cold, ``vagc`` starts to rise 2.4 us after ``en``,
+  without bit errors.
+- The simulator options carry a 1e12 ohm shunt on every node, because the
+  power-down operating point at ss_cold does not converge without it.
+- Only rx_core is drawn. The other analog blocks and the power-on reset are
+  simulated from their schematics.
 
 11. Plots
 =========

@@ -753,3 +753,19 @@ overload path, taken 0.1 V higher on ``in``, did not change the model's
 swing.
 Fix: not made yet. Longer transients (eight patterns) cost about 2.5 CPU
 minutes each and exceed the bench's budget.
+
+CI time over its aim
+--------------------
+
+Run: ``.ci/run`` on a clean clone of commit 67b1f85 with an empty HOME, with
+no other simulation on the machine.
+Seen: 42.8 minutes of wall time and 254 CPU minutes on 8 cores, against the
+30-minute aim. The run before the model, the synthesised sequencer in ``pd``
+and the middle-level eye benches took 22 minutes and 112 CPU minutes.
+Cause: the model bench runs four transistor transients and its block runs at
+each corner (about 12 CPU minutes a corner), ``pd`` holds its step to 0.1 ns
+for the kit cells' clock edges (about 13 CPU minutes at ff_hot), and the eye
+benches at 10, 100 and 300 uA p-p add twelve transients.
+Fix: not made yet. Shorter model transients started from an operating point
+at the mean photocurrent, and a ``pd`` deck that keeps the fine step only
+around the clock edges, are the first candidates.

@@ -232,6 +232,19 @@ their own.
        not a device of the macro, and stays until those nodes get a defined
        level of their own.
      - ``run.log`` of every bench.
+   * - A power-on reset (``ip/por.spice``) clears the sequencer while
+       ``vdd`` rises, and the sequencer's count stops at the ready count.
+     - With ``en`` high at power-up the sequencer started anywhere and its
+       count could wrap (D3).
+     - ``por`` at every corner; ``seqreset``; ``seq``.
+   * - The sequencer's clock passes the kit's clock gate, enabled by ``en``
+       and ``rst_n``.
+     - The clock kept running in the flip-flops in power-down (D4).
+     - ``pd`` at ff_hot with the synthesised sequencer.
+   * - The overload trip is 56 mV instead of 64 mV.
+     - The output level at ``ready`` with light present at enable read
+       20.1 mV at tt.
+     - ``wake`` and ``eye1m`` at every corner.
    * - The input load resistor has a pMOS switch that opens in power-down.
      - RL and Rf drew 134 uA from ``vdd`` into the clamped input.
      - ``pd`` at ff_hot.

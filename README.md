@@ -49,8 +49,9 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 ## 3. Results
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
-ff_hot) of `signoff run signoff/savanna_rx.toml`, run on 2026-12-23 on the
-design as committed with this table. rx_core is simulated from its extracted
+ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
+clone of commit 67b1f85 on 2026-12-23. The datasheet (`doc/datasheet.rst`)
+gives every row at every corner from the same run. rx_core is simulated from its extracted
 layout (capacitance only), and every other block from its schematic with
 estimated wire loads. Errors and PWD are taken at the limiting-amplifier
 model's own decision.
@@ -64,7 +65,7 @@ model's own decision.
 | Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.15 mV | tt | met |
 | Supply power | <= 10 mW | 4.24 mW | tt | met |
 | Wake-up, en to ready | <= 2 us | 1.745 us | ss_cold | met |
-| Output level at ready, from final | <= 20 mV | 16.4 mV | tt (lit) | met, 1.1 to 3.6 mV elsewhere |
+| Output level at ready, from final | <= 20 mV | 16.5 mV | tt (lit) | met, 1.3 to 3.6 mV elsewhere |
 | Bit errors at 5 uA p-p | 0 | 0 | every corner | met |
 | Phase margin, gain control idle | >= 45 deg | 81.1 deg | ss_cold, -40 C | met |
 | Phase margin, over the grid | >= 45 deg | 51.3 deg | ss_cold, -40 C | met |
@@ -74,12 +75,17 @@ model's own decision.
 | Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 2.63 mV, 1.56 mV, 0.87 mV | tt, ss_cold, ss_hot | met |
 | vagc settled before ready at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.30 us, 2.57 us, 2.39 us | ss_hot | missed |
 | PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | tt, ff_hot | missed, 6.22 % and 6.78 % at ss_hot and ss_cold |
-| Power-down current, ff_hot (stretch) | <= 5 uA | 3.28 uA | ff_hot | met |
+| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.33 uA | ff_hot | met, 1.05 uA of it the sequencer |
 | Input capacitance of the core | reported | 392 fF to 400 fF | | measured, extracted |
 | Detector threshold, sigma of 30 samples | reported | 2.71 mV | tt | measured |
 | vagc on a 6 dB light step, overshoot and settling | reported | 31.8 %, 1.58 us | tt | measured |
-| Model agreement, sensitivity, dynamic range | | | | not built |
-| Sequencer bench, reset test, flow | | | | not built |
+| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 5.75 dB | ss_hot | missed, 1.27 to 2.53 dB elsewhere |
+| Sensitivity at BER 1e-9 (model, from .noise) | reported | -36.95 dBm | ff_hot | estimate, -38.63 dBm at best |
+| Dynamic range, 1 mA p-p over the sensitivity | reported | 35.1 dB | ff_hot | estimate |
+| Sequencer testbench failures | 0 | 0 | RTL | met |
+| Unknown outputs after reset | 0 | 0 | RTL | met |
+| Flow violations, setup slack (slow), hold slack (fast) | 0, >= 0 ns, >= 0 ns | 0, 40.0 ns, 0.127 ns | routed sequencer | met |
+| Power-on reset: low below 0.6 V, release, static current | <= 100 mV, <= 1.1 V, <= 100 nA | 93.5 mV, 1.036 V, 15.0 nA | ss_cold, ss_cold, ff_hot | met |
 
 `signoff run signoff/rx_core.toml` ends SIGNOFF PASS on the same commit: DRC
 clean, LVS matched, 42,039 um2, and the core bandwidth from the photodiode
@@ -296,17 +302,20 @@ user and system time of the run and its simulator together.
 | agcstep | three macros, 6 dB light steps | 330 |
 | detthr | detector threshold, 30 mismatch samples, tt only | 43 |
 | flow | OpenROAD flow of the sequencer, timing, DRC, no corners | 74 |
+| model | block runs, four transistor transients, model sweep and step in Icarus | 729 |
+| seq | sequencer and model in Icarus, no corners | 55 |
+| eye10u, eye100u, eye300u | 10, 100 and 300 uA p-p eyes from enable | not timed alone |
+| por, seqreset | power-on reset ramps; reset test in Icarus | not timed alone |
+| faults | pair_load_wide and coupling_bias_short rerun ac at four corners; precharge_late reruns seq | not timed alone |
 
 These per-bench times were taken on the first cut; agcstep and detthr on
-the committed design. pd (at ff_hot) and flow were timed with the
-synthesised sequencer, and pd holds its step to 0.1 ns for the kit cells'
-clock edges. A whole `signoff run signoff/savanna_rx.toml` on the
-design before the eye benches at 10, 100 and 300 uA, with the planted fault,
-took 22 minutes of wall time and 112 CPU minutes on 8 cores. The whole
-`.ci/run` with those three benches, on a clean clone on 2026-12-23, took
-46 minutes of wall time and 208 CPU minutes, while other simulations shared
-the same 8 cores, so it was not timed alone and the 30-minute aim is not
-shown. The bandwidth and noise benches simulate the extracted core.
+the committed design, and model, seq, pd (at ff_hot) and flow on the design
+of the model and the synthesised sequencer, while other simulations shared
+the machine. pd holds its step to 0.1 ns for the kit cells' clock edges. The
+whole `.ci/run` on a clean clone of commit 67b1f85 on 2026-12-23, with no
+other simulation running, took 42.8 minutes of wall time and 254 CPU
+minutes on 8 cores, so it misses the 30-minute aim. The item stands in
+`signoff/pending` as `ci_minutes`.
 
 `signoff run signoff/rx_core.toml` takes 22 to 26 CPU seconds, with DRC, LVS, the
 core bench at four corners and the planted fault.
