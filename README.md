@@ -267,9 +267,11 @@ as in the eye benches. The sensitivity uses Q = 6, an extinction ratio of
 the integrated noise of `.noise`, not from a bit-error count.
 
 The table gives the figures of `signoff sim signoff/savanna_rx.toml model
---corner CORNER` on the committed design, with the extracted core. Only tt
-and ss_cold were run. The model misses the 1 dB row at both, see the design
-notes, "Transistor swing still moving in the last pattern".
+--corner CORNER` on the committed design, with the extracted core, at tt
+and ss_cold. The model misses the 1 dB row at both, see the design notes,
+"Transistor swing still moving in the last pattern". The whole `.ci/run` of
+commit 67b1f85 ran all four corners and gives 1.277, 2.525, 5.750 and
+1.269 dB at tt, ss_cold, ss_hot and ff_hot (datasheet, section 7).
 
 | Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)               | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
 |---------|---------------------------------------------------------|--------------------------|--------------|-----------------|------------------|------------|------------|
