@@ -70,9 +70,20 @@ FAST_SINK = 2e-6
 FAST_TRIP = 0.03
 
 # comparison with the transistors
+# Both start in power-down with the light on and wake as the sequencer
+# drives them, and the last of eight patterns is compared, because at 10 uA
+# p-p vagc settles up to 5.3 us after en at the slow corners.
 COMPARE_LEVELS = [10e-6, 46e-6, 215e-6, 1000e-6]
-COMPARE_PATTERNS = 5
-PRESETTLE = 6e-6
+COMPARE_PATTERNS = 8
+COMPARE_ENABLE = 1e-6
+LIGHT_LEAD = 90e-9
+# The regulated swing is set by the follower law, which is fitted on a
+# whole-circuit run at a level that the comparison does not use.
+CALIBRATION_LEVEL = 100e-6
+CALIBRATION_STEPS = 10
+# The largest step of the long transients. At 200 ps eye1m at tt gave the
+# same errors and swing as at 100 ps, and pwd within 0.01 %.
+TRAN_MAX_STEP = "200p"
 
 # model runs
 CLOCK_PERIOD = 51.44e-9
@@ -560,24 +571,50 @@ def light_points(level, patterns, start=FIRST_BIT):
     return bits, prbs.waveform(bits, low, high, start)
 
 
-def transistor_run(run, level):
+def compare_window(bits):
+    """Light start, and the last pattern of a comparison run."""
+    start = COMPARE_ENABLE - LIGHT_LEAD
+    stop = start + len(bits) * PERIOD
+    return start, stop - PATTERN * PERIOD, stop
+
+
+def wake_sources(run, events):
+    """PWL sources for en_bias and precharge from the model's wake events."""
+    vdd = run["vdd"]
+    lines = []
+    for name, index in (("en", 1), ("pre", 2)):
+        level = vdd * events[0][index]
+        points = [(0.0, level)]
+        for event in events[1:]:
+            target = vdd * event[index]
+            if target != level:
+                points += [(event[0], level), (event[0] + 1e-9, target)]
+                level = target
+        lines.append("V%-7s %s_src    0         PWL(%s)"
+                     % (name, name, " ".join("%.4e %.4f" % point for point in points)))
+    return "\n".join(lines) + "\n"
+
+
+def transistor_run(run, level, release_count, ready_count, probes=()):
+    """Whole circuit from power-down, out swing over the last pattern."""
     name = "tran_%gu" % (level * 1e6)
-    bits, points = light_points(level, COMPARE_PATTERNS)
-    stop = FIRST_BIT + len(bits) * PERIOD
+    start = COMPARE_ENABLE - LIGHT_LEAD
+    bits, points = light_points(level, COMPARE_PATTERNS, start)
+    _, first, stop = compare_window(bits)
+    wake, _ = wake_events(COMPARE_ENABLE, release_count, ready_count)
     stimulus = prbs.spice_text("light_model", points, "benches/model.py, %g A p-p" % level)
-    body = SUPPLIES + """Ven      en_src    0         DC {vdd}
-Ren      en_src    en_bias   1k
-Vpre     pre_src   0         DC 0
+    body = SUPPLIES + wake_sources(run, [(0.0, 0, 1)] + wake) + """Ren      en_src    en_bias   1k
 Rpre     pre_src   precharge 1k
 Xpd      in cathode light_model
 """ + CIRCUIT + "\n" + stimulus
-    control = ["save out",
-               "tran 100p %.5e" % (stop + 2e-9),
-               "wrdata %s.dat v(out)" % name]
+    vectors = ["v(out)"] + ["v(%s)" % probe for probe in probes]
+    control = ["save out %s" % " ".join(probes),
+               "tran 100p %.5e 0 %s" % (stop + 2e-9, TRAN_MAX_STEP),
+               "wrdata %s.dat %s" % (name, " ".join(vectors))]
     run_deck(run, name, deck_text("model comparison at %g A p-p" % level, run, body,
                                   "\n".join(control)))
     time, (out,) = figures.read_columns(run["dir"] / (name + ".dat"), ["v(out)"])
-    return figures.pattern_swing(time, out, stop - PATTERN * PERIOD, stop)
+    return figures.pattern_swing(time, out, first, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -615,7 +652,7 @@ def parameter_file(run, core, later, control, command):
         ("BLEED_V_PER_US", "%.5f" % (1e-6 * control["bleed"]),
          "detector run, peak after a step down"),
         ("FOLLOWER_SLOPE", "%.5f" % control["follower_slope"],
-         "detector runs, pk - ref at the balance amplitude"),
+         "whole-circuit run at %g uA p-p, swing of the last pattern" % (1e6 * CALIBRATION_LEVEL)),
         ("ACQUIRE_NS", "%.1f" % (1e9 * ACQUIRE_TIME), "agc_peak acquisition timer as drawn"),
         ("ACQUIRE_DROOP_V_PER_US", "%.4f" % (1e-6 * ACQUIRE_SINK / HOLD_CAP),
          "agc_peak acquisition sinks as drawn"),
@@ -741,29 +778,54 @@ def wake_events(enable, release_count, ready_count):
         bias + ready_count * CLOCK_PERIOD
 
 
-def compare_in_model(run, vvp):
-    points, windows = [], []
-    stops = {}
-    time = 0.0
-    events = [(0.0, 1, 0)]
-    for tag, level in enumerate(COMPARE_LEVELS):
-        bits, light = light_points(level, COMPARE_PATTERNS)
-        mean = light[0][1]
-        points.append((time, mean))
-        points.extend((time + PRESETTLE + t, i) for t, i in light)
-        stop = time + PRESETTLE + FIRST_BIT + len(bits) * PERIOD
-        windows.append((tag, stop - PATTERN * PERIOD - 2e-9, stop + 2e-9, 1))
-        stops[tag] = stop
-        # power down between levels, so each one starts as from its own operating point
-        events += [(stop + 5e-9, 0, 1), (stop + 10e-9, 1, 0)]
-        points.append((stop + 5e-9, light[-1][1]))
-        time = stop + 10e-9
-    traces = run_model(run, vvp, "model_compare", points, events, windows, time)
-    swings = {}
-    for tag, level in enumerate(COMPARE_LEVELS):
-        t, out, _, _ = traces[tag]
-        swings[level] = figures.pattern_swing(t, out, stops[tag] - PATTERN * PERIOD, stops[tag])
-    return swings
+def model_swing(run, vvp, level, release_count, ready_count, name):
+    """The model on the comparison's light and wake, swing over the last pattern."""
+    start = COMPARE_ENABLE - LIGHT_LEAD
+    bits, light = light_points(level, COMPARE_PATTERNS, start)
+    _, first, stop = compare_window(bits)
+    wake, _ = wake_events(COMPARE_ENABLE, release_count, ready_count)
+    traces = run_model(run, vvp, name, light, [(0.0, 0, 1)] + wake,
+                       [(0, first - 2e-9, stop + 2e-9, 1)], stop + 5e-9)
+    t, out, _, _ = traces[0]
+    return figures.pattern_swing(t, out, first, stop)
+
+
+def compare_in_model(run, vvp, release_count, ready_count):
+    return {level: model_swing(run, vvp, level, release_count, ready_count,
+                               "model_compare_%gu" % (1e6 * level))
+            for level in COMPARE_LEVELS}
+
+
+def calibrate_follower(run, core, later, control, command, release_count, ready_count):
+    """Follower slope at which the model's swing meets the transistors' at one level.
+
+    The swing rises with the slope, so the slope is bisected on a log scale
+    between half and twice the value from the detector runs.
+    """
+    target = transistor_run(run, CALIBRATION_LEVEL, release_count, ready_count)
+    params = run["dir"] / run["param_name"]
+
+    def swing(slope):
+        control["follower_slope"] = slope
+        params.write_text(parameter_file(run, core, later, control, command))
+        vvp = compile_model(run, params)
+        return model_swing(run, vvp, CALIBRATION_LEVEL, release_count, ready_count,
+                           "model_calibration")
+
+    low, high = 0.5 * control["follower_slope"], 2.0 * control["follower_slope"]
+    if not swing(low) < target < swing(high):
+        raise ModelError("no follower slope from %.1f to %.1f mV gives the transistors' "
+                         "%.2f mV at %g A p-p" % (1e3 * low, 1e3 * high, 1e3 * target,
+                                                  CALIBRATION_LEVEL))
+    for _ in range(CALIBRATION_STEPS):
+        middle = math.sqrt(low * high)
+        if swing(middle) < target:
+            low = middle
+        else:
+            high = middle
+    control["follower_slope"] = math.sqrt(low * high)
+    params.write_text(parameter_file(run, core, later, control, command))
+    return target
 
 
 def sweep_levels():
@@ -866,13 +928,15 @@ def main():
         later = later_runs(run)
         control = gain_control(run, core, later)
         params = run["dir"] / run["param_name"]
-        params.write_text(parameter_file(run, core, later, control, command))
+        calibration = calibrate_follower(run, core, later, control, command,
+                                         release_count, ready_count)
         noise = noise_run(run)
 
-        transistors = {level: transistor_run(run, level) for level in COMPARE_LEVELS}
+        transistors = {level: transistor_run(run, level, release_count, ready_count)
+                       for level in COMPARE_LEVELS}
 
         vvp = compile_model(run, params)
-        model = compare_in_model(run, vvp)
+        model = compare_in_model(run, vvp, release_count, ready_count)
         worst, where = figures.amplitude_error_db(model, transistors)
         rows = sweep_in_model(run, vvp, release_count, ready_count)
         acquire, release, before, high, after = step_in_model(run, vvp, release_count, ready_count)
@@ -899,6 +963,7 @@ def main():
     print("detector_balance_mv = %.2f" % (1e3 * control["balance_pp"]))
     print("bleed_v_per_us = %.4f" % (1e-6 * control["bleed"]))
     print("follower_slope_mv = %.2f" % (1e3 * control["follower_slope"]))
+    print("calibration_mv = %.2f" % (1e3 * calibration))
     print("wake_tau_ns = %.2f" % (1e9 * later["wake_tau"]))
     print("input_noise_na = %.2f" % (1e9 * noise))
     print("acquire_us = %.3f" % (1e6 * acquire))

@@ -736,8 +736,8 @@ Fix: the slope is fitted so that the model's followers give the detector
 runs' ``pk - ref`` at the balance amplitude (62 mV at tt). The swing at
 ``out`` then came out at 80 to 89 mV p-p, above the transistors.
 
-Transistor swing still moving in the last pattern (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Transistor swing still moving in the last pattern
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run: the model bench's transistor transients at tt, swing taken pattern by
 pattern, and the same levels in the model.
@@ -746,13 +746,22 @@ swing at 46 uA p-p goes 121, 76, 61, 62 and 72 mV over five patterns, and at
 1 mA p-p 74, 65, 66, 73 and 77 mV. The model goes 179, 111, 77, 70 and 80 mV,
 and 141, 109, 90, 86 and 89 mV. The last patterns therefore compare two
 loops that have not settled, and the error at 1 mA p-p is about 1.3 dB.
-Cause: not traced yet. The first pattern shows that the transistors start
-with ``vagc`` higher than the model, and the detector's slow bleed (about
-0.05 V/us) then releases the loop over microseconds. A second table of the
-overload path, taken 0.1 V higher on ``in``, did not change the model's
-swing.
-Fix: not made yet. Longer transients (eight patterns) cost about 2.5 CPU
-minutes each and exceed the bench's budget.
+Cause: the operating point with the bias enabled leaves ``vagc`` wherever the
+integrator's finite gain puts it, and the model started from its own
+different state, so the two loops began apart. With both started alike, the
+follower slope fitted on the detector runs' ideal PRBS at ``gp`` (62 mV at
+tt) still regulated the model about 15 % high, because the loop's ``gp``
+carries the core's intersymbol interference, which the detector runs lack.
+Fix: the transistors and the model both start in power-down with the light
+on and wake as the sequencer drives them (bias two clocks after en,
+precharge released at count 20), and the last of eight patterns is compared.
+A probe run at tt then showed the two following the same path pattern by
+pattern, with ``pk - ref``, the drop across the feedback and ``vagc``
+within a few mV of each other. The follower slope is fitted on one more
+whole-circuit run, at 100 uA p-p, which the comparison does not use (40.1 mV
+at tt). The model's power-down state now starts with its mean follower at the
+dark level of ``gp``. ``signoff sim signoff/savanna_rx.toml model --corner
+tt`` then gives 0.524 dB, worst at 10 uA p-p.
 
 CI time over its aim
 --------------------

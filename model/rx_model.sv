@@ -206,9 +206,9 @@ module rx_model (
     pair_drive       = 0.0;
     gp_level         = LATER_GP_DARK;
     out_level        = OUT_POWER_DOWN;
-    peak             = 0.0;
-    mean             = 0.0;
-    reference        = 0.0;
+    peak             = LATER_GP_DARK;
+    mean             = LATER_GP_DARK;
+    reference        = LATER_GP_DARK;
     extra            = 0.0;
     drop_filtered    = 0.0;
     in_filtered      = 0.0;

@@ -328,3 +328,30 @@ def test_dark_wake_up_in_the_model(tmp_path):
 def test_garbled_stimulus_stops_the_model(tmp_path):
     result, _ = run_case(tmp_path, CASES / "model_garbled_light.txt")
     assert result.returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Comparison runs
+# ------------------------------------------------------------------------------
+
+def test_wake_sources_follow_the_events():
+    events = [(0.0, 0, 1), (1.0e-6, 1, 1), (2.0e-6, 1, 0)]
+    text = model.wake_sources({"vdd": 1.2}, events)
+    en, pre = text.splitlines()
+    assert en.split("PWL(")[1] == "0.0000e+00 0.0000 1.0000e-06 0.0000 1.0010e-06 1.2000)"
+    assert pre.split("PWL(")[1] == "0.0000e+00 1.2000 2.0000e-06 1.2000 2.0010e-06 0.0000)"
+
+
+def test_wake_sources_hold_without_events():
+    text = model.wake_sources({"vdd": 1.2}, [(0.0, 1, 0)])
+    en, pre = text.splitlines()
+    assert en.endswith("PWL(0.0000e+00 1.2000)")
+    assert pre.endswith("PWL(0.0000e+00 0.0000)")
+
+
+def test_comparison_window_is_the_last_pattern():
+    bits = [1] * (model.PATTERN * model.COMPARE_PATTERNS)
+    start, first, stop = model.compare_window(bits)
+    assert start == pytest.approx(model.COMPARE_ENABLE - model.LIGHT_LEAD)
+    assert stop - first == pytest.approx(model.PATTERN / prbs.BIT_RATE)
+    assert stop - start == pytest.approx(model.COMPARE_PATTERNS * model.PATTERN / prbs.BIT_RATE)

@@ -242,8 +242,11 @@ file is taken with `-DRX_MODEL_PARAMS=\"FILE\"`, and
 The bench `model` (`benches/model.py`) characterises the blocks at the run's
 corner, writes `rx_model_params.svh` into its run folder, and compares the
 model with whole-circuit transients at 10, 46, 215 and 1000 uA p-p. The
-transients start from the operating point at the mean photocurrent with the
-bias enabled, and the model from the same state. The core's transimpedance is
+transients and the model start in power-down with the light on, wake as the
+sequencer drives them, and are compared over the last of eight patterns. The
+follower slope of the peak detector is fitted on one more whole-circuit run,
+at 100 uA p-p, so that the model regulates to the same swing. The comparison
+never uses that level. The core's transimpedance is
 taken on a grid of `vagc` and DC input current from 0 to 2.4 mA, the core's
 pole pair on a coarser grid, the later stages from a DC sweep of the pair's
 drive, and the gain control from detector runs on PRBS at `gp` with the
