@@ -769,3 +769,92 @@ benches at 10, 100 and 300 uA p-p add twelve transients.
 Fix: not made yet. Shorter model transients started from an operating point
 at the mean photocurrent, and a ``pd`` deck that keeps the fine step only
 around the clock edges, are the first candidates.
+
+Largest transient step of the long benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/savanna_rx.toml BENCH --corner tt`` for ``eye1m``,
+``eye2m``, ``eye10u``, ``eye100u``, ``eye300u``, ``agcstep`` and ``func``
+(schematic), with the decks of commit 4b43e38 and with copies of them whose
+largest step is 300 ps. The reference at 100 ps is the ``.ci/run`` of 67b1f85,
+whose circuits, stimuli and post-processing are those of 4b43e38. The same
+benches run at 100 ps repeat its figures exactly.
+Seen: every deck had ``tran 100p T``, and ngspice then takes no step longer
+than 100 ps. With ``tran 100p T 0 200p`` an eye bench stores 44,000 to 51,000
+time points instead of 72,000 to 78,000. A step was accepted only if every
+figure the bench prints agreed with the run at 100 ps: equal error counts, PWD
+within 0.15 % absolute, figures in mV within 0.5 mV or 2 % and figures in us
+within 2 %. A step of 300 ps also had to save at least 15 % of CPU time
+against 200 ps.
+
+The main figures of the eye benches and ``func`` at tt are listed below.
+Swing is peak to peak at ``out``, and errors and PWD are taken at the limiting
+amplifier's decision in the last pattern.
+
+=========  =====  ========  ======  =======  ==========  ========  ==========
+Bench      Step   Swing     Errors  PWD (%)  Re-centred  Drift of  ``vagc``
+           (ps)   (mV)                       PWD (%)     ``out``   settled
+                                                         (mV)      (us)
+=========  =====  ========  ======  =======  ==========  ========  ==========
+eye1m      100    76.38     0       1.517    100         0.137     1.260
+eye1m      200    76.39     0       1.511    100         0.137     1.260
+eye1m      300    76.39     0       1.510    100         0.137     1.260
+eye2m      100    57.98     18      100      100         0.0003    1.286
+eye2m      200    57.94     18      100      100         0.0005    1.286
+eye2m      300    57.96     18      100      100         0.0001    1.286
+eye10u     100    82.99     0       0.610    0.034       2.630     3.729
+eye10u     200    82.92     0       0.613    0.040       2.619     3.729
+eye10u     300    82.91     0       0.602    0.044       2.617     3.729
+eye100u    100    78.54     0       6.913    0.827       0.662     1.774
+eye100u    200    78.49     0       6.867    0.825       0.662     1.774
+eye100u    300    78.48     0       6.868    0.836       0.661     1.774
+eye300u    100    78.34     0       5.446    0.662       0.571     1.389
+eye300u    200    78.33     0       5.446    0.673       0.571     1.389
+eye300u    300    78.34     0       5.444    0.665       0.571     1.389
+func       100    72.09     0                            0.511
+func       200    72.09     0                            0.509
+=========  =====  ========  ======  =======  ==========  ========  ==========
+
+The other printed figures moved less still. The eye openings in UI and the
+error counts after re-centring did not change, the drift of ``vagc`` changed
+by at most 0.002 percentage points and its final value by at most 0.17 mV,
+and the peak of ``in`` in ``eye2m`` read 1815.1 mV at 100 and 200 ps and
+1815.6 mV at 300 ps.
+
+The figures of ``agcstep`` are given below for the worst of the three levels.
+Of the per-level figures, the step at 10 uA p-p moved most (372.52 to
+372.29 mV).
+
+=========  =============  =============  ===================
+Step (ps)  Overshoot (%)  Settling (us)  Drift before (mV)
+=========  =============  =============  ===================
+100        31.81          1.582          366.7
+200        31.82          1.582          366.8
+=========  =============  =============  ===================
+
+The CPU times below are user seconds of the whole ``signoff sim`` (ngspice,
+Icarus and post-processing). Other simulations shared the 8 cores, and runs
+repeated at another time differed by up to 21 %. Each 300 ps run was
+therefore started together with a 200 ps run of the same bench, and the
+saving is taken from that pair.
+
+=========  =======  =======  ===========  ===========  ==========
+Bench      100 ps   200 ps   200 ps in    300 ps in    Saving of
+           (s)      (s)      pair (s)     pair (s)     300 ps (%)
+=========  =======  =======  ===========  ===========  ==========
+eye1m      290      211      190          173          9.3
+eye2m      277      243      191          175          8.5
+eye10u     268      202      178          156          12.5
+eye100u    256      230      207          184          11.2
+eye300u    284      232      194          172          10.9
+agcstep    1032     784
+func       147      103
+=========  =======  =======  ===========  ===========  ==========
+
+Fix: the 200 ps step is kept in all seven decks. Every eye bench also passed
+the figure test at 300 ps, but none saved 15 %, so 300 ps is not used. The
+rows of ``agcstep`` now come first among the project's rows in
+``signoff/savanna_rx.toml``, because the sign-off command starts benches in
+the order of their first row and its four runs, the longest of the spec group,
+used to start near minute 23. ``.ci/run`` has not been repeated with these
+changes, so their effect on the CI time is not measured yet.
