@@ -29,10 +29,9 @@ Xpd     in cathode light_100ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
-* The step is capped at 200 ps, because at tt eye100u gave 78.49 mV p-p, 0
-* errors and 6.867 % PWD with it against 78.54 mV, 0 errors and 6.913 % at
-* 100 ps.
-tran 100p 6.58u 0 200p
+* The step is capped at 300 ps, because at tt eye100u gave 78.48 mV p-p, 0 errors
+* and 6.868 % PWD with it against 78.54 mV, 0 errors and 6.913 % at 100 ps.
+tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
 wrdata eye100u.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)

@@ -29,9 +29,9 @@ Xpd     in cathode light_10ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
-* The step is capped at 200 ps, because at tt eye10u gave 82.92 mV p-p, 0 errors
-* and 0.613 % PWD with it against 82.99 mV, 0 errors and 0.610 % at 100 ps.
-tran 100p 6.58u 0 200p
+* The step is capped at 300 ps, because at tt eye10u gave 82.91 mV p-p, 0 errors
+* and 0.602 % PWD with it against 82.99 mV, 0 errors and 0.610 % at 100 ps.
+tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
 wrdata eye10u.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)

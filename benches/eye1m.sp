@@ -29,9 +29,9 @@ Xpd     in cathode light_1ma
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
-* The step is capped at 200 ps, because at tt eye1m gave 76.39 mV p-p, 0 errors
-* and 1.511 % PWD with it against 76.38 mV, 0 errors and 1.517 % at 100 ps.
-tran 100p 6.58u 0 200p
+* The step is capped at 300 ps, because at tt eye1m gave 76.39 mV p-p, 0 errors
+* and 1.510 % PWD with it against 76.38 mV, 0 errors and 1.517 % at 100 ps.
+tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
 wrdata eye1m.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)

@@ -29,10 +29,9 @@ Xpd     in cathode light_2ma
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn in
-* The step is capped at 200 ps, because at tt eye2m gave 57.94 mV p-p, 18 errors
-* and a 1815 mV peak on in with it against 57.98 mV, 18 errors and 1815 mV at
-* 100 ps.
-tran 100p 6.58u 0 200p
+* The step is capped at 300 ps, because at tt eye2m gave 57.96 mV p-p, 18 errors
+* and 100 % PWD with it against 57.98 mV, 18 errors and 100 % at 100 ps.
+tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
 wrdata eye2m.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn) v(in)

@@ -29,10 +29,9 @@ Xpd     in cathode light_300ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
-* The step is capped at 200 ps, because at tt eye300u gave 78.33 mV p-p, 0
-* errors and 5.446 % PWD with it against 78.34 mV, 0 errors and 5.446 % at
-* 100 ps.
-tran 100p 6.58u 0 200p
+* The step is capped at 300 ps, because at tt eye300u gave 78.34 mV p-p, 0 errors
+* and 5.444 % PWD with it against 78.34 mV, 0 errors and 5.446 % at 100 ps.
+tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
 wrdata eye300u.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)

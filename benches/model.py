@@ -70,11 +70,14 @@ FAST_SINK = 2e-6
 FAST_TRIP = 0.03
 
 # comparison with the transistors
-# Both start in power-down with the light on and wake as the sequencer
-# drives them, and the last of eight patterns is compared, because at 10 uA
-# p-p vagc settles up to 5.3 us after en at the slow corners.
+# Both start in power-down with the light on, wake as the sequencer drives
+# them, and are compared over their last pattern. At 10 uA p-p the peak loop
+# alone lifts vagc with a small error and takes about 10 us to settle at the
+# slow corners, so that level runs sixteen patterns and the others eight.
 COMPARE_LEVELS = [10e-6, 46e-6, 215e-6, 1000e-6]
 COMPARE_PATTERNS = 8
+SLOW_LEVEL = 10e-6
+SLOW_PATTERNS = 16
 COMPARE_ENABLE = 1e-6
 LIGHT_LEAD = 90e-9
 # The regulated swing is set by the follower law, which is fitted on a
@@ -595,11 +598,15 @@ def wake_sources(run, events):
     return "\n".join(lines) + "\n"
 
 
+def compare_patterns(level):
+    return SLOW_PATTERNS if level <= SLOW_LEVEL else COMPARE_PATTERNS
+
+
 def transistor_run(run, level, release_count, ready_count, probes=()):
     """Whole circuit from power-down, out swing over the last pattern."""
     name = "tran_%gu" % (level * 1e6)
     start = COMPARE_ENABLE - LIGHT_LEAD
-    bits, points = light_points(level, COMPARE_PATTERNS, start)
+    bits, points = light_points(level, compare_patterns(level), start)
     _, first, stop = compare_window(bits)
     wake, _ = wake_events(COMPARE_ENABLE, release_count, ready_count)
     stimulus = prbs.spice_text("light_model", points, "benches/model.py, %g A p-p" % level)
@@ -781,7 +788,7 @@ def wake_events(enable, release_count, ready_count):
 def model_swing(run, vvp, level, release_count, ready_count, name):
     """The model on the comparison's light and wake, swing over the last pattern."""
     start = COMPARE_ENABLE - LIGHT_LEAD
-    bits, light = light_points(level, COMPARE_PATTERNS, start)
+    bits, light = light_points(level, compare_patterns(level), start)
     _, first, stop = compare_window(bits)
     wake, _ = wake_events(COMPARE_ENABLE, release_count, ready_count)
     traces = run_model(run, vvp, name, light, [(0.0, 0, 1)] + wake,

@@ -355,3 +355,10 @@ def test_comparison_window_is_the_last_pattern():
     assert start == pytest.approx(model.COMPARE_ENABLE - model.LIGHT_LEAD)
     assert stop - first == pytest.approx(model.PATTERN / prbs.BIT_RATE)
     assert stop - start == pytest.approx(model.COMPARE_PATTERNS * model.PATTERN / prbs.BIT_RATE)
+
+
+def test_only_the_lowest_level_runs_longer():
+    assert model.compare_patterns(10e-6) == model.SLOW_PATTERNS
+    assert model.compare_patterns(46e-6) == model.COMPARE_PATTERNS
+    assert model.compare_patterns(model.CALIBRATION_LEVEL) == model.COMPARE_PATTERNS
+    assert model.SLOW_PATTERNS > model.COMPARE_PATTERNS
