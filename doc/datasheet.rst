@@ -170,28 +170,33 @@ below, followed by ``vagc`` with 1 mA p-p present before ``en`` rises.
 Icarus. The bench ``model`` characterises the blocks at the run's corner,
 writes the model's parameters, runs transistor transients at 10, 46, 215 and
 1000 uA p-p that the model never takes parameters from, and compares the
-output amplitude of the two (``amp_error_db`` in section 4). The model then
-runs the dynamic-range sweep and the step from 5 uA to 1 mA p-p and back.
-The table below gives the output amplitude at ``out`` over the last pattern
-from the model bench of the same run, transistors against model.
+output amplitude of the two (``amp_error_db`` in section 4). Both start in
+power-down with the light on and wake as the sequencer drives them, and the
+swing is taken over the last pattern, the sixteenth at 10 uA p-p and the
+eighth at the other levels. The peak detector's follower slope is fitted on
+one more whole-circuit run at 100 uA p-p, a level the comparison does not
+use. The model then runs the dynamic-range sweep and the step from 5 uA to
+1 mA p-p and back. The table below gives the output amplitude at ``out``,
+transistors against model, from the model bench of the same run.
 
 =========  ==============  ==============  ==============  ==============
 Level p-p  tt (mV)         ss_cold (mV)    ss_hot (mV)     ff_hot (mV)
 =========  ==============  ==============  ==============  ==============
-10 uA      86.9 / 94.5     101.9 / 76.2    71.3 / 138.2    69.4 / 79.3
-46 uA      73.2 / 81.2     54.0 / 67.0     70.2 / 86.0     71.0 / 78.9
-215 uA     74.8 / 81.7     82.3 / 82.9     72.0 / 94.1     69.0 / 76.0
-1000 uA    76.4 / 88.5     194.3 / 210.0   77.9 / 99.9     53.4 / 61.9
+10 uA      77.6 / 75.1     72.1 / 64.8     84.3 / 76.3     70.7 / 67.9
+46 uA      78.8 / 78.9     66.1 / 66.6     77.9 / 78.6     71.4 / 70.0
+215 uA     79.0 / 79.0     83.4 / 82.5     79.0 / 77.8     69.4 / 69.0
+1000 uA    76.6 / 76.0     194.3 / 210.0   79.0 / 76.2     53.7 / 53.8
 =========  ==============  ==============  ==============  ==============
 
-The model reads high at almost every point, by 1.27 dB at best (ff_hot) and
-5.75 dB at worst (ss_hot, 10 uA), so ``model_agreement`` misses its 1 dB
-limit at every corner. The transistor swing is still moving in the last
-pattern at several levels, and the model's loop follows a different path
-after enable, so two unsettled loops are compared. The design notes record
-the attempts. In the model, the step from 5 uA to 1 mA p-p is acquired in
-0.41 us at every corner, and the release back to 5 uA takes 3.6 us (ff_hot)
-to 9.2 us (tt).
+``model_agreement`` is met at every corner, by 0.29 dB at tt and 0.92 dB at
+worst (ss_cold, 10 uA p-p). The model reads low at 10 uA p-p at every
+corner. Below that level it departs further from the transistors. With
+``vagc`` at zero its swing is about 1 dB above theirs, so at 5 uA p-p it
+already lifts ``vagc`` at tt (211 mV in the sweep), where ``func`` shows the
+transistors idle. For the same reason the release after the step back to
+5 uA p-p ends in a slow trim, and ``release_us`` reads 32 us at tt and
+ss_hot against 3.6 us at ss_cold and 6.8 us at ff_hot. The step up to 1 mA
+p-p is acquired in 0.36 to 0.41 us.
 
 8. Sequencer logic
 ==================

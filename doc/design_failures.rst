@@ -761,7 +761,15 @@ within a few mV of each other. The follower slope is fitted on one more
 whole-circuit run, at 100 uA p-p, which the comparison does not use (40.1 mV
 at tt). The model's power-down state now starts with its mean follower at the
 dark level of ``gp``. ``signoff sim signoff/savanna_rx.toml model --corner
-tt`` then gives 0.524 dB, worst at 10 uA p-p.
+CORNER`` then gave 0.524, 3.156, 0.931 and 0.421 dB at tt, ss_cold, ss_hot
+and ff_hot, worst at 10 uA p-p everywhere. There both loops were still
+acquiring in the eighth pattern at the slow corners (at ss_cold the
+transistors went 104, 94 and 82 mV over the last three patterns and the
+model 51, 50 and 57 mV). Runs of sixteen patterns at 10 uA p-p showed both
+settled from about the eleventh, the transistors at 77.6, 72.1, 84.2 and
+70.7 mV and the model at 75.1, 64.8, 76.3 and 67.9 mV. The 10 uA p-p level
+therefore runs sixteen patterns, and the bench gives 0.287, 0.920, 0.862 and
+0.359 dB.
 
 CI time over its aim
 --------------------

@@ -270,16 +270,21 @@ as in the eye benches. The sensitivity uses Q = 6, an extinction ratio of
 the integrated noise of `.noise`, not from a bit-error count.
 
 The table gives the figures of `signoff sim signoff/savanna_rx.toml model
---corner CORNER` on the committed design, with the extracted core, at tt
-and ss_cold. The model misses the 1 dB row at both, see the design notes,
-"Transistor swing still moving in the last pattern". The whole `.ci/run` of
-commit 67b1f85 ran all four corners and gives 1.277, 2.525, 5.750 and
-1.269 dB at tt, ss_cold, ss_hot and ff_hot (datasheet, section 7).
+--corner CORNER` at each corner on the committed design, with the extracted
+core and the other blocks from their schematics. The model meets the 1 dB row
+at every corner.
 
-| Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)               | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
-|---------|---------------------------------------------------------|--------------------------|--------------|-----------------|------------------|------------|------------|
-| tt      | 87.0 / 72.4 / 74.0 / 77.0                               | 94.9 / 79.4 / 78.7 / 89.2 | 1.28         | -37.76          | 35.9             | 0.41       | 9.44       |
-| ss_cold | 101.9 / 51.1 / 81.8 / 194.4                             | 76.2 / 64.6 / 83.0 / 210.0 | 2.53         | -38.63          | 36.8             | 0.41       | 6.74       |
+| Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)                | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
+|---------|---------------------------------------------------------|---------------------------|--------------|-----------------|------------------|------------|------------|
+| tt      | 77.6 / 78.8 / 79.0 / 76.6                               | 75.1 / 78.9 / 79.0 / 76.0 | 0.287        | -37.76          | 35.90            | 0.41       | 32.05      |
+| ss_cold | 72.1 / 66.1 / 83.4 / 194.3                              | 64.8 / 66.6 / 82.5 / 210.0 | 0.920        | -38.63          | 36.77            | 0.36       | 3.57       |
+| ss_hot  | 84.3 / 77.9 / 79.0 / 79.0                               | 76.3 / 78.6 / 77.8 / 76.2 | 0.862        | -37.73          | 35.87            | 0.41       | 31.90      |
+| ff_hot  | 70.7 / 71.4 / 69.4 / 53.7                               | 67.9 / 70.0 / 69.0 / 53.8 | 0.359        | -36.95          | 35.09            | 0.41       | 6.84       |
+
+The release after the step back to 5 uA p-p ends in a slow trim at tt and
+ss_hot, because the model's swing with `vagc` at zero is about 1 dB above the
+transistors' and so it already regulates at 5 uA p-p there (datasheet,
+section 7).
 
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
