@@ -47,10 +47,10 @@ Xpd1m    in1m cathode light_step_1m
 .control
 set num_threads=1
 save xdut10.vagc xdut100.vagc xdut1m.vagc
-* The step is capped at 200 ps, because at tt agcstep gave 31.82 % overshoot,
-* 1.582 us settling and 366.8 mV drift with it against 31.81 %, 1.582 us and
+* The step is capped at 300 ps, because at tt agcstep gave 31.81 % overshoot,
+* 1.582 us settling and 366.9 mV drift with it against 31.81 %, 1.582 us and
 * 366.7 mV at 100 ps.
-tran 100p 6.58u 0 200p
+tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
 wrdata agc_step.dat v(xdut10.vagc) v(xdut100.vagc) v(xdut1m.vagc)

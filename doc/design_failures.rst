@@ -838,14 +838,15 @@ and the peak of ``in`` in ``eye2m`` read 1815.1 mV at 100 and 200 ps and
 1815.6 mV at 300 ps.
 
 The figures of ``agcstep`` are given below for the worst of the three levels.
-Of the per-level figures, the step at 10 uA p-p moved most (372.52 to
-372.29 mV).
+Of the per-level figures, the step at 10 uA p-p moved most (372.52 mV at
+100 ps, 372.29 mV at 200 ps and 372.28 mV at 300 ps).
 
 =========  =============  =============  ===================
 Step (ps)  Overshoot (%)  Settling (us)  Drift before (mV)
 =========  =============  =============  ===================
 100        31.81          1.582          366.7
 200        31.82          1.582          366.8
+300        31.81          1.582          366.9
 =========  =============  =============  ===================
 
 The CPU times below are user seconds of the whole ``signoff sim`` (ngspice,
@@ -867,9 +868,11 @@ agcstep    1032     784
 func       147      103
 =========  =======  =======  ===========  ===========  ==========
 
-Fix: the five eye benches take the 300 ps step, which passed the figure test
-on each and saves a further 9 to 13 % of their CPU time, and ``agcstep`` and
-``func`` keep 200 ps, because 300 ps was not tried on them. The
+Fix: the five eye benches and ``agcstep`` take the 300 ps step, which passed
+the figure test on each and saves a further 9 to 13 % of the eye benches' CPU
+time. ``agcstep`` at 300 ps ran alone with one other simulation (585 s, not
+paired with a 200 ps run). ``func`` keeps 200 ps, because 300 ps was not
+tried on it. The
 rows of ``agcstep`` now come first among the project's rows in
 ``signoff/savanna_rx.toml``, because the sign-off command starts benches in
 the order of their first row and its four runs, the longest of the spec group,
