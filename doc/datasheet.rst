@@ -86,7 +86,7 @@ rows, with the worst value at each corner over temperatures and mismatch
 samples. Errors and PWD are taken at the limiting-amplifier model's own
 decision, its differential output sliced at 0 V. Rows with one corner are
 specified at that corner only. The figures come from the whole run that
-``.ci/run`` made on a clean clone of commit 67b1f85 on 2026-12-23 (``signoff
+``.ci/run`` made on a clean clone of commit 56f511b on 2026-12-23 (``signoff
 run signoff/savanna_rx.toml``).
 
 .. include:: electrical_table.rst
@@ -144,7 +144,12 @@ the peak loop only trims, so the output DC level moves little after
 
 The plot below shows the output amplitude and ``vagc`` against the input
 level from the model's sweep of 1 uA to 2 mA p-p in 1 dB steps, with the
-transistor points of the same run.
+transistor points of the same run. The sweep takes the sixth pattern after
+enable, where the model's loop is still in its undershoot from 25 to 600 uA
+p-p, so at tt, ss_hot and ff_hot its curve lies 1.6 to 2.7 dB below the
+transistor points there. Those
+points are taken later, over the eighth pattern (the sixteenth at 10 uA
+p-p), where section 7 compares both.
 
 .. image:: img/model_sweep.png
 
@@ -320,10 +325,11 @@ figures and causes:
   transistors with slow passives and of slow transistors with fast passives,
   that level lies 67 mV above and 55 mV below the enabled dark level, and
   ``func`` reads 67 and 47 errors at the decision there (``make crossings``).
-- At 5 uA p-p and ss_cold, ``vagc`` starts to rise 2.4 us after ``en``,
-  without bit errors.
+- At 5 uA p-p and ss_cold, ``vagc`` starts to rise about 2.5 us after
+  ``en`` and reaches 131 mV by the end of ``func``, without bit errors.
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.
+- ``.ci/run`` took 30.5 minutes on 8 cores, over its 30-minute aim.
 - Only rx_core is drawn. The other analog blocks and the power-on reset are
   simulated from their schematics.
 

@@ -783,9 +783,18 @@ Cause: the model bench runs four transistor transients and its block runs at
 each corner (about 12 CPU minutes a corner), ``pd`` holds its step to 0.1 ns
 for the kit cells' clock edges (about 13 CPU minutes at ff_hot), and the eye
 benches at 10, 100 and 300 uA p-p add twelve transients.
-Fix: not made yet. Shorter model transients started from an operating point
-at the mean photocurrent, and a ``pd`` deck that keeps the fine step only
-around the clock edges, are the first candidates.
+Fix: three changes, recorded below. The eye benches and ``agcstep`` take a
+300 ps step and ``func`` a 200 ps step, and ``agcstep`` starts first among
+the project's benches. ``.ci/run`` on a clean clone of commit 56f511b then
+took 30.5 minutes (spec group 28.8 minutes, about 220 CPU minutes), still
+half a minute over the aim. Over the same commits the model bench grew from
+about 12.5 minutes a corner to 16 to 18, because its comparison now starts from
+power-down and runs a sixteen-pattern transient at 10 uA p-p and a
+calibration run (see "Transistor swing still moving in the last pattern").
+It and ``pd`` (12.6 minutes on one core, with its 0.1 ns step) are the
+largest runs left. A 0.25 ns step in ``pd`` ran in 2.3 minutes at ff_hot but
+stopped with timestep too small at 1.31 us on the power-on reset's node
+``top``, so it was not kept.
 
 Largest transient step of the long benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -870,11 +879,9 @@ func       147      103
 
 Fix: the five eye benches and ``agcstep`` take the 300 ps step, which passed
 the figure test on each and saves a further 9 to 13 % of the eye benches' CPU
-time. ``agcstep`` at 300 ps ran alone with one other simulation (585 s, not
-paired with a 200 ps run). ``func`` keeps 200 ps, because 300 ps was not
-tried on it. The
-rows of ``agcstep`` now come first among the project's rows in
+time. ``agcstep`` at 300 ps took 585 s while up to four other simulations
+shared the machine, and was not paired with a 200 ps run. ``func`` keeps
+200 ps, because 300 ps was not tried on it. The rows of ``agcstep`` now come first among the project's rows in
 ``signoff/savanna_rx.toml``, because the sign-off command starts benches in
 the order of their first row and its four runs, the longest of the spec group,
-used to start near minute 23. ``.ci/run`` has not been repeated with these
-changes, so their effect on the CI time is not measured yet.
+used to start near minute 23. Their effect is given at the head of this section.

@@ -47,7 +47,7 @@ run that covers it. "Exists" tells whether that run is in the project now.
      - serious
      - The core is characterised on a grid of ``vagc`` and DC input current
        from 0 to 1.2 mA.
-     - ``model`` at every corner, at 46, 215 and 1000 uA p-p.
+     - ``model`` at every corner, at 10, 46, 215 and 1000 uA p-p.
      - yes
    * - R4
      - The worst phase margin lies mid-range, where the closing shunt brings
@@ -171,7 +171,8 @@ smallest bench that shows it.
        project's own, whose settling rows stand in ``signoff/pending``.
      - ``eye10u``, ``eye100u`` and ``eye300u`` at every corner; ``model``
        transients at 10, 46, 215 and 1000 uA.
-     - CI benches yes; model no
+     - yes, the model within 0.92 dB of the transistors (``.ci/run`` of
+       56f511b)
 
 3. Changes to the plan
 ======================

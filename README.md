@@ -50,7 +50,7 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
-clone of commit 67b1f85 on 2026-12-23. The datasheet (`doc/datasheet.rst`)
+clone of commit 56f511b on 2026-12-23. The datasheet (`doc/datasheet.rst`)
 gives every row at every corner from the same run. rx_core is simulated from its extracted
 layout (capacitance only), and every other block from its schematic with
 estimated wire loads. Errors and PWD are taken at the limiting-amplifier
@@ -61,7 +61,7 @@ model's own decision.
 | Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 80.1 dBohm | ff_hot | met |
 | -3 dB bandwidth, from the midband level | >= 100 MHz | 185 MHz | ss_hot | met |
 | Input noise, 10 kHz to 117 MHz | <= 80 nA | 25.8 nA | ff_hot | met |
-| PWD at 1 mA p-p | <= 15 % UI | 6.22 % | ss_cold | met |
+| PWD at 1 mA p-p | <= 15 % UI | 6.21 % | ss_cold | met |
 | Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.15 mV | tt | met |
 | Supply power | <= 10 mW | 4.24 mW | tt | met |
 | Wake-up, en to ready | <= 2 us | 1.745 us | ss_cold | met |
@@ -71,15 +71,15 @@ model's own decision.
 | Phase margin, over the grid | >= 45 deg | 51.3 deg | ss_cold, -40 C | met |
 | Gain-control drift, last two patterns | <= 2 % | 0.041 % | ss_hot | met |
 | Output level drift at 1 mA, last two patterns | <= 20 mV | 0.30 mV | ss_hot | met |
-| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 7.65 %, 8.84 %, 5.45 % | ss_hot, ss_cold, tt | met |
-| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 2.63 mV, 1.56 mV, 0.87 mV | tt, ss_cold, ss_hot | met |
+| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 7.66 %, 8.78 %, 5.44 % | ss_hot, ss_cold, tt | met |
+| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 2.62 mV, 1.56 mV, 0.87 mV | tt, ss_cold, ss_hot | met |
 | vagc settled before ready at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.30 us, 2.57 us, 2.39 us | ss_hot | missed |
-| PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | tt, ff_hot | missed, 6.22 % and 6.78 % at ss_hot and ss_cold |
+| PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | tt, ff_hot | missed, 6.23 % and 6.78 % at ss_hot and ss_cold |
 | Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.33 uA | ff_hot | met, 1.05 uA of it the sequencer |
 | Input capacitance of the core | reported | 392 fF to 400 fF | | measured, extracted |
 | Detector threshold, sigma of 30 samples | reported | 2.71 mV | tt | measured |
 | vagc on a 6 dB light step, overshoot and settling | reported | 31.8 %, 1.58 us | tt | measured |
-| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 5.75 dB | ss_hot | missed, 1.27 to 2.53 dB elsewhere |
+| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 0.92 dB | ss_cold | met, 0.29 to 0.86 dB elsewhere |
 | Sensitivity at BER 1e-9 (model, from .noise) | reported | -36.95 dBm | ff_hot | estimate, -38.63 dBm at best |
 | Dynamic range, 1 mA p-p over the sensitivity | reported | 35.1 dB | ff_hot | estimate |
 | Sequencer testbench failures | 0 | 0 | RTL | met |
@@ -94,7 +94,7 @@ current to `tia_out` met at the four corners on the extracted netlist.
 The light-step figures need care. At 10 uA p-p the gain control has not
 settled before the step (it is still 245 to 524 mV from its level one
 pattern earlier), so that overshoot describes a loop still trimming. At
-100 uA p-p the drift before the step is 5 to 21 mV and the step gives 4.0 %
+100 uA p-p the drift before the step is 5 to 21 mV and the step gives 4.1 %
 to 31.8 % overshoot and 0.37 to 1.58 us settling, and at 1 mA p-p 0.03 % to
 12.8 % and 0.25 to 0.98 us. Rows
 that are not met, and parts not built yet, are listed in `signoff/pending`,
@@ -271,8 +271,8 @@ the integrated noise of `.noise`, not from a bit-error count.
 
 The table gives the figures of `signoff sim signoff/savanna_rx.toml model
 --corner CORNER` at each corner on the committed design, with the extracted
-core and the other blocks from their schematics. The model meets the 1 dB row
-at every corner.
+core and the other blocks from their schematics. The `.ci/run` of commit
+56f511b gave the same figures. The model meets the 1 dB row at every corner.
 
 | Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)                | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
 |---------|---------------------------------------------------------|---------------------------|--------------|-----------------|------------------|------------|------------|
@@ -292,40 +292,34 @@ pending list.
 
 ## 5. CPU time
 
-The CPU time of each bench at one corner was measured with
-`/usr/bin/time` around `signoff sim signoff/savanna_rx.toml BENCH --corner tt`,
-user and system time of the run and its simulator together.
+The table gives the time of each bench in the `.ci/run` on a clean clone of
+commit 56f511b on 2026-12-23, with no other simulation on the machine. Each
+figure is the sum over the bench's runs of the time from a run's first to its
+last file, while eight runs shared the 8 cores, so it is wall time under full
+load rather than CPU time alone.
 
-| Bench | Run | CPU s |
-|---|---|---|
-| ac | AC, gain control idle | 2 |
-| noise | noise, 10 kHz to 117 MHz | 2 |
-| cin | input capacitance | 2 |
-| offset | 30 mismatch samples, tt only | 133 |
-| power | transient supply current | 4 |
-| pd | power-down with 2 mA p-p light and the sequencer in kit cells, then enabled dark, ff_hot only | 763 |
-| loop | loop gain over the grid, three temperatures | 46 |
-| wake | dark and lit wake-up with the sequencer | 91 |
-| func | 5 uA p-p eye after wake-up | 58 |
-| eye1m | 1 mA p-p eye from enable | 126 |
-| eye2m | 2 mA p-p eye from enable | 128 |
-| agcstep | three macros, 6 dB light steps | 330 |
-| detthr | detector threshold, 30 mismatch samples, tt only | 43 |
-| flow | OpenROAD flow of the sequencer, timing, DRC, no corners | 74 |
-| model | block runs, four transistor transients, model sweep and step in Icarus | 729 |
-| seq | sequencer and model in Icarus, no corners | 55 |
-| eye10u, eye100u, eye300u | 10, 100 and 300 uA p-p eyes from enable | not timed alone |
-| por, seqreset | power-on reset ramps; reset test in Icarus | not timed alone |
-| faults | pair_load_wide and coupling_bias_short rerun ac at four corners; precharge_late reruns seq | not timed alone |
+| Bench | Run | Runs | Seconds |
+|---|---|---|---|
+| model | block runs, five transistor transients, model sweep and step in Icarus | 4 | 4086 |
+| agcstep | three macros, 6 dB light steps | 4 | 2572 |
+| eye2m | 2 mA p-p eye from enable | 4 | 810 |
+| wake | dark and lit wake-up with the sequencer | 4 | 771 |
+| eye1m | 1 mA p-p eye from enable | 4 | 763 |
+| pd | power-down with 2 mA p-p light and the sequencer in kit cells, then enabled dark, ff_hot only | 1 | 755 |
+| eye100u, eye300u, eye10u | 100, 300 and 10 uA p-p eyes from enable | 12 | 1846 |
+| loop | loop gain over the grid, three temperatures | 12 | 637 |
+| func | 5 uA p-p eye after wake-up | 4 | 367 |
+| offset | 30 mismatch samples, tt only | 30 | 337 |
+| detthr | detector threshold, 30 mismatch samples, tt only | 30 | 84 |
+| seq | sequencer and model in Icarus, no corners | 1 | 79 |
+| flow | OpenROAD flow of the sequencer, timing, DRC, no corners | 1 | 68 |
+| ac, noise, cin, power, por, seqreset | short runs | 18 | 33 |
+| faults | pair_load_wide and coupling_bias_short rerun ac at four corners, precharge_late reruns seq | 3 | 66 (wall, after the spec group) |
 
-These per-bench times were taken on the first cut; agcstep and detthr on
-the committed design, and model, seq, pd (at ff_hot) and flow on the design
-of the model and the synthesised sequencer, while other simulations shared
-the machine. pd holds its step to 0.1 ns for the kit cells' clock edges. The
-whole `.ci/run` on a clean clone of commit 67b1f85 on 2026-12-23, with no
-other simulation running, took 42.8 minutes of wall time and 254 CPU
-minutes on 8 cores, so it misses the 30-minute aim. The item stands in
-`signoff/pending` as `ci_minutes`.
+The spec group took 28.8 minutes and the whole `.ci/run` 30.5 minutes, so it
+misses the 30-minute aim by half a minute. The item stands in
+`signoff/pending` as `ci_minutes`. pd holds its step to 0.1 ns for the kit
+cells' clock edges.
 
 `signoff run signoff/rx_core.toml` takes 22 to 26 CPU seconds, with DRC, LVS, the
 core bench at four corners and the planted fault.
