@@ -574,11 +574,13 @@ def light_points(level, patterns, start=FIRST_BIT):
     return bits, prbs.waveform(bits, low, high, start)
 
 
-def compare_window(bits):
-    """Light start, and the last pattern of a comparison run."""
+def comparison(level, release_count, ready_count):
+    """Light, wake events and last-pattern window of a comparison run."""
     start = COMPARE_ENABLE - LIGHT_LEAD
+    bits, points = light_points(level, compare_patterns(level), start)
     stop = start + len(bits) * PERIOD
-    return start, stop - PATTERN * PERIOD, stop
+    wake, _ = wake_events(COMPARE_ENABLE, release_count, ready_count)
+    return points, [(0.0, 0, 1)] + wake, stop - PATTERN * PERIOD, stop
 
 
 def wake_sources(run, events):
@@ -602,22 +604,18 @@ def compare_patterns(level):
     return SLOW_PATTERNS if level <= SLOW_LEVEL else COMPARE_PATTERNS
 
 
-def transistor_run(run, level, release_count, ready_count, probes=()):
+def transistor_run(run, level, release_count, ready_count):
     """Whole circuit from power-down, out swing over the last pattern."""
     name = "tran_%gu" % (level * 1e6)
-    start = COMPARE_ENABLE - LIGHT_LEAD
-    bits, points = light_points(level, compare_patterns(level), start)
-    _, first, stop = compare_window(bits)
-    wake, _ = wake_events(COMPARE_ENABLE, release_count, ready_count)
+    points, events, first, stop = comparison(level, release_count, ready_count)
     stimulus = prbs.spice_text("light_model", points, "benches/model.py, %g A p-p" % level)
-    body = SUPPLIES + wake_sources(run, [(0.0, 0, 1)] + wake) + """Ren      en_src    en_bias   1k
+    body = SUPPLIES + wake_sources(run, events) + """Ren      en_src    en_bias   1k
 Rpre     pre_src   precharge 1k
 Xpd      in cathode light_model
 """ + CIRCUIT + "\n" + stimulus
-    vectors = ["v(out)"] + ["v(%s)" % probe for probe in probes]
-    control = ["save out %s" % " ".join(probes),
+    control = ["save out",
                "tran 100p %.5e 0 %s" % (stop + 2e-9, TRAN_MAX_STEP),
-               "wrdata %s.dat %s" % (name, " ".join(vectors))]
+               "wrdata %s.dat v(out)" % name]
     run_deck(run, name, deck_text("model comparison at %g A p-p" % level, run, body,
                                   "\n".join(control)))
     time, (out,) = figures.read_columns(run["dir"] / (name + ".dat"), ["v(out)"])
@@ -787,11 +785,8 @@ def wake_events(enable, release_count, ready_count):
 
 def model_swing(run, vvp, level, release_count, ready_count, name):
     """The model on the comparison's light and wake, swing over the last pattern."""
-    start = COMPARE_ENABLE - LIGHT_LEAD
-    bits, light = light_points(level, compare_patterns(level), start)
-    _, first, stop = compare_window(bits)
-    wake, _ = wake_events(COMPARE_ENABLE, release_count, ready_count)
-    traces = run_model(run, vvp, name, light, [(0.0, 0, 1)] + wake,
+    points, events, first, stop = comparison(level, release_count, ready_count)
+    traces = run_model(run, vvp, name, points, events,
                        [(0, first - 2e-9, stop + 2e-9, 1)], stop + 5e-9)
     t, out, _, _ = traces[0]
     return figures.pattern_swing(t, out, first, stop)

@@ -702,8 +702,9 @@ Real-number model
 -----------------
 
 The notes below come from building the model bench ``model``. Every figure is
-from the model bench at tt with the extracted core, or from copies of its
-decks and model runs at tt.
+from the model bench with the extracted core and the other blocks from their
+schematics, or from copies of its decks and model runs, at tt unless a corner
+is named.
 
 Servo on the integrator stalls the detector runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

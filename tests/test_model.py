@@ -349,12 +349,18 @@ def test_wake_sources_hold_without_events():
     assert pre.endswith("PWL(0.0000e+00 0.0000)")
 
 
-def test_comparison_window_is_the_last_pattern():
-    bits = [1] * (model.PATTERN * model.COMPARE_PATTERNS)
-    start, first, stop = model.compare_window(bits)
-    assert start == pytest.approx(model.COMPARE_ENABLE - model.LIGHT_LEAD)
+@pytest.mark.parametrize("level", [10e-6, 46e-6])
+def test_comparison_window_is_the_last_pattern(level):
+    points, events, first, stop = model.comparison(level, 20, 32)
+    start = model.COMPARE_ENABLE - model.LIGHT_LEAD
+    patterns = model.compare_patterns(level)
     assert stop - first == pytest.approx(model.PATTERN / prbs.BIT_RATE)
-    assert stop - start == pytest.approx(model.COMPARE_PATTERNS * model.PATTERN / prbs.BIT_RATE)
+    assert stop - start == pytest.approx(patterns * model.PATTERN / prbs.BIT_RATE)
+    assert points[-1][0] == pytest.approx(stop)
+    assert events[0] == (0.0, 0, 1)
+    assert [e[1:] for e in events[1:]] == [(1, 1), (1, 0)]
+    assert events[1][0] == pytest.approx(model.COMPARE_ENABLE + model.SYNC_CLOCKS * model.CLOCK_PERIOD)
+    assert events[2][0] - events[1][0] == pytest.approx(20 * model.CLOCK_PERIOD)
 
 
 def test_only_the_lowest_level_runs_longer():
