@@ -329,7 +329,8 @@ figures and causes:
   ``en`` and reaches 131 mV by the end of ``func``, without bit errors.
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.
-- ``.ci/run`` took 30.5 minutes on 8 cores, over its 30-minute aim.
+- ``.ci/run`` took 30.5 minutes on 8 cores for commit 56f511b, over its
+  30-minute aim, and 26.4 minutes for commit 2238a7a with the same benches.
 - Only rx_core is drawn. The other analog blocks and the power-on reset are
   simulated from their schematics.
 

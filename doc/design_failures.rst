@@ -788,7 +788,10 @@ Fix: three changes, recorded below. The eye benches and ``agcstep`` take a
 300 ps step and ``func`` a 200 ps step, and ``agcstep`` starts first among
 the project's benches. ``.ci/run`` on a clean clone of commit 56f511b then
 took 30.5 minutes (spec group 28.8 minutes, about 220 CPU minutes), still
-half a minute over the aim. Over the same commits the model bench grew from
+half a minute over the aim. The next ``.ci/run``, on commit 2238a7a with the
+same benches and figures, took 26.4 minutes (spec group 24.9 minutes), so the
+time of one run varies by about 12 % on this machine and the aim is not held
+with margin. Over the same commits the model bench grew from
 about 12.5 minutes a corner to 16 to 18, because its comparison now starts from
 power-down and runs a sixteen-pattern transient at 10 uA p-p and a
 calibration run (see "Transistor swing still moving in the last pattern").

@@ -317,7 +317,10 @@ load rather than CPU time alone.
 | faults | pair_load_wide and coupling_bias_short rerun ac at four corners, precharge_late reruns seq | 3 | 66 (wall, after the spec group) |
 
 The spec group took 28.8 minutes and the whole `.ci/run` 30.5 minutes, so it
-misses the 30-minute aim by half a minute. The item stands in
+missed the 30-minute aim by half a minute. The next `.ci/run`, on a clean clone
+of commit 2238a7a (the same benches, figures and decks), took 26.4 minutes
+with a spec group of 24.9 minutes, every bench about 12 % faster on the same
+machine. The aim is therefore not held with margin, and the item stands in
 `signoff/pending` as `ci_minutes`. pd holds its step to 0.1 ns for the kit
 cells' clock edges.
 
