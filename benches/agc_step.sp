@@ -23,24 +23,24 @@ Vclk     clk_src   0         PULSE(0 {vdd} 5n 1n 1n 24.72n 51.44n)
 Rclk     clk_src   clk       50
 Ven      en_src    0         PWL(0 0 100n 0 101n {vdd})
 Ren      en_src    en        50
-Xseq     en clk en_bias precharge ready vdd 0 seq_harness
+Xseq     en clk en_bias precharge slow ready vdd 0 seq_harness
 
 * ------------------------------------------------------------------------------
 * Macros at 10 uA, 100 uA and 1 mA p-p, each stepped to twice that
 * ------------------------------------------------------------------------------
 
 Iib10    ibsup     ibias10   50u
-Xdut10   vdd 0 in10 out10 ibias10 en_bias precharge rx_analog
+Xdut10   vdd 0 in10 out10 ibias10 en_bias precharge slow rx_analog
 Xla10    out10 vdd 0 la_input
 Xpd10    in10 cathode light_step_10u
 
 Iib100   ibsup     ibias100  50u
-Xdut100  vdd 0 in100 out100 ibias100 en_bias precharge rx_analog
+Xdut100  vdd 0 in100 out100 ibias100 en_bias precharge slow rx_analog
 Xla100   out100 vdd 0 la_input
 Xpd100   in100 cathode light_step_100u
 
 Iib1m    ibsup     ibias1m   50u
-Xdut1m   vdd 0 in1m out1m ibias1m en_bias precharge rx_analog
+Xdut1m   vdd 0 in1m out1m ibias1m en_bias precharge slow rx_analog
 Xla1m    out1m vdd 0 la_input
 Xpd1m    in1m cathode light_step_1m
 

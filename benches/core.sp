@@ -14,6 +14,7 @@ Vibsup   ibsup     0         2.5
 Iib      ibsup     ibias     50u
 Ven      en_bias   0         {vdd}
 Vpre     precharge 0         0
+Vslow    slow      0         {vdd}
 
 * vagc held at the bottom of its range, which leaves both shunts off
 Vagc     vagc      0         0
@@ -31,7 +32,7 @@ Iph      cathode   in        DC 0 AC 1
 * ------------------------------------------------------------------------------
 
 Xbias    ibias en_bias nbias pbias vdd 0 bias_gen
-Xdut     in tia_out vagc gp pk ref en_bias precharge pbias nbias vdd 0 rx_core
+Xdut     in tia_out vagc gp gn pkp pkn ref en_bias precharge slow pbias nbias vdd 0 rx_core
 Xgain    tia_out gp gn precharge nbias vdd 0 gain_stage
 
 .control

@@ -17,6 +17,8 @@ Ven      en_src    0         DC {vdd}
 Ren      en_src    en_bias   1k
 Vpre     pre_src   0         DC 0
 Rpre     pre_src   precharge 1k
+Vslow    slow_src  0         DC {vdd}
+Rslow    slow_src  slow      1k
 
 * ------------------------------------------------------------------------------
 * Photodiode and forced gain control
@@ -31,7 +33,7 @@ Iph      cathode   in        DC 0
 Vforce   force     0         DC {vdd - 0.06}
 Rforce   force     xdut.vagc 1
 
-Xdut     vdd 0 in out ibias en_bias precharge rx_analog
+Xdut     vdd 0 in out ibias en_bias precharge slow rx_analog
 Xla      out vdd 0 la_input
 
 * ------------------------------------------------------------------------------

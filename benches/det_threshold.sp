@@ -17,29 +17,34 @@ Ven      en_src    0         DC {vdd}
 Ren      en_src    en_bias   1k
 Vpre     pre_src   0         DC 0
 Rpre     pre_src   precharge 1k
+Vslow    slow_src  0         DC {vdd}
+Rslow    slow_src  slow      1k
 
 Vcath    cathode   0         2.5
 Cpd      in        cathode   0.6p
 
-Xdut     vdd 0 in out ibias en_bias precharge rx_analog
+Xdut     vdd 0 in out ibias en_bias precharge slow rx_analog
 Xla      out vdd 0 la_input
 
-* pk is free while Rforce is open, and forced through 1 ohm for the sweep
+* The peaks are free while Rforce is open, and forced together through 1 ohm
+* for the sweep
 Vforce   force     0         DC 0
-Rforce   force     xdut.pk   1e12
+Rforcep  force     xdut.pkp  1e12
+Rforcen  force     xdut.pkn  1e12
 
 * ------------------------------------------------------------------------------
 * Follower offset, then the amplifier's trip
 * ------------------------------------------------------------------------------
 
-* In the dark gp and its mean are one level, so pk - ref is the offset of the
-* follower pair. With pk forced, vagc crosses mid-supply where pk - ref equals
+* In the dark gp, gn and their common mode are one level, so the mean of the
+* peaks less ref is the offset of the follower triple. With both peaks forced,
+* vagc crosses mid-supply where the peaks less ref equal
 * the amplifier's threshold. The detector's threshold referred to gp is the
 * amplifier's threshold less the follower offset.
 .control
 set num_threads=1
 op
-let pk_dark = v(xdut.pk)
+let pk_dark = (v(xdut.pkp) + v(xdut.pkn)) / 2
 let ref_dark = v(xdut.ref)
 let follower = (pk_dark - ref_dark) / 1e-3
 let low = ref_dark - 0.03
@@ -51,7 +56,8 @@ set high_v = $&high
 
 * The vectors above belong to the operating point's plot, so the sweep's plot
 * reads them through variables.
-alter @rforce[resistance] = 1
+alter @rforcep[resistance] = 1
+alter @rforcen[resistance] = 1
 alter @vforce[dc] = $low_v
 dc Vforce $low_v $high_v 0.0002
 

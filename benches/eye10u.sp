@@ -19,8 +19,8 @@ Rclk    clk_src clk     50
 Ven     en_src  0       PWL(0 0 100n 0 101n {vdd})
 Ren     en_src  en      50
 
-Xdut    vdd 0 in out ibias en_bias precharge rx_analog
-Xseq    en clk en_bias precharge ready vdd 0 seq_harness
+Xdut    vdd 0 in out ibias en_bias precharge slow rx_analog
+Xseq    en clk en_bias precharge slow ready vdd 0 seq_harness
 * The model's reference starts from the level that out holds in a long
 * power-down, because en is low at the operating point.
 Xla     out vdd 0 la_input

@@ -256,6 +256,8 @@ Ven      en_src    0         DC {{vdd}}
 Ren      en_src    en_bias   1k
 Vpre     pre_src   0         DC 0
 Rpre     pre_src   precharge 1k
+Vslow    slow_src  0         DC {vdd}
+Rslow    slow_src  slow      1k
 
 Vcath    cathode   0         2.5
 Cpd      in        cathode   0.6p
@@ -264,7 +266,7 @@ Idc      cathode   in        DC 0
 Vforce   force     0         DC 0
 Rforce   force     xdut.vagc 1e12
 
-Xdut     vdd 0 in out ibias en_bias precharge rx_analog
+Xdut     vdd 0 in out ibias en_bias precharge slow rx_analog
 Xla      out vdd 0 la_input
 
 .control

@@ -19,6 +19,8 @@ Ven      en_src    0         DC {vdd}  PWL(0 0 1n {vdd})
 Ren      en_src    en_bias   1k
 Vpre     pre_src   0         DC 0      PWL(0 {vdd} 1n 0)
 Rpre     pre_src   precharge 1k
+Vslow    slow_src  0         DC {vdd}
+Rslow    slow_src  slow      1k
 
 * ------------------------------------------------------------------------------
 * Photodiode, 0.6 pF, noise input
@@ -32,7 +34,7 @@ Iph      cathode   in        DC 0 AC 1
 * Circuit and load
 * ------------------------------------------------------------------------------
 
-Xdut     vdd 0 in out ibias en_bias precharge rx_analog
+Xdut     vdd 0 in out ibias en_bias precharge slow rx_analog
 Xla      out vdd 0 la_input
 
 .control

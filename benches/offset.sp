@@ -19,8 +19,10 @@ Ven     en_src   0        PWL(0 0 20n 0 21n {vdd})
 Ren     en_src   en_bias  1k
 Vpre    pre_src  0        PWL(0 {vdd} 420n {vdd} 421n 0)
 Rpre    pre_src  precharge 1k
+Vslow   slow_src 0        PWL(0 0 1.04u 0 1.041u {vdd})
+Rslow   slow_src slow     1k
 
-Xdut    vdd 0 in out ibias en_bias precharge rx_analog
+Xdut    vdd 0 in out ibias en_bias precharge slow rx_analog
 Xla     out vdd 0 la_input
 
 .control

@@ -51,16 +51,17 @@ Ipd      cathode  in       PULSE(0 2m 10n 0.5n 0.5n 5.93n 12.86n 77)
 * same interface cells as the co-simulated sequencer of the other benches
 Xclk_inv    clk_n      clk            vdd_seq 0  sg13g2_inv_1
 Xen_buf     en_in      en             vdd_seq 0  sg13g2_buf_1
-Xseq        clk_n en_in rst_n en_bias_int precharge_int ready_int vdd_seq 0  rx_sequencer_cells
+Xseq        clk_n en_in rst_n en_bias_int precharge_int slow_int ready_int vdd_seq 0  rx_sequencer_cells
 Xbias_buf   en_bias    en_bias_int    vdd_seq 0  sg13g2_buf_2
 Xpre_buf    precharge  precharge_int  vdd_seq 0  sg13g2_buf_2
+Xslow_buf   slow       slow_int       vdd_seq 0  sg13g2_buf_1
 Xready_buf  ready      ready_int      vdd_seq 0  sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Macro and load
 * ------------------------------------------------------------------------------
 
-Xdut     vdd 0 in out ibias en_bias precharge rx_analog
+Xdut     vdd 0 in out ibias en_bias precharge slow rx_analog
 Xla      out vdd_la 0 la_input
 
 * ------------------------------------------------------------------------------

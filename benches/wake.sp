@@ -47,8 +47,8 @@ Xpd      in       cathode  light_wake
 * Macro and load
 * ------------------------------------------------------------------------------
 
-Xdut     vdd 0 in out ibias en_bias precharge rx_analog
-Xseq     en clk en_bias precharge ready vdd 0 seq_harness
+Xdut     vdd 0 in out ibias en_bias precharge slow rx_analog
+Xseq     en clk en_bias precharge slow ready vdd 0 seq_harness
 Xla      out vdd 0 la_input
 
 * ------------------------------------------------------------------------------
@@ -57,7 +57,7 @@ Xla      out vdd 0 la_input
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(ready) v(out) v(in) xdut.vagc xdut.pk xdut.ref
+save v(vdd) v(en) v(ready) v(out) v(in) xdut.vagc xdut.pkp xdut.pkn xdut.ref
 tran 2n 11.9u
 
 * A measure that fails leaves its sentinel behind, and no figure is printed.
@@ -122,7 +122,7 @@ end
 let vagc_dark = -1
 let pk_ref_dark = -1
 meas tran vagc_dark find v(xdut.vagc) at=5.25u
-let pk_ref = v(xdut.pk) - v(xdut.ref)
+let pk_ref = (v(xdut.pkp) + v(xdut.pkn)) / 2 - v(xdut.ref)
 meas tran pk_ref_dark find pk_ref at=5.25u
 if vagc_dark gt -1 and pk_ref_dark gt -1
   let vagc_dark_mv = vagc_dark / 1e-3

@@ -2,25 +2,59 @@
 * agc_amp.spice  threshold integrator and overload path for vagc
 * ------------------------------------------------------------------------------
 
-.subckt agc_amp pk ref in tia_out vagc en_bias nbias vdd vss
+.subckt agc_amp pkp pkn ref in tia_out vagc en_bias slow nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Threshold pair
 * ------------------------------------------------------------------------------
 
-* The pair is nMOS because the single followers put pk and ref between about
-* 0.53 V (ss_cold) and 0.86 V (ff_hot), above the range of a pMOS pair. The
-* threshold is the drop across Rthr at half the tail, so the pair balances with
-* pk above ref by about 17 mV.
+* The pair is nMOS because the single followers put the peaks and ref between
+* about 0.53 V (ss_cold) and 0.86 V (ff_hot), above the range of a pMOS pair.
+* Side A is split between pkp and pkn, each half with its own Rthr, so it
+* takes their mean. The threshold is the drop across each Rthr at a quarter of
+* the tail, so the pair balances with the mean of the peaks about 50 mV above
+* ref.
 * 10 uA tail, the 2u/1u unit of nbias
 XMtail  tail   nbias  vss    vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* weak inversion, so the tail keeps 0.17 V at ss_cold with ref near 0.53 V
-XMqa    stage1 pk     thsrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
-* about 3.4 kohm, 17 mV at 5 uA
-XRthr   thsrc  tail   vss    rppd w=1u l=13u b=0
-XMqb    mirror ref    tail   vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
-* wide, so the drains sit high enough to keep the pair saturated at ff_hot
-* with pk near 0.87 V
+* weak inversion, so the tail keeps its headroom at ss_cold with ref near 0.53 V
+XMqap   da     pkp    thp    vss  sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.68u ps=11.36u
+XMqan   da     pkn    thn    vss  sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.68u ps=11.36u
+* about 20 kohm each, 50 mV at 2.5 uA
+XRthp   thp    tail   vss    rppd w=0.5u l=38u b=0
+XRthn   thn    tail   vss    rppd w=0.5u l=38u b=0
+XMqb    db     ref    tail   vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
+
+* ------------------------------------------------------------------------------
+* Gear
+* ------------------------------------------------------------------------------
+
+* Each side's current splits 1:9 between a cascode to the integrator and a
+* cascode to vdd. In the fast gear the dump cascodes are off and the pair's
+* whole current reaches stage1. In the slow gear a tenth does, so the peak loop
+* is ten times slower, while the threshold, set by the balance of the two
+* sides, stays where it was. The overload path enters stage1 directly and is
+* not geared.
+XMca    stage1 vcs    da     vss  sg13_lv_nmos w=4u  l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMcad   vdd    gear   da     vss  sg13_lv_nmos w=36u l=0.5u ng=9 ad=6.8p as=6.8p pd=3.4u ps=3.4u
+XMcb    mirror vcs    db     vss  sg13_lv_nmos w=4u  l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMcbd   vdd    gear   db     vss  sg13_lv_nmos w=36u l=0.5u ng=9 ad=6.8p as=6.8p pd=3.4u ps=3.4u
+
+* cascode gate about 0.15 V below vdd, 10 uA through about 15 kohm
+XRcs    vdd    vcs    vss    rppd w=1u  l=57.5u b=0
+XMcs    vcs    nbias  vss    vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* gear gate, vcs in the slow gear and vss in the fast gear, minimum devices
+XMsinv_p slow_n slow  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsinv_n slow_n slow  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMgear_p gear  slow_n vcs    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgear_n gear  slow_n vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* ------------------------------------------------------------------------------
+* Mirror
+* ------------------------------------------------------------------------------
+
+* wide, so the drains sit high enough to keep the cascodes saturated at
+* ff_hot
 XMla    mirror mirror vdd    vdd  sg13_lv_pmos w=8u  l=1u   ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
 XMlb    stage1 mirror vdd    vdd  sg13_lv_pmos w=8u  l=1u   ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
 
@@ -78,6 +112,12 @@ XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p
 XModa   oa      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
 XMomir  ox      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
 XMofix  ox      nbias  vss   vss  sg13_lv_nmos w=1u   l=1u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* slow-gear trip
+* In the slow gear a further 3 uA sink lifts the share of the tail that the
+* trip side must exceed to 8 uA, which moves the trip above the regulated drop
+* at 2 mA p-p, so the path acts only when the input stage leaves its range.
+XMofix2 ox      nbias  ofs   vss  sg13_lv_nmos w=0.6u l=1u   ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMofsw  ofs     slow   vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMorect ox      ox     vss   vss  sg13_lv_nmos w=0.5u l=2u   ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * 1:8 into stage1, so at most 40 uA, 8 V/us on vagc

@@ -1,62 +1,67 @@
 * ------------------------------------------------------------------------------
-* agc_peak.spice  peak and reference followers of the gain control
+* agc_peak.spice  amplitude detector of the gain control
 * ------------------------------------------------------------------------------
 
-.subckt agc_peak gp pk ref precharge nbias vdd vss
+.subckt agc_peak gp gn pkp pkn ref precharge slow nbias vdd vss
 
 * ------------------------------------------------------------------------------
-* Mean of gp
+* Common mode of gp and gn
 * ------------------------------------------------------------------------------
 
-* The reference is the mean of gp over about 0.4 us, so an offset held by the
-* coupling capacitors moves peak and reference together.
-* about 195 kohm and 2 pF
-XRcm  gp cm vss rhigh w=0.5u l=60u b=0
-XCcm  cm vss cap_cmim w=36.5u l=36.5u
+* about 97 kohm and 2 pF
+XRcmp  gp cm vss rhigh w=0.5u l=60u b=0
+XRcmn  gn cm vss rhigh w=0.5u l=60u b=0
+XCcm   cm vss cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------
-* Follower pair, common-centroid
+* Follower triple, common-centroid
 * ------------------------------------------------------------------------------
 
-* Single followers keep pk and ref near 0.5 V at ss_cold, so the bleed sinks
-* stay saturated at every corner. They are 1u long so that the pair matches
-* within the common-centroid group.
-* Each follower is two 2u halves, placed ABBA in the layout.
-XMpk_a vdd gp pk  vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMpk_b vdd gp pk  vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* pkp holds the peak of gp and pkn the peak of gn, both against ref on the
+* common mode. Their mean over ref is half the differential amplitude, which
+* neither the density of ones nor an offset held by the coupling capacitors
+* moves. Each follower is two 2u halves, placed ABCCBA in the layout, 1u long
+* so that the three match within the group.
+XMpp_a vdd gp pkp vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpp_b vdd gp pkp vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpn_a vdd gn pkn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpn_b vdd gn pkn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMrf_a vdd cm ref vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMrf_b vdd cm ref vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * hold capacitors, 2 pF each
-XChpk pk  vss cap_cmim w=36.5u l=36.5u
+XChpp pkp vss cap_cmim w=36.5u l=36.5u
+XChpn pkn vss cap_cmim w=36.5u l=36.5u
 XChrf ref vss cap_cmim w=36.5u l=36.5u
 
 * matched bleed sinks near 100 nA, by length from nbias
-* In regulation pk droops 50 mV/us, 2.3 mV over a run of seven equal bits.
-XMbpk pk  nbias vss vss sg13_lv_nmos w=0.3u l=30u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* A peak droops 50 mV/us while its side is low, 2.3 mV over seven equal bits.
+XMbpp pkp nbias vss vss sg13_lv_nmos w=0.3u l=30u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMbpn pkn nbias vss vss sg13_lv_nmos w=0.3u l=30u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMbrf ref nbias vss vss sg13_lv_nmos w=0.3u l=30u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------------------------
-* Acquisition timer
+* Gear logic, minimum devices
 * ------------------------------------------------------------------------------
 
-* After precharge falls, a 1.3 uA sink (0.4u/1.5u from nbias) ramps the 2 pF
-* timer capacitor down for about 0.8 us. The followers bleed faster until it
-* crosses the inverter threshold. Inverters and switches are minimum.
-XMtinv_p prech_n   precharge vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMtinv_n prech_n   precharge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMtset   timer     prech_n   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMtrun   timer     nbias     tsink vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XMtgate  tsink     prech_n   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XCtimer  timer     vss       cap_cmim w=36.5u l=36.5u
-XMacq1_p acquire_n timer     vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMacq1_n acquire_n timer     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMacq2_p acquire   acquire_n vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMacq2_n acquire   acquire_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* acquire is high from the end of precharge to the shift into the slow gear.
+XMsinv_p slow_n  slow      vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsinv_n slow_n  slow      vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnor_p1 nor_mid precharge vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMnor_p2 acquire slow      nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMnor_n1 acquire precharge vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnor_n2 acquire slow      vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* acquisition bleed, about 0.6 uA on each side from 0.4u/3.3u sinks
-XMapk_s  pk  acquire apk vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMapk    apk nbias   vss vss sg13_lv_nmos w=0.4u l=3.3u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* ------------------------------------------------------------------------------
+* Acquisition bleed
+* ------------------------------------------------------------------------------
+
+* about 0.6 uA on each hold node from 0.4u/3.3u sinks, so a peak taken early
+* in acquisition decays within a few hundred ns
+XMapp_s  pkp acquire app vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMapp    app nbias   vss vss sg13_lv_nmos w=0.4u l=3.3u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMapn_s  pkn acquire apn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMapn    apn nbias   vss vss sg13_lv_nmos w=0.4u l=3.3u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMarf_s  ref acquire arf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMarf    arf nbias   vss vss sg13_lv_nmos w=0.4u l=3.3u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
@@ -64,33 +69,39 @@ XMarf    arf nbias   vss vss sg13_lv_nmos w=0.4u l=3.3u  ng=1 ad=0.136p as=0.136
 * Fast release
 * ------------------------------------------------------------------------------
 
-* The comparator trips where pk - ref equals the drop across Roff at half the
-* tail current, and then bleeds pk with 2 uA. The pair is nMOS for the
-* follower levels, and its output is a current compared with a 2.5 uA sink,
-* so fout falls to vss below the trip and the switch is really off. A 5 uA
-* tail and Roff of about 12 kohm put the trip near 30 mV, about twice the
-* threshold of the gain control.
+* The comparator trips where the mean of pkp and pkn exceeds ref by the drop
+* across Roff at half the tail, about twice the threshold of agc_amp, and then
+* bleeds both peaks with 2 uA each. Its output is a current compared with a
+* 2.5 uA sink, so fout falls to vss below the trip. The slow gear holds fout
+* at vss, so the release acts during acquisition only.
 XMftail  ftail nbias vss   vss sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMfa     fa    pk    fsrc  vss sg13_lv_nmos w=8u   l=0.5u  ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
-XRoff    fsrc  ftail vss   rppd w=1u l=46u b=0
+XMfa_p   fa    pkp   fsrc  vss sg13_lv_nmos w=4u   l=0.5u  ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMfa_n   fa    pkn   fsrc  vss sg13_lv_nmos w=4u   l=0.5u  ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* about 40 kohm, 100 mV at 2.5 uA
+XRoff    fsrc  ftail vss   rppd w=0.5u l=77u b=0
 XMfb     vdd   ref   ftail vss sg13_lv_nmos w=8u   l=0.5u  ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
 XMfla    fa    fa    vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
 XMflb    fout  fa    vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
 XMfhalf  fout  nbias vss   vss sg13_lv_nmos w=0.5u l=1u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfsw    pk    fout  frel  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfrel   frel  nbias vss   vss sg13_lv_nmos w=0.4u l=1u    ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMfoff   fout  slow  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfsw_p  pkp   fout  frp   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfrel_p frp   nbias vss   vss sg13_lv_nmos w=0.4u l=1u    ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMfsw_n  pkn   fout  frn   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfrel_n frn   nbias vss   vss sg13_lv_nmos w=0.4u l=1u    ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * ------------------------------------------------------------------------------
 * Precharge
 * ------------------------------------------------------------------------------
 
-* The switch equalises the two hold capacitors, and two 5 uA sinks pull both
-* below their operating level during precharge. The followers then charge them
-* within a few bits of release, rather than the bleed taking a microsecond to
-* bring them down from the power-down level.
-XMpre    pk  precharge ref vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMppk_s  pk  precharge ppk vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMppk    ppk nbias     vss vss sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The switches equalise the three hold capacitors, and 5 uA sinks pull all
+* three below their operating level during precharge. The followers then
+* charge them within a few bits of release.
+XMpre_p  pkp precharge ref vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpre_n  pkn precharge ref vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMppp_s  pkp precharge ppp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMppp    ppp nbias     vss vss sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMppn_s  pkn precharge ppn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMppn    ppn nbias     vss vss sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMprf_s  ref precharge prf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMprf    prf nbias     vss vss sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

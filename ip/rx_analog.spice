@@ -9,16 +9,16 @@
 .include out_driver.spice
 .include bias_gen.spice
 
-.subckt rx_analog vdd vss in out ibias en_bias precharge
+.subckt rx_analog vdd vss in out ibias en_bias precharge slow
 
 * bias
 Xbias    ibias en_bias nbias pbias vdd vss bias_gen
 
 * input stage, shunt and peak detector
-Xcore    in tia_out vagc gp pk ref en_bias precharge pbias nbias vdd vss rx_core
+Xcore    in tia_out vagc gp gn pkp pkn ref en_bias precharge slow pbias nbias vdd vss rx_core
 
 * gain control amplifier
-Xagc     pk ref in tia_out vagc en_bias nbias vdd vss agc_amp
+Xagc     pkp pkn ref in tia_out vagc en_bias slow nbias vdd vss agc_amp
 
 * signal path
 Xgain    tia_out gp gn precharge nbias vdd vss gain_stage

@@ -5,10 +5,10 @@
 .include tia_input.spice
 .include agc_peak.spice
 
-.subckt rx_core in tia_out vagc gp pk ref en_bias precharge pbias nbias vdd vss
+.subckt rx_core in tia_out vagc gp gn pkp pkn ref en_bias precharge slow pbias nbias vdd vss
 
 Xinput in tia_out vagc en_bias pbias nbias vdd vss tia_input
-Xpeak  gp pk ref precharge nbias vdd vss agc_peak
+Xpeak  gp gn pkp pkn ref precharge slow nbias vdd vss agc_peak
 
 * Main shunt across Rf. W/L 1230 carries 1.2 mA in saturation at ss_cold
 * with its gate at the top of the vagc range.

@@ -40,7 +40,7 @@ CORE = [
     ("XCcas",  "cmim",  "30u",   "30u",   1,  "vcas vss"),
 ]
 
-PORTS = "in tia_out vagc gp pk ref en_bias precharge pbias nbias vdd vss".split()
+PORTS = "in tia_out vagc gp gn pkp pkn ref en_bias precharge slow pbias nbias vdd vss".split()
 
 # Channel tracks from the bottom up. in sits between vss and the quiet
 # en_bias track, away from tia_out, to keep the feedback capacitance low.
@@ -57,58 +57,68 @@ WIDE_NETS = {"vss": 1.5, "vdd": 1.5}
 
 DETECTOR = [
     # name       kind     w        l        ng  nets
-    ("XRcm",     "rhigh", "0.5u",  "60u",   1,  "gp cm"),
+    ("XRcmp",    "rhigh", "0.5u",  "60u",   1,  "gp cm"),
+    ("XRcmn",    "rhigh", "0.5u",  "60u",   1,  "gn cm"),
     ("XCcm",     "cmim",  "36.5u", "36.5u", 1,  "cm vss"),
-    ("XMpk_a",   "nmos",  "2u",    "1u",    1,  "vdd gp pk"),
-    ("XMpk_b",   "nmos",  "2u",    "1u",    1,  "vdd gp pk"),
+    ("XMpp_a",   "nmos",  "2u",    "1u",    1,  "vdd gp pkp"),
+    ("XMpp_b",   "nmos",  "2u",    "1u",    1,  "vdd gp pkp"),
+    ("XMpn_a",   "nmos",  "2u",    "1u",    1,  "vdd gn pkn"),
+    ("XMpn_b",   "nmos",  "2u",    "1u",    1,  "vdd gn pkn"),
     ("XMrf_a",   "nmos",  "2u",    "1u",    1,  "vdd cm ref"),
     ("XMrf_b",   "nmos",  "2u",    "1u",    1,  "vdd cm ref"),
-    ("XChpk",    "cmim",  "36.5u", "36.5u", 1,  "pk vss"),
+    ("XChpp",    "cmim",  "36.5u", "36.5u", 1,  "pkp vss"),
+    ("XChpn",    "cmim",  "36.5u", "36.5u", 1,  "pkn vss"),
     ("XChrf",    "cmim",  "36.5u", "36.5u", 1,  "ref vss"),
-    ("XMbpk",    "nmos",  "0.3u",  "30u",   1,  "pk nbias vss"),
+    ("XMbpp",    "nmos",  "0.3u",  "30u",   1,  "pkp nbias vss"),
+    ("XMbpn",    "nmos",  "0.3u",  "30u",   1,  "pkn nbias vss"),
     ("XMbrf",    "nmos",  "0.3u",  "30u",   1,  "ref nbias vss"),
-    ("XMtinv_p", "pmos",  "1u",    "0.13u", 1,  "prech_n precharge vdd"),
-    ("XMtinv_n", "nmos",  "0.5u",  "0.13u", 1,  "prech_n precharge vss"),
-    ("XMtset",   "pmos",  "1u",    "0.13u", 1,  "timer prech_n vdd"),
-    ("XMtrun",   "nmos",  "0.4u",  "1.5u",  1,  "timer nbias tsink"),
-    ("XMtgate",  "nmos",  "0.5u",  "0.13u", 1,  "tsink prech_n vss"),
-    ("XCtimer",  "cmim",  "36.5u", "36.5u", 1,  "timer vss"),
-    ("XMacq1_p", "pmos",  "1u",    "0.13u", 1,  "acquire_n timer vdd"),
-    ("XMacq1_n", "nmos",  "0.5u",  "0.13u", 1,  "acquire_n timer vss"),
-    ("XMacq2_p", "pmos",  "1u",    "0.13u", 1,  "acquire acquire_n vdd"),
-    ("XMacq2_n", "nmos",  "0.5u",  "0.13u", 1,  "acquire acquire_n vss"),
-    ("XMapk_s",  "nmos",  "0.5u",  "0.13u", 1,  "pk acquire apk"),
-    ("XMapk",    "nmos",  "0.4u",  "3.3u",  1,  "apk nbias vss"),
+    ("XMsinv_p", "pmos",  "1u",    "0.13u", 1,  "slow_n slow vdd"),
+    ("XMsinv_n", "nmos",  "0.5u",  "0.13u", 1,  "slow_n slow vss"),
+    ("XMnor_p1", "pmos",  "2u",    "0.13u", 1,  "nor_mid precharge vdd"),
+    ("XMnor_p2", "pmos",  "2u",    "0.13u", 1,  "acquire slow nor_mid"),
+    ("XMnor_n1", "nmos",  "0.5u",  "0.13u", 1,  "acquire precharge vss"),
+    ("XMnor_n2", "nmos",  "0.5u",  "0.13u", 1,  "acquire slow vss"),
+    ("XMapp_s",  "nmos",  "0.5u",  "0.13u", 1,  "pkp acquire app"),
+    ("XMapp",    "nmos",  "0.4u",  "3.3u",  1,  "app nbias vss"),
+    ("XMapn_s",  "nmos",  "0.5u",  "0.13u", 1,  "pkn acquire apn"),
+    ("XMapn",    "nmos",  "0.4u",  "3.3u",  1,  "apn nbias vss"),
     ("XMarf_s",  "nmos",  "0.5u",  "0.13u", 1,  "ref acquire arf"),
     ("XMarf",    "nmos",  "0.4u",  "3.3u",  1,  "arf nbias vss"),
     ("XMftail",  "nmos",  "1u",    "1u",    1,  "ftail nbias vss"),
-    ("XMfa",     "nmos",  "8u",    "0.5u",  2,  "fa pk fsrc"),
-    ("XRoff",    "rppd",  "1u",    "46u",   1,  "fsrc ftail"),
+    ("XMfa_p",   "nmos",  "4u",    "0.5u",  1,  "fa pkp fsrc"),
+    ("XMfa_n",   "nmos",  "4u",    "0.5u",  1,  "fa pkn fsrc"),
+    ("XRoff",    "rppd",  "0.5u",  "77u",   1,  "fsrc ftail"),
     ("XMfb",     "nmos",  "8u",    "0.5u",  2,  "vdd ref ftail"),
     ("XMfla",    "pmos",  "8u",    "1u",    2,  "fa fa vdd"),
     ("XMflb",    "pmos",  "8u",    "1u",    2,  "fout fa vdd"),
     ("XMfhalf",  "nmos",  "0.5u",  "1u",    1,  "fout nbias vss"),
-    ("XMfsw",    "nmos",  "0.5u",  "0.13u", 1,  "pk fout frel"),
-    ("XMfrel",   "nmos",  "0.4u",  "1u",    1,  "frel nbias vss"),
-    ("XMpre",    "nmos",  "1u",    "0.13u", 1,  "pk precharge ref"),
-    ("XMppk_s",  "nmos",  "0.5u",  "0.13u", 1,  "pk precharge ppk"),
-    ("XMppk",    "nmos",  "1u",    "1u",    1,  "ppk nbias vss"),
+    ("XMfoff",   "nmos",  "0.5u",  "0.13u", 1,  "fout slow vss"),
+    ("XMfsw_p",  "nmos",  "0.5u",  "0.13u", 1,  "pkp fout frp"),
+    ("XMfrel_p", "nmos",  "0.4u",  "1u",    1,  "frp nbias vss"),
+    ("XMfsw_n",  "nmos",  "0.5u",  "0.13u", 1,  "pkn fout frn"),
+    ("XMfrel_n", "nmos",  "0.4u",  "1u",    1,  "frn nbias vss"),
+    ("XMpre_p",  "nmos",  "1u",    "0.13u", 1,  "pkp precharge ref"),
+    ("XMpre_n",  "nmos",  "1u",    "0.13u", 1,  "pkn precharge ref"),
+    ("XMppp_s",  "nmos",  "0.5u",  "0.13u", 1,  "pkp precharge ppp"),
+    ("XMppp",    "nmos",  "1u",    "1u",    1,  "ppp nbias vss"),
+    ("XMppn_s",  "nmos",  "0.5u",  "0.13u", 1,  "pkn precharge ppn"),
+    ("XMppn",    "nmos",  "1u",    "1u",    1,  "ppn nbias vss"),
     ("XMprf_s",  "nmos",  "0.5u",  "0.13u", 1,  "ref precharge prf"),
     ("XMprf",    "nmos",  "1u",    "1u",    1,  "prf nbias vss"),
 ]
 
 # Each group is placed in this order between two dummies of its own size.
-# The follower halves form ABBA. The sinks are one device each in the
+# The follower halves form ABCCBA. The sinks are one device each in the
 # schematic, so they can only sit side by side at the middle of their group.
 DETECTOR_MATCHED = [
-    ["XMpk_a", "XMrf_a", "XMrf_b", "XMpk_b"],
-    ["XMbpk", "XMbrf"],
+    ["XMpp_a", "XMrf_a", "XMpn_a", "XMpn_b", "XMrf_b", "XMpp_b"],
+    ["XMbpp", "XMbrf", "XMbpn"],
 ]
 
 DETECTOR_TRACKS = [
-    "gp", "cm", "pk", "ref", "precharge", "prech_n", "timer", "tsink",
-    "acquire_n", "acquire", "apk", "arf", "ftail", "fa", "fsrc", "fout",
-    "frel", "ppk", "prf", "vdd",
+    "gp", "gn", "cm", "pkp", "ref", "pkn", "precharge", "slow", "slow_n",
+    "nor_mid", "acquire", "app", "apn", "arf", "ftail", "fa", "fsrc", "fout",
+    "frp", "frn", "ppp", "ppn", "prf", "vdd",
 ]
 
 # ------------------------------------------------------------------------------

@@ -12,6 +12,7 @@ module rx_model (
   input  real  in_current,
   input  logic en_bias,
   input  logic precharge,
+  input  logic slow,
   output real  out,
   output real  vagc,
   output real  tia_out

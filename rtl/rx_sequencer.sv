@@ -10,6 +10,7 @@ module rx_sequencer (
   input  logic rst_n,
   output logic en_bias,
   output logic precharge,
+  output logic slow,
   output logic ready
 );
 
@@ -18,10 +19,13 @@ module rx_sequencer (
   // ---------------------------------------------------------------------------
 
   // The gain control acquires through its overload path while precharge holds
-  // the coupling shorted, so precharge lasts 20 counts. That leaves the peak
-  // loop 0.62 us to trim before ready.
+  // the coupling shorted, so precharge lasts 20 counts. The peak loop then
+  // trims in its fast gear for 12 counts, and slow selects the regulation gear
+  // three counts before ready, so the step of the gear shift has settled when
+  // ready rises.
   localparam int unsigned RELEASE_COUNT = 20;
-  localparam int unsigned READY_COUNT   = 32;
+  localparam int unsigned GEAR_COUNT    = 32;
+  localparam int unsigned READY_COUNT   = 35;
   localparam int unsigned COUNT_WIDTH   = 6;
 
   // ---------------------------------------------------------------------------
@@ -85,16 +89,19 @@ module rx_sequencer (
   // The flags are registered from the next count, so no decode glitch reaches
   // the analog.
   logic precharge_flag;
+  logic slow_flag;
   logic ready_flag;
 
   always_ff @(posedge clk_gated or negedge run) begin
     if (!run) begin
       count          <= '0;
       precharge_flag <= 1'b1;
+      slow_flag      <= 1'b0;
       ready_flag     <= 1'b0;
     end else begin
       count          <= count_next;
       precharge_flag <= count_next < COUNT_WIDTH'(RELEASE_COUNT);
+      slow_flag      <= count_next >= COUNT_WIDTH'(GEAR_COUNT);
       ready_flag     <= count_next >= COUNT_WIDTH'(READY_COUNT);
     end
   end
@@ -106,9 +113,11 @@ module rx_sequencer (
   // en gates every output directly, so the power-down state holds before the
   // first clock edge. Precharge is asserted in power-down to hold the gain
   // control and its hold capacitors at idle. The bias is enabled at count 0,
-  // straight from the synchroniser.
+  // straight from the synchroniser. Power-down leaves the gain control in its
+  // fast gear, ready for the next acquisition.
   assign en_bias   = en && en_sync;
   assign precharge = !en || precharge_flag;
+  assign slow      = en && slow_flag;
   assign ready     = en && ready_flag;
 
 endmodule

@@ -24,6 +24,7 @@ module seq_reset_tb;
   logic [CASES-1:0] rst_n;
   logic [CASES-1:0] en_bias;
   logic [CASES-1:0] precharge;
+  logic [CASES-1:0] slow;
   logic [CASES-1:0] ready;
 
   for (genvar i = 0; i < CASES; i++) begin : power_up
@@ -33,6 +34,7 @@ module seq_reset_tb;
       .rst_n     (rst_n[i]),
       .en_bias   (en_bias[i]),
       .precharge (precharge[i]),
+      .slow      (slow[i]),
       .ready     (ready[i])
     );
   end
@@ -73,10 +75,10 @@ module seq_reset_tb;
     while ($realtime < END_NS) begin
       for (int i = 0; i < CASES; i++) begin
         samples++;
-        if ((^{en_bias[i], precharge[i], ready[i]}) === 1'bx) begin
+        if ((^{en_bias[i], precharge[i], slow[i], ready[i]}) === 1'bx) begin
           if (unknowns < 20)
-            $display("unknown output in case %0d at %0.3f ns: %b%b%b", i, $realtime,
-                     en_bias[i], precharge[i], ready[i]);
+            $display("unknown output in case %0d at %0.3f ns: %b%b%b%b", i, $realtime,
+                     en_bias[i], precharge[i], slow[i], ready[i]);
           unknowns++;
         end
       end

@@ -11,7 +11,8 @@ module seq_tb;
   localparam real PATTERN_NS    = 127 * BIT_NS;
   localparam real SAMPLE_NS     = 0.5;
   localparam int  RELEASE_COUNT = 20;
-  localparam int  READY_COUNT   = 32;
+  localparam int  GEAR_COUNT    = 32;
+  localparam int  READY_COUNT   = 35;
   localparam int  SYNC_EDGES    = 2;
   localparam real SETTLED_MV    = 20.0;
   localparam real LATE_NS       = 3000.0;
@@ -27,6 +28,7 @@ module seq_tb;
   logic rst_n;
   logic en_bias;
   logic precharge;
+  logic slow;
   logic ready;
   real  light = 0.0;
   real  out;
@@ -39,6 +41,7 @@ module seq_tb;
     .rst_n     (rst_n),
     .en_bias   (en_bias),
     .precharge (precharge),
+    .slow      (slow),
     .ready     (ready)
   );
 
@@ -46,6 +49,7 @@ module seq_tb;
     .in_current (light),
     .en_bias    (en_bias),
     .precharge  (precharge),
+    .slow       (slow),
     .out        (out),
     .vagc       (vagc),
     .tia_out    (tia_out)
@@ -86,19 +90,22 @@ module seq_tb;
     int count;
     bit bias_expected;
     bit precharge_expected;
+    bit slow_expected;
     bit ready_expected;
 
     enabled            = en === 1'b1 && rst_n === 1'b1;
     count              = edges - SYNC_EDGES;
     bias_expected      = enabled && count >= 0;
     precharge_expected = !(enabled && count >= RELEASE_COUNT);
+    slow_expected      = enabled && count >= GEAR_COUNT;
     ready_expected     = enabled && count >= READY_COUNT;
     checks++;
 
-    if (en_bias !== bias_expected || precharge !== precharge_expected || ready !== ready_expected)
-      fail($sformatf("%s: count %0d, en %b rst_n %b, outputs %b%b%b, expected %b%b%b", where,
-                     count, en, rst_n, en_bias, precharge, ready,
-                     bias_expected, precharge_expected, ready_expected));
+    if (en_bias !== bias_expected || precharge !== precharge_expected || slow !== slow_expected ||
+        ready !== ready_expected)
+      fail($sformatf("%s: count %0d, en %b rst_n %b, outputs %b%b%b%b, expected %b%b%b%b", where,
+                     count, en, rst_n, en_bias, precharge, slow, ready,
+                     bias_expected, precharge_expected, slow_expected, ready_expected));
     if (enabled && dut.count !== 6'(count < 0 ? 0 : (count > READY_COUNT ? READY_COUNT : count)))
       fail($sformatf("%s: counter %0d at count %0d", where, dut.count, count));
   endtask
@@ -256,9 +263,9 @@ module seq_tb;
       repeat (70) begin
         @(posedge clk);
         #1;
-        if (dut.count !== stray_counts[i] || ready !== 1'b1 || precharge !== 1'b0)
-          fail($sformatf("count %0d held: counter %0d, precharge %b ready %b", stray_counts[i],
-                         dut.count, precharge, ready));
+        if (dut.count !== stray_counts[i] || ready !== 1'b1 || slow !== 1'b1 || precharge !== 1'b0)
+          fail($sformatf("count %0d held: counter %0d, precharge %b slow %b ready %b",
+                         stray_counts[i], dut.count, precharge, slow, ready));
       end
     end
     power_down(3);
