@@ -19,9 +19,9 @@ XMtail  tail   nbias  vss    vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.6
 * weak inversion, so the tail keeps its headroom at ss_cold with ref near 0.53 V
 XMqap   da     pkp    thp    vss  sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.68u ps=11.36u
 XMqan   da     pkn    thn    vss  sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.68u ps=11.36u
-* about 20 kohm each, 50 mV at 2.5 uA
-XRthp   thp    tail   vss    rppd w=0.5u l=38u b=0
-XRthn   thn    tail   vss    rppd w=0.5u l=38u b=0
+* about 15 kohm each, 38 mV at 2.5 uA
+XRthp   thp    tail   vss    rppd w=0.5u l=29u b=0
+XRthn   thn    tail   vss    rppd w=0.5u l=29u b=0
 XMqb    db     ref    tail   vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
 
 * ------------------------------------------------------------------------------
@@ -114,8 +114,9 @@ XMomir  ox      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.
 XMofix  ox      nbias  vss   vss  sg13_lv_nmos w=1u   l=1u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * slow-gear trip
 * In the slow gear a further 3 uA sink lifts the share of the tail that the
-* trip side must exceed to 8 uA, which moves the trip above the regulated drop
-* at 2 mA p-p, so the path acts only when the input stage leaves its range.
+* trip side must exceed to 8 uA. That moves the trip above the regulated drop
+* at 2 mA p-p, so after acquisition the path acts only when the input stage
+* leaves its range.
 XMofix2 ox      nbias  ofs   vss  sg13_lv_nmos w=0.6u l=1u   ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMofsw  ofs     slow   vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMorect ox      ox     vss   vss  sg13_lv_nmos w=0.5u l=2u   ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -41,31 +41,6 @@ XMbpn pkn nbias vss vss sg13_lv_nmos w=0.3u l=30u ng=1 ad=0.102p as=0.102p pd=1.
 XMbrf ref nbias vss vss sg13_lv_nmos w=0.3u l=30u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------------------------
-* Gear logic, minimum devices
-* ------------------------------------------------------------------------------
-
-* acquire is high from the end of precharge to the shift into the slow gear.
-XMsinv_p slow_n  slow      vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsinv_n slow_n  slow      vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMnor_p1 nor_mid precharge vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMnor_p2 acquire slow      nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMnor_n1 acquire precharge vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMnor_n2 acquire slow      vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* ------------------------------------------------------------------------------
-* Acquisition bleed
-* ------------------------------------------------------------------------------
-
-* about 0.6 uA on each hold node from 0.4u/3.3u sinks, so a peak taken early
-* in acquisition decays within a few hundred ns
-XMapp_s  pkp acquire app vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMapp    app nbias   vss vss sg13_lv_nmos w=0.4u l=3.3u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XMapn_s  pkn acquire apn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMapn    apn nbias   vss vss sg13_lv_nmos w=0.4u l=3.3u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XMarf_s  ref acquire arf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMarf    arf nbias   vss vss sg13_lv_nmos w=0.4u l=3.3u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-
-* ------------------------------------------------------------------------------
 * Fast release
 * ------------------------------------------------------------------------------
 
@@ -93,16 +68,27 @@ XMfrel_n frn   nbias vss   vss sg13_lv_nmos w=0.4u l=1u    ng=1 ad=0.136p as=0.1
 * Precharge
 * ------------------------------------------------------------------------------
 
-* The switches equalise the three hold capacitors, and 5 uA sinks pull all
-* three below their operating level during precharge. The followers then
-* charge them within a few bits of release.
-XMpre_p  pkp precharge ref vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMpre_n  pkn precharge ref vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMppp_s  pkp precharge ppp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMppp    ppp nbias     vss vss sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMppn_s  pkn precharge ppn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMppn    ppn nbias     vss vss sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMprf_s  ref precharge prf vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMprf    prf nbias     vss vss sg13_lv_nmos w=1u   l=1u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* During precharge the three holds are tied to pset, the source of a follower
+* fifty times a hold follower. Its 6u/2u sink runs it at a few times the
+* bleed's current density, so pset sits a little below where every follower
+* settles at its bleed. The followers then charge the holds the last few mV
+* quickly after release, which a hold left above its level would leave to the
+* bleed. Its 15 uA brings the holds down from the power-down level within
+* 0.1 us. The narrow bleeds carry up to seven times more current than their
+* W/L says, against the sink, so the sink is sized from simulation.
+XMset    vdd   cm        pset  vss sg13_lv_nmos w=200u l=1u   ng=25 ad=34p as=35.36p pd=216.32u ps=224.48u
+XMsetsw  pset  precharge sset  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsetb   sset  nbias     vss   vss sg13_lv_nmos w=6u   l=2u   ng=1  ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* transmission gates, because pset lies near 0.5 V at ss_cold and near 0.8 V
+* at ff_hot, where one polarity alone is weak
+XMpinv_p pre_n precharge vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpinv_n pre_n precharge vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMpre_p  pkp   precharge pset  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpre_n  pkn   precharge pset  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpre_r  ref   precharge pset  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMprp_p  pkp   pre_n     pset  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMprp_n  pkn   pre_n     pset  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMprp_r  ref   pre_n     pset  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .ends agc_peak

@@ -14,8 +14,9 @@ Xpeak  gp gn pkp pkn ref precharge slow nbias vdd vss agc_peak
 * with its gate at the top of the vagc range.
 XMshunt in vagc tia_out vss sg13_lv_nmos w=160u l=0.13u ng=32 ad=27.2p as=28.9p pd=10.88u ps=21.56u
 
-* The shunt overlaps would otherwise bridge in and tia_out through vagc and
-* cost about 50 MHz of bandwidth.
-XCvagc  vagc vss cap_cmim w=36.5u l=36.5u
+* 6 pF, because the shunt's gate capacitance couples the data at tia_out into
+* vagc, 10 mV p-p at 1 mA p-p with 2 pF. The shunt overlaps would also bridge
+* in and tia_out through vagc and cost bandwidth.
+XCvagc  vagc vss cap_cmim w=63.2u l=63.2u
 
 .ends rx_core

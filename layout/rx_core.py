@@ -35,7 +35,7 @@ CORE = [
     ("XRf",    "rppd",  "2u",    "57.8u", 1,  "tia_out in"),
     ("XRL",    "rppd",  "8u",    "28u",   1,  "rl_top tia_out"),
     ("XRcb",   "rppd",  "1u",    "48u",   1,  "vcas vrep"),
-    ("XCvagc", "cmim",  "36.5u", "36.5u", 1,  "vagc vss"),
+    ("XCvagc", "cmim",  "63.2u", "63.2u", 1,  "vagc vss"),
     ("XCpg",   "cmim",  "36u",   "36u",   1,  "vdd pgate"),
     ("XCcas",  "cmim",  "30u",   "30u",   1,  "vcas vss"),
 ]
@@ -72,18 +72,6 @@ DETECTOR = [
     ("XMbpp",    "nmos",  "0.3u",  "30u",   1,  "pkp nbias vss"),
     ("XMbpn",    "nmos",  "0.3u",  "30u",   1,  "pkn nbias vss"),
     ("XMbrf",    "nmos",  "0.3u",  "30u",   1,  "ref nbias vss"),
-    ("XMsinv_p", "pmos",  "1u",    "0.13u", 1,  "slow_n slow vdd"),
-    ("XMsinv_n", "nmos",  "0.5u",  "0.13u", 1,  "slow_n slow vss"),
-    ("XMnor_p1", "pmos",  "2u",    "0.13u", 1,  "nor_mid precharge vdd"),
-    ("XMnor_p2", "pmos",  "2u",    "0.13u", 1,  "acquire slow nor_mid"),
-    ("XMnor_n1", "nmos",  "0.5u",  "0.13u", 1,  "acquire precharge vss"),
-    ("XMnor_n2", "nmos",  "0.5u",  "0.13u", 1,  "acquire slow vss"),
-    ("XMapp_s",  "nmos",  "0.5u",  "0.13u", 1,  "pkp acquire app"),
-    ("XMapp",    "nmos",  "0.4u",  "3.3u",  1,  "app nbias vss"),
-    ("XMapn_s",  "nmos",  "0.5u",  "0.13u", 1,  "pkn acquire apn"),
-    ("XMapn",    "nmos",  "0.4u",  "3.3u",  1,  "apn nbias vss"),
-    ("XMarf_s",  "nmos",  "0.5u",  "0.13u", 1,  "ref acquire arf"),
-    ("XMarf",    "nmos",  "0.4u",  "3.3u",  1,  "arf nbias vss"),
     ("XMftail",  "nmos",  "1u",    "1u",    1,  "ftail nbias vss"),
     ("XMfa_p",   "nmos",  "4u",    "0.5u",  1,  "fa pkp fsrc"),
     ("XMfa_n",   "nmos",  "4u",    "0.5u",  1,  "fa pkn fsrc"),
@@ -97,14 +85,17 @@ DETECTOR = [
     ("XMfrel_p", "nmos",  "0.4u",  "1u",    1,  "frp nbias vss"),
     ("XMfsw_n",  "nmos",  "0.5u",  "0.13u", 1,  "pkn fout frn"),
     ("XMfrel_n", "nmos",  "0.4u",  "1u",    1,  "frn nbias vss"),
-    ("XMpre_p",  "nmos",  "1u",    "0.13u", 1,  "pkp precharge ref"),
-    ("XMpre_n",  "nmos",  "1u",    "0.13u", 1,  "pkn precharge ref"),
-    ("XMppp_s",  "nmos",  "0.5u",  "0.13u", 1,  "pkp precharge ppp"),
-    ("XMppp",    "nmos",  "1u",    "1u",    1,  "ppp nbias vss"),
-    ("XMppn_s",  "nmos",  "0.5u",  "0.13u", 1,  "pkn precharge ppn"),
-    ("XMppn",    "nmos",  "1u",    "1u",    1,  "ppn nbias vss"),
-    ("XMprf_s",  "nmos",  "0.5u",  "0.13u", 1,  "ref precharge prf"),
-    ("XMprf",    "nmos",  "1u",    "1u",    1,  "prf nbias vss"),
+    ("XMset",    "nmos",  "200u",  "1u",    25, "vdd cm pset"),
+    ("XMsetsw",  "nmos",  "1u",    "0.13u", 1,  "pset precharge sset"),
+    ("XMsetb",   "nmos",  "6u",    "2u",    1,  "sset nbias vss"),
+    ("XMpre_p",  "nmos",  "1u",    "0.13u", 1,  "pkp precharge pset"),
+    ("XMpre_n",  "nmos",  "1u",    "0.13u", 1,  "pkn precharge pset"),
+    ("XMpre_r",  "nmos",  "1u",    "0.13u", 1,  "ref precharge pset"),
+    ("XMpinv_p", "pmos",  "1u",    "0.13u", 1,  "pre_n precharge vdd"),
+    ("XMpinv_n", "nmos",  "0.5u",  "0.13u", 1,  "pre_n precharge vss"),
+    ("XMprp_p",  "pmos",  "2u",    "0.13u", 1,  "pkp pre_n pset"),
+    ("XMprp_n",  "pmos",  "2u",    "0.13u", 1,  "pkn pre_n pset"),
+    ("XMprp_r",  "pmos",  "2u",    "0.13u", 1,  "ref pre_n pset"),
 ]
 
 # Each group is placed in this order between two dummies of its own size.
@@ -116,9 +107,8 @@ DETECTOR_MATCHED = [
 ]
 
 DETECTOR_TRACKS = [
-    "gp", "gn", "cm", "pkp", "ref", "pkn", "precharge", "slow", "slow_n",
-    "nor_mid", "acquire", "app", "apn", "arf", "ftail", "fa", "fsrc", "fout",
-    "frp", "frn", "ppp", "ppn", "prf", "vdd",
+    "gp", "gn", "cm", "pkp", "ref", "pkn", "precharge", "pre_n", "slow", "pset",
+    "sset", "ftail", "fa", "fsrc", "fout", "frp", "frn", "vdd",
 ]
 
 # ------------------------------------------------------------------------------
