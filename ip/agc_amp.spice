@@ -2,7 +2,7 @@
 * agc_amp.spice  threshold integrator and overload path for vagc
 * ------------------------------------------------------------------------------
 
-.subckt agc_amp pkp pkn ref in tia_out vagc en_bias slow nbias vdd vss
+.subckt agc_amp pkp pkn ref in tia_out vagc en_bias precharge slow nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Threshold pair
@@ -33,7 +33,9 @@ XMqb    db     ref    tail   vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p
 * whole current reaches stage1. In the slow gear a tenth does, so the peak loop
 * is ten times slower, while the threshold, set by the balance of the two
 * sides, stays where it was. The overload path enters stage1 directly and is
-* not geared.
+* not geared. The pair also runs at a tenth during precharge, when the peaks
+* are held at ref and say nothing, so it barely pulls against the overload
+* path there and its zero resistor adds no step to vagc at the release.
 XMca    stage1 vcs    da     vss  sg13_lv_nmos w=4u  l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMcad   vdd    gear   da     vss  sg13_lv_nmos w=36u l=0.5u ng=9 ad=6.8p as=6.8p pd=3.4u ps=3.4u
 XMcb    mirror vcs    db     vss  sg13_lv_nmos w=4u  l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -43,11 +45,13 @@ XMcbd   vdd    gear   db     vss  sg13_lv_nmos w=36u l=0.5u ng=9 ad=6.8p as=6.8p
 XRcs    vdd    vcs    vss    rppd w=1u  l=57.5u b=0
 XMcs    vcs    nbias  vss    vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* gear gate, vcs in the slow gear and vss in the fast gear, minimum devices
-XMsinv_p slow_n slow  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsinv_n slow_n slow  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMgear_p gear  slow_n vcs    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMgear_n gear  slow_n vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* gear gate, vss in the fast gear and vcs otherwise, minimum devices
+XMnor_p1 nor_mid slow    vdd     vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMnor_p2 fast    precharge nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMnor_n1 fast    slow    vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnor_n2 fast    precharge vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMgear_p gear    fast    vcs     vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgear_n gear    fast    vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ------------------------------------------------------------------------------
 * Mirror
@@ -112,13 +116,16 @@ XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p
 XModa   oa      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
 XMomir  ox      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
 XMofix  ox      nbias  vss   vss  sg13_lv_nmos w=1u   l=1u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* slow-gear trip
-* In the slow gear a further 3 uA sink lifts the share of the tail that the
-* trip side must exceed to 8 uA. That moves the trip above the regulated drop
-* at 2 mA p-p, so after acquisition the path acts only when the input stage
-* leaves its range.
-XMofix2 ox      nbias  ofs   vss  sg13_lv_nmos w=0.6u l=1u   ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMofsw  ofs     slow   vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* trip after precharge
+* From the release on a further 4 uA sink lifts the share of the tail that the
+* trip side must exceed to 9 uA, which moves the trip to 160 to 190 mV, above
+* the regulated drop at 2 mA p-p (105 to 120 mV at ff_hot). After
+* acquisition the path then acts only when the input stage leaves its range,
+* and the peak loop alone trims vagc in both gears.
+XMofix2 ox      nbias  ofs   vss  sg13_lv_nmos w=0.8u l=1u   ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMofsw  ofs     pre_n  vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpinv_p pre_n  precharge vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpinv_n pre_n  precharge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMorect ox      ox     vss   vss  sg13_lv_nmos w=0.5u l=2u   ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * 1:8 into stage1, so at most 40 uA, 8 V/us on vagc

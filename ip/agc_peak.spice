@@ -91,4 +91,11 @@ XMprp_p  pkp   pre_n     pset  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=
 XMprp_n  pkn   pre_n     pset  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMprp_r  ref   pre_n     pset  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* release kick
+* About 100 fF from pre_n lifts both peaks near the threshold of agc_amp above
+* ref as precharge ends, so the peak loop starts near its balance and the peaks
+* settle from there, rather than from ref with the pair fully unbalanced.
+XCkp     pkp   pre_n     cap_cmim w=8.2u l=8.2u
+XCkn     pkn   pre_n     cap_cmim w=8.2u l=8.2u
+
 .ends agc_peak

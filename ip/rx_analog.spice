@@ -18,7 +18,7 @@ Xbias    ibias en_bias nbias pbias vdd vss bias_gen
 Xcore    in tia_out vagc gp gn pkp pkn ref en_bias precharge slow pbias nbias vdd vss rx_core
 
 * gain control amplifier
-Xagc     pkp pkn ref in tia_out vagc en_bias slow nbias vdd vss agc_amp
+Xagc     pkp pkn ref in tia_out vagc en_bias precharge slow nbias vdd vss agc_amp
 
 * signal path
 Xgain    tia_out gp gn precharge nbias vdd vss gain_stage

@@ -96,6 +96,8 @@ DETECTOR = [
     ("XMprp_p",  "pmos",  "2u",    "0.13u", 1,  "pkp pre_n pset"),
     ("XMprp_n",  "pmos",  "2u",    "0.13u", 1,  "pkn pre_n pset"),
     ("XMprp_r",  "pmos",  "2u",    "0.13u", 1,  "ref pre_n pset"),
+    ("XCkp",     "cmim",  "8.2u",  "8.2u",  1,  "pkp pre_n"),
+    ("XCkn",     "cmim",  "8.2u",  "8.2u",  1,  "pkn pre_n"),
 ]
 
 # Each group is placed in this order between two dummies of its own size.
