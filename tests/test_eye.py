@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -425,3 +426,240 @@ def test_short_wave_fails(tmp_path):
     wave, bits_path = write_case(tmp_path, rows, bits)
     code, figures = run("--wave", wave, "--bits", bits_path)
     assert code != 0 and not figures
+
+
+# ------------------------------------------------------------------------------
+# Errors after ready
+# ------------------------------------------------------------------------------
+
+def merged(columns):
+    """Rows on the union of the columns' breakpoints, over the span they share."""
+    tables = [([t for t, _ in points], [v for _, v in points]) for points in columns]
+    stop = min(ts[-1] for ts, _ in tables)
+    times = sorted({t for ts, _ in tables for t in ts if t <= stop})
+    return [[t] + [eye.value_at(ts, vs, t) for ts, vs in tables] for t in times]
+
+
+def ready_points(rise, high=1.2, falls=False):
+    if rise is None:
+        return [(0.0, 0.0), (1.0, 0.0)]
+    low, top = (high, 0.0) if falls else (0.0, high)
+    return [(0.0, low), (rise - 0.5e-9, low), (rise + 0.5e-9, top), (1.0, top)]
+
+
+READY_NAMES = ("time", "v(out)", "v(xla.outp)", "v(xla.outn)", "v(ready)")
+
+
+def ready_case(tmp_path, bits, flips, rise, **ready):
+    out = received(bits)
+    decision = shifted(received(bits, flips=flips), 0.95)
+    plus = [(t, 0.8 + 0.5 * v) for t, v in decision]
+    minus = [(t, 0.8 - 0.5 * v) for t, v in decision]
+    rows = merged([out, plus, minus, ready_points(rise, **ready)])
+    return write_case(tmp_path, rows, bits, READY_NAMES)
+
+
+def run_ready(wave, bits_path):
+    return run("--wave", wave, "--bits", bits_path, "--diff", "v(xla.outp)", "v(xla.outn)",
+               "--ready", "v(ready)", "--vdd", "1.2")
+
+
+def test_errors_after_ready_count_every_pattern(tmp_path):
+    # bit 99 is decided about 5 ns before ready, bit 100 about 5 ns after it
+    bits = prbs.prbs7(0x7F, 3 * 127)
+    rise = START + 100 * PERIOD
+    wave, bits_path = ready_case(tmp_path, bits, (50, 99, 100, 200, 300), rise)
+    code, figures = run_ready(wave, bits_path)
+    assert code == 0
+    assert figures["errors"] == 1
+    assert figures["errors_ready"] == 3
+
+
+def test_errors_after_ready_of_a_clean_run(tmp_path):
+    bits = prbs.prbs7(0x7F, 3 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, (), START + 100 * PERIOD)
+    code, figures = run_ready(wave, bits_path)
+    assert code == 0
+    assert figures["errors_ready"] == 0
+
+
+def test_errors_after_ready_of_a_swapped_pair(tmp_path):
+    bits = prbs.prbs7(0x7F, 3 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, range(len(bits)), START + 300 * PERIOD)
+    code, figures = run_ready(wave, bits_path)
+    assert code == 0
+    assert figures["errors_ready"] == len(bits) - 300
+
+
+@pytest.mark.parametrize("high, passes", [(0.7, True), (0.5, False)])
+def test_ready_is_read_at_half_of_vdd(tmp_path, high, passes):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, (), START + 100 * PERIOD, high=high)
+    code, figures = run_ready(wave, bits_path)
+    assert (code == 0) == passes
+    assert ("errors_ready" in figures) == passes
+
+
+@pytest.mark.parametrize("rise, falls", [(None, False), (START + 100 * PERIOD, True),
+                                         (START + 2 * 127 * PERIOD + 30e-9, False)])
+def test_ready_without_a_rise_before_the_end_fails(tmp_path, rise, falls):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, (), rise, falls=falls)
+    code, figures = run_ready(wave, bits_path)
+    assert code != 0 and not figures
+
+
+def test_ready_column_missing_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = received(bits)
+    wave, bits_path = write_case(tmp_path, with_decision(out, shifted(out, 0.95)), bits, DIFF_NAMES)
+    code, figures = run_ready(wave, bits_path)
+    assert code != 0 and not figures
+
+
+def test_truncated_wave_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, (), START + 100 * PERIOD)
+    text = open(wave).read()
+    with open(wave, "w") as handle:
+        handle.write(text[:len(text) // 2 + 7])
+    code, figures = run_ready(wave, bits_path)
+    assert code != 0 and not figures
+
+
+# ------------------------------------------------------------------------------
+# Ripple, ceiling and end level of vagc
+# ------------------------------------------------------------------------------
+
+def vagc_case(tmp_path, bits, vagc, ceiling=None, step=0.1e-9):
+    out = received(bits)
+    times = [out[0][0]]
+    while times[-1] < out[-1][0]:
+        times.append(times[-1] + step)
+    columns = [[(t, vagc(t)) for t in times]]
+    names = ["time", "v(out)", "v(vagc)"]
+    if ceiling is not None:
+        columns.append([(t, ceiling(t)) for t in times])
+        names.append("v(vceil)")
+    rows = merged([out] + columns)
+    return write_case(tmp_path, rows, bits, names)
+
+
+def run_vagc(wave, bits_path, *extra):
+    return run("--wave", wave, "--bits", bits_path, "--vagc", "v(vagc)", "--vdd", "1.2", *extra)
+
+
+def test_ripple_leaves_out_the_feed_through_inside_a_bit(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+
+    def vagc(t):
+        return (0.5 + 0.02 * math.sin(2 * math.pi * t / PERIOD)
+                + 0.003 * math.sin(2 * math.pi * t / (127 * PERIOD)))
+
+    wave, bits_path = vagc_case(tmp_path, bits, vagc)
+    code, figures = run_vagc(wave, bits_path, "--ripple")
+    assert code == 0
+    assert figures["vagc_ripple_mv"] == pytest.approx(6.0, abs=0.2)
+    assert figures["vagc_ripple_raw_mv"] == pytest.approx(46.0, abs=0.5)
+
+
+def test_ripple_averages_over_exactly_one_bit(tmp_path):
+    # A sine of two bits averaged over one keeps 2/pi of its amplitude; over
+    # half a bit it keeps 0.90 and over two bits nothing.
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    wave, bits_path = vagc_case(tmp_path, bits, lambda t: 0.5 + 0.01 * math.sin(math.pi * t / PERIOD))
+    code, figures = run_vagc(wave, bits_path, "--ripple")
+    assert code == 0
+    assert figures["vagc_ripple_mv"] == pytest.approx(20.0 * 2 / math.pi, abs=0.3)
+    assert figures["vagc_ripple_raw_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+@pytest.mark.parametrize("vagc_level, ceiling_level", [(0.8, 1.1), (1.1, 0.8)])
+def test_margin_to_the_ceiling_over_the_last_pattern(tmp_path, vagc_level, ceiling_level):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    last = START + 127 * PERIOD
+
+    def vagc(t):
+        return vagc_level if t >= last else 0.2
+
+    def ceiling(t):
+        return ceiling_level if t >= last else 0.5
+
+    wave, bits_path = vagc_case(tmp_path, bits, vagc, ceiling, step=0.5e-9)
+    code, figures = run_vagc(wave, bits_path, "--ceiling", "v(vceil)")
+    assert code == 0
+    assert figures["vagc_ceiling_mv"] == pytest.approx(1e3 * ceiling_level, abs=0.5)
+    assert figures["vagc_margin_mv"] == pytest.approx(1e3 * (ceiling_level - vagc_level), abs=0.5)
+    assert figures["vagc_end_mv"] == figures["vagc_final_mv"]
+    assert figures["vagc_end_mv"] == pytest.approx(1e3 * vagc_level, abs=0.5)
+
+
+def test_ceiling_column_missing_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    wave, bits_path = vagc_case(tmp_path, bits, lambda t: 0.5, step=0.5e-9)
+    code, figures = run_vagc(wave, bits_path, "--ceiling", "v(vceil)")
+    assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("option", [("--ceiling", "v(vceil)"), ("--ripple",)])
+def test_vagc_figures_need_the_vagc_column(tmp_path, option):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    wave, bits_path = vagc_case(tmp_path, bits, lambda t: 0.5, lambda t: 1.0, step=0.5e-9)
+    code, figures = run("--wave", wave, "--bits", bits_path, "--vdd", "1.2", *option)
+    assert code != 0 and not figures
+
+
+# ------------------------------------------------------------------------------
+# Isolated bits
+# ------------------------------------------------------------------------------
+
+def held(levels, latency=2e-9, edge=0.6e-9, tail=40e-9):
+    """Ramped NRZ that holds levels[k] through bit k."""
+    points = [(0.0, levels[0])]
+    for k, level in enumerate(levels):
+        begin = START + k * PERIOD + latency
+        points.append((begin + edge / 2, level))
+        points.append((begin + PERIOD - edge / 2, level))
+    points.append((points[-1][0] + tail, levels[-1]))
+    return points
+
+
+def lone_bit(bits, value, first):
+    """First bit of the given value inside two neighbours of the other value on each side."""
+    for k in range(first + 2, len(bits) - 2):
+        window = bits[k - 2:k + 3]
+        if window == [1 - value] * 2 + [value] + [1 - value] * 2:
+            return k
+    raise AssertionError("no lone bit")
+
+
+@pytest.mark.parametrize("one_share, zero_share", [(0.6, 0.8), (0.8, 0.6)])
+@pytest.mark.parametrize("with_diff", [True, False])
+def test_isolated_bit_amplitude_over_the_swing(tmp_path, one_share, zero_share, with_diff):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    levels = [1.0 if b else 0.9 for b in bits]
+    levels[lone_bit(bits, 1, 127)] = 0.9 + 0.1 * one_share
+    levels[lone_bit(bits, 0, 127)] = 1.0 - 0.1 * zero_share
+    out = held(levels)
+    if with_diff:
+        decision = shifted(received(bits), 0.95)
+        rows = merged([out, [(t, 0.8 + 0.5 * v) for t, v in decision],
+                       [(t, 0.8 - 0.5 * v) for t, v in decision]])
+        wave, bits_path = write_case(tmp_path, rows, bits, DIFF_NAMES)
+        extra = ("--diff", "v(xla.outp)", "v(xla.outn)")
+    else:
+        wave, bits_path = write_case(tmp_path, out, bits)
+        extra = ()
+    code, figures = run("--wave", wave, "--bits", bits_path, "--isolated", *extra)
+    swing = 0.1 * (1 - (1 - one_share) / 64 - (1 - zero_share) / 63)
+    assert code == 0
+    assert figures["isolated_pct"] == pytest.approx(100 * 0.06 / swing, abs=0.1)
+
+
+def test_isolated_bits_of_an_inverted_output_read_negative(tmp_path):
+    bits = prbs.prbs7(0x7F, 2 * 127)
+    out = held([0.9 if b else 1.0 for b in bits])
+    wave, bits_path = write_case(tmp_path, out, bits)
+    code, figures = run("--wave", wave, "--bits", bits_path, "--isolated")
+    assert code == 0
+    assert figures["isolated_pct"] == pytest.approx(-100, abs=0.5)

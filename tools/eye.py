@@ -11,6 +11,9 @@ The bits file is the JSON that tools/prbs.py writes beside the stimulus.
 With --diff the bits are decided where the limiting amplifier decides, on
 its differential output sliced at 0 V. The single-ended output, sliced at the
 middle of its own last pattern, is then reported under the *_recentred names.
+
+With --ready the errors are also counted from the first rise of ready to the
+end of the wave, at the phase found on the last pattern.
 """
 
 import argparse
@@ -68,17 +71,31 @@ def read_wave(path, columns):
     return time, values
 
 
-def read_bits(path):
+def read_record(path):
+    """Sent bits, bit period, first bit edge and inserted runs of a bits file."""
     try:
         with open(path) as handle:
             record = json.load(handle)
         bits = [int(bit) for bit in record["bits"]]
         period = float(record["bit_period"])
         start = float(record["start"])
+        runs = [(int(run["first_bit"]), int(run["last_bit"]), int(run["value"]))
+                for run in record.get("runs", [])]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise MeasureError("cannot read bits file: %s" % error)
-    if len(bits) < PATTERN or len(bits) % PATTERN or set(bits) - {0, 1} or period <= 0:
+    inserted = 0
+    for first, last, value in runs:
+        if not 0 <= first <= last < len(bits) or any(bits[k] != value for k in range(first, last + 1)):
+            raise MeasureError("bits file holds a run that its bits do not show")
+        inserted += last - first + 1
+    prbs_bits = len(bits) - inserted
+    if prbs_bits < PATTERN or prbs_bits % PATTERN or set(bits) - {0, 1} or period <= 0:
         raise MeasureError("bits file does not hold whole PRBS7 patterns")
+    return bits, period, start, runs
+
+
+def read_bits(path):
+    bits, period, start, _ = read_record(path)
     return bits, period, start
 
 
@@ -130,43 +147,70 @@ def crossings(time, value, level, start, stop):
     return found
 
 
+def first_rise(time, value, level):
+    for at, sense in crossings(time, value, level, time[0], time[-1]):
+        if sense > 0:
+            return at
+    return None
+
+
+def peak_to_peak(time, value, start, stop):
+    """Span of the wave points between start and stop, ends interpolated."""
+    inside = [v for t, v in zip(time, value) if start < t < stop]
+    inside += [value_at(time, value, start), value_at(time, value, stop)]
+    return max(inside) - min(inside)
+
+
 # ------------------------------------------------------------------------------
 # Bit errors at the best phase
 # ------------------------------------------------------------------------------
 
-def errors_at(time, value, level, bits, period, start, delay):
-    first = len(bits) - PATTERN
-    count = 0
-    for k in range(first, len(bits)):
-        high = value_at(time, value, start + k * period + delay) > level
-        count += high != bool(bits[k])
-    return count
+def bit_errors(time, value, level, bits, period, start, delay, indices):
+    """Those of indices whose decision at delay after their edge is wrong."""
+    return [k for k in indices
+            if (value_at(time, value, start + k * period + delay) > level) != bool(bits[k])]
 
 
-def best_phase(time, value, level, bits, period, start, max_latency):
+def errors_at(time, value, level, bits, period, start, delay, first=None):
+    first = len(bits) - PATTERN if first is None else first
+    return len(bit_errors(time, value, level, bits, period, start, delay,
+                          range(first, first + PATTERN)))
+
+
+def best_phase(time, value, level, bits, period, start, max_latency, first=None):
     """Errors at the eye's centre, that delay, and the width of the open eye.
 
-    The phase is chosen on the distance from either polarity, so a signal of
-    the wrong sense reads as nearly every bit in error instead of slipping by
-    a few bits to a chance agreement of about half the pattern.
+    The pattern judged starts at bit first, by default the last pattern. The
+    phase is chosen on the distance from either polarity, so a signal of the
+    wrong sense reads as nearly every bit in error instead of slipping by a
+    few bits to a chance agreement of about half the pattern.
     """
+    first = len(bits) - PATTERN if first is None else first
+    if not 0 <= first <= len(bits) - PATTERN:
+        raise MeasureError("no whole pattern starts at bit %d" % first)
     step = period / STEPS_PER_BIT
-    last = start + len(bits) * period
+    last = start + (first + PATTERN) * period
     tries = []
     counts = {}
     delay = 0.0
     while delay <= max_latency and last + delay - period <= time[-1]:
-        count = errors_at(time, value, level, bits, period, start, delay)
+        count = errors_at(time, value, level, bits, period, start, delay, first)
         counts[delay] = count
         tries.append((delay, min(count, PATTERN - count)))
         delay += step
     if not tries:
-        raise MeasureError("the wave ends before the last pattern")
+        raise MeasureError("the wave ends before the pattern judged")
     _, centre, width = centre_of_fewest(tries)
     errors = counts[centre]
     if errors:
         width = 0
     return errors, centre, width * step
+
+
+def decided_between(time, bits, period, start, delay, begin, end):
+    """Indices of the bits decided after begin and no later than end or the wave's end."""
+    stop = min(end, time[-1])
+    return [k for k in range(len(bits)) if begin < start + k * period + delay <= stop]
 
 
 def centre_of_fewest(tries):
@@ -220,7 +264,7 @@ def pulse_width_distortion(time, value, level, bits, period, start, latency):
 
 
 # ------------------------------------------------------------------------------
-# Settling of a slow control voltage
+# Slow control voltage
 # ------------------------------------------------------------------------------
 
 def window_mean(time, value, start, stop, step):
@@ -245,6 +289,48 @@ def settling(time, value, origin, final, band, window, step):
     return last_out + step - origin
 
 
+def averaged_ripple(time, value, start, stop, period):
+    """Peak-to-peak of the one-bit running mean over the windows inside start to stop."""
+    samples = resample(time, value, start, stop, period / STEPS_PER_BIT)
+    if len(samples) <= STEPS_PER_BIT:
+        raise MeasureError("the span is shorter than one bit")
+    total = sum(samples[:STEPS_PER_BIT])
+    means = [total]
+    for k in range(STEPS_PER_BIT, len(samples)):
+        total += samples[k] - samples[k - STEPS_PER_BIT]
+        means.append(total)
+    return (max(means) - min(means)) / STEPS_PER_BIT
+
+
+# ------------------------------------------------------------------------------
+# Isolated bits
+# ------------------------------------------------------------------------------
+
+def isolated_share(time, value, bits, period, start, delay):
+    """Least isolated-bit amplitude over the mean swing of the last pattern, in %.
+
+    The amplitude is taken in the sense of the bit, so an isolated bit pulled
+    the wrong way by its neighbours reads negative instead of as a small
+    positive step.
+    """
+    first = len(bits) - PATTERN
+    samples = {k: value_at(time, value, start + k * period + delay)
+               for k in range(max(first - 1, 0), len(bits))}
+    ones = [samples[k] for k in range(first, len(bits)) if bits[k]]
+    zeros = [samples[k] for k in range(first, len(bits)) if not bits[k]]
+    swing = sum(ones) / len(ones) - sum(zeros) / len(zeros)
+    if swing == 0:
+        raise MeasureError("the ones and zeros of the last pattern sit at one level")
+    amplitudes = []
+    for k in range(max(first, 1), len(bits) - 1):
+        if bits[k - 1] == bits[k + 1] != bits[k]:
+            sense = 1.0 if bits[k] else -1.0
+            amplitudes.append(sense * (samples[k] - 0.5 * (samples[k - 1] + samples[k + 1])))
+    if not amplitudes:
+        raise MeasureError("the last pattern holds no isolated bit")
+    return 100.0 * min(amplitudes) / abs(swing)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -259,17 +345,46 @@ def eye_figures(time, value, level, bits, period, start, args, suffix=""):
             figures.append(("eye_closed" + suffix, 1))
             pwd = 100.0
         figures.append(("pwd" + suffix + "_pct", pwd))
-    return figures
+    return figures, delay
+
+
+def supply(args):
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise MeasureError("no supply voltage given")
+    return vdd
+
+
+def ready_time(time, ready, vdd):
+    rise = first_rise(time, ready, 0.5 * vdd)
+    if rise is None:
+        raise MeasureError("ready never rises through half of vdd")
+    return rise
+
+
+def errors_after_ready(time, decision, level, ready, bits, period, start, delay, vdd):
+    rise = ready_time(time, ready, vdd)
+    decided = decided_between(time, bits, period, start, delay, rise, time[-1])
+    if not decided:
+        raise MeasureError("no bit is decided after ready rises at %.4g s" % rise)
+    return len(bit_errors(time, decision, level, bits, period, start, delay, decided))
 
 
 def measure(args):
+    if (args.ripple or args.ceiling) and not args.vagc:
+        raise MeasureError("--ripple and --ceiling need --vagc")
+    names = ["out"]
     columns = [args.out]
-    if args.diff:
-        columns += list(args.diff)
-    if args.vagc:
-        columns.append(args.vagc)
+    for name, column in (("diff", args.diff), ("vagc", args.vagc), ("ready", args.ready),
+                         ("ceiling", args.ceiling)):
+        if column:
+            names.append(name)
+            columns += list(column) if name == "diff" else [column]
     time, values = read_wave(args.wave, columns)
-    out = values[0]
+    if args.diff:
+        values = values[:1] + [[p - n for p, n in zip(values[1], values[2])]] + values[3:]
+    wave = dict(zip(names, values))
+    out = wave["out"]
     bits, period, start = read_bits(args.bits)
     step = period / STEPS_PER_BIT
     window = PATTERN * period
@@ -279,11 +394,24 @@ def measure(args):
     level, swing = mid_level(time, out, first, last, step)
     figures = [("swing_mv", 1e3 * swing)]
     if args.diff:
-        decision = [p - n for p, n in zip(values[1], values[2])]
-        figures += eye_figures(time, decision, 0.0, bits, period, start, args)
-        figures += eye_figures(time, out, level, bits, period, start, args, "_recentred")
+        decision, decision_level = wave["diff"], 0.0
+        found, delay = eye_figures(time, decision, 0.0, bits, period, start, args)
+        figures += found
+        found, out_delay = eye_figures(time, out, level, bits, period, start, args, "_recentred")
+        figures += found
     else:
-        figures += eye_figures(time, out, level, bits, period, start, args)
+        decision, decision_level = out, level
+        found, delay = eye_figures(time, out, level, bits, period, start, args)
+        figures += found
+        out_delay = delay
+
+    if args.ready:
+        errors = errors_after_ready(time, decision, decision_level, wave["ready"],
+                                    bits, period, start, delay, supply(args))
+        figures.append(("errors_ready", errors))
+
+    if args.isolated:
+        figures.append(("isolated_pct", isolated_share(time, out, bits, period, start, out_delay)))
 
     if len(bits) >= 2 * PATTERN:
         final = window_mean(time, out, last - window, last, step)
@@ -291,17 +419,23 @@ def measure(args):
         figures.append(("out_drift_mv", 1e3 * abs(final - before)))
 
     if args.vagc:
-        vagc = values[-1]
-        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not vdd > 0:
-            raise MeasureError("no supply voltage given")
+        vagc = wave["vagc"]
+        vdd = supply(args)
         final = window_mean(time, vagc, last - window, last, step)
         before = window_mean(time, vagc, last - 2 * window, last - window, step)
         figures.append(("agc_drift_pct", 100.0 * abs(final - before) / vdd))
         figures.append(("vagc_final_mv", 1e3 * final))
+        figures.append(("vagc_end_mv", 1e3 * final))
         if args.origin is not None:
             settle = settling(time, vagc, args.origin, final, args.band * vdd, window, period * 4)
             figures.append(("agc_settle_us", 1e6 * settle))
+        if args.ripple:
+            figures.append(("vagc_ripple_mv", 1e3 * averaged_ripple(time, vagc, first, last, period)))
+            figures.append(("vagc_ripple_raw_mv", 1e3 * peak_to_peak(time, vagc, first, last)))
+        if args.ceiling:
+            ceiling = window_mean(time, wave["ceiling"], last - window, last, step)
+            figures.append(("vagc_ceiling_mv", 1e3 * ceiling))
+            figures.append(("vagc_margin_mv", 1e3 * (ceiling - final)))
     return figures
 
 
@@ -317,6 +451,11 @@ def main(argv=None):
     parser.add_argument("--origin", type=float, help="time settling counts from, s")
     parser.add_argument("--band", type=float, default=0.01, help="settling band, share of vdd")
     parser.add_argument("--pwd", action="store_true", help="also measure pulse-width distortion")
+    parser.add_argument("--ready", metavar="COLUMN", help="ready column, for the errors after it rises")
+    parser.add_argument("--ripple", action="store_true", help="also measure the ripple of vagc")
+    parser.add_argument("--isolated", action="store_true",
+                        help="also measure the least isolated bit at the output")
+    parser.add_argument("--ceiling", metavar="COLUMN", help="column of the ceiling of vagc")
     parser.add_argument("--max-latency", type=float, default=30e-9)
     args = parser.parse_args(argv)
     try:
