@@ -30,6 +30,40 @@ def prbs7(seed, count):
     return bits
 
 
+def insert_runs(bits, runs):
+    """Bits with each (first, value, length) run put in at sent bit first.
+
+    The runs come in order of first, which counts the bits as sent, runs
+    included. The PRBS resumes after each run where it left off. Returns the
+    bits and, for each run, its first and last sent bit and its value.
+    """
+    sent = []
+    placed = []
+    rest = list(bits)
+    for first, value, length in runs:
+        if value not in (0, 1) or length < 1:
+            raise ValueError("a run needs a value of 0 or 1 and a length of at least 1")
+        if first < len(sent):
+            raise ValueError("runs must come in order and not overlap")
+        taken = first - len(sent)
+        if taken > len(rest):
+            raise ValueError("the run at bit %d starts after the last bit" % first)
+        sent += rest[:taken]
+        rest = rest[taken:]
+        sent += [value] * length
+        placed.append((first, first + length - 1, value))
+    return sent + rest, placed
+
+
+def parse_run(text):
+    """FIRST:VALUE:LENGTH of the command line."""
+    try:
+        first, value, length = (int(field) for field in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError("a run is FIRST:VALUE:LENGTH, got %r" % text)
+    return first, value, length
+
+
 def levels(ipp, er_db):
     """Currents of a zero and a one for a peak-to-peak current and extinction."""
     ratio = 10.0 ** (er_db / 10.0)
@@ -40,12 +74,13 @@ def levels(ipp, er_db):
 
 
 def waveform(bits, low, high, start, period=1.0 / BIT_RATE, edge=EDGE_10_90,
-             dark_until=None, step_bit=None, ratio=1.0):
+             dark_until=None, step_bit=None, ratio=1.0, step_back_bit=None):
     """PWL points: mean current until start, then the bits with linear edges.
 
     With dark_until the light is off until that time and rises to the mean
-    there, at the same edge rate as the bits. From bit step_bit on, both
-    levels are scaled by ratio.
+    there, at the same edge rate as the bits. From bit step_bit on, and
+    before bit step_back_bit where that is given, both levels are scaled by
+    ratio.
     """
     ramp = edge / 0.8
     mean = 0.5 * (low + high)
@@ -56,7 +91,10 @@ def waveform(bits, low, high, start, period=1.0 / BIT_RATE, edge=EDGE_10_90,
         points = [(0.0, 0.0), (dark_until - ramp / 2, 0.0), (dark_until + ramp / 2, mean)]
     level = mean
     for index, bit in enumerate(bits):
-        scale = ratio if step_bit is not None and index >= step_bit else 1.0
+        stepped = step_bit is not None and index >= step_bit
+        if step_back_bit is not None and index >= step_back_bit:
+            stepped = False
+        scale = ratio if stepped else 1.0
         target = scale * (high if bit else low)
         edge_time = start + index * period
         if target != level:
@@ -91,24 +129,34 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=10e-9, help="first bit edge, s")
     parser.add_argument("--dark-until", type=float, help="no light before this time, s")
     parser.add_argument("--seed", type=int, default=0x7F, help="LFSR start state")
-    parser.add_argument("--step-pattern", type=int, help="pattern from which the light is scaled")
+    parser.add_argument("--step-bit", type=int, help="sent bit from which the light is scaled")
     parser.add_argument("--step-ratio", type=float, default=2.0, help="scale of the light step")
+    parser.add_argument("--step-back-bit", type=int,
+                        help="sent bit from which the light is unscaled again")
+    parser.add_argument("--run", type=parse_run, action="append", default=[],
+                        metavar="FIRST:VALUE:LENGTH",
+                        help="put LENGTH bits of VALUE in at sent bit FIRST")
     parser.add_argument("--spice", required=True, help="SPICE file to write")
     parser.add_argument("--bits", required=True, help="JSON file of the sent bits")
     args = parser.parse_args(argv)
 
     if args.patterns < 1:
         parser.error("at least one pattern")
-    step_bit = None
-    if args.step_pattern is not None:
-        if not 0 < args.step_pattern < args.patterns or not args.step_ratio > 0:
-            parser.error("the step must fall inside the run, with a positive ratio")
-        step_bit = 127 * args.step_pattern
-    bits = prbs7(args.seed, 127 * args.patterns)
+    step_bit = args.step_bit
+    try:
+        bits, runs = insert_runs(prbs7(args.seed, 127 * args.patterns), args.run)
+    except ValueError as error:
+        parser.error(str(error))
+    if step_bit is not None and (not 0 < step_bit < len(bits) or not args.step_ratio > 0):
+        parser.error("the step must fall inside the bits, with a positive ratio")
+    if args.step_back_bit is not None and (step_bit is None
+                                           or not step_bit < args.step_back_bit < len(bits)):
+        parser.error("the step back must follow the step, inside the bits")
     low, high = levels(args.ipp, args.er_db)
     try:
         points = waveform(bits, low, high, args.start, dark_until=args.dark_until,
-                          step_bit=step_bit, ratio=args.step_ratio)
+                          step_bit=step_bit, ratio=args.step_ratio,
+                          step_back_bit=args.step_back_bit)
     except ValueError as error:
         parser.error(str(error))
     command = "prbs.py " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -128,9 +176,17 @@ def main(argv=None):
         "mean": 0.5 * (low + high),
         "bits": bits,
     }
+    if runs:
+        period = 1.0 / BIT_RATE
+        record["runs"] = [{"value": value, "first_bit": first, "last_bit": last,
+                           "start_time": args.start + first * period,
+                           "end_time": args.start + (last + 1) * period}
+                          for first, last, value in runs]
     if step_bit is not None:
         record["step_time"] = args.start + step_bit / BIT_RATE
         record["step_ratio"] = args.step_ratio
+    if args.step_back_bit is not None:
+        record["step_back_time"] = args.start + args.step_back_bit / BIT_RATE
     with open(args.bits, "w") as handle:
         json.dump(record, handle)
     return 0
