@@ -256,7 +256,7 @@ Ven      en_src    0         DC {{vdd}}
 Ren      en_src    en_bias   1k
 Vpre     pre_src   0         DC 0
 Rpre     pre_src   precharge 1k
-Vslow    slow_src  0         DC {vdd}
+Vslow    slow_src  0         DC {{vdd}}
 Rslow    slow_src  slow      1k
 
 Vcath    cathode   0         2.5
