@@ -6,14 +6,16 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/savanna_rx.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise loop cin offset power pd por wake func eye10u eye100u eye300u eye1m eye2m model seq seqreset flow
+BENCHES  := ac noise loop cin offset power pd por wake func eye10u eye100u eye300u eye1m eye2m \
+            cid steps model seq seqreset flow
 STIM     := build/stim
 RTL      := build/rtl
 GDS      := build/gds
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  ?= klayout
 
-.PHONY: all build stim rtl cells layout layout-image typical test unit signoff clean agc-levels agc-threshold crossings core-dc plots
+.PHONY: all build stim rtl cells layout layout-image typical test unit signoff clean agc-levels agc-threshold \
+        steps-long crossings core-dc plots
 
 all: typical
 
@@ -25,12 +27,13 @@ build: stim rtl cells layout
 
 stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice \
       $(STIM)/light_10ua.spice $(STIM)/light_100ua.spice $(STIM)/light_300ua.spice \
-      $(STIM)/light_wake.spice \
-      $(STIM)/light_step_10u.spice $(STIM)/light_step_100u.spice $(STIM)/light_step_1m.spice
+      $(STIM)/light_wake.spice $(STIM)/light_cid_5u.spice $(STIM)/light_cid_1m.spice \
+      $(STIM)/light_steps.spice
 
+# ten whole patterns after ready
 $(STIM)/light_5ua.spice: tools/prbs.py
 	@mkdir -p $(STIM)
-	$(PYTHON) tools/prbs.py --name light_5ua --ipp 5e-6 --patterns 4 \
+	$(PYTHON) tools/prbs.py --name light_5ua --ipp 5e-6 --patterns 13 \
 	    --spice $@ --bits $(STIM)/light_5ua.json
 
 $(STIM)/light_1ma.spice: tools/prbs.py
@@ -56,15 +59,28 @@ $(STIM)/light_wake.spice: tools/prbs.py
 	    --dark-until 5.9e-6 --start 5.91e-6 \
 	    --spice $@ --bits $(STIM)/light_wake.json
 
-# 6 dB steps after four patterns, for the gain-control step bench
-$(STIM)/light_step_%.spice: tools/prbs.py
-	@mkdir -p $(STIM)
-	$(PYTHON) tools/prbs.py --name light_step_$* --ipp $(STEP_$*) --patterns 8 \
-	    --step-pattern 4 --step-ratio 2 --spice $@ --bits $(STIM)/light_step_$*.json
+# 72 ones, a pattern and 72 zeros from 3.71 us, 1.7 us after ready
+CID_RUNS := --run 576:1:72 --run 775:0:72
+CID_5u   := 5e-6
+CID_1m   := 1e-3
 
-STEP_10u  := 10e-6
-STEP_100u := 100e-6
-STEP_1m   := 1e-3
+$(STIM)/light_cid_%.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_cid_$* --ipp $(CID_$*) --patterns 6 $(CID_RUNS) \
+	    --spice $@ --bits $(STIM)/light_cid_$*.json
+
+# 5 uA p-p stepped to 1 mA p-p at 3.53 us and back at 6.80 us, both mid-pattern
+STEPS := --ipp 5e-6 --step-bit 548 --step-ratio 200 --step-back-bit 1056
+
+$(STIM)/light_steps.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_steps $(STEPS) --patterns 12 \
+	    --spice $@ --bits $(STIM)/light_steps.json
+
+$(STIM)/light_steps_long.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_steps_long $(STEPS) --patterns 50 \
+	    --spice $@ --bits $(STIM)/light_steps_long.json
 
 # ------------------------------------------------------------------------------
 # Sequencer for co-simulation
@@ -175,6 +191,18 @@ agc-threshold:
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) detthr --corner $$corner \
 	        --out $(AGC_DIR)/threshold/$$corner | grep '^detthr' || exit 1; \
+	done
+
+# The decay after the step back down outlasts the CI run of steps, so this
+# run goes on 34 us past it. The corners run side by side.
+steps-long: build $(STIM)/light_steps_long.spice
+	@rm -rf $(AGC_DIR)/steps; mkdir -p $(AGC_DIR)/steps
+	@for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(OUTSIDE) stepslong --corner $$corner \
+	        --out $(AGC_DIR)/steps/$$corner > $(AGC_DIR)/steps/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(CORNERS); do \
+	    echo "== $$corner"; grep '^stepslong' $(AGC_DIR)/steps/$$corner.log || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -34,7 +34,7 @@ save out xdut.vagc ready xla.outp xla.outn
 tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
-wrdata eye10u.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)
+wrdata eye10u.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn) v(ready)
 .endc
 
 .end

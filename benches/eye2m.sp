@@ -26,15 +26,24 @@ Xseq    en clk en_bias precharge slow ready vdd 0 seq_harness
 Xla     out vdd 0 la_input
 Xpd     in cathode light_2ma
 
+* gain-control amplifier held at its ceiling
+* The peaks sit far above ref, so the output is driven to the top, and in
+* equal to tia_out keeps the overload path idle. It shares the macro's gear
+* and bias, so the ceiling follows the corner as the macro's own does.
+Xceil   pkc pkc refc tiac tiac vceil en_bias slow xdut.nbias vdd 0 agc_amp
+Vpkc    pkc     0       DC 0.9
+Vrefc   refc    0       DC 0.5
+Vtiac   tiac    0       DC 0.5
+
 .control
 set num_threads=1
-save out xdut.vagc ready xla.outp xla.outn in
+save out xdut.vagc ready xla.outp xla.outn in vceil
 * The step is capped at 300 ps, because at tt eye2m gave 57.96 mV p-p, 18 errors
 * and 100 % PWD with it against 57.98 mV, 18 errors and 100 % at 100 ps.
 tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
-wrdata eye2m.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn) v(in)
+wrdata eye2m.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn) v(in) v(ready) v(vceil)
 
 * highest input voltage over the run, with vagc idle until acquisition
 let vin_max = -1

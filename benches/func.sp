@@ -29,12 +29,10 @@ Xpd     in cathode light_5ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
-* The step is capped at 200 ps, because at tt func gave 72.09 mV p-p, 0 errors
-* and a 0.875 UI eye with it against 72.09 mV, 0 errors and 0.875 UI at 100 ps.
-tran 100p 3.31u 0 200p
+tran 100p 10.66u 0 300p
 set wr_singlescale
 set wr_vecnames
-wrdata func.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)
+wrdata func.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn) v(ready)
 .endc
 
 .end

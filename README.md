@@ -173,7 +173,9 @@ at the four corners. `make crossings` runs ac, noise, func, eye1m and wake
 at the four crossings of the ranges (fast and hot at 1.14 V with fast and
 with slow passives, slow and cold at 1.14 V with fast passives, slow and
 cold at 1.26 V with slow passives), and `make core-dc` sweeps the core's
-photocurrent from 86 uA to 1.086 mA with `vagc` 60 mV below `vdd`. These
+photocurrent from 86 uA to 1.086 mA with `vagc` 60 mV below `vdd`.
+`make steps-long` runs the light-step bench at the four corners with 34 us
+after the step back to 5 uA p-p, long enough for `vagc` to decay. These
 targets use `benches/outside_ci.toml`, which CI does not run.
 
 `make plots` draws the datasheet's plots in `doc/img` from the run folders of
