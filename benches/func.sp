@@ -29,6 +29,9 @@ Xpd     in cathode light_5ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
+* The step is capped at 300 ps, because at tt func gave 72.19 mV p-p, 0 errors,
+* 0 errors after ready, a 0.969 UI eye and -0.012 mV of vagc with it, the same
+* at 100 ps (counts and eye exact, levels within 0.01 mV), in 271 s against 453 s.
 tran 100p 10.66u 0 300p
 set wr_singlescale
 set wr_vecnames
