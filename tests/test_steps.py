@@ -70,6 +70,40 @@ def after(bit, since):
 
 
 # ------------------------------------------------------------------------------
+# Generator
+# ------------------------------------------------------------------------------
+
+PRBS_TOOL = os.path.join(HERE, "..", "tools", "prbs.py")
+
+
+def generate(tmp_path, *steps):
+    done = subprocess.run([sys.executable, PRBS_TOOL, "--name", "light", "--ipp", "5e-6",
+                           "--patterns", "12", "--spice", str(tmp_path / "light.spice"),
+                           "--bits", str(tmp_path / "light.json")] + list(steps),
+                          capture_output=True, text=True)
+    return done.returncode, tmp_path / "light.json"
+
+
+def test_bits_file_records_both_steps(tmp_path):
+    code, path = generate(tmp_path, "--step-bit", "548", "--step-ratio", "200",
+                          "--step-back-bit", "1056")
+    assert code == 0
+    record = json.loads(path.read_text())
+    assert record["step_time"] == pytest.approx(UP)
+    assert record["step_back_time"] == pytest.approx(DOWN)
+    assert record["step_ratio"] == 200
+
+
+@pytest.mark.parametrize("steps", [("--step-back-bit", "1056"),
+                                   ("--step-bit", "1056", "--step-back-bit", "548"),
+                                   ("--step-bit", "548", "--step-back-bit", "1524"),
+                                   ("--step-bit", "0")])
+def test_steps_out_of_order_or_outside_the_bits_are_refused(tmp_path, steps):
+    code, path = generate(tmp_path, *steps)
+    assert code != 0 and not path.exists()
+
+
+# ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
