@@ -30,7 +30,7 @@ Xpd     in cathode light_2ma
 * The peaks sit far above ref, so the output is driven to the top, and in
 * equal to tia_out keeps the overload path idle. It shares the macro's gear
 * and bias, so the ceiling follows the corner as the macro's own does.
-Xceil   pkc pkc refc tiac tiac vceil en_bias slow xdut.nbias vdd 0 agc_amp
+Xceil   pkc pkc refc tiac tiac vceil en_bias precharge slow xdut.nbias vdd 0 agc_amp
 Vpkc    pkc     0       DC 0.9
 Vrefc   refc    0       DC 0.5
 Vtiac   tiac    0       DC 0.5
