@@ -39,22 +39,15 @@ XMqbd   db     ref    tail   vss  sg13_lv_nmos w=18u l=0.5u ng=18 ad=3.06p as=3.
 * ------------------------------------------------------------------------------
 
 * The pMOS switches carry the nine-finger current to stage1 and mirror in
-* the fast gear and to vdd otherwise. The pair also runs at a tenth during
-* precharge, when the peaks are held at ref and say nothing, so it barely pulls
-* against the overload path there and its zero resistor adds no step to vagc
-* at the release. The overload path enters stage1 directly and is not geared.
-XMsad   stage1 fast_n da     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsav   vdd    fast   da     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsbd   mirror fast_n db     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsbv   vdd    fast   db     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* gear logic, fast = neither slow nor precharge, minimum devices
-XMnor_p1 nor_mid slow    vdd     vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMnor_p2 fast    precharge nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMnor_n1 fast    slow    vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMnor_n2 fast    precharge vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfinv_p fast_n  fast    vdd     vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMfinv_n fast_n  fast    vss     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* the fast gear and to vdd in the slow gear. They are 0.5u long, because the
+* off current of a 0.13u switch at ff_hot is a share of the slow gear's own.
+* The overload path enters stage1 directly and is not geared.
+XMsad   stage1 slow   da     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsav   vdd    slow_n da     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsbd   mirror slow   db     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsbv   vdd    slow_n db     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsinv_p slow_n slow  vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMsinv_n slow_n slow  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ------------------------------------------------------------------------------
 * Mirror
@@ -83,17 +76,14 @@ XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 * ------------------------------------------------------------------------------
 
 * The path compares the DC drop across the feedback, the low-passed difference
-* of in and tia_out, with a trip of about 56 mV set by Rtrip, and sinks a
-* bounded current from stage1 only while the drop is above the trip. The drop
-* is zero in the dark and 56 to 69 mV in regulation at 1 mA p-p (105 mV at
-* ss_cold, where vagc sits at its ceiling), and it grows to several hundred mV
-* once the input stage leaves its range, because in stays at the Vgs of M1.
-* The path therefore acquires vagc during precharge, while the coupling of the
-* gain stage is still shorted, and the threshold pair only trims after release.
-* During precharge the pair pushes vagc down with pk equal to ref, so the two
-* settle at a drop above the trip. The trip sits at the low end of the
-* regulated drop, because a 64 mV trip left vagc short of its final value at
-* release and the output level 20.1 mV from final at ready at tt.
+* of in and tia_out, with a trip set by Rtrip, and sinks a bounded current
+* from stage1 only while the drop is above the trip. The drop is zero in the
+* dark and 80 to 120 mV in regulation at 1 and 2 mA p-p, and it grows to
+* several hundred mV once the input stage leaves its range, because in stays
+* at the Vgs of M1. During precharge, while the coupling of the gain stage is
+* still shorted, the path acquires vagc at a 56 mV trip, the low end of the
+* regulated drop, so vagc leaves precharge a little above its final value and
+* the peak loop trims it down in the fast gear without a held overshoot.
 
 * drop low-pass, 80 kohm and 2 pF for 160 ns, longer than a run of seven bits
 XRlpin  in      in_lp  vss  rppd w=0.5u l=158u b=0
@@ -138,8 +128,9 @@ XMopull stage1  ox     vss   vss  sg13_lv_nmos w=4u   l=8u   ng=2 ad=0.68p as=1.
 * Power-down hold
 * ------------------------------------------------------------------------------
 
-* Nothing holds vagc during precharge. In the dark the threshold pair sees pk
-* equal to ref and keeps vagc at vss, and with light the overload path lifts it.
+* Nothing holds vagc during precharge. In the dark the threshold pair sees the
+* peaks equal to ref and keeps vagc at vss, and with light the overload path
+* lifts it.
 XMeinv_p enable_n en_bias  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMeinv_n enable_n en_bias  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMhold   vagc     enable_n vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
