@@ -13,8 +13,9 @@ follower and a pMOS output follower into the input of a limiting amplifier.
 An automatic gain control closes an nMOS shunt across the feedback resistor
 as the light grows, so one macro resolves a PIN photodiode current of a few
 microamperes and passes a 1 mA peak-to-peak overload with an open eye. A
-sequencer clocked at 19.44 MHz powers the macro up and raises ``ready`` after
-32 clocks, and a power-on reset clears the sequencer while ``vdd`` rises.
+sequencer clocked at 19.44 MHz powers the macro up, shifts the gain control
+into its slow gear after 32 clocks and raises ``ready`` after 35, and a
+power-on reset clears the sequencer while ``vdd`` rises.
 
 Every figure of this datasheet names its source. Transistor figures come
 from the whole run named in section 4, in which rx_core is simulated from its
@@ -105,18 +106,31 @@ The sequencer synchronises ``en`` with two flip-flops and counts clocks. A low
 once and holds the macro in power-down, with ``in`` clamped to ``vss``. The
 clock reaches the flip-flops through the kit's clock gate (sg13g2_slgcp_1),
 enabled by ``en`` and ``rst_n``, so the flip-flops draw no clock power in
-power-down. The count stops at 32 and never wraps.
+power-down. The count stops at 35 and never wraps. The table gives the
+sequence in counts of the 51.44 ns clock after the synchroniser, with the
+time from ``en`` at which each output changes.
 
-=====  ===========  ===========  =======  ==========================================
-Count  ``en_bias``  precharge    ready    Analog state
-=====  ===========  ===========  =======  ==========================================
-0      1            1            0        bias on, coupling shorted, ``vagc``
-                                          acquiring through the overload path
-20     1            0            0        coupling released, peak loop trims
-32     1            0            1        output level settled
-=====  ===========  ===========  =======  ==========================================
+=====  =========  ===========  ===========  ======  =======  ==================================
+Count  Time (us)  ``en_bias``  precharge    slow    ready    Analog state
+=====  =========  ===========  ===========  ======  =======  ==================================
+0      0.099      1            1            0       0        bias on, coupling shorted, holds
+                                                             at their working point, ``vagc``
+                                                             acquiring through the overload
+                                                             path at its 56 mV trip
+20     1.128      1            0            0       0        coupling released, peaks kicked
+                                                             near the threshold, overload trip
+                                                             raised to about 170 mV, peak loop
+                                                             trims in the fast gear
+32     1.745      1            0            1       0        peak loop ten times slower, fast
+                                                             release off
+35     1.899      1            0            1       1        output level settled
+=====  =========  ===========  ===========  ======  =======  ==================================
 
-``ready`` rises 1.745 us after ``en``. The power-on reset holds ``rst_n`` low
+The precharge lasts 20 counts because the overload path needs up to 0.5 us
+to acquire ``vagc`` at the slow corners. The fast gear then has 12 counts
+(0.62 us) to trim, and the shift comes three counts before ``ready``, so the
+small step of the shift itself has passed when ``ready`` rises. ``ready``
+rises 1.899 us after ``en``. The power-on reset holds ``rst_n`` low
 while ``vdd`` rises and releases it between 0.70 V and 1.04 V over the
 corners, on ramps of 1 us and 100 us (``por`` bench, schematic). It draws no
 static current once released. ``en`` may be high from power-up, because the
@@ -133,14 +147,26 @@ the preceding pattern, then ``vagc`` and ``ready``.
 6. Gain control
 ===============
 
-The gain control compares the peak of ``gp`` with its mean and integrates the
-excess over a threshold of about 17 mV onto ``vagc``, which drives the shunt
-across Rf. An overload path senses the low-passed drop across the feedback
-(``in`` less ``tia_out``) against a 56 mV trip and feeds its rectified excess
-into the same integrator. During precharge the overload path acquires
-``vagc`` while the coupling of the gain stage is still shorted. After release
-the peak loop only trims, so the output DC level moves little after
-``ready``.
+The gain control holds the peak of ``gp`` and the peak of ``gn`` against a
+follower on their common mode. The mean of the two peaks over the reference
+is half the differential amplitude, which neither the density of ones nor an
+offset held by the coupling capacitors moves. A threshold pair integrates
+the excess of that mean over about 40 mV onto ``vagc``, which drives the
+shunt across Rf. An overload path senses the low-passed drop across the
+feedback (``in`` less ``tia_out``) and feeds its rectified excess into the
+same integrator. During precharge the overload path acquires ``vagc`` at a
+56 mV trip while the coupling of the gain stage is still shorted. From the
+release on its trip is about 170 mV, above the regulated drop, and the peak
+loop alone trims ``vagc``.
+
+The peak loop works in two gears. In the fast gear, from the release to
+count 32, the threshold pair's whole current reaches the integrator. In the
+slow gear a tenth does, so the loop's bandwidth falls by ten, and the fast
+release of the detector is off. The balance of the pair is the same in both
+gears. The overload path keeps its full 40 uA in both gears, so a strong step
+of light is still met at 8 V/us. After a step down the held peaks decay at
+the followers' bleed, about 50 mV/us, and the slow gear lowers ``vagc``
+over several microseconds. The decay after a step back is given below.
 
 The plot below shows the output amplitude and ``vagc`` against the input
 level from the model's sweep of 1 uA to 2 mA p-p in 1 dB steps, with the

@@ -889,3 +889,109 @@ shared the machine, and was not paired with a 200 ps run. ``func`` keeps
 ``signoff/savanna_rx.toml``, because the sign-off command starts benches in
 the order of their first row and its four runs, the longest of the spec group,
 used to start near minute 23. Their effect is given at the head of this section.
+
+Detector followers re-settling after the acquisition bleed
+----------------------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml eye1m --corner tt`` on the first
+two-gear cut (extracted core, other blocks schematic).
+Seen: ``vagc`` still moved 35 to 50 mV for 3.1 to 3.8 us after the shift into
+the slow gear, with or without a charge kick on the holds when the bleed ended,
+and with no acquisition bleed at all.
+Cause: the followers approach their working point at the bleed's rate, about
+50 mV/us, and precharge pulled all three holds 110 mV below it. ``ref`` on a
+DC level recovered within about 2 us, while the peaks, charged only on their
+bits, recovered later, so the detector read low for microseconds after the
+release and the slow gear trimmed after it.
+Fix: no acquisition bleed. During precharge the three holds are tied through
+transmission gates to ``pset``, the source of a follower fifty times a hold
+follower, so they leave precharge next to their working point. nMOS switches
+alone did not pass the 1.1 V power-down level down to ``pset`` near 0.7 V, so
+the gates are complementary. The narrow 0.3u bleeds carry more current than
+their W/L says against a wide sink, by a factor of about 2.6 at tt and more at
+ss_cold, so the preset sink is sized to place ``pset`` slightly below the
+working point, from where the followers charge quickly.
+
+vagc ripple from the shunt's gate capacitance
+---------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml eye1m --corner tt`` on the first
+two-gear cut.
+Seen: 10.2 mV p-p of ``vagc`` over the last pattern at 1 mA p-p, against the
+5 mV row, with the detector's output steady within 2 mV. The one-bit mean of
+``vagc`` showed the same figure and followed the four-bit mean of
+``tia_out`` (correlation 0.54 at zero lag).
+Cause: the 160 um shunt's gate capacitance of about 250 fF couples the data
+at ``tia_out`` into ``vagc``, which had 2 pF to ground.
+Fix: 6 pF on ``vagc`` in the core. The same bench then gave 2.6 mV, and
+0.7 mV with the final detector.
+
+Overload path and peak loop pulling apart in the fast gear
+----------------------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml wake --corner tt`` and ``eye1m``
+at tt and ff_hot on the cut with the overload trip switched by the gear.
+Seen: ``ready_error_light_mv`` read 19.71 mV at tt against the 20 mV row, and
+``vagc`` stood 15 to 35 mV from its final value at the gear shift. At 2 mA p-p
+at ff_hot the output swing was 56 mV.
+Cause: with its 56 mV trip the overload path stays on in the fast gear, because
+the regulated drop at 1 mA p-p is 80 to 110 mV, and its 1:8 mirror outweighs
+the threshold pair, so ``vagc`` sat where the drop met the trip rather than
+where the amplitude met the threshold. The slow gear then trimmed the
+difference for 2 to 3 us, which moved the output level through ``ready``.
+Attempts: (1) the trip raised at the end of precharge instead of at the gear
+shift left the threshold pair fully unbalanced at the release, because the
+peaks leave precharge at ``ref``, and its zero resistor dropped ``vagc`` by
+about 110 mV at once (``eye1m`` at tt, 3.9 us to settle). (2) 100 fF kicks
+from the inverted precharge onto both peaks at the release put the detector
+near its balance there. (3) Running the pair at a tenth during precharge let
+the overload path overshoot to 1.05 V at ff_hot, against a final 0.84 V, and
+made 11 errors after ``ready`` (``eye1m`` at ff_hot), so it was dropped.
+Fix: attempts (1) and (2) with the pair at full strength. The trip is 56 mV
+during precharge and about 170 mV from the release on, set by a 22 kohm
+resistor in series with Rtrip that precharge shorts, so the rectifier and its
+40 uA are the same in both cases. ``ready_error_light_mv`` then read 13.3 mV
+at tt.
+
+Gears with different balance points
+-----------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml eye1m --corner tt`` with the
+gear patch of ``tests/faults/gear_stuck_fast.patch`` applied and without, and a
+DC sweep of ``agc_amp`` with the peaks forced against ``ref`` and ``stage1``
+held at the mirror's level, in each gear at the four corners.
+Seen: the fast gear regulated at 124 mV p-p at ``out`` with ``vagc`` at
+1014.9 mV, the slow gear at 163 mV p-p and 980 mV, so every shift started a
+slow trim. Neither a capacitor on ``stage1`` nor the fast release switched off
+moved the fast gear's figure.
+Cause: the first gear split each side's current in a 1:9 cascode splitter with
+its gate 0.15 V below ``vdd``. At tt ``stage1`` sits only 60 mV above the
+splitter's source, so the unit cascode was in triode in the slow gear and
+passed less than its share. A lower gate starved the pair itself at ff_hot,
+where ``ref`` sits near 0.86 V. After the split moved into the drains, the DC
+sweep still gave 32 mV in the slow gear against 43 mV in the fast gear at
+ff_hot: the rectifier mirror of the overload path, 2 um long with ``ox`` at
+34 mV, leaked about 70 nA into ``stage1``, a share of the slow gear's few
+hundred nA.
+Fix: every input device of the threshold pair is split 1:9 by fingers, and the
+nine-finger part's drain is switched between the integrator and ``vdd`` by
+0.5 um pMOS switches. The rectifier diode and its 1:8 mirror are 8 um long. The
+DC sweep then gives 43.0 and 42.9 mV at tt, 38.7 and 39.9 mV at ss_cold,
+46.4 and 45.6 mV at ss_hot and 43.1 and 38.9 mV at ff_hot (fast and slow
+gear).
+
+Control range at 2 mA p-p at ss_cold (open)
+-------------------------------------------
+
+Run: a DC sweep of the schematic core with ``vagc`` held 56 mV below ``vdd``
+at ss_cold, photocurrent from 0.1 to 2.2 mA, with the shunt at 160, 320, 480
+and 640 um.
+Seen: the swing at ``tia_out`` between the two levels of 2 mA p-p
+(0.17 and 2.17 mA) is 112, 89, 78 and 72 mV, against about 50 mV that the
+loop regulates to at ss_cold.
+Cause: at ss_cold the shunt conducts in saturation with its gate near
+``vdd`` and its source at ``tia_out`` near 0.45 V, so its swing falls only
+with the square root of its width.
+Fix: not made. A shunt of several mm would be needed, whose capacitance the
+input cannot carry. ``vagc`` sits on its ceiling at 2 mA p-p at ss_cold, and
+the stretch row ``vagc_margin_2ma`` stands in ``signoff/pending``.

@@ -353,3 +353,111 @@ D4 concern the sequencer.
      - ``pd`` at ff_hot with the sequencer synthesised to kit cells at
        transistor level, the power-on reset and the clock running.
      - yes
+
+5. Findings on the release
+==========================
+
+The release was reviewed from the waveforms of a whole run, and runs of the
+project's own decks at other levels and patterns added E5. The table lists
+the findings that concern the gain control and its benches, how each is
+answered, and the run that covers it. E2, E3 and E6 (the output level in
+power-down, the drawn detector tracks and V(in) at a lit enable) are not
+answered yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Exists
+   * - E1
+     - In regulation at 1 mA p-p ``vagc`` follows the density of ones
+       (45 mV p-p), and the isolated one after the run of seven ones reaches
+       57 % of the swing.
+     - serious
+     - The detector holds the peak of ``gp`` and the peak of ``gn`` against a
+       follower on their common mode, and the threshold pair takes the mean
+       of the two peaks, which neither the density of ones nor an offset held
+       by the coupling capacitors moves. The peak loop runs ten times slower
+       from the gear shift on, and 6 pF on ``vagc`` holds it against the
+       shunt's gate capacitance.
+     - ``eye1m`` (``vagc_ripple_mv``, row ``vagc_ripple_1ma``; ``isolated_pct``,
+       row ``isolated_bit_1ma``) and ``cid`` at every corner.
+     - yes
+   * - E4
+     - ``agcstep`` steps before the loop has settled, and no bench covers a
+       step to 1 mA or back.
+     - moderate
+     - ``steps`` replaces ``agcstep``. It steps from 5 uA to 1 mA p-p and
+       back in mid-pattern once the loop has settled and prints the level
+       before the step, the time to the last error and the errors after each
+       step. The decay after the step back runs in ``make steps-long``.
+     - ``steps`` at every corner (rows ``step_up_time``,
+       ``step_up_errors``); ``make steps-long`` outside CI.
+     - yes
+   * - E5
+     - At 5 uA p-p at ss_cold ``vagc`` climbs after ``func`` has ended, and a
+       run of 72 equal bits at 1 mA p-p makes 113 errors at the decision.
+     - serious
+     - The detector of E1 with a threshold of about 40 mV on the mean of the
+       peaks, and the slow gear. ``func`` runs thirteen patterns, ten of them
+       past ``ready``, and counts errors from ``ready`` on.
+     - ``func`` (``vagc_end_mv``, row ``vagc_idle_5ua``; ``errors_ready``,
+       row ``function_after_ready``), ``cid`` (rows ``long_runs_5ua`` and
+       ``long_runs_1ma``) and ``steps`` at every corner.
+     - yes
+
+6. Findings on the plan after the release
+=========================================
+
+The changes after the release were reviewed before they were built. The
+table lists the findings that concern the gain control.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Exists
+   * - F1
+     - A gear driven by the acquisition timer shifts after ``ready``.
+     - serious
+     - The gear is the sequencer's registered output ``slow``, high from
+       count 32. ``ready`` moved from count 32 to count 35. The acquisition
+       timer is gone, because the detector now leaves precharge at its
+       working point (design notes, "Detector followers re-settling after
+       the acquisition bleed").
+     - ``seq`` checks ``slow`` at every count and with ``en`` dropped at every
+       count; ``wake`` and the eye benches at every corner; the planted fault
+       ``gear_stuck_fast`` fails ``seq_bench``.
+     - yes
+   * - F2
+     - One overload path can't serve both gears, and gearing the shared
+       integrator would cut its slew.
+     - serious
+     - The overload path is not geared and keeps its 40 uA. Its trip is
+       56 mV during precharge, when it acquires alone, and about 170 mV from
+       the release on, above the regulated drop at 2 mA p-p, so after
+       acquisition only the peak loop sets ``vagc``. The trip moves at the
+       release rather than at the gear shift, because a trip below the
+       regulated drop held ``vagc`` away from the peak loop's value through
+       the fast gear (design notes, "Overload path and peak loop pulling
+       apart in the fast gear").
+     - ``eye1m``, ``eye2m``, ``wake`` and ``steps`` at every corner.
+     - yes
+   * - F4
+     - New benches would take CI past its two-hour limit on two cores.
+     - serious
+     - ``steps`` replaces ``agcstep``; the long decay after a step back runs
+       outside CI; ``func``, ``cid`` and ``steps`` take a 300 ps step. The
+       README's CPU table gives every bench.
+     - The README's CPU table from the whole ``.ci/run``.
+     - yes
