@@ -232,78 +232,119 @@ def second_order(frequencies, response, ceiling):
     return ceiling, 0.5
 
 
-def follower_law(time, down, up, at, step):
-    """Bleed (V/s) and exponential slope (V) of a follower on its hold capacitor.
+def fast_release(levels, currents):
+    """Trip (V) and sink (A) of the fast release from the hold current against pk - ref.
 
-    down is the held level after its gate steps far down at time at, so the
-    follower is off and the level falls at the bleed rate. up is the held
-    level after a gate step of step volts up, whose first 12 ns give the
-    charging rate bleed * (exp((step - x) / slope) - 1) at a rise x.
+    The sink is the rise of the current from the lowest level to the highest,
+    and the trip is where half of it is reached.
     """
-    base_down = window_mean(time, down, at - 20e-9, at)
-    fall = window_mean(time, down, at + 80e-9, at + 90e-9) - window_mean(time, down, at + 10e-9, at + 20e-9)
-    bleed = -fall / 70e-9
-    if not bleed > 0:
-        raise FigureError("the held level does not fall after the step down")
-    if base_down - window_mean(time, down, at + 80e-9, at + 90e-9) > 0.5 * step:
-        raise FigureError("the held level falls too far for a bleed")
-    base_up = window_mean(time, up, at - 20e-9, at)
-    rise = window_mean(time, up, at + 11e-9, at + 13e-9) - window_mean(time, up, at + 1e-9, at + 3e-9)
-    if not rise > 0:
-        raise FigureError("the held level does not rise after the step up")
-    speed = rise / 10e-9
-    climbed = window_mean(time, up, at + 1e-9, at + 13e-9) - base_up
-    if not 0 <= climbed < step:
-        raise FigureError("the held level rose %.4g V on a step of %.4g V" % (climbed, step))
-    slope = (step - climbed) / math.log(1.0 + speed / bleed)
-    return bleed, slope
+    if len(levels) != len(currents) or len(levels) < 3:
+        raise FigureError("need three or more points of equal count")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise FigureError("the levels must rise")
+    extra = [current - currents[0] for current in currents]
+    sink = extra[-1]
+    if not sink > 0:
+        raise FigureError("the hold current does not rise with pk - ref")
+    return level_crossing(levels, extra, 0.5 * sink), sink
 
 
-def follower_difference(unit_wave, amplitude, bleed, slope, step, mean_tau,
-                        fast_trip, fast_droop, settle_steps):
-    """Mean of peak - reference of the model's detector for a wave scaled to amplitude.
+# ------------------------------------------------------------------------------
+# Detector waveforms and follower law
+# ------------------------------------------------------------------------------
 
-    This repeats the update of the model's followers (rx_model.sv) step by
-    step: the mean of gp, the reference follower on it, the fast release and
-    the peak follower on gp.
-    """
-    def follow(level, gate, extra):
-        argument = min((gate - level) / slope, 30.0)
-        change = step * (bleed * (math.exp(argument) - 1.0) - extra)
-        if change > 0 and level + change > gate:
-            return gate
-        return level + change
-
-    share = 1.0 - math.exp(-step / mean_tau)
-    mean = peak = reference = 0.0
-    total, count = 0.0, 0
-    for n, unit in enumerate(unit_wave):
-        gp = amplitude * unit
-        mean += (gp - mean) * share
-        reference = follow(reference, mean, 0.0)
-        extra = fast_droop if peak - reference > fast_trip else 0.0
-        peak = follow(peak, gp, extra)
-        if n >= settle_steps:
-            total += peak - reference
-            count += 1
-    if count == 0:
-        raise FigureError("the wave is shorter than its settling")
-    return total / count
+def sampled(points, step, stop):
+    """A PWL wave sampled every step from step to stop."""
+    if len(points) < 2 or any(b[0] < a[0] for a, b in zip(points, points[1:])):
+        raise FigureError("a PWL wave needs two or more points in time order")
+    wave, index = [], 0
+    for n in range(int(round(stop / step))):
+        t = (n + 1) * step
+        while index < len(points) - 2 and points[index + 1][0] <= t:
+            index += 1
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        wave.append(v0 if t <= t0 else v1 if t >= t1 or t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+    return wave
 
 
-def fit_follower_slope(unit_wave, amplitude, target, bleed, step, mean_tau,
-                       fast_trip, fast_droop, settle_steps, low=0.005, high=0.5):
-    """Exponential slope that gives the target peak - reference at amplitude."""
-    def difference(slope):
-        return follower_difference(unit_wave, amplitude, bleed, slope, step, mean_tau,
-                                   fast_trip, fast_droop, settle_steps)
-    if not target > 0 or not amplitude > 0:
-        raise FigureError("amplitude and target must be positive")
-    if not difference(low) > target > difference(high):
-        raise FigureError("no slope between %.3g and %.3g V gives %.4g V" % (low, high, target))
-    for _ in range(30):
+def low_pass(wave, step, taus):
+    """The wave through one-pole low-passes in turn, starting settled."""
+    if not wave or any(not tau > 0 for tau in taus):
+        raise FigureError("need samples and positive time constants")
+    for tau in taus:
+        share = 1.0 - math.exp(-step / tau)
+        level, out = wave[0], []
+        for value in wave:
+            level += (value - level) * share
+            out.append(level)
+        wave = out
+    return wave
+
+
+def table_value(first, step, values, x):
+    """Linear look-up on a uniform axis, held at its ends, as in the model."""
+    if len(values) < 2 or not step > 0:
+        raise FigureError("a table needs two or more points and a positive step")
+    position = min(max((x - first) / step, 0.0), len(values) - 1.0)
+    index = min(int(position), len(values) - 2)
+    share = position - index
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def drive_for_swing(first, step, values, swing):
+    """Peak-to-peak drive about zero whose table values differ by swing."""
+    def span(drive):
+        return abs(table_value(first, step, values, drive / 2) - table_value(first, step, values, -drive / 2))
+    if swing == 0:
+        return 0.0
+    low, high = 0.0, 2.0 * min(-first, first + step * (len(values) - 1))
+    if not 0 < swing < span(high):
+        raise FigureError("a swing of %.4g V lies outside the table" % swing)
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if span(middle) < swing:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def thinned(points, tolerance):
+    """PWL points with those dropped that a straight line passes within tolerance."""
+    if len(points) < 3:
+        return list(points)
+    kept, last = [points[0]], 0
+    for k in range(2, len(points)):
+        (t0, v0), (t1, v1) = points[last], points[k]
+        for t, v in points[last + 1:k]:
+            if abs(v0 + (v1 - v0) * (t - t0) / (t1 - t0) - v) > tolerance:
+                last = k - 1
+                kept.append(points[last])
+                break
+    kept.append(points[-1])
+    return kept
+
+
+def follower_rate(gates, level, bleed, slope):
+    """Mean charging rate (V/s) of the model's follower held at level, over its gate."""
+    if not gates:
+        raise FigureError("no gate samples")
+    return sum(bleed * (math.exp(min((gate - level) / slope, 30.0)) - 1.0) for gate in gates) / len(gates)
+
+
+def fit_follower_slope(gates, levels, bleed, low=0.005, high=0.5):
+    """Exponential slope at which the model's followers, each held at its
+    level over its gate wave, charge as much as they bleed."""
+    if len(gates) != len(levels) or not gates or not bleed > 0:
+        raise FigureError("need one level for each gate wave and a positive bleed")
+
+    def rate(slope):
+        return sum(follower_rate(gate, level, bleed, slope) for gate, level in zip(gates, levels))
+    if not rate(low) > 0 > rate(high):
+        raise FigureError("no slope between %.3g and %.3g V balances the followers" % (low, high))
+    for _ in range(40):
         middle = math.sqrt(low * high)
-        if difference(middle) > target:
+        if rate(middle) > 0:
             low = middle
         else:
             high = middle
