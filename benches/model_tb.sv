@@ -24,6 +24,7 @@ module model_tb;
   real event_time   [0:MAX_EVENTS-1];
   int  event_bias   [0:MAX_EVENTS-1];
   int  event_charge [0:MAX_EVENTS-1];
+  int  event_gear   [0:MAX_EVENTS-1];
   int  window_tag   [0:MAX_WINDOWS-1];
   real window_start [0:MAX_WINDOWS-1];
   real window_stop  [0:MAX_WINDOWS-1];
@@ -36,6 +37,7 @@ module model_tb;
   real  light;
   logic en_bias;
   logic precharge;
+  logic slow;
   real  out;
   real  vagc;
   real  tia_out;
@@ -45,6 +47,7 @@ module model_tb;
     .in_current (light),
     .en_bias    (en_bias),
     .precharge  (precharge),
+    .slow       (slow),
     .out        (out),
     .vagc       (vagc),
     .tia_out    (tia_out)
@@ -73,7 +76,7 @@ module model_tb;
   initial begin
     int  fields;
     real t, v;
-    int  a, b, c;
+    int  a, b, c, g;
     real s, e;
 
     open_or_die("stimulus", "r", handle);
@@ -98,11 +101,12 @@ module model_tb;
     open_or_die("events", "r", handle);
     event_count = 0;
     while (!$feof(handle)) begin
-      fields = $fscanf(handle, "%f %d %d\n", t, a, b);
-      if (fields == 3 && event_count < MAX_EVENTS) begin
+      fields = $fscanf(handle, "%f %d %d %d\n", t, a, b, g);
+      if (fields == 4 && event_count < MAX_EVENTS) begin
         event_time[event_count]   = t;
         event_bias[event_count]   = a;
         event_charge[event_count] = b;
+        event_gear[event_count]   = g;
         event_count++;
       end else if (fields != -1) begin
         $display("model_tb: unreadable event line after event %0d", event_count);
@@ -154,6 +158,7 @@ module model_tb;
     light      = 0.0;
     en_bias    = 1'b0;
     precharge  = 1'b1;
+    slow       = 1'b0;
     la_ref     = 0.0;
     point      = 0;
     next_event = 0;
@@ -181,6 +186,7 @@ module model_tb;
       while (next_event < event_count && event_time[next_event] <= now) begin
         en_bias   = event_bias[next_event] != 0;
         precharge = event_charge[next_event] != 0;
+        slow      = event_gear[next_event] != 0;
         next_event++;
       end
 

@@ -87,7 +87,8 @@ module rx_model (
   endfunction
 
   // Later stages against the differential input of the pair, uniform axis
-  function automatic real later_lookup(input real drive, input bit gp_node);
+  // node 0 is gp, 1 is gn and 2 is out.
+  function automatic real later_lookup(input real drive, input int node);
     real x, f;
     int  i;
     x = (drive - LATER_DRIVE_FIRST) / LATER_DRIVE_STEP;
@@ -96,46 +97,49 @@ module rx_model (
     i = $rtoi(x);
     if (i > LATER_COUNT - 2) i = LATER_COUNT - 2;
     f = x - i;
-    if (gp_node)
-      return (1.0 - f) * later_gp[i] + f * later_gp[i + 1];
-    return (1.0 - f) * later_out[i] + f * later_out[i + 1];
+    case (node)
+      0:       return (1.0 - f) * later_gp[i] + f * later_gp[i + 1];
+      1:       return (1.0 - f) * later_gn[i] + f * later_gn[i + 1];
+      default: return (1.0 - f) * later_out[i] + f * later_out[i + 1];
+    endcase
   endfunction
 
-  // Rate of vagc from the detector, against pk - ref, in V/ns
-  function automatic real detector_rate(input real difference);
+  // Rate of vagc from the threshold pair in a gear, against pk - ref, in V/ns
+  function automatic real detector_rate(input real difference, input int gear);
     int i;
     if (difference <= detector_level[0])
-      return detector_slope[0] * 1e-3;
+      return detector_slope[gear][0] * 1e-3;
     for (i = 1; i < DETECTOR_COUNT; i++)
       if (difference < detector_level[i])
-        return 1e-3 * (detector_slope[i - 1] + (detector_slope[i] - detector_slope[i - 1])
+        return 1e-3 * (detector_slope[gear][i - 1] + (detector_slope[gear][i] - detector_slope[gear][i - 1])
                * (difference - detector_level[i - 1]) / (detector_level[i] - detector_level[i - 1]));
-    return detector_slope[DETECTOR_COUNT - 1] * 1e-3;
+    return detector_slope[gear][DETECTOR_COUNT - 1] * 1e-3;
   endfunction
 
-  // Rate of vagc from the overload path, against the low-passed drop, in V/ns.
-  // The two tables are taken at two levels of in and interpolated between.
-  function automatic real overload_rate(input real drop, input real level);
-    int  i;
-    real low, high, share;
+  // Rate of vagc from the overload path in a gear, against the low-passed
+  // drop, in V/ns. The two tables of a gear are taken at two levels of in and
+  // interpolated between.
+  function automatic real overload_rate(input real drop, input real level, input int gear);
+    int  i, side;
+    real rates [0:1];
+    real share;
     share = (level - OVERLOAD_IN_LOW) / (OVERLOAD_IN_HIGH - OVERLOAD_IN_LOW);
     if (share < 0.0) share = 0.0;
     if (share > 1.0) share = 1.0;
-    if (drop <= overload_drop[0]) begin
-      low  = overload_slope[0];
-      high = overload_high[0];
-    end else if (drop >= overload_drop[OVERLOAD_COUNT - 1]) begin
-      low  = overload_slope[OVERLOAD_COUNT - 1];
-      high = overload_high[OVERLOAD_COUNT - 1];
-    end else begin
-      i = 1;
-      while (drop >= overload_drop[i]) i++;
-      low  = overload_slope[i - 1] + (overload_slope[i] - overload_slope[i - 1])
-             * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
-      high = overload_high[i - 1] + (overload_high[i] - overload_high[i - 1])
-             * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
+    for (side = 0; side < 2; side++) begin
+      if (drop <= overload_drop[0])
+        rates[side] = overload_slope[gear][side][0];
+      else if (drop >= overload_drop[OVERLOAD_COUNT - 1])
+        rates[side] = overload_slope[gear][side][OVERLOAD_COUNT - 1];
+      else begin
+        i = 1;
+        while (drop >= overload_drop[i]) i++;
+        rates[side] = overload_slope[gear][side][i - 1]
+                      + (overload_slope[gear][side][i] - overload_slope[gear][side][i - 1])
+                      * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
+      end
     end
-    return 1e-3 * (low + share * (high - low));
+    return 1e-3 * (rates[0] + share * (rates[1] - rates[0]));
   endfunction
 
   // A source follower on a hold capacitor: its subthreshold current grows
@@ -160,7 +164,7 @@ module rx_model (
   real precharge_share;
   real coupling_share;
   real later_share;
-  real mean_share;
+  real common_share;
   real overload_share;
 
   initial begin
@@ -168,7 +172,7 @@ module rx_model (
     precharge_share = smoothing(PRECHARGE_TAU_NS);
     coupling_share  = smoothing(COUPLING_TAU_NS);
     later_share     = smoothing(LATER_TAU_NS);
-    mean_share      = smoothing(MEAN_TAU_NS);
+    common_share    = smoothing(COMMON_TAU_NS);
     overload_share  = smoothing(OVERLOAD_TAU_NS);
   end
 
@@ -185,16 +189,19 @@ module rx_model (
   real coupling_level;
   real pair_drive;
   real gp_level;
+  real gn_level;
   real out_level;
-  real peak;
-  real mean;
+  real common;
+  real peak_p;
+  real peak_n;
   real reference;
-  real extra;
+  real difference;
+  real sink;
+  int  gear;
   real drop_filtered;
   real in_filtered;
   real integrator;
   real rate;
-  real acquire_left;
 
   initial begin
     bias_level       = 0.0;
@@ -206,16 +213,19 @@ module rx_model (
     coupling_level   = 0.0;
     pair_drive       = 0.0;
     gp_level         = LATER_GP_DARK;
+    gn_level         = LATER_GP_DARK;
     out_level        = OUT_POWER_DOWN;
-    peak             = LATER_GP_DARK;
-    mean             = LATER_GP_DARK;
+    common           = LATER_GP_DARK;
+    peak_p           = LATER_GP_DARK;
+    peak_n           = LATER_GP_DARK;
     reference        = LATER_GP_DARK;
-    extra            = 0.0;
+    difference       = 0.0;
+    sink             = 0.0;
+    gear             = 0;
     drop_filtered    = 0.0;
     in_filtered      = 0.0;
     integrator       = 0.0;
     rate             = 0.0;
-    acquire_left     = 0.0;
     out              = OUT_POWER_DOWN;
     vagc             = 0.0;
     tia_out          = 0.0;
@@ -251,30 +261,31 @@ module rx_model (
 
     // pair, followers and the later poles
     pair_drive += (COUPLING_DIVIDER * (tia_level - coupling_level) - pair_drive) * later_share;
-    gp_level  = later_lookup(pair_drive, 1'b1);
-    out_level = OUT_POWER_DOWN + bias_level * (later_lookup(pair_drive, 1'b0) - OUT_POWER_DOWN);
+    gp_level  = later_lookup(pair_drive, 0);
+    gn_level  = later_lookup(pair_drive, 1);
+    out_level = OUT_POWER_DOWN + bias_level * (later_lookup(pair_drive, 2) - OUT_POWER_DOWN);
 
-    // followers of the peak and of the mean of gp
-    mean += (gp_level - mean) * mean_share;
+    // followers of the peaks of gp and gn, and of their common mode
+    // The holds sit at their gates in power-down, where their sinks are off.
+    gear = (slow === 1'b1) ? 1 : 0;
+    common += (0.5 * (gp_level + gn_level) - common) * common_share;
     if (en_bias !== 1'b1) begin
-      peak = mean;
-      reference = mean;
-      acquire_left = 0.0;
+      peak_p    = gp_level;
+      peak_n    = gn_level;
+      reference = common;
     end else if (precharge === 1'b1) begin
-      reference = follow(reference, mean, PRECHARGE_DROOP_V_PER_US);
-      peak = reference;
-      acquire_left = ACQUIRE_NS;
+      reference = follow(reference, common, PRECHARGE_DROOP_V_PER_US);
+      peak_p    = reference;
+      peak_n    = reference;
     end else begin
-      extra = 0.0;
-      if (acquire_left > 0.0) begin
-        extra = ACQUIRE_DROOP_V_PER_US;
-        acquire_left -= STEP_NS;
-      end
-      reference = follow(reference, mean, extra);
-      if (peak - reference > FAST_TRIP)
-        extra += FAST_DROOP_V_PER_US;
-      peak = follow(peak, gp_level, extra);
+      sink = (gear == 0) ? ACQUIRE_DROOP_V_PER_US : 0.0;
+      reference = follow(reference, common, sink);
+      if (gear == 0 && 0.5 * (peak_p + peak_n) - reference > FAST_TRIP)
+        sink += FAST_DROOP_V_PER_US;
+      peak_p = follow(peak_p, gp_level, sink);
+      peak_n = follow(peak_n, gn_level, sink);
     end
+    difference = 0.5 * (peak_p + peak_n) - reference;
 
     // overload drop across the feedback
     drop_filtered += ((in_level - tia_level) - drop_filtered) * overload_share;
@@ -282,7 +293,7 @@ module rx_model (
 
     // integrator with its zero
     if (en_bias === 1'b1) begin
-      rate = detector_rate(peak - reference) + overload_rate(drop_filtered, in_filtered);
+      rate = detector_rate(difference, gear) + overload_rate(drop_filtered, in_filtered, gear);
       integrator += rate * STEP_NS;
       if (integrator < 0.0) integrator = 0.0;
       if (integrator > VAGC_CEILING) integrator = VAGC_CEILING;
