@@ -47,43 +47,36 @@ DRIVE_STEP = 0.002
 DRIVE_LAST = 0.3
 
 # gain control
-DETECTOR_AMPLITUDES = [0.0, 0.06, 0.1, 0.14, 0.2]
-DETECTOR_BITS = 96
+# The detector runs drive gp and gn with PRBS through the core's and the later
+# poles, with the holds forced where pk - ref meets the balance of the slow
+# gear. The swings of gp are these multiples of twice that balance.
+DETECTOR_SWINGS = [1.1, 1.4, 1.8, 2.4]
+DETECTOR_BITS = 48
+DETECTOR_SETTLE_BITS = 8
 DETECTOR_STEP = "0.2n"
-FIT_SETTLE_PATTERNS = 3
+# Every source of the detector runs shares the corners of the PWL drive,
+# thinned to this share of its swing, so that they share their breakpoints.
+DETECTOR_TOLERANCE = 1e-3
 MODEL_STEP = 0.1e-9
+# pk - ref forced on the holds and the threshold pair, DC sweep
+HOLD_FIRST = -0.05
+HOLD_STEP = 0.005
+HOLD_LAST = 0.3
+# gp and gn this far below dark turn the followers off
+HOLD_GATE_DROP = 0.4
 # in rises with the light, which moves the trip of the overload pair
 OVERLOAD_IN_RISE = 0.1
 OVERLOAD_DROPS = [0.0, 0.03, 0.05, 0.06, 0.07, 0.08, 0.09, 0.1, 0.12, 0.15, 0.2, 0.3, 0.5]
 SERVO_SIEMENS = 1e-3
-DETECTOR_SETTLE_BITS = 32
-FOLLOWER_STEP_UP = 0.04
-FOLLOWER_STEP_DOWN = 0.15
-FOLLOWER_STEP_AT = 100e-9
-# drawn values of agc_peak, which the extracted core does not name
-HOLD_CAP = 2e-12
-MEAN_TAU = 195e3 * 2e-12
-ACQUIRE_TIME = 0.8e-6
-ACQUIRE_SINK = 0.6e-6
-PRECHARGE_SINK = 5e-6
-FAST_SINK = 2e-6
-FAST_TRIP = 0.03
+GEARS = [("fast", 0), ("slow", 1)]
 
 # comparison with the transistors
 # Both start in power-down with the light on, wake as the sequencer drives
-# them, and are compared over their last pattern. At 10 uA p-p the peak loop
-# alone lifts vagc with a small error and takes about 10 us to settle at the
-# slow corners, so that level runs sixteen patterns and the others eight.
+# them, and are compared over their last pattern, which begins after ready.
 COMPARE_LEVELS = [10e-6, 46e-6, 215e-6, 1000e-6]
-COMPARE_PATTERNS = 8
-SLOW_LEVEL = 10e-6
-SLOW_PATTERNS = 16
+COMPARE_PATTERNS = 5
 COMPARE_ENABLE = 1e-6
 LIGHT_LEAD = 90e-9
-# The regulated swing is set by the follower law, which is fitted on a
-# whole-circuit run at a level that the comparison does not use.
-CALIBRATION_LEVEL = 100e-6
-CALIBRATION_STEPS = 10
 # The largest step of the long transients. At 200 ps eye1m at tt gave the
 # same errors and swing as at 100 ps, and pwd within 0.01 %.
 TRAN_MAX_STEP = "200p"
@@ -121,7 +114,7 @@ Iib      ibsup     ibias     50u
 """
 
 CIRCUIT = """Vcath    cathode   0         2.5
-Xdut     vdd 0 in out ibias en_bias precharge rx_analog
+Xdut     vdd 0 in out ibias en_bias precharge slow rx_analog
 Xla      out vdd 0 la_input
 """
 
@@ -209,13 +202,16 @@ def core_runs(run):
 Ren      en_src    en_bias   1k
 Vpre     pre_src   0         DC 0
 Rpre     pre_src   precharge 1k
+Vslow    slow_src  0         DC {vdd}
+Rslow    slow_src  slow      1k
 Cpd      in        cathode   0.6p
 Idc      cathode   in        DC 0 AC 1
 Vforce   force     0         DC 0
 Rforce   force     xdut.vagc 1e12
 """ + CIRCUIT
-    dark_nodes = [("tia_out", "xdut.tia_out"), ("in", "in"), ("gp", "xdut.gp"),
-                  ("pk", "xdut.pk"), ("out", "out"), ("vagc", "xdut.vagc")]
+    dark_nodes = [("tia_out", "xdut.tia_out"), ("in", "in"), ("gp", "xdut.gp"), ("gn", "xdut.gn"),
+                  ("pkp", "xdut.pkp"), ("pkn", "xdut.pkn"), ("ref", "xdut.ref"),
+                  ("out", "out"), ("vagc", "xdut.vagc")]
     control = ["op"]
     for name, node in dark_nodes:
         control.append("let dark_%s = v(%s)" % (name, node))
@@ -287,11 +283,12 @@ def later_runs(run):
 Ren      en_src    en_bias   1k
 Vpre     pre_src   0         DC 0      PWL(0 {vdd} 1.02u {vdd} 1.021u 0)
 Rpre     pre_src   precharge 1k
+Vslow    slow      0         DC 0
 Cpd      in        cathode   0.6p
 Vdrive   xdut.xgain.gate_sig xdut.xgain.vrep DC 0
 """ + CIRCUIT
     control = ["dc vdrive %g %g %g" % (DRIVE_FIRST, DRIVE_LAST, DRIVE_STEP),
-               "wrdata later_dc.dat v(xdut.gp) v(out)",
+               "wrdata later_dc.dat v(xdut.gp) v(xdut.gn) v(out)",
                "destroy all",
                "save out xdut.tia_out",
                "tran 0.2n 1u",
@@ -299,7 +296,8 @@ Vdrive   xdut.xgain.gate_sig xdut.xgain.vrep DC 0
     run_deck(run, "model_later", deck_text("model later stages and wake-up", run, body,
                                             "\n".join(control)))
 
-    drive, (gp, out) = figures.read_columns(run["dir"] / "later_dc.dat", ["v(xdut.gp)", "v(out)"])
+    drive, (gp, gn, out) = figures.read_columns(run["dir"] / "later_dc.dat",
+                                                ["v(xdut.gp)", "v(xdut.gn)", "v(out)"])
     count = int(round((DRIVE_LAST - DRIVE_FIRST) / DRIVE_STEP)) + 1
     if len(drive) != count:
         raise ModelError("later-stage sweep has %d points, not %d" % (len(drive), count))
@@ -309,7 +307,7 @@ Vdrive   xdut.xgain.gate_sig xdut.xgain.vrep DC 0
     if not final - start > 0.05:
         raise ModelError("tia_out does not rise after enable (%.3f to %.3f V)" % (start, final))
     rise = figures.level_crossing(time, wake_tia, start + (1 - math.exp(-1)) * (final - start))
-    return {"gp": gp, "out": out, "out_power_down": wake_out[0],
+    return {"gp": gp, "gn": gn, "out": out, "out_power_down": wake_out[0],
             "wake_tau": rise - 21e-9}
 
 
@@ -349,41 +347,55 @@ def overload_levels(dark):
     return [("low", dark["in"]), ("high", dark["in"] + OVERLOAD_IN_RISE)]
 
 
+def gear_node(level):
+    return "slow1" if level else "0"
+
+
 def operating_deck(run, dark, netlist):
-    """Overload rates by DC servo, stage1's level, and the drawn time constants."""
+    """Overload rates by DC servo in each gear, stage1's level, drawn time constants."""
     middle = run["vdd"] / 2
     lines = [SUPPLIES,
              "Ven      en_bias   0         DC {vdd}",
              "Vpre     pre0      0         DC 0",
+             "Vslow    slow1     0         DC {vdd}",
              "Xbias    ibias en_bias nbias pbias vdd 0 bias_gen",
              "Vgpdark  gpdark    0         DC %.5f" % dark["gp"],
+             "Vgndark  gndark    0         DC %.5f" % dark["gn"],
              "Cpddark  indark    0         0.6p",
-             "Xcoredark indark tiadark vagcdark gpdark pkdark refdark en_bias pre0 pbias nbias vdd 0 rx_core",
-             "Xampdark pkdark refdark indark tiadark vagcdark en_bias nbias vdd 0 agc_amp",
+             "Xcoredark indark tiadark vagcdark gpdark gndark pkpdark pkndark refdark en_bias pre0 slow1 "
+             "pbias nbias vdd 0 rx_core",
+             "Xampdark pkpdark pkndark refdark indark tiadark vagcdark en_bias slow1 nbias vdd 0 agc_amp",
              "Bservodark xampdark.stage1 0 I = %g * (%.5f - v(vagcdark))" % (SERVO_SIEMENS, middle),
-             "Vpk      pkover    0         DC %.5f" % dark["pk"]]
+             "Vpk      pkover    0         DC %.5f" % dark["ref"]]
 
-    # overload path with pk equal to ref, the drop set directly, at two levels of in
+    # overload path with the peaks equal to ref, the drop set directly, at two
+    # levels of in, in each gear
     for side, level in overload_levels(dark):
         lines.append("Vin%s in%s 0 DC %.5f" % (side, side, level))
-        for j, drop in enumerate(OVERLOAD_DROPS):
-            names = (side, j)
-            lines.append("Vtia%s%d tia%s%d 0 DC %.5f" % (names + names + (level - drop,)))
-            lines.append("Xover%s%d pkover pkover in%s tia%s%d vagc%s%d en_bias nbias vdd 0 agc_amp"
-                         % (names + (side,) + names + names))
-            lines.append("Bservo%s%d xover%s%d.stage1 0 I = %g * (%.5f - v(vagc%s%d))"
-                         % (names + names + (SERVO_SIEMENS, middle) + names))
+    for gear, slow in GEARS:
+        for side, level in overload_levels(dark):
+            for j, drop in enumerate(OVERLOAD_DROPS):
+                name = "%s%s%d" % (gear, side, j)
+                lines.append("Vtia%s tia%s 0 DC %.5f" % (name, name, level - drop))
+                lines.append("Xover%s pkover pkover pkover in%s tia%s vagc%s en_bias %s nbias vdd 0 agc_amp"
+                             % (name, side, name, name, gear_node(slow)))
+                lines.append("Bservo%s xover%s.stage1 0 I = %g * (%.5f - v(vagc%s))"
+                             % (name, name, SERVO_SIEMENS, middle, name))
 
     # the highest vagc, with the overload path free
     lines.append("Vtiaceil tiaceil 0 DC %.5f" % (dark["in"] - OVERLOAD_DROPS[-1]))
-    lines.append("Xceil pkover pkover inlow tiaceil vagcceil en_bias nbias vdd 0 agc_amp")
+    lines.append("Xceil pkover pkover pkover inlow tiaceil vagcceil en_bias 0 nbias vdd 0 agc_amp")
 
     # copies of drawn devices whose time constants the model takes
-    copies = [("cint", "agc_amp", "XCint"), ("rzero", "agc_amp", "XRzero"),
-              ("rlp", "agc_amp", "XRlp"), ("clp", "agc_amp", "XClp"),
-              ("csig", "gain_stage", "XCsig"), ("rpsig", "gain_stage", "XRpsig")]
-    for name, cell, device in copies:
-        words = device_line(netlist, cell, device)
+    # The extracted core names no device, so agc_peak's come from its schematic.
+    peak = (ROOT / "ip" / "agc_peak.spice").read_text()
+    copies = [("cint", netlist, "agc_amp", "XCint"), ("rzero", netlist, "agc_amp", "XRzero"),
+              ("rlp", netlist, "agc_amp", "XRlp"), ("clp", netlist, "agc_amp", "XClp"),
+              ("csig", netlist, "gain_stage", "XCsig"), ("rpsig", netlist, "gain_stage", "XRpsig"),
+              ("ccm", peak, "agc_peak", "XCcm"), ("rcmp", peak, "agc_peak", "XRcmp"),
+              ("rcmn", peak, "agc_peak", "XRcmn")]
+    for name, text, cell, device in copies:
+        words = device_line(text, cell, device)
         if name.startswith("c"):
             lines.append("V%s n%s 0 DC 0 AC 1" % (name, name))
             lines.append(copy_device(words, "X" + name, ["n" + name, "0"]))
@@ -394,72 +406,116 @@ def operating_deck(run, dark, netlist):
     control = ["op"]
     probes = [("vagc_ceiling", "v(vagcceil)"), ("stage1", "v(xampdark.stage1)"),
               ("vagc_dark", "v(vagcdark)")]
-    probes += [("vagc_%s%d" % (side, j), "v(vagc%s%d)" % (side, j))
-               for side, _ in overload_levels(dark) for j in range(len(OVERLOAD_DROPS))]
-    probes += [("i_%s" % name, "abs(i(v%s))" % name) for name in ("rzero", "rlp", "rpsig")]
+    probes += [("vagc_%s%s%d" % (gear, side, j), "v(vagc%s%s%d)" % (gear, side, j))
+               for gear, _ in GEARS for side, _ in overload_levels(dark)
+               for j in range(len(OVERLOAD_DROPS))]
+    probes += [("i_%s" % name, "abs(i(v%s))" % name) for name in ("rzero", "rlp", "rpsig", "rcmp", "rcmn")]
     for name, expression in probes:
         control.append("let %s = %s" % (name, expression))
         control.append("echo \"%s = $&%s\"" % (name, name))
     control.append("ac lin 1 1meg 1meg")
-    for name in ("cint", "clp", "csig"):
+    for name in ("cint", "clp", "csig", "ccm"):
         control.append("let i_%s = mag(i(v%s))" % (name, name))
         control.append("echo \"i_%s = $&i_%s\"" % (name, name))
     return run_deck(run, "model_agc_op", deck_text("model gain-control operating point", run,
                                                   "\n".join(lines) + "\n", "\n".join(control)))
 
 
-def detector_deck(run, dark, stage1, bits, stop):
-    """Detector runs on PRBS at gp, each with stage1 pinned at its level."""
-    gp_dark = dark["gp"]
+def hold_levels():
+    return [HOLD_FIRST + k * HOLD_STEP for k in range(int(round((HOLD_LAST - HOLD_FIRST) / HOLD_STEP)) + 1)]
+
+
+def hold_deck(run, dark, stage1):
+    """Threshold pair and hold sinks against a forced pk - ref, in each gear.
+
+    Both peaks sit pk - ref above ref. gp and gn are held low, so that the
+    followers are off and each hold's current is its sinks alone.
+    """
+    lines = [SUPPLIES,
+             "Ven      en_bias   0         DC {vdd}",
+             "Vpre0    pre0      0         DC 0",
+             "Vpre1    pre1      0         DC {vdd}",
+             "Vslow    slow1     0         DC {vdd}",
+             "Xbias    ibias en_bias nbias pbias vdd 0 bias_gen",
+             "Vref     hold_ref  0         DC %.5f" % dark["ref"],
+             "Vdiff    hold_pk   hold_ref  DC 0",
+             "Vgate    gate_low  0         DC %.5f" % (dark["gp"] - HOLD_GATE_DROP),
+             "Vindark  in_dark   0         DC %.5f" % dark["in"],
+             "Vvagc    vagc0     0         DC 0",
+             "Vcap     hold_cap  0         DC %.5f AC 1" % dark["ref"]]
+    cases = [(gear, "pre0", gear_node(slow), "hold_pk", "hold_ref") for gear, slow in GEARS]
+    cases += [("pre", "pre1", "0", "hold_ref", "hold_ref"), ("cap", "pre0", "slow1", "hold_cap", "hold_ref")]
+    for gear, slow in GEARS:
+        lines.append("Xamp%s hold_pk hold_pk hold_ref in_dark in_dark vagc%s en_bias %s nbias vdd 0 agc_amp"
+                     % (gear, gear, gear_node(slow)))
+        lines.append("Vpin%s xamp%s.stage1 0 DC %.5f" % (gear, gear, stage1))
+    for name, precharge, slow, peak, reference in cases:
+        lines.append("Cpd%s in%s 0 0.6p" % (name, name))
+        lines.append("Xhold%s in%s tia%s vagc0 gate_low gate_low pkp%s pkn%s ref%s en_bias %s %s "
+                     "pbias nbias vdd 0 rx_core" % (name, name, name, name, name, name, precharge, slow))
+        lines.append("Vmp%s %s pkp%s DC 0" % (name, peak, name))
+        lines.append("Vmn%s %s pkn%s DC 0" % (name, peak if name != "cap" else "hold_ref", name))
+        lines.append("Vmr%s %s ref%s DC 0" % (name, reference, name))
+
+    names = ["i(vpin%s)" % gear for gear, _ in GEARS]
+    names += ["i(v%s%s)" % (meter, name) for name in ("fast", "slow", "pre") for meter in ("mp", "mn", "mr")]
+    control = ["dc vdiff %g %g %g" % (HOLD_FIRST, HOLD_LAST, HOLD_STEP),
+               "wrdata hold_dc.dat %s" % " ".join(names),
+               "destroy all",
+               "ac lin 1 1meg 1meg",
+               "let i_cap = mag(i(vcap))",
+               "echo \"i_cap = $&i_cap\""]
+    log = run_deck(run, "model_hold", deck_text("model threshold pair and hold sinks", run,
+                                               "\n".join(lines) + "\n", "\n".join(control)))
+    levels, columns = figures.read_columns(run["dir"] / "hold_dc.dat", names)
+    expected = hold_levels()
+    if len(levels) != len(expected) or abs(levels[-1] - expected[-1]) > 1e-6:
+        raise ModelError("hold sweep has %d points, not %d" % (len(levels), len(expected)))
+    return expected, dict(zip(names, columns)), echoed(log, "i_cap") / (2 * math.pi * 1e6)
+
+
+def detector_waves(core, later, swing, bits, stop):
+    """gp and gn for a swing of gp, from PRBS at the pair's drive through the
+    core's and the later poles, as PWL points and at the model's step."""
+    points = prbs.waveform(bits, -0.5, 0.5, FIRST_BIT)
+    unit = figures.low_pass(figures.sampled(points, MODEL_STEP, stop), MODEL_STEP,
+                            [1 / (2 * math.pi * core["core_pole"]), 1 / (2 * math.pi * core["later_pole"])])
+    corners = figures.thinned([(0.0, unit[0])] + [((n + 1) * MODEL_STEP, u) for n, u in enumerate(unit)],
+                              DETECTOR_TOLERANCE)
+    drive = figures.drive_for_swing(DRIVE_FIRST, DRIVE_STEP, later["gp"], swing)
+    waves = []
+    for table in (later["gp"], later["gn"]):
+        pwl = [(t, figures.table_value(DRIVE_FIRST, DRIVE_STEP, table, drive * u)) for t, u in corners]
+        waves.append((pwl, figures.sampled(pwl, MODEL_STEP, stop)))
+    return waves
+
+
+def detector_deck(run, waves, holds, stop):
+    """Detector runs on gp and gn in the slow gear, the holds forced at their levels."""
     lines = [SUPPLIES,
              "Ven      en_bias   0         DC {vdd}",
              "Vpre     pre0      0         DC 0",
-             "Xbias    ibias en_bias nbias pbias vdd 0 bias_gen"]
-    for k, amplitude in enumerate(DETECTOR_AMPLITUDES):
-        points = prbs.waveform(bits, gp_dark - amplitude / 2, gp_dark + amplitude / 2, FIRST_BIT)
-        lines.append("Vgp%d gp%d 0 PWL(" % (k, k))
-        lines.extend("+ %.6e %.6f" % point for point in points)
-        lines.append("+ )")
+             "Vslow    slow1     0         DC {vdd}",
+             "Xbias    ibias en_bias nbias pbias vdd 0 bias_gen",
+             "Vvagc    vagc0     0         DC 0"]
+    for k, (pair, (peak, reference)) in enumerate(zip(waves, holds)):
+        for node, (pwl, _) in zip(("gp", "gn"), pair):
+            lines.append("V%s%d %s%d 0 PWL(" % (node, k, node, k))
+            lines.extend("+ %.5e %.6f" % point for point in pwl)
+            lines.append("+ )")
+        lines.append("Vmp%d pkp%d 0 DC %.5f" % (k, k, peak))
+        lines.append("Vmn%d pkn%d 0 DC %.5f" % (k, k, peak))
+        lines.append("Vmr%d ref%d 0 DC %.5f" % (k, k, reference))
         lines.append("Cpd%d in%d 0 0.6p" % (k, k))
-        lines.append("Xcore%d in%d tia%d vagc%d gp%d pk%d ref%d en_bias pre0 pbias nbias vdd 0 rx_core"
-                     % ((k,) * 7))
-        lines.append("Xamp%d pk%d ref%d in%d tia%d vagc%d en_bias nbias vdd 0 agc_amp" % ((k,) * 6))
-        lines.append("Vpin%d xamp%d.stage1 0 DC %.5f" % (k, k, stage1))
-
-    # follower steps, down far enough to cut it off, and up
-    for name, size in (("down", -FOLLOWER_STEP_DOWN), ("up", FOLLOWER_STEP_UP)):
-        step = [(0, gp_dark), (FOLLOWER_STEP_AT, gp_dark), (FOLLOWER_STEP_AT + 1e-9, gp_dark + size)]
-        lines.append("Vgp%s gp%s 0 PWL(%s)" % (name, name, " ".join("%.4e %.6f" % s for s in step)))
-        lines.append("Cpd%s in%s 0 0.6p" % (name, name))
-        lines.append("Xcore%s in%s tia%s vagc%s gp%s pk%s ref%s en_bias pre0 pbias nbias vdd 0 rx_core"
-                     % ((name,) * 7))
-        lines.append("Vvagc%s vagc%s 0 DC 0" % (name, name))
-
-    count = len(DETECTOR_AMPLITUDES)
-    names = ["v(pkdown)", "v(pkup)"]
-    names += ["v(pk%d)" % k for k in range(count)] + ["v(ref%d)" % k for k in range(count)]
-    names += ["i(vpin%d)" % k for k in range(count)]
-    saves = ["pkdown", "pkup"] + ["pk%d ref%d vpin%d#branch" % (k, k, k) for k in range(count)]
-    control = ["save %s" % " ".join(saves),
-               "tran %s %.4e" % (DETECTOR_STEP, stop),
+        lines.append("Xcore%d in%d tia%d vagc0 gp%d gn%d pkp%d pkn%d ref%d en_bias pre0 slow1 "
+                     "pbias nbias vdd 0 rx_core" % ((k,) * 8))
+    names = ["i(vm%s%d)" % (node, k) for k in range(len(waves)) for node in ("p", "n")]
+    control = ["save %s" % " ".join("vm%s%d#branch" % (node, k) for k in range(len(waves)) for node in ("p", "n")),
+               "tran %s %.4e" % (DETECTOR_STEP, stop + 2e-9),
                "wrdata detector.dat %s" % " ".join(names)]
     run_deck(run, "model_detector", deck_text("model detector", run, "\n".join(lines) + "\n",
                                               "\n".join(control)))
-    return names
-
-
-def unit_wave(patterns):
-    """PRBS of 1 V p-p about 0, sampled at the model's step."""
-    bits = prbs.prbs7(SEED, PATTERN * patterns)
-    points = prbs.waveform(bits, -0.5, 0.5, FIRST_BIT)
-    wave, index = [], 0
-    for n in range(int((FIRST_BIT + len(bits) * PERIOD) / MODEL_STEP)):
-        t = (n + 1) * MODEL_STEP
-        while index < len(points) - 2 and points[index + 1][0] <= t:
-            index += 1
-        (t0, v0), (t1, v1) = points[index], points[index + 1]
-        wave.append(v0 if t <= t0 else v1 if t >= t1 else v0 + (v1 - v0) * (t - t0) / (t1 - t0))
-    return wave
+    return figures.read_columns(run["dir"] / "detector.dat", names)
 
 
 def gain_control(run, core, later):
@@ -467,13 +523,16 @@ def gain_control(run, core, later):
     netlist = Path(run["netlist"]).read_text()
     log = operating_deck(run, dark, netlist)
 
+    # drawn devices
     cint = echoed(log, "i_cint") / (2 * math.pi * 1e6)
     clp = echoed(log, "i_clp") / (2 * math.pi * 1e6)
     csig = echoed(log, "i_csig") / (2 * math.pi * 1e6)
+    ccm = echoed(log, "i_ccm") / (2 * math.pi * 1e6)
     rzero = 1.0 / echoed(log, "i_rzero")
     rlp = 1.0 / echoed(log, "i_rlp")
     rpsig = 1.0 / echoed(log, "i_rpsig")
-    for value, name in ((cint, "Cint"), (clp, "Clp"), (csig, "Csig")):
+    rcm = 1.0 / (echoed(log, "i_rcmp") + echoed(log, "i_rcmn"))
+    for value, name in ((cint, "Cint"), (clp, "Clp"), (csig, "Csig"), (ccm, "Ccm")):
         if not 0.1e-12 < value < 100e-12:
             raise ModelError("%s reads %.3g F" % (name, value))
     ceiling = echoed(log, "vagc_ceiling")
@@ -482,57 +541,84 @@ def gain_control(run, core, later):
     if abs(echoed(log, "vagc_dark") - middle) > 0.05:
         raise ModelError("the servo does not hold vagc near %.2f V" % middle)
 
+    # overload rates
     # A servo's current is what stage1 would take, and the integrator runs at
     # that current over Cint.
     overload = {}
-    for side, _ in overload_levels(dark):
-        rates = [SERVO_SIEMENS * (echoed(log, "vagc_%s%d" % (side, j)) - middle) / cint * 1e-6
-                 for j in range(len(OVERLOAD_DROPS))]
-        if not rates[-1] > rates[0]:
-            raise ModelError("the overload path does not lift vagc at %.0f mV" % (1e3 * OVERLOAD_DROPS[-1]))
-        overload[side] = [r - rates[0] for r in rates]
+    for gear, _ in GEARS:
+        for side, _ in overload_levels(dark):
+            rates = [SERVO_SIEMENS * (echoed(log, "vagc_%s%s%d" % (gear, side, j)) - middle) / cint * 1e-6
+                     for j in range(len(OVERLOAD_DROPS))]
+            if not rates[-1] > rates[0]:
+                raise ModelError("the overload path does not lift vagc at %.0f mV in the %s gear"
+                                 % (1e3 * OVERLOAD_DROPS[-1], gear))
+            overload[gear, side] = [r - rates[0] for r in rates]
 
-    bits = prbs.prbs7(SEED, 2 * PATTERN)
+    # threshold pair and hold sinks
+    levels, hold, capacitance = hold_deck(run, dark, stage1)
+    if not 0.5e-12 < capacitance < 10e-12:
+        raise ModelError("the hold capacitance reads %.3g F" % capacitance)
+    detector, balance = {}, {}
+    for gear, _ in GEARS:
+        rates = [-current / cint * 1e-6 for current in hold["i(vpin%s)" % gear]]
+        if not rates[0] < 0 < rates[-1]:
+            raise ModelError("the threshold pair does not pull vagc down at %.0f mV and up at %.0f mV "
+                             "in the %s gear" % (1e3 * levels[0], 1e3 * levels[-1], gear))
+        detector[gear] = rates
+        balance[gear] = figures.zero_crossing(levels, rates)
+    bleed_current = hold["i(vmpslow)"][0]
+    if not bleed_current > 0:
+        raise ModelError("pkp takes no bleed current in the slow gear")
+    acquire = hold["i(vmpfast)"][0] - bleed_current
+    precharge = hold["i(vmppre)"][0] - bleed_current
+    trip, fast_sink = figures.fast_release(levels, hold["i(vmpfast)"])
+    if not acquire > 0 or not precharge > 0:
+        raise ModelError("acquisition (%.3g A) or precharge (%.3g A) adds no sink" % (acquire, precharge))
+
+    # detector runs, slow gear
+    # Each run holds the peaks at the balance above ref, and ref where it
+    # follows the common mode of its gp and gn. The swing at which the
+    # peaks' followers just make up for their bleed is the regulated one.
+    offset = 0.5 * (dark["pkp"] + dark["pkn"]) - dark["ref"]
+    dark_common = 0.5 * (dark["gp"] + dark["gn"])
+    bits = prbs.prbs7(SEED, DETECTOR_SETTLE_BITS + DETECTOR_BITS)
     start = FIRST_BIT + DETECTOR_SETTLE_BITS * PERIOD
     stop = start + DETECTOR_BITS * PERIOD
-    names = detector_deck(run, dark, stage1, bits, stop)
-    time, columns = figures.read_columns(run["dir"] / "detector.dat", names)
-    trace = dict(zip(names, columns))
-    count = len(DETECTOR_AMPLITUDES)
-    differences, detector = [], []
-    for k in range(count):
-        pk, ref = trace["v(pk%d)" % k], trace["v(ref%d)" % k]
-        differences.append(figures.window_mean(time, [a - b for a, b in zip(pk, ref)], start, stop))
-        detector.append(-figures.window_mean(time, trace["i(vpin%d)" % k], start, stop) / cint * 1e-6)
-    if not detector[0] < 0:
-        raise ModelError("the detector does not pull vagc down without signal (%.3g V/us)"
-                         % detector[0])
-    balance = figures.zero_crossing(DETECTOR_AMPLITUDES, detector)
-    for a, b in zip(differences, differences[1:]):
-        if not b > a:
-            raise ModelError("pk - ref does not grow with the amplitude at gp")
+    first = int(round(start / MODEL_STEP))
+    swings = [2 * balance["slow"] * share for share in DETECTOR_SWINGS]
+    waves, holds = [], []
+    for swing in swings:
+        pair = detector_waves(core, later, swing, bits, stop)
+        common = [0.5 * (p + n) for p, n in zip(pair[0][1][first:], pair[1][1][first:])]
+        reference = dark["ref"] + sum(common) / len(common) - dark_common
+        waves.append(pair)
+        holds.append((reference + balance["slow"], reference))
+    time, columns = detector_deck(run, waves, holds, stop)
+    currents = [figures.window_mean(time, [p + n for p, n in zip(columns[2 * k], columns[2 * k + 1])],
+                                    start, stop) for k in range(len(swings))]
+    swing = figures.zero_crossing(swings, currents)
 
-    # The bleed comes from the step down. The slope from the step up is only a
-    # start, because the follower is slower on the short bits of PRBS, so it
-    # is fitted to give the transistors' pk - ref at the balance amplitude.
-    bleed, step_slope = figures.follower_law(time, trace["v(pkdown)"], trace["v(pkup)"],
-                                             FOLLOWER_STEP_AT, FOLLOWER_STEP_UP)
-    offset = differences[0]
-    differences = [d - offset for d in differences]
-    target = figures.interpolate(DETECTOR_AMPLITUDES, differences, balance)
-    settle = int(round(FIT_SETTLE_PATTERNS * PATTERN * PERIOD / MODEL_STEP))
-    unit = unit_wave(FIT_SETTLE_PATTERNS + 1)
-    slope = figures.fit_follower_slope(unit, balance, target, bleed, MODEL_STEP, MEAN_TAU,
-                                       FAST_TRIP, FAST_SINK / HOLD_CAP, settle)
+    # follower law
+    # The model's followers see the same gp and gn at that swing, held where
+    # the transistors' are, less each follower's drop in the dark.
+    bleed = bleed_current / capacitance
+    pair = detector_waves(core, later, swing, bits, stop)
+    common = [0.5 * (p + n) for p, n in zip(pair[0][1][first:], pair[1][1][first:])]
+    peak = dark["ref"] + sum(common) / len(common) - dark_common + balance["slow"]
+    slope = figures.fit_follower_slope(
+        [pair[0][1][first:], pair[1][1][first:]],
+        [peak + dark["gp"] - dark["pkp"], peak + dark["gn"] - dark["pkn"]], bleed)
 
     return {
-        "detector_levels": differences, "detector_rates": detector,
-        "overload_drops": OVERLOAD_DROPS, "overload_rates": overload["low"],
-        "overload_rates_high": overload["high"], "overload_in": [l for _, l in overload_levels(dark)],
-        "balance_pp": balance, "bleed": bleed, "follower_slope": slope, "step_slope": step_slope,
-        "follower_offset": offset, "ceiling": ceiling,
+        "detector_levels": [level - offset for level in levels], "detector_rates": detector,
+        "overload_drops": OVERLOAD_DROPS, "overload_rates": overload,
+        "overload_in": [level for _, level in overload_levels(dark)],
+        "balance": balance, "balance_swing": swing, "bleed": bleed, "follower_slope": slope,
+        "follower_offset": offset, "ceiling": ceiling, "hold_cap": capacitance,
+        "acquire_droop": acquire / capacitance, "precharge_droop": precharge / capacitance,
+        "fast_trip": trip - offset, "fast_droop": fast_sink / capacitance,
         "zero_tau": rzero * cint, "overload_tau": rlp * clp, "precharge_tau": rpsig * csig,
-        "cint": cint,
+        "common_tau": rcm * ccm, "cint": cint,
     }
 
 
@@ -545,6 +631,7 @@ def noise_run(run):
 Ren      en_src    en_bias   1k
 Vpre     pre_src   0         DC 0
 Rpre     pre_src   precharge 1k
+Vslow    slow      0         DC {vdd}
 Cpd      in        cathode   0.6p
 Iph      cathode   in        DC 0 AC 1
 """ + CIRCUIT
@@ -574,20 +661,22 @@ def light_points(level, patterns, start=FIRST_BIT):
     return bits, prbs.waveform(bits, low, high, start)
 
 
-def comparison(level, release_count, ready_count):
+def comparison(level, counts):
     """Light, wake events and last-pattern window of a comparison run."""
     start = COMPARE_ENABLE - LIGHT_LEAD
-    bits, points = light_points(level, compare_patterns(level), start)
+    bits, points = light_points(level, COMPARE_PATTERNS, start)
     stop = start + len(bits) * PERIOD
-    wake, _ = wake_events(COMPARE_ENABLE, release_count, ready_count)
-    return points, [(0.0, 0, 1)] + wake, stop - PATTERN * PERIOD, stop
+    wake, ready = wake_events(COMPARE_ENABLE, counts)
+    if ready > stop - PATTERN * PERIOD:
+        raise ModelError("the comparison window begins before ready")
+    return points, [(0.0, 0, 1, 0)] + wake, stop - PATTERN * PERIOD, stop
 
 
 def wake_sources(run, events):
-    """PWL sources for en_bias and precharge from the model's wake events."""
+    """PWL sources for en_bias, precharge and slow from the model's wake events."""
     vdd = run["vdd"]
     lines = []
-    for name, index in (("en", 1), ("pre", 2)):
+    for name, index in (("en", 1), ("pre", 2), ("slow", 3)):
         level = vdd * events[0][index]
         points = [(0.0, level)]
         for event in events[1:]:
@@ -600,26 +689,23 @@ def wake_sources(run, events):
     return "\n".join(lines) + "\n"
 
 
-def compare_patterns(level):
-    return SLOW_PATTERNS if level <= SLOW_LEVEL else COMPARE_PATTERNS
-
-
-def transistor_run(run, level, release_count, ready_count):
-    """Whole circuit from power-down, out swing over the last pattern."""
+def transistor_run(run, level, counts):
+    """Whole circuit from power-down, swing of out and mean of vagc over the last pattern."""
     name = "tran_%gu" % (level * 1e6)
-    points, events, first, stop = comparison(level, release_count, ready_count)
+    points, events, first, stop = comparison(level, counts)
     stimulus = prbs.spice_text("light_model", points, "benches/model.py, %g A p-p" % level)
     body = SUPPLIES + wake_sources(run, events) + """Ren      en_src    en_bias   1k
 Rpre     pre_src   precharge 1k
+Rslow    slow_src  slow      1k
 Xpd      in cathode light_model
 """ + CIRCUIT + "\n" + stimulus
-    control = ["save out",
+    control = ["save out xdut.vagc",
                "tran 100p %.5e 0 %s" % (stop + 2e-9, TRAN_MAX_STEP),
-               "wrdata %s.dat v(out)" % name]
+               "wrdata %s.dat v(out) v(xdut.vagc)" % name]
     run_deck(run, name, deck_text("model comparison at %g A p-p" % level, run, body,
                                   "\n".join(control)))
-    time, (out,) = figures.read_columns(run["dir"] / (name + ".dat"), ["v(out)"])
-    return figures.pattern_swing(time, out, first, stop)
+    time, (out, vagc) = figures.read_columns(run["dir"] / (name + ".dat"), ["v(out)", "v(xdut.vagc)"])
+    return figures.pattern_swing(time, out, first, stop), figures.window_mean(time, vagc, first, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -653,24 +739,23 @@ def parameter_file(run, core, later, control, command):
         ("LATER_GP_DARK", "%.6f" % core["dark"]["gp"], "dark operating point"),
         ("OUT_POWER_DOWN", "%.6f" % later["out_power_down"], "wake-up run, en_bias low"),
         ("WAKE_TAU_NS", "%.3f" % (1e9 * later["wake_tau"]), "wake-up run, rise of tia_out"),
-        ("MEAN_TAU_NS", "%.3f" % (1e9 * MEAN_TAU), "agc_peak Rcm and Ccm as drawn"),
+        ("COMMON_TAU_NS", "%.3f" % (1e9 * control["common_tau"]), "agc_peak Rcmp, Rcmn and Ccm as drawn"),
         ("BLEED_V_PER_US", "%.5f" % (1e-6 * control["bleed"]),
-         "detector run, peak after a step down"),
+         "hold runs, sink of pkp in the slow gear over its capacitance"),
         ("FOLLOWER_SLOPE", "%.5f" % control["follower_slope"],
-         "whole-circuit run at %g uA p-p, swing of the last pattern" % (1e6 * CALIBRATION_LEVEL)),
-        ("ACQUIRE_NS", "%.1f" % (1e9 * ACQUIRE_TIME), "agc_peak acquisition timer as drawn"),
-        ("ACQUIRE_DROOP_V_PER_US", "%.4f" % (1e-6 * ACQUIRE_SINK / HOLD_CAP),
-         "agc_peak acquisition sinks as drawn"),
-        ("PRECHARGE_DROOP_V_PER_US", "%.4f" % (1e-6 * PRECHARGE_SINK / HOLD_CAP),
-         "agc_peak precharge sinks as drawn"),
-        ("FAST_TRIP", "%.4f" % FAST_TRIP, "agc_peak fast release as drawn"),
-        ("FAST_DROOP_V_PER_US", "%.4f" % (1e-6 * FAST_SINK / HOLD_CAP), ""),
+         "detector runs, pk - ref at the balance of the slow gear"),
+        ("ACQUIRE_DROOP_V_PER_US", "%.4f" % (1e-6 * control["acquire_droop"]),
+         "hold runs, sink added while acquiring"),
+        ("PRECHARGE_DROOP_V_PER_US", "%.4f" % (1e-6 * control["precharge_droop"]),
+         "hold runs, sink added in precharge"),
+        ("FAST_TRIP", "%.4f" % control["fast_trip"], "hold runs, fast release at half its sink"),
+        ("FAST_DROOP_V_PER_US", "%.4f" % (1e-6 * control["fast_droop"]), ""),
         ("OVERLOAD_TAU_NS", "%.3f" % (1e9 * control["overload_tau"]), "Rlp and Clp of agc_amp"),
         ("ZERO_TAU_NS", "%.3f" % (1e9 * control["zero_tau"]), "Rzero and Cint of agc_amp"),
         ("VAGC_CEILING", "%.5f" % control["ceiling"], "agc_amp with the overload path free"),
         ("DETECTOR_COUNT", "%d" % len(control["detector_levels"]),
-         "gain-control run, servo on stage1"),
-        ("OVERLOAD_COUNT", "%d" % len(control["overload_drops"]), ""),
+         "threshold pair against pk - ref, stage1 pinned, fast and slow gear"),
+        ("OVERLOAD_COUNT", "%d" % len(control["overload_drops"]), "overload path, servo on stage1"),
         ("OVERLOAD_IN_LOW", "%.5f" % control["overload_in"][0], "in of the two overload tables"),
         ("OVERLOAD_IN_HIGH", "%.5f" % control["overload_in"][1], ""),
     ]
@@ -686,18 +771,20 @@ def parameter_file(run, core, later, control, command):
         kind = "int " if name.endswith("_COUNT") else "real"
         text = "localparam %s %s = %s;" % (kind, name.ljust(width), value)
         lines.append(text + ("  // " + source if source else ""))
+    detectors = len(control["detector_levels"])
+    drops = len(control["overload_drops"])
     lines += ["",
               "real core_tia        [0:%d];" % (len(grid) * count - 1),
               "real core_in         [0:%d];" % (len(grid) * count - 1),
               "real pole_frequency  [0:%d];" % (len(core["poles"]) * len(core["poles"][0]) - 1),
               "real pole_quality    [0:%d];" % (len(core["poles"]) * len(core["poles"][0]) - 1),
               "real later_gp        [0:%d];" % (len(later["gp"]) - 1),
+              "real later_gn        [0:%d];" % (len(later["gp"]) - 1),
               "real later_out       [0:%d];" % (len(later["gp"]) - 1),
-              "real detector_level  [0:%d];" % (len(control["detector_levels"]) - 1),
-              "real detector_slope  [0:%d];" % (len(control["detector_levels"]) - 1),
-              "real overload_drop   [0:%d];" % (len(control["overload_drops"]) - 1),
-              "real overload_slope  [0:%d];" % (len(control["overload_drops"]) - 1),
-              "real overload_high   [0:%d];" % (len(control["overload_drops"]) - 1),
+              "real detector_level  [0:%d];" % (detectors - 1),
+              "real detector_slope  [0:1][0:%d];" % (detectors - 1),
+              "real overload_drop   [0:%d];" % (drops - 1),
+              "real overload_slope  [0:1][0:1][0:%d];" % (drops - 1),
               "",
               "initial begin"]
     for i in range(len(grid)):
@@ -710,16 +797,17 @@ def parameter_file(run, core, later, control, command):
         for j, (frequency, quality) in enumerate(row):
             lines.append("  pole_frequency[%d] = %.5e; pole_quality[%d] = %.4f;"
                          % (i * columns + j, frequency, i * columns + j, quality))
-    for k, (gp, out) in enumerate(zip(later["gp"], later["out"])):
-        lines.append("  later_gp[%d] = %.6f; later_out[%d] = %.6f;" % (k, gp, k, out))
-    order = sorted(range(len(control["detector_levels"])), key=lambda k: control["detector_levels"][k])
-    for n, k in enumerate(order):
-        lines.append("  detector_level[%d] = %.6f; detector_slope[%d] = %.6f;"
-                     % (n, control["detector_levels"][k], n, control["detector_rates"][k]))
-    for k, (drop, rate, high) in enumerate(zip(control["overload_drops"], control["overload_rates"],
-                                               control["overload_rates_high"])):
-        lines.append("  overload_drop[%d] = %.4f; overload_slope[%d] = %.6f; overload_high[%d] = %.6f;"
-                     % (k, drop, k, rate, k, high))
+    for k, (gp, gn, out) in enumerate(zip(later["gp"], later["gn"], later["out"])):
+        lines.append("  later_gp[%d] = %.6f; later_gn[%d] = %.6f; later_out[%d] = %.6f;"
+                     % (k, gp, k, gn, k, out))
+    for k, level in enumerate(control["detector_levels"]):
+        lines.append("  detector_level[%d] = %.6f; detector_slope[0][%d] = %.6f; detector_slope[1][%d] = %.6f;"
+                     % (k, level, k, control["detector_rates"]["fast"][k],
+                        k, control["detector_rates"]["slow"][k]))
+    for k, drop in enumerate(control["overload_drops"]):
+        rates = ["overload_slope[%d][%d][%d] = %.6f;" % (g, i, k, control["overload_rates"][gear, side][k])
+                 for g, (gear, _) in enumerate(GEARS) for i, side in enumerate(("low", "high"))]
+        lines.append("  overload_drop[%d] = %.4f; %s" % (k, drop, " ".join(rates)))
     lines.append("end")
     return "\n".join(lines) + "\n"
 
@@ -728,15 +816,18 @@ def parameter_file(run, core, later, control, command):
 # Model runs
 # ------------------------------------------------------------------------------
 
-def sequence_counts():
-    text = (ROOT / "rtl" / "rx_sequencer.sv").read_text()
+def sequence_counts(text):
+    """Counts of the sequencer's release, gear shift and ready."""
     counts = {}
-    for name in ("RELEASE_COUNT", "READY_COUNT"):
-        found = re.search(r"%s\s*=\s*(\d+)" % name, text)
-        if not found:
-            raise ModelError("rx_sequencer.sv has no %s" % name)
-        counts[name] = int(found.group(1))
-    return counts["RELEASE_COUNT"], counts["READY_COUNT"]
+    for key, name in (("release", "RELEASE_COUNT"), ("gear", "GEAR_COUNT"), ("ready", "READY_COUNT")):
+        found = re.findall(r"\b%s\s*=\s*(\d+)\s*;" % name, text)
+        if len(found) != 1:
+            raise ModelError("rx_sequencer.sv sets %s %d times" % (name, len(found)))
+        counts[key] = int(found[0])
+    if not 0 < counts["release"] < counts["gear"] <= counts["ready"]:
+        raise ModelError("the sequencer's counts %(release)d, %(gear)d and %(ready)d are out of order"
+                         % counts)
+    return counts
 
 
 def compile_model(run, params):
@@ -756,7 +847,7 @@ def run_model(run, vvp, name, points, events, windows, end):
     (folder / (name + "_light.txt")).write_text(
         "".join("%.4f %.6e\n" % (1e9 * t, i) for t, i in points))
     (folder / (name + "_events.txt")).write_text(
-        "".join("%.4f %d %d\n" % (1e9 * t, b, p) for t, b, p in events))
+        "".join("%.4f %d %d %d\n" % (1e9 * t, b, p, g) for t, b, p, g in events))
     (folder / (name + "_windows.txt")).write_text(
         "".join("%d %.4f %.4f %d\n" % (tag, 1e9 * a, 1e9 * b, every)
                 for tag, a, b, every in windows))
@@ -777,57 +868,20 @@ def run_model(run, vvp, name, points, events, windows, end):
     return traces
 
 
-def wake_events(enable, release_count, ready_count):
+def wake_events(enable, counts):
+    """Events (time, en_bias, precharge, slow) of a wake-up, and the time of ready."""
     bias = enable + SYNC_CLOCKS * CLOCK_PERIOD
-    return [(bias, 1, 1), (bias + release_count * CLOCK_PERIOD, 1, 0)], \
-        bias + ready_count * CLOCK_PERIOD
+    return [(bias, 1, 1, 0), (bias + counts["release"] * CLOCK_PERIOD, 1, 0, 0),
+            (bias + counts["gear"] * CLOCK_PERIOD, 1, 0, 1)], bias + counts["ready"] * CLOCK_PERIOD
 
 
-def model_swing(run, vvp, level, release_count, ready_count, name):
-    """The model on the comparison's light and wake, swing over the last pattern."""
-    points, events, first, stop = comparison(level, release_count, ready_count)
+def model_swing(run, vvp, level, counts, name):
+    """The model on the comparison's light and wake, swing of out and mean of vagc."""
+    points, events, first, stop = comparison(level, counts)
     traces = run_model(run, vvp, name, points, events,
                        [(0, first - 2e-9, stop + 2e-9, 1)], stop + 5e-9)
-    t, out, _, _ = traces[0]
-    return figures.pattern_swing(t, out, first, stop)
-
-
-def compare_in_model(run, vvp, release_count, ready_count):
-    return {level: model_swing(run, vvp, level, release_count, ready_count,
-                               "model_compare_%gu" % (1e6 * level))
-            for level in COMPARE_LEVELS}
-
-
-def calibrate_follower(run, core, later, control, command, release_count, ready_count):
-    """Follower slope at which the model's swing meets the transistors' at one level.
-
-    The swing rises with the slope, so the slope is bisected on a log scale
-    between half and twice the value from the detector runs.
-    """
-    target = transistor_run(run, CALIBRATION_LEVEL, release_count, ready_count)
-    params = run["dir"] / run["param_name"]
-
-    def swing(slope):
-        control["follower_slope"] = slope
-        params.write_text(parameter_file(run, core, later, control, command))
-        vvp = compile_model(run, params)
-        return model_swing(run, vvp, CALIBRATION_LEVEL, release_count, ready_count,
-                           "model_calibration")
-
-    low, high = 0.5 * control["follower_slope"], 2.0 * control["follower_slope"]
-    if not swing(low) < target < swing(high):
-        raise ModelError("no follower slope from %.1f to %.1f mV gives the transistors' "
-                         "%.2f mV at %g A p-p" % (1e3 * low, 1e3 * high, 1e3 * target,
-                                                  CALIBRATION_LEVEL))
-    for _ in range(CALIBRATION_STEPS):
-        middle = math.sqrt(low * high)
-        if swing(middle) < target:
-            low = middle
-        else:
-            high = middle
-    control["follower_slope"] = math.sqrt(low * high)
-    params.write_text(parameter_file(run, core, later, control, command))
-    return target
+    t, out, vagc, _ = traces[0]
+    return figures.pattern_swing(t, out, first, stop), figures.window_mean(t, vagc, first, stop)
 
 
 def sweep_levels():
@@ -838,17 +892,17 @@ def sweep_levels():
     return levels
 
 
-def sweep_in_model(run, vvp, release_count, ready_count):
+def sweep_in_model(run, vvp, counts):
     levels = sweep_levels()
     span = SWEEP_ENABLE + FIRST_BIT + SWEEP_PATTERNS * PATTERN * PERIOD + 50e-9
-    points, events, windows, starts = [], [(0.0, 0, 1)], [], []
+    points, events, windows, starts = [], [(0.0, 0, 1, 0)], [], []
     for tag, level in enumerate(levels):
         origin = tag * span
         bits, light = light_points(level, SWEEP_PATTERNS)
         points.extend((origin + t, i) for t, i in light)
         points.append((origin + span - 1e-9, light[-1][1]))
-        wake, _ = wake_events(origin + SWEEP_ENABLE, release_count, ready_count)
-        events += wake + [(origin + span - 20e-9, 0, 1)]
+        wake, _ = wake_events(origin + SWEEP_ENABLE, counts)
+        events += wake + [(origin + span - 20e-9, 0, 1, 0)]
         stop = origin + FIRST_BIT + len(bits) * PERIOD
         windows.append((tag, stop - 2 * PATTERN * PERIOD, stop + 5e-9, 1))
         starts.append(origin + FIRST_BIT)
@@ -866,7 +920,7 @@ def sweep_in_model(run, vvp, release_count, ready_count):
     return rows
 
 
-def step_in_model(run, vvp, release_count, ready_count):
+def step_in_model(run, vvp, counts):
     low_patterns, high_patterns, back_patterns = STEP_PATTERNS
     total = low_patterns + high_patterns + back_patterns
     bits = prbs.prbs7(SEED, PATTERN * total)
@@ -886,8 +940,8 @@ def step_in_model(run, vvp, release_count, ready_count):
             points += [(edge - ramp / 2, level), (edge + ramp / 2, target)]
             level = target
     points.append((stop, level))
-    wake, _ = wake_events(SWEEP_ENABLE, release_count, ready_count)
-    events = [(0.0, 0, 1)] + wake
+    wake, _ = wake_events(SWEEP_ENABLE, counts)
+    events = [(0.0, 0, 1, 0)] + wake
     traces = run_model(run, vvp, "model_step", points, events, [(0, 0.0, stop + 2e-9, 10)],
                        stop + 5e-9)
     t, _, vagc, _ = traces[0]
@@ -924,24 +978,24 @@ def main():
 
     try:
         run["top"].write_text(top_netlist())
-        release_count, ready_count = sequence_counts()
+        counts = sequence_counts((ROOT / "rtl" / "rx_sequencer.sv").read_text())
 
         core = core_runs(run)
         later = later_runs(run)
         control = gain_control(run, core, later)
         params = run["dir"] / run["param_name"]
-        calibration = calibrate_follower(run, core, later, control, command,
-                                         release_count, ready_count)
+        params.write_text(parameter_file(run, core, later, control, command))
         noise = noise_run(run)
 
-        transistors = {level: transistor_run(run, level, release_count, ready_count)
-                       for level in COMPARE_LEVELS}
+        transistors = {level: transistor_run(run, level, counts) for level in COMPARE_LEVELS}
 
         vvp = compile_model(run, params)
-        model = compare_in_model(run, vvp, release_count, ready_count)
-        worst, where = figures.amplitude_error_db(model, transistors)
-        rows = sweep_in_model(run, vvp, release_count, ready_count)
-        acquire, release, before, high, after = step_in_model(run, vvp, release_count, ready_count)
+        model = {level: model_swing(run, vvp, level, counts, "model_compare_%gu" % (1e6 * level))
+                 for level in COMPARE_LEVELS}
+        worst, where = figures.amplitude_error_db({level: model[level][0] for level in model},
+                                                  {level: transistors[level][0] for level in transistors})
+        rows = sweep_in_model(run, vvp, counts)
+        acquire, release, before, high, after = step_in_model(run, vvp, counts)
         sensitivity_dbm, sensitivity_swing = figures.sensitivity(
             noise, Q_BER_1E9, EXTINCTION_DB, RESPONSIVITY)
         dynamic_range = figures.dynamic_range_db(OVERLOAD_SWING, sensitivity_swing)
@@ -957,15 +1011,19 @@ def main():
                                                    1e3 * vagc))
 
     for level in COMPARE_LEVELS:
-        print("compare %7.1f uA p-p: transistors %7.2f mV, model %7.2f mV"
-              % (1e6 * level, 1e3 * transistors[level], 1e3 * model[level]))
+        print("compare %7.1f uA p-p: transistors %7.2f mV, model %7.2f mV; vagc %7.1f mV, model %7.1f mV"
+              % (1e6 * level, 1e3 * transistors[level][0], 1e3 * model[level][0],
+                 1e3 * transistors[level][1], 1e3 * model[level][1]))
     print("core_pole_mhz = %.2f" % (1e-6 * core["core_pole"]))
     print("later_pole_mhz = %.2f" % (1e-6 * core["later_pole"]))
     print("coupling_corner_khz = %.2f" % (1e-3 * core["coupling_corner"]))
-    print("detector_balance_mv = %.2f" % (1e3 * control["balance_pp"]))
+    for gear, _ in GEARS:
+        print("%s_balance_mv = %.2f" % (gear, 1e3 * control["balance"][gear]))
+    print("balance_swing_mv = %.2f" % (1e3 * control["balance_swing"]))
+    print("follower_offset_mv = %.2f" % (1e3 * control["follower_offset"]))
     print("bleed_v_per_us = %.4f" % (1e-6 * control["bleed"]))
     print("follower_slope_mv = %.2f" % (1e3 * control["follower_slope"]))
-    print("calibration_mv = %.2f" % (1e3 * calibration))
+    print("fast_trip_mv = %.2f" % (1e3 * control["fast_trip"]))
     print("wake_tau_ns = %.2f" % (1e9 * later["wake_tau"]))
     print("input_noise_na = %.2f" % (1e9 * noise))
     print("acquire_us = %.3f" % (1e6 * acquire))
