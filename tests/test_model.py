@@ -157,34 +157,103 @@ def test_corner_outside_the_sweep_fails():
         figures.corner_frequency(frequencies, gains, gains[0], "high")
 
 
-def follower_trace(bleed, slope, step, at, stop, dt=0.05e-9):
-    time, level = [], []
-    held, gate = 0.5, 0.5
-    t = 0.0
-    while t <= stop:
-        if t >= at:
-            gate = 0.5 + step
-        held += dt * bleed * (math.exp((gate - held) / slope) - 1)
-        time.append(t)
-        level.append(held)
-        t += dt
-    return time, level
+def test_fast_release_of_a_smooth_step():
+    levels = [-0.05 + 0.005 * k for k in range(71)]
+    currents = [1e-6 + 1e-6 * (1 + math.tanh((x - 0.12) / 0.01)) for x in levels]
+    trip, sink = figures.fast_release(levels, currents)
+    assert trip == pytest.approx(0.12, abs=0.002)
+    assert sink == pytest.approx(2e-6, rel=0.01)
 
 
-def test_follower_law_recovers_bleed_and_slope():
-    bleed, slope = 5e4, 0.034
-    time, down = follower_trace(bleed, slope, -0.15, 100e-9, 250e-9)
-    _, up = follower_trace(bleed, slope, 0.04, 100e-9, 250e-9)
-    found_bleed, found_slope = figures.follower_law(time, down, up, 100e-9, 0.04)
-    assert found_bleed == pytest.approx(bleed, rel=0.05)
-    assert found_slope == pytest.approx(slope, rel=0.1)
-
-
-def test_follower_that_never_falls_fails():
-    time = [k * 1e-9 for k in range(300)]
-    flat = [0.5] * 300
+@pytest.mark.parametrize("levels, currents", [
+    ([0.0, 0.1, 0.2], [1e-6, 1e-6, 1e-6]),
+    ([0.0, 0.1, 0.2], [3e-6, 2e-6, 1e-6]),
+    ([0.0, 0.2, 0.1], [1e-6, 2e-6, 3e-6]),
+    ([0.0, 0.1, 0.2], [1e-6, 2e-6]),
+])
+def test_fast_release_without_a_rise_or_with_garbled_points_fails(levels, currents):
     with pytest.raises(FigureError):
-        figures.follower_law(time, flat, flat, 100e-9, 0.04)
+        figures.fast_release(levels, currents)
+
+
+# ------------------------------------------------------------------------------
+# Detector waveforms and follower law
+# ------------------------------------------------------------------------------
+
+def test_sampled_interpolates_a_ramp():
+    wave = figures.sampled([(0.0, 0.0), (1e-9, 1.0), (2e-9, 1.0)], 0.25e-9, 2e-9)
+    assert wave == pytest.approx([0.25, 0.5, 0.75, 1.0, 1.0, 1.0, 1.0, 1.0])
+
+
+def test_sampled_out_of_order_fails():
+    with pytest.raises(FigureError):
+        figures.sampled([(1e-9, 0.0), (0.0, 1.0)], 0.1e-9, 1e-9)
+
+
+def test_low_pass_of_a_step():
+    step = 1e-12
+    wave = [0.0] + [1.0] * 4000
+    one = figures.low_pass(wave, step, [1e-9])
+    two = figures.low_pass(wave, step, [1e-9, 1e-9])
+    assert one[1000] == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    assert two[1000] == pytest.approx(1 - 2 * math.exp(-1), abs=2e-3)
+    with pytest.raises(FigureError):
+        figures.low_pass(wave, step, [0.0])
+
+
+def test_table_value_between_points_and_beyond_the_ends():
+    values = [1.0, 0.8, 0.4]
+    assert figures.table_value(-0.1, 0.1, values, -0.05) == pytest.approx(0.9)
+    assert figures.table_value(-0.1, 0.1, values, 0.05) == pytest.approx(0.6)
+    assert figures.table_value(-0.1, 0.1, values, -1.0) == pytest.approx(1.0)
+    assert figures.table_value(-0.1, 0.1, values, 1.0) == pytest.approx(0.4)
+
+
+def test_drive_for_swing_of_an_inverting_table():
+    first, step = -0.3, 0.002
+    values = [0.9 - 3.0 * (first + step * k) for k in range(301)]
+    assert figures.drive_for_swing(first, step, values, 0.3) == pytest.approx(0.1, rel=1e-4)
+    assert figures.drive_for_swing(first, step, values, 0.0) == 0.0
+    with pytest.raises(FigureError):
+        figures.drive_for_swing(first, step, values, 2.0)
+
+
+def test_thinned_keeps_the_corners_of_a_trapezoid():
+    points = [(k * 1e-10, min(1.0, max(0.0, (k - 10) / 10.0))) for k in range(40)]
+    kept = figures.thinned(points, 1e-6)
+    assert [t for t, _ in kept] == pytest.approx([0.0, 1e-9, 2e-9, 3.9e-9])
+    wave = figures.sampled(kept, 1e-10, 3.9e-9)
+    assert wave == pytest.approx([v for _, v in points[1:]], abs=1e-9)
+
+
+def test_follower_rate_of_a_known_wave():
+    gates = [0.0, 0.1]
+    rate = figures.follower_rate(gates, 0.0, 5e4, 0.05)
+    assert rate == pytest.approx(5e4 * (math.exp(2.0) - 1) / 2)
+    assert figures.follower_rate([0.0], 0.1, 5e4, 0.05) < 0
+    with pytest.raises(FigureError):
+        figures.follower_rate([], 0.0, 5e4, 0.05)
+
+
+def test_follower_slope_fit_recovers_its_slope():
+    gates = [0.9 + 0.1 * math.sin(k / 7.0) for k in range(400)]
+    level = 0.96
+    slope = 0.03
+    # a bleed on the level so that the known slope balances the followers
+    assert figures.follower_rate(gates, level, 5e4, slope) != 0
+    other = [g + 0.02 for g in gates]
+    found = figures.fit_follower_slope([gates, other], [level, level + 0.02], 5e4)
+    balanced = figures.follower_rate(gates, level, 5e4, found) + figures.follower_rate(other, level + 0.02, 5e4, found)
+    assert balanced == pytest.approx(0.0, abs=1.0)
+    # the peak of a held square wave balances where exp(x / slope) = 2
+    square = [1.0, 0.0] * 100
+    assert figures.fit_follower_slope([square], [1.0 - 0.03 * math.log(2.0)], 5e4) == pytest.approx(0.03, rel=1e-3)
+
+
+@pytest.mark.parametrize("gates, levels", [([[0.9] * 10], [0.8, 0.8]), ([[0.9] * 10], [1.2])])
+def test_follower_slope_without_a_balance_fails(gates, levels):
+    with pytest.raises(FigureError):
+        figures.fit_follower_slope(gates, levels, 5e4)
 
 
 # ------------------------------------------------------------------------------
@@ -331,40 +400,84 @@ def test_garbled_stimulus_stops_the_model(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Comparison runs
+# Sequencer counts and comparison runs
 # ------------------------------------------------------------------------------
 
+SEQUENCER = """
+  localparam int unsigned RELEASE_COUNT = 20;
+  localparam int unsigned GEAR_COUNT    = 32;
+  localparam int unsigned READY_COUNT   = 35;
+"""
+
+
+def test_sequence_counts_from_the_rtl():
+    assert model.sequence_counts(SEQUENCER) == {"release": 20, "gear": 32, "ready": 35}
+    text = (ROOT / "rtl" / "rx_sequencer.sv").read_text()
+    counts = model.sequence_counts(text)
+    assert counts["release"] < counts["gear"] <= counts["ready"]
+
+
+@pytest.mark.parametrize("text", [
+    SEQUENCER.replace("GEAR_COUNT", "GEAR_CNT"),
+    SEQUENCER.replace("= 32", "= 12"),
+    SEQUENCER + "  localparam int unsigned READY_COUNT = 36;\n",
+    SEQUENCER.replace("= 20;", "= twenty;"),
+])
+def test_missing_garbled_or_disordered_counts_fail(text):
+    with pytest.raises(model.ModelError):
+        model.sequence_counts(text)
+
+
+COUNTS = {"release": 20, "gear": 32, "ready": 35}
+
+
+def test_wake_events_follow_the_counts():
+    events, ready = model.wake_events(1e-6, COUNTS)
+    bias = 1e-6 + model.SYNC_CLOCKS * model.CLOCK_PERIOD
+    assert [e[1:] for e in events] == [(1, 1, 0), (1, 0, 0), (1, 0, 1)]
+    assert events[0][0] == pytest.approx(bias)
+    assert events[1][0] - bias == pytest.approx(20 * model.CLOCK_PERIOD)
+    assert events[2][0] - bias == pytest.approx(32 * model.CLOCK_PERIOD)
+    assert ready - bias == pytest.approx(35 * model.CLOCK_PERIOD)
+
+
 def test_wake_sources_follow_the_events():
-    events = [(0.0, 0, 1), (1.0e-6, 1, 1), (2.0e-6, 1, 0)]
+    events = [(0.0, 0, 1, 0), (1.0e-6, 1, 1, 0), (2.0e-6, 1, 0, 0), (3.0e-6, 1, 0, 1)]
     text = model.wake_sources({"vdd": 1.2}, events)
-    en, pre = text.splitlines()
+    en, pre, slow = text.splitlines()
     assert en.split("PWL(")[1] == "0.0000e+00 0.0000 1.0000e-06 0.0000 1.0010e-06 1.2000)"
     assert pre.split("PWL(")[1] == "0.0000e+00 1.2000 2.0000e-06 1.2000 2.0010e-06 0.0000)"
+    assert slow.split("PWL(")[1] == "0.0000e+00 0.0000 3.0000e-06 0.0000 3.0010e-06 1.2000)"
 
 
 def test_wake_sources_hold_without_events():
-    text = model.wake_sources({"vdd": 1.2}, [(0.0, 1, 0)])
-    en, pre = text.splitlines()
+    text = model.wake_sources({"vdd": 1.2}, [(0.0, 1, 0, 1)])
+    en, pre, slow = text.splitlines()
     assert en.endswith("PWL(0.0000e+00 1.2000)")
     assert pre.endswith("PWL(0.0000e+00 0.0000)")
+    assert slow.endswith("PWL(0.0000e+00 1.2000)")
 
 
-@pytest.mark.parametrize("level", [10e-6, 46e-6])
-def test_comparison_window_is_the_last_pattern(level):
-    points, events, first, stop = model.comparison(level, 20, 32)
+@pytest.mark.parametrize("level", [10e-6, 1e-3])
+def test_comparison_window_is_the_last_pattern_after_ready(level):
+    points, events, first, stop = model.comparison(level, COUNTS)
     start = model.COMPARE_ENABLE - model.LIGHT_LEAD
-    patterns = model.compare_patterns(level)
+    _, ready = model.wake_events(model.COMPARE_ENABLE, COUNTS)
     assert stop - first == pytest.approx(model.PATTERN / prbs.BIT_RATE)
-    assert stop - start == pytest.approx(patterns * model.PATTERN / prbs.BIT_RATE)
+    assert stop - start == pytest.approx(model.COMPARE_PATTERNS * model.PATTERN / prbs.BIT_RATE)
     assert points[-1][0] == pytest.approx(stop)
-    assert events[0] == (0.0, 0, 1)
-    assert [e[1:] for e in events[1:]] == [(1, 1), (1, 0)]
-    assert events[1][0] == pytest.approx(model.COMPARE_ENABLE + model.SYNC_CLOCKS * model.CLOCK_PERIOD)
-    assert events[2][0] - events[1][0] == pytest.approx(20 * model.CLOCK_PERIOD)
+    assert events[0] == (0.0, 0, 1, 0)
+    assert first > ready
 
 
-def test_only_the_lowest_level_runs_longer():
-    assert model.compare_patterns(10e-6) == model.SLOW_PATTERNS
-    assert model.compare_patterns(46e-6) == model.COMPARE_PATTERNS
-    assert model.compare_patterns(model.CALIBRATION_LEVEL) == model.COMPARE_PATTERNS
-    assert model.SLOW_PATTERNS > model.COMPARE_PATTERNS
+def test_comparison_window_before_ready_fails(monkeypatch):
+    monkeypatch.setattr(model, "COMPARE_PATTERNS", 3)
+    with pytest.raises(model.ModelError):
+        model.comparison(10e-6, COUNTS)
+
+
+def test_hold_levels_span_the_sweep():
+    levels = model.hold_levels()
+    assert levels[0] == pytest.approx(model.HOLD_FIRST)
+    assert levels[-1] == pytest.approx(model.HOLD_LAST)
+    assert levels[1] - levels[0] == pytest.approx(model.HOLD_STEP)
