@@ -73,9 +73,10 @@ GEARS = [("fast", 0), ("slow", 1)]
 # comparison with the transistors
 # Both start in power-down with the light on, wake as the sequencer drives
 # them, and are compared over their last pattern, which begins after ready.
+# The slow gear keeps trimming vagc there, and the model follows that trim.
 COMPARE_LEVELS = [10e-6, 46e-6, 215e-6, 1000e-6]
-COMPARE_PATTERNS = 5
-COMPARE_ENABLE = 1e-6
+COMPARE_PATTERNS = 4
+COMPARE_ENABLE = 0.3e-6
 LIGHT_LEAD = 90e-9
 # The largest step of the long transients. At 200 ps eye1m at tt gave the
 # same errors and swing as at 100 ps, and pwd within 0.01 %.
@@ -86,8 +87,8 @@ CLOCK_PERIOD = 51.44e-9
 SYNC_CLOCKS = 2
 SWEEP_FIRST = 1e-6
 SWEEP_LAST = 2e-3
-SWEEP_PATTERNS = 6
-SWEEP_ENABLE = 1e-6
+SWEEP_PATTERNS = 5
+SWEEP_ENABLE = 0.2e-6
 STEP_LOW = 5e-6
 STEP_HIGH = 1e-3
 STEP_PATTERNS = (10, 16, 40)
