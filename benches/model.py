@@ -218,7 +218,7 @@ Rforce   force     xdut.vagc 1e12
         control.append("let dark_%s = v(%s)" % (name, node))
         control.append("echo \"dark_%s = $&dark_%s\"" % (name, name))
     control += ["ac dec 40 100k 3g",
-               "wrdata core_ac.dat v(xdut.tia_out) v(out) v(xdut.xgain.gate_sig)",
+               "wrdata core_ac.dat v(xdut.tia_out) v(out) v(xdut.xgain.gate_sig) v(xdut.gp) v(xdut.gn)",
                "destroy all",
                "alter @rforce[resistance] = 1"]
     for i, vagc in enumerate(pole_vagc(grid)):
@@ -249,8 +249,9 @@ Rforce   force     xdut.vagc 1e12
         tia.append(tia_row)
         level_in.append(in_row)
 
-    frequency, (tia_ac, out_ac, gate_ac) = figures.read_columns(
-        run["dir"] / "core_ac.dat", ["~v(xdut.tia_out)", "~v(out)", "~v(xdut.xgain.gate_sig)"])
+    frequency, (tia_ac, out_ac, gate_ac, gp_ac, gn_ac) = figures.read_columns(
+        run["dir"] / "core_ac.dat",
+        ["~v(xdut.tia_out)", "~v(out)", "~v(xdut.xgain.gate_sig)", "~v(xdut.gp)", "~v(xdut.gn)"])
     mid = min(range(len(frequency)), key=lambda k: abs(frequency[k] - 10e6))
     later = [o / t for o, t in zip(out_ac, tia_ac)]
     core_pole = figures.corner_frequency(frequency, tia_ac, tia_ac[0], "high")
@@ -270,6 +271,8 @@ Rforce   force     xdut.vagc 1e12
         "poles": poles,
         "divider": abs(gate_ac[mid] / tia_ac[mid]),
         "later_gain": abs(later[mid]),
+        "pair_gain": {node: abs(wave[mid] / gate_ac[mid])
+                      for node, wave in (("gp", gp_ac), ("gn", gn_ac), ("out", out_ac))},
         "tz_dbohm": 20 * math.log10(abs(out_ac[mid])),
     }
 
@@ -310,6 +313,23 @@ Vdrive   xdut.xgain.gate_sig xdut.xgain.vrep DC 0
     rise = figures.level_crossing(time, wake_tia, start + (1 - math.exp(-1)) * (final - start))
     return {"gp": gp, "gn": gn, "out": out, "out_power_down": wake_out[0],
             "wake_tau": rise - 21e-9}
+
+
+def later_shares(core, later):
+    """AC gain from the pair's gate at 10 MHz over the DC slope of each table.
+
+    The followers and the output driver give a little less at the bit rate
+    than the DC sweep, so the model scales each table's swing by this share.
+    """
+    shares = {}
+    for node in ("gp", "gn", "out"):
+        slope = abs(figures.table_slope(DRIVE_FIRST, DRIVE_STEP, later[node], 0.0))
+        if not slope > 0:
+            raise ModelError("%s does not move with the pair's drive" % node)
+        shares[node] = core["pair_gain"][node] / slope
+        if not 0.5 < shares[node] < 1.5:
+            raise ModelError("%s gives %.2f of its DC slope at 10 MHz" % (node, shares[node]))
+    return shares
 
 
 # ------------------------------------------------------------------------------
@@ -427,10 +447,12 @@ def hold_levels():
 
 
 def hold_deck(run, dark, stage1):
-    """Threshold pair and hold sinks against a forced pk - ref, in each gear.
+    """Threshold pair and hold sinks against a forced pk - ref, in each gear,
+    and the holds' preset level in precharge.
 
     Both peaks sit pk - ref above ref. gp and gn are held low, so that the
-    followers are off and each hold's current is its sinks alone.
+    followers are off and each hold's current is its sinks alone. The preset
+    is taken with gp and gn at their dark levels and the holds free.
     """
     lines = [SUPPLIES,
              "Ven      en_bias   0         DC {vdd}",
@@ -443,9 +465,14 @@ def hold_deck(run, dark, stage1):
              "Vgate    gate_low  0         DC %.5f" % (dark["gp"] - HOLD_GATE_DROP),
              "Vindark  in_dark   0         DC %.5f" % dark["in"],
              "Vvagc    vagc0     0         DC 0",
-             "Vcap     hold_cap  0         DC %.5f AC 1" % dark["ref"]]
+             "Vcap     hold_cap  0         DC %.5f AC 1" % dark["ref"],
+             "Vgpdark  gp_dark   0         DC %.5f" % dark["gp"],
+             "Vgndark  gn_dark   0         DC %.5f" % dark["gn"],
+             "Cpdpre   inpre     0         0.6p",
+             "Xholdpre inpre tiapre vagc0 gp_dark gn_dark pkppre pknpre refpre en_bias pre1 0 "
+             "pbias nbias vdd 0 rx_core"]
     cases = [(gear, "pre0", gear_node(slow), "hold_pk", "hold_ref") for gear, slow in GEARS]
-    cases += [("pre", "pre1", "0", "hold_ref", "hold_ref"), ("cap", "pre0", "slow1", "hold_cap", "hold_ref")]
+    cases += [("cap", "pre0", "slow1", "hold_cap", "hold_ref")]
     for gear, slow in GEARS:
         lines.append("Xamp%s hold_pk hold_pk hold_ref in_dark in_dark vagc%s en_bias %s nbias vdd 0 agc_amp"
                      % (gear, gear, gear_node(slow)))
@@ -459,7 +486,8 @@ def hold_deck(run, dark, stage1):
         lines.append("Vmr%s %s ref%s DC 0" % (name, reference, name))
 
     names = ["i(vpin%s)" % gear for gear, _ in GEARS]
-    names += ["i(v%s%s)" % (meter, name) for name in ("fast", "slow", "pre") for meter in ("mp", "mn", "mr")]
+    names += ["i(v%s%s)" % (meter, name) for name in ("fast", "slow") for meter in ("mp", "mn", "mr")]
+    names += ["v(%spre)" % node for node in ("pkp", "pkn", "ref")]
     control = ["dc vdiff %g %g %g" % (HOLD_FIRST, HOLD_LAST, HOLD_STEP),
                "wrdata hold_dc.dat %s" % " ".join(names),
                "destroy all",
@@ -483,10 +511,13 @@ def detector_waves(core, later, swing, bits, stop):
                             [1 / (2 * math.pi * core["core_pole"]), 1 / (2 * math.pi * core["later_pole"])])
     corners = figures.thinned([(0.0, unit[0])] + [((n + 1) * MODEL_STEP, u) for n, u in enumerate(unit)],
                               DETECTOR_TOLERANCE)
-    drive = figures.drive_for_swing(DRIVE_FIRST, DRIVE_STEP, later["gp"], swing)
+    drive = figures.drive_for_swing(DRIVE_FIRST, DRIVE_STEP, later["gp"], swing / later_shares(core, later)["gp"])
     waves = []
-    for table in (later["gp"], later["gn"]):
-        pwl = [(t, figures.table_value(DRIVE_FIRST, DRIVE_STEP, table, drive * u)) for t, u in corners]
+    shares = later_shares(core, later)
+    for node in ("gp", "gn"):
+        rest = figures.table_value(DRIVE_FIRST, DRIVE_STEP, later[node], 0.0)
+        pwl = [(t, rest + shares[node] * (figures.table_value(DRIVE_FIRST, DRIVE_STEP, later[node], drive * u)
+                                          - rest)) for t, u in corners]
         waves.append((pwl, figures.sampled(pwl, MODEL_STEP, stop)))
     return waves
 
@@ -571,10 +602,19 @@ def gain_control(run, core, later):
     if not bleed_current > 0:
         raise ModelError("pkp takes no bleed current in the slow gear")
     acquire = hold["i(vmpfast)"][0] - bleed_current
-    precharge = hold["i(vmppre)"][0] - bleed_current
+    if acquire < -0.2 * bleed_current:
+        raise ModelError("pkp takes %.3g A less in the fast gear than its bleed" % -acquire)
     trip, fast_sink = figures.fast_release(levels, hold["i(vmpfast)"])
-    if not acquire > 0 or not precharge > 0:
-        raise ModelError("acquisition (%.3g A) or precharge (%.3g A) adds no sink" % (acquire, precharge))
+
+    # preset in precharge
+    # The three holds are tied together, so they must agree, and the preset
+    # lies where ref settles, less a small drop.
+    preset = [hold["v(%spre)" % node][0] for node in ("pkp", "pkn", "ref")]
+    if max(preset) - min(preset) > 1e-3:
+        raise ModelError("the holds differ by %.1f mV in precharge" % (1e3 * (max(preset) - min(preset))))
+    preset_drop = dark["ref"] - preset[2]
+    if not -0.01 < preset_drop < 0.2:
+        raise ModelError("the preset lies %.1f mV below the dark ref" % (1e3 * preset_drop))
 
     # detector runs, slow gear
     # Each run holds the peaks at the balance above ref, and ref where it
@@ -616,7 +656,7 @@ def gain_control(run, core, later):
         "overload_in": [level for _, level in overload_levels(dark)],
         "balance": balance, "balance_swing": swing, "bleed": bleed, "follower_slope": slope,
         "follower_offset": offset, "ceiling": ceiling, "hold_cap": capacitance,
-        "acquire_droop": acquire / capacitance, "precharge_droop": precharge / capacitance,
+        "acquire_droop": acquire / capacitance, "preset_drop": preset_drop,
         "fast_trip": trip - offset, "fast_droop": fast_sink / capacitance,
         "zero_tau": rzero * cint, "overload_tau": rlp * clp, "precharge_tau": rpsig * csig,
         "common_tau": rcm * ccm, "cint": cint,
@@ -715,6 +755,7 @@ Xpd      in cathode light_model
 
 def parameter_file(run, core, later, control, command):
     vdd = run["vdd"]
+    shares = later_shares(core, later)
     grid = core["grid"]
     count = len(core["tia"][0])
     values = [
@@ -737,6 +778,9 @@ def parameter_file(run, core, later, control, command):
         ("LATER_COUNT", "%d" % len(later["gp"]), "later stages, DC sweep of the pair drive"),
         ("LATER_DRIVE_FIRST", "%.4f" % DRIVE_FIRST, ""),
         ("LATER_DRIVE_STEP", "%.4f" % DRIVE_STEP, ""),
+        ("LATER_GP_SHARE", "%.5f" % shares["gp"], "AC at 10 MHz over the DC slope, gp, gn and out"),
+        ("LATER_GN_SHARE", "%.5f" % shares["gn"], ""),
+        ("LATER_OUT_SHARE", "%.5f" % shares["out"], ""),
         ("LATER_GP_DARK", "%.6f" % core["dark"]["gp"], "dark operating point"),
         ("OUT_POWER_DOWN", "%.6f" % later["out_power_down"], "wake-up run, en_bias low"),
         ("WAKE_TAU_NS", "%.3f" % (1e9 * later["wake_tau"]), "wake-up run, rise of tia_out"),
@@ -747,8 +791,7 @@ def parameter_file(run, core, later, control, command):
          "detector runs, pk - ref at the balance of the slow gear"),
         ("ACQUIRE_DROOP_V_PER_US", "%.4f" % (1e-6 * control["acquire_droop"]),
          "hold runs, sink added while acquiring"),
-        ("PRECHARGE_DROOP_V_PER_US", "%.4f" % (1e-6 * control["precharge_droop"]),
-         "hold runs, sink added in precharge"),
+        ("PRESET_DROP", "%.5f" % control["preset_drop"], "hold runs, preset below the dark ref"),
         ("FAST_TRIP", "%.4f" % control["fast_trip"], "hold runs, fast release at half its sink"),
         ("FAST_DROOP_V_PER_US", "%.4f" % (1e-6 * control["fast_droop"]), ""),
         ("OVERLOAD_TAU_NS", "%.3f" % (1e9 * control["overload_tau"]), "Rlp and Clp of agc_amp"),
@@ -1025,6 +1068,7 @@ def main():
     print("bleed_v_per_us = %.4f" % (1e-6 * control["bleed"]))
     print("follower_slope_mv = %.2f" % (1e3 * control["follower_slope"]))
     print("fast_trip_mv = %.2f" % (1e3 * control["fast_trip"]))
+    print("preset_drop_mv = %.2f" % (1e3 * control["preset_drop"]))
     print("wake_tau_ns = %.2f" % (1e9 * later["wake_tau"]))
     print("input_noise_na = %.2f" % (1e9 * noise))
     print("acquire_us = %.3f" % (1e6 * acquire))

@@ -104,6 +104,19 @@ module rx_model (
     endcase
   endfunction
 
+  // Later stages at the bit rate, each swing scaled about its level at zero drive
+  function automatic real later_level(input real drive, input int node);
+    real rest;
+    real share;
+    rest = later_lookup(0.0, node);
+    case (node)
+      0:       share = LATER_GP_SHARE;
+      1:       share = LATER_GN_SHARE;
+      default: share = LATER_OUT_SHARE;
+    endcase
+    return rest + share * (later_lookup(drive, node) - rest);
+  endfunction
+
   // Rate of vagc from the threshold pair in a gear, against pk - ref, in V/ns
   function automatic real detector_rate(input real difference, input int gear);
     int i;
@@ -261,12 +274,13 @@ module rx_model (
 
     // pair, followers and the later poles
     pair_drive += (COUPLING_DIVIDER * (tia_level - coupling_level) - pair_drive) * later_share;
-    gp_level  = later_lookup(pair_drive, 0);
-    gn_level  = later_lookup(pair_drive, 1);
-    out_level = OUT_POWER_DOWN + bias_level * (later_lookup(pair_drive, 2) - OUT_POWER_DOWN);
+    gp_level  = later_level(pair_drive, 0);
+    gn_level  = later_level(pair_drive, 1);
+    out_level = OUT_POWER_DOWN + bias_level * (later_level(pair_drive, 2) - OUT_POWER_DOWN);
 
     // followers of the peaks of gp and gn, and of their common mode
-    // The holds sit at their gates in power-down, where their sinks are off.
+    // The holds sit at their gates in power-down, where their sinks are off,
+    // and at the preset below the common mode in precharge.
     gear = (slow === 1'b1) ? 1 : 0;
     common += (0.5 * (gp_level + gn_level) - common) * common_share;
     if (en_bias !== 1'b1) begin
@@ -274,7 +288,7 @@ module rx_model (
       peak_n    = gn_level;
       reference = common;
     end else if (precharge === 1'b1) begin
-      reference = follow(reference, common, PRECHARGE_DROOP_V_PER_US);
+      reference = common - PRESET_DROP;
       peak_p    = reference;
       peak_n    = reference;
     end else begin

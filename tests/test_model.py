@@ -209,6 +209,28 @@ def test_table_value_between_points_and_beyond_the_ends():
     assert figures.table_value(-0.1, 0.1, values, 1.0) == pytest.approx(0.4)
 
 
+def test_table_slope_keeps_its_sign():
+    first, step = -0.3, 0.002
+    values = [0.9 - 3.0 * (first + step * k) for k in range(301)]
+    assert figures.table_slope(first, step, values, 0.0) == pytest.approx(-3.0)
+    assert figures.table_slope(first, step, [-v for v in values], 0.0) == pytest.approx(3.0)
+
+
+def test_later_shares_of_an_ac_gain_below_dc():
+    first, step = model.DRIVE_FIRST, model.DRIVE_STEP
+    drives = [first + step * k for k in range(301)]
+    later = {"gp": [0.9 - 2.8 * d for d in drives], "gn": [0.9 + 2.8 * d for d in drives],
+             "out": [0.93 - 2.4 * d for d in drives]}
+    core = {"pair_gain": {"gp": 2.66, "gn": 2.8, "out": 2.28}}
+    shares = model.later_shares(core, later)
+    assert shares["gp"] == pytest.approx(0.95)
+    assert shares["gn"] == pytest.approx(1.0)
+    assert shares["out"] == pytest.approx(0.95)
+    core["pair_gain"]["out"] = 4.8
+    with pytest.raises(model.ModelError):
+        model.later_shares(core, later)
+
+
 def test_drive_for_swing_of_an_inverting_table():
     first, step = -0.3, 0.002
     values = [0.9 - 3.0 * (first + step * k) for k in range(301)]

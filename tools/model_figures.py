@@ -291,6 +291,11 @@ def table_value(first, step, values, x):
     return values[index] + share * (values[index + 1] - values[index])
 
 
+def table_slope(first, step, values, x):
+    """Slope of a uniform table at x, from the points either side."""
+    return (table_value(first, step, values, x + step) - table_value(first, step, values, x - step)) / (2 * step)
+
+
 def drive_for_swing(first, step, values, swing):
     """Peak-to-peak drive about zero whose table values differ by swing."""
     def span(drive):
