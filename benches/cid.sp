@@ -1,13 +1,12 @@
 * ------------------------------------------------------------------------------
-* agc_step.sp  gain-control response to a 6 dB light step
+* cid.sp  decision errors in and after 72-bit runs
 * ------------------------------------------------------------------------------
 
 .include ../ip/rx_analog.spice
 .include seq_harness.spice
 .include la_input.spice
-.include $ROOT/build/stim/light_step_10u.spice
-.include $ROOT/build/stim/light_step_100u.spice
-.include $ROOT/build/stim/light_step_1m.spice
+.include $ROOT/build/stim/light_cid_5u.spice
+.include $ROOT/build/stim/light_cid_1m.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
@@ -17,8 +16,8 @@ Vdd      vdd       0         {vdd}
 Vpd      cathode   0         2.5
 Vibsup   ibsup     0         2.5
 
-* Three macros share one transient and one sequencer, because Icarus runs
-* once in a deck. Its kit buffers drive the three loads.
+* Two macros share one transient and one sequencer, because Icarus runs once
+* in a deck. Light is present before en rises.
 Vclk     clk_src   0         PULSE(0 {vdd} 5n 1n 1n 24.72n 51.44n)
 Rclk     clk_src   clk       50
 Ven      en_src    0         PWL(0 0 100n 0 101n {vdd})
@@ -26,34 +25,28 @@ Ren      en_src    en        50
 Xseq     en clk en_bias precharge slow ready vdd 0 seq_harness
 
 * ------------------------------------------------------------------------------
-* Macros at 10 uA, 100 uA and 1 mA p-p, each stepped to twice that
+* Macros at 5 uA and 1 mA p-p
 * ------------------------------------------------------------------------------
 
-Iib10    ibsup     ibias10   50u
-Xdut10   vdd 0 in10 out10 ibias10 en_bias precharge slow rx_analog
-Xla10    out10 vdd 0 la_input
-Xpd10    in10 cathode light_step_10u
-
-Iib100   ibsup     ibias100  50u
-Xdut100  vdd 0 in100 out100 ibias100 en_bias precharge slow rx_analog
-Xla100   out100 vdd 0 la_input
-Xpd100   in100 cathode light_step_100u
+Iib5u    ibsup     ibias5u   50u
+Xdut5u   vdd 0 in5u out5u ibias5u en_bias precharge slow rx_analog
+Xla5u    out5u vdd 0 la_input
+Xpd5u    in5u cathode light_cid_5u
 
 Iib1m    ibsup     ibias1m   50u
 Xdut1m   vdd 0 in1m out1m ibias1m en_bias precharge slow rx_analog
 Xla1m    out1m vdd 0 la_input
-Xpd1m    in1m cathode light_step_1m
+Xpd1m    in1m cathode light_cid_1m
 
 .control
 set num_threads=1
-save xdut10.vagc xdut100.vagc xdut1m.vagc
-* The step is capped at 300 ps, because at tt agcstep gave 31.81 % overshoot,
-* 1.582 us settling and 366.9 mV drift with it against 31.81 %, 1.582 us and
-* 366.7 mV at 100 ps.
-tran 100p 6.58u 0 300p
+save ready xla5u.outp xla5u.outn xla1m.outp xla1m.outn
+* The step is capped at 300 ps as in the eye benches, where no error count
+* changed against 100 ps.
+tran 100p 5.87u 0 300p
 set wr_singlescale
 set wr_vecnames
-wrdata agc_step.dat v(xdut10.vagc) v(xdut100.vagc) v(xdut1m.vagc)
+wrdata cid.dat v(ready) v(xla5u.outp) v(xla5u.outn) v(xla1m.outp) v(xla1m.outn)
 .endc
 
 .end
