@@ -50,8 +50,8 @@ DRIVE_LAST = 0.3
 # The detector runs drive gp and gn with PRBS through the core's and the later
 # poles, with the holds forced where pk - ref meets the balance of the slow
 # gear. The swings of gp are these multiples of twice that balance.
-DETECTOR_SWINGS = [1.1, 1.4, 1.8, 2.4]
-DETECTOR_BITS = 48
+DETECTOR_SWINGS = [1.2, 1.6, 2.2]
+DETECTOR_BITS = 32
 DETECTOR_SETTLE_BITS = 8
 DETECTOR_STEP = "0.2n"
 # Every source of the detector runs shares the corners of the PWL drive,
@@ -69,6 +69,9 @@ OVERLOAD_IN_RISE = 0.1
 OVERLOAD_DROPS = [0.0, 0.03, 0.05, 0.06, 0.07, 0.08, 0.09, 0.1, 0.12, 0.15, 0.2, 0.3, 0.5]
 SERVO_SIEMENS = 1e-3
 GEARS = [("fast", 0), ("slow", 1)]
+# The overload trip rises when precharge ends.
+TRIPS = [("precharge", 1), ("released", 0)]
+KICK_AT = 20e-9
 
 # comparison with the transistors
 # Both start in power-down with the light on, wake as the sequencer drives
@@ -87,7 +90,7 @@ CLOCK_PERIOD = 51.44e-9
 SYNC_CLOCKS = 2
 SWEEP_FIRST = 1e-6
 SWEEP_LAST = 2e-3
-SWEEP_PATTERNS = 5
+SWEEP_PATTERNS = 4
 SWEEP_ENABLE = 0.2e-6
 STEP_LOW = 5e-6
 STEP_HIGH = 1e-3
@@ -225,7 +228,7 @@ Rforce   force     xdut.vagc 1e12
         control.append("alter @vforce[dc] = %.5f" % vagc)
         for j, current in enumerate(pole_currents()):
             control.append("alter @idc[dc] = %g" % current)
-            control.append("ac dec 40 1meg 10g")
+            control.append("ac dec 20 1meg 10g")
             control.append("wrdata core_pole_%02d_%02d.dat v(xdut.tia_out)" % (i, j))
             control.append("destroy all")
     control.append("alter @idc[dc] = 0")
@@ -385,27 +388,28 @@ def operating_deck(run, dark, netlist):
              "Cpddark  indark    0         0.6p",
              "Xcoredark indark tiadark vagcdark gpdark gndark pkpdark pkndark refdark en_bias pre0 slow1 "
              "pbias nbias vdd 0 rx_core",
-             "Xampdark pkpdark pkndark refdark indark tiadark vagcdark en_bias slow1 nbias vdd 0 agc_amp",
+             "Xampdark pkpdark pkndark refdark indark tiadark vagcdark en_bias pre0 slow1 nbias vdd 0 agc_amp",
              "Bservodark xampdark.stage1 0 I = %g * (%.5f - v(vagcdark))" % (SERVO_SIEMENS, middle),
              "Vpk      pkover    0         DC %.5f" % dark["ref"]]
 
     # overload path with the peaks equal to ref, the drop set directly, at two
-    # levels of in, in each gear
+    # levels of in, in precharge and after it
+    lines.append("Vpre1    pre1      0         DC {vdd}")
     for side, level in overload_levels(dark):
         lines.append("Vin%s in%s 0 DC %.5f" % (side, side, level))
-    for gear, slow in GEARS:
+    for trip, precharge in TRIPS:
         for side, level in overload_levels(dark):
             for j, drop in enumerate(OVERLOAD_DROPS):
-                name = "%s%s%d" % (gear, side, j)
+                name = "%s%s%d" % (trip, side, j)
                 lines.append("Vtia%s tia%s 0 DC %.5f" % (name, name, level - drop))
-                lines.append("Xover%s pkover pkover pkover in%s tia%s vagc%s en_bias %s nbias vdd 0 agc_amp"
-                             % (name, side, name, name, gear_node(slow)))
+                lines.append("Xover%s pkover pkover pkover in%s tia%s vagc%s en_bias pre%d 0 nbias vdd 0 agc_amp"
+                             % (name, side, name, name, precharge))
                 lines.append("Bservo%s xover%s.stage1 0 I = %g * (%.5f - v(vagc%s))"
                              % (name, name, SERVO_SIEMENS, middle, name))
 
     # the highest vagc, with the overload path free
     lines.append("Vtiaceil tiaceil 0 DC %.5f" % (dark["in"] - OVERLOAD_DROPS[-1]))
-    lines.append("Xceil pkover pkover pkover inlow tiaceil vagcceil en_bias 0 nbias vdd 0 agc_amp")
+    lines.append("Xceil pkover pkover pkover inlow tiaceil vagcceil en_bias pre0 0 nbias vdd 0 agc_amp")
 
     # copies of drawn devices whose time constants the model takes
     # The extracted core names no device, so agc_peak's come from its schematic.
@@ -427,8 +431,8 @@ def operating_deck(run, dark, netlist):
     control = ["op"]
     probes = [("vagc_ceiling", "v(vagcceil)"), ("stage1", "v(xampdark.stage1)"),
               ("vagc_dark", "v(vagcdark)")]
-    probes += [("vagc_%s%s%d" % (gear, side, j), "v(vagc%s%s%d)" % (gear, side, j))
-               for gear, _ in GEARS for side, _ in overload_levels(dark)
+    probes += [("vagc_%s%s%d" % (trip, side, j), "v(vagc%s%s%d)" % (trip, side, j))
+               for trip, _ in TRIPS for side, _ in overload_levels(dark)
                for j in range(len(OVERLOAD_DROPS))]
     probes += [("i_%s" % name, "abs(i(v%s))" % name) for name in ("rzero", "rlp", "rpsig", "rcmp", "rcmn")]
     for name, expression in probes:
@@ -474,7 +478,7 @@ def hold_deck(run, dark, stage1):
     cases = [(gear, "pre0", gear_node(slow), "hold_pk", "hold_ref") for gear, slow in GEARS]
     cases += [("cap", "pre0", "slow1", "hold_cap", "hold_ref")]
     for gear, slow in GEARS:
-        lines.append("Xamp%s hold_pk hold_pk hold_ref in_dark in_dark vagc%s en_bias %s nbias vdd 0 agc_amp"
+        lines.append("Xamp%s hold_pk hold_pk hold_ref in_dark in_dark vagc%s en_bias pre0 %s nbias vdd 0 agc_amp"
                      % (gear, gear, gear_node(slow)))
         lines.append("Vpin%s xamp%s.stage1 0 DC %.5f" % (gear, gear, stage1))
     for name, precharge, slow, peak, reference in cases:
@@ -501,6 +505,30 @@ def hold_deck(run, dark, stage1):
     if len(levels) != len(expected) or abs(levels[-1] - expected[-1]) > 1e-6:
         raise ModelError("hold sweep has %d points, not %d" % (len(levels), len(expected)))
     return expected, dict(zip(names, columns)), echoed(log, "i_cap") / (2 * math.pi * 1e6)
+
+
+def kick_deck(run, dark):
+    """pk - ref across the end of precharge, gp and gn at their dark levels."""
+    lines = [SUPPLIES,
+             "Ven      en_bias   0         DC {vdd}",
+             "Vpre     pre_src   0         PWL(0 {vdd} %.4e {vdd} %.4e 0)" % (KICK_AT, KICK_AT + 1e-9),
+             "Rpre     pre_src   precharge 1k",
+             "Xbias    ibias en_bias nbias pbias vdd 0 bias_gen",
+             "Vvagc    vagc0     0         DC 0",
+             "Vgpdark  gp_dark   0         DC %.5f" % dark["gp"],
+             "Vgndark  gn_dark   0         DC %.5f" % dark["gn"],
+             "Cpd      in        0         0.6p",
+             "Xcore    in tia vagc0 gp_dark gn_dark pkp pkn ref en_bias precharge 0 pbias nbias vdd 0 rx_core"]
+    control = ["save pkp pkn ref",
+               "tran 0.05n %.4e" % (2 * KICK_AT),
+               "wrdata kick.dat v(pkp) v(pkn) v(ref)"]
+    run_deck(run, "model_kick", deck_text("model release kick", run, "\n".join(lines) + "\n",
+                                          "\n".join(control)))
+    time, (pkp, pkn, ref) = figures.read_columns(run["dir"] / "kick.dat", ["v(pkp)", "v(pkn)", "v(ref)"])
+    difference = [(p + n) / 2 - r for p, n, r in zip(pkp, pkn, ref)]
+    before = figures.window_mean(time, difference, KICK_AT - 5e-9, KICK_AT - 1e-9)
+    after = figures.window_mean(time, difference, KICK_AT + 4e-9, KICK_AT + 8e-9)
+    return after - before
 
 
 def detector_waves(core, later, swing, bits, stop):
@@ -577,14 +605,14 @@ def gain_control(run, core, later):
     # A servo's current is what stage1 would take, and the integrator runs at
     # that current over Cint.
     overload = {}
-    for gear, _ in GEARS:
+    for trip, _ in TRIPS:
         for side, _ in overload_levels(dark):
-            rates = [SERVO_SIEMENS * (echoed(log, "vagc_%s%s%d" % (gear, side, j)) - middle) / cint * 1e-6
+            rates = [SERVO_SIEMENS * (echoed(log, "vagc_%s%s%d" % (trip, side, j)) - middle) / cint * 1e-6
                      for j in range(len(OVERLOAD_DROPS))]
             if not rates[-1] > rates[0]:
-                raise ModelError("the overload path does not lift vagc at %.0f mV in the %s gear"
-                                 % (1e3 * OVERLOAD_DROPS[-1], gear))
-            overload[gear, side] = [r - rates[0] for r in rates]
+                raise ModelError("the overload path does not lift vagc at %.0f mV %s"
+                                 % (1e3 * OVERLOAD_DROPS[-1], "in precharge" if trip == "precharge" else "after it"))
+            overload[trip, side] = [r - rates[0] for r in rates]
 
     # threshold pair and hold sinks
     levels, hold, capacitance = hold_deck(run, dark, stage1)
@@ -615,6 +643,10 @@ def gain_control(run, core, later):
     preset_drop = dark["ref"] - preset[2]
     if not -0.01 < preset_drop < 0.2:
         raise ModelError("the preset lies %.1f mV below the dark ref" % (1e3 * preset_drop))
+
+    kick = kick_deck(run, dark)
+    if not -0.05 < kick < 0.2:
+        raise ModelError("the peaks step %.1f mV at the end of precharge" % (1e3 * kick))
 
     # detector runs, slow gear
     # Each run holds the peaks at the balance above ref, and ref where it
@@ -656,7 +688,7 @@ def gain_control(run, core, later):
         "overload_in": [level for _, level in overload_levels(dark)],
         "balance": balance, "balance_swing": swing, "bleed": bleed, "follower_slope": slope,
         "follower_offset": offset, "ceiling": ceiling, "hold_cap": capacitance,
-        "acquire_droop": acquire / capacitance, "preset_drop": preset_drop,
+        "acquire_droop": acquire / capacitance, "preset_drop": preset_drop, "kick": kick,
         "fast_trip": trip - offset, "fast_droop": fast_sink / capacitance,
         "zero_tau": rzero * cint, "overload_tau": rlp * clp, "precharge_tau": rpsig * csig,
         "common_tau": rcm * ccm, "cint": cint,
@@ -792,6 +824,7 @@ def parameter_file(run, core, later, control, command):
         ("ACQUIRE_DROOP_V_PER_US", "%.4f" % (1e-6 * control["acquire_droop"]),
          "hold runs, sink added while acquiring"),
         ("PRESET_DROP", "%.5f" % control["preset_drop"], "hold runs, preset below the dark ref"),
+        ("PEAK_KICK", "%.5f" % control["kick"], "release run, step of pk - ref at the end of precharge"),
         ("FAST_TRIP", "%.4f" % control["fast_trip"], "hold runs, fast release at half its sink"),
         ("FAST_DROOP_V_PER_US", "%.4f" % (1e-6 * control["fast_droop"]), ""),
         ("OVERLOAD_TAU_NS", "%.3f" % (1e9 * control["overload_tau"]), "Rlp and Clp of agc_amp"),
@@ -799,7 +832,10 @@ def parameter_file(run, core, later, control, command):
         ("VAGC_CEILING", "%.5f" % control["ceiling"], "agc_amp with the overload path free"),
         ("DETECTOR_COUNT", "%d" % len(control["detector_levels"]),
          "threshold pair against pk - ref, stage1 pinned, fast and slow gear"),
-        ("OVERLOAD_COUNT", "%d" % len(control["overload_drops"]), "overload path, servo on stage1"),
+        ("DETECTOR_FIRST", "%.6f" % control["detector_levels"][0], ""),
+        ("DETECTOR_STEP", "%.6f" % HOLD_STEP, ""),
+        ("OVERLOAD_COUNT", "%d" % len(control["overload_drops"]),
+         "overload path, servo on stage1, in precharge and after it"),
         ("OVERLOAD_IN_LOW", "%.5f" % control["overload_in"][0], "in of the two overload tables"),
         ("OVERLOAD_IN_HIGH", "%.5f" % control["overload_in"][1], ""),
     ]
@@ -849,8 +885,8 @@ def parameter_file(run, core, later, control, command):
                      % (k, level, k, control["detector_rates"]["fast"][k],
                         k, control["detector_rates"]["slow"][k]))
     for k, drop in enumerate(control["overload_drops"]):
-        rates = ["overload_slope[%d][%d][%d] = %.6f;" % (g, i, k, control["overload_rates"][gear, side][k])
-                 for g, (gear, _) in enumerate(GEARS) for i, side in enumerate(("low", "high"))]
+        rates = ["overload_slope[%d][%d][%d] = %.6f;" % (g, i, k, control["overload_rates"][trip, side][k])
+                 for g, (trip, _) in enumerate(TRIPS) for i, side in enumerate(("low", "high"))]
         lines.append("  overload_drop[%d] = %.4f; %s" % (k, drop, " ".join(rates)))
     lines.append("end")
     return "\n".join(lines) + "\n"
@@ -948,7 +984,7 @@ def sweep_in_model(run, vvp, counts):
         wake, _ = wake_events(origin + SWEEP_ENABLE, counts)
         events += wake + [(origin + span - 20e-9, 0, 1, 0)]
         stop = origin + FIRST_BIT + len(bits) * PERIOD
-        windows.append((tag, stop - 2 * PATTERN * PERIOD, stop + 5e-9, 1))
+        windows.append((tag, stop - PATTERN * PERIOD - 10e-9, stop + 25e-9, 1))
         starts.append(origin + FIRST_BIT)
     traces = run_model(run, vvp, "model_sweep", points, events, windows, len(levels) * span)
 
@@ -1069,6 +1105,7 @@ def main():
     print("follower_slope_mv = %.2f" % (1e3 * control["follower_slope"]))
     print("fast_trip_mv = %.2f" % (1e3 * control["fast_trip"]))
     print("preset_drop_mv = %.2f" % (1e3 * control["preset_drop"]))
+    print("peak_kick_mv = %.2f" % (1e3 * control["kick"]))
     print("wake_tau_ns = %.2f" % (1e9 * later["wake_tau"]))
     print("input_noise_na = %.2f" % (1e9 * noise))
     print("acquire_us = %.3f" % (1e6 * acquire))

@@ -105,34 +105,42 @@ module rx_model (
   endfunction
 
   // Later stages at the bit rate, each swing scaled about its level at zero drive
+  real later_rest  [0:2];
+  real later_gain  [0:2];
+
   function automatic real later_level(input real drive, input int node);
-    real rest;
-    real share;
-    rest = later_lookup(0.0, node);
-    case (node)
-      0:       share = LATER_GP_SHARE;
-      1:       share = LATER_GN_SHARE;
-      default: share = LATER_OUT_SHARE;
-    endcase
-    return rest + share * (later_lookup(drive, node) - rest);
+    return later_rest[node] + later_gain[node] * (later_lookup(drive, node) - later_rest[node]);
   endfunction
 
-  // Rate of vagc from the threshold pair in a gear, against pk - ref, in V/ns
+  // The rests are read once the parameter file has filled the tables, which
+  // its own initial block does at time zero.
+  initial begin
+    later_gain[0] = LATER_GP_SHARE;
+    later_gain[1] = LATER_GN_SHARE;
+    later_gain[2] = LATER_OUT_SHARE;
+    #(0.01 * STEP_NS);
+    for (int node = 0; node < 3; node++)
+      later_rest[node] = later_lookup(0.0, node);
+  end
+
+  // Rate of vagc from the threshold pair in a gear, against pk - ref, in V/ns,
+  // uniform axis
   function automatic real detector_rate(input real difference, input int gear);
-    int i;
-    if (difference <= detector_level[0])
-      return detector_slope[gear][0] * 1e-3;
-    for (i = 1; i < DETECTOR_COUNT; i++)
-      if (difference < detector_level[i])
-        return 1e-3 * (detector_slope[gear][i - 1] + (detector_slope[gear][i] - detector_slope[gear][i - 1])
-               * (difference - detector_level[i - 1]) / (detector_level[i] - detector_level[i - 1]));
-    return detector_slope[gear][DETECTOR_COUNT - 1] * 1e-3;
+    real x, f;
+    int  i;
+    x = (difference - DETECTOR_FIRST) / DETECTOR_STEP;
+    if (x < 0.0) x = 0.0;
+    if (x > DETECTOR_COUNT - 1) x = DETECTOR_COUNT - 1;
+    i = $rtoi(x);
+    if (i > DETECTOR_COUNT - 2) i = DETECTOR_COUNT - 2;
+    f = x - i;
+    return 1e-3 * ((1.0 - f) * detector_slope[gear][i] + f * detector_slope[gear][i + 1]);
   endfunction
 
-  // Rate of vagc from the overload path in a gear, against the low-passed
-  // drop, in V/ns. The two tables of a gear are taken at two levels of in and
-  // interpolated between.
-  function automatic real overload_rate(input real drop, input real level, input int gear);
+  // Rate of vagc from the overload path, against the low-passed drop, in V/ns.
+  // trip 0 is the low trip of precharge and 1 the trip after it. The two
+  // tables of a trip are taken at two levels of in and interpolated between.
+  function automatic real overload_rate(input real drop, input real level, input int trip);
     int  i, side;
     real rates [0:1];
     real share;
@@ -141,14 +149,14 @@ module rx_model (
     if (share > 1.0) share = 1.0;
     for (side = 0; side < 2; side++) begin
       if (drop <= overload_drop[0])
-        rates[side] = overload_slope[gear][side][0];
+        rates[side] = overload_slope[trip][side][0];
       else if (drop >= overload_drop[OVERLOAD_COUNT - 1])
-        rates[side] = overload_slope[gear][side][OVERLOAD_COUNT - 1];
+        rates[side] = overload_slope[trip][side][OVERLOAD_COUNT - 1];
       else begin
         i = 1;
         while (drop >= overload_drop[i]) i++;
-        rates[side] = overload_slope[gear][side][i - 1]
-                      + (overload_slope[gear][side][i] - overload_slope[gear][side][i - 1])
+        rates[side] = overload_slope[trip][side][i - 1]
+                      + (overload_slope[trip][side][i] - overload_slope[trip][side][i - 1])
                       * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
       end
     end
@@ -211,6 +219,8 @@ module rx_model (
   real difference;
   real sink;
   int  gear;
+  int  trip;
+  bit  kick_due;
   real drop_filtered;
   real in_filtered;
   real integrator;
@@ -235,6 +245,8 @@ module rx_model (
     difference       = 0.0;
     sink             = 0.0;
     gear             = 0;
+    trip             = 0;
+    kick_due         = 1'b0;
     drop_filtered    = 0.0;
     in_filtered      = 0.0;
     integrator       = 0.0;
@@ -280,8 +292,11 @@ module rx_model (
 
     // followers of the peaks of gp and gn, and of their common mode
     // The holds sit at their gates in power-down, where their sinks are off,
-    // and at the preset below the common mode in precharge.
-    gear = (slow === 1'b1) ? 1 : 0;
+    // and at the preset below the common mode in precharge. The end of
+    // precharge kicks both peaks up. The threshold pair runs at a tenth in
+    // precharge as in the slow gear.
+    gear = (slow === 1'b1 || precharge === 1'b1) ? 1 : 0;
+    trip = (precharge === 1'b1) ? 0 : 1;
     common += (0.5 * (gp_level + gn_level) - common) * common_share;
     if (en_bias !== 1'b1) begin
       peak_p    = gp_level;
@@ -291,7 +306,13 @@ module rx_model (
       reference = common - PRESET_DROP;
       peak_p    = reference;
       peak_n    = reference;
+      kick_due  = 1'b1;
     end else begin
+      if (kick_due) begin
+        peak_p  += PEAK_KICK;
+        peak_n  += PEAK_KICK;
+        kick_due = 1'b0;
+      end
       sink = (gear == 0) ? ACQUIRE_DROOP_V_PER_US : 0.0;
       reference = follow(reference, common, sink);
       if (gear == 0 && 0.5 * (peak_p + peak_n) - reference > FAST_TRIP)
@@ -307,7 +328,7 @@ module rx_model (
 
     // integrator with its zero
     if (en_bias === 1'b1) begin
-      rate = detector_rate(difference, gear) + overload_rate(drop_filtered, in_filtered, gear);
+      rate = detector_rate(difference, gear) + overload_rate(drop_filtered, in_filtered, trip);
       integrator += rate * STEP_NS;
       if (integrator < 0.0) integrator = 0.0;
       if (integrator > VAGC_CEILING) integrator = VAGC_CEILING;
