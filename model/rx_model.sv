@@ -30,12 +30,11 @@ module rx_model (
   // Table look-up
   // ---------------------------------------------------------------------------
 
-  // Bilinear in vagc and DC current on the core grid. Both axes are uniform,
-  // and points beyond the grid take its edge.
-  function automatic real core_lookup(input real control, input real current, input bit input_node);
-    real   x, y, fx, fy;
-    int    ix, iy;
-    real   v00, v01, v10, v11;
+  // Bilinear in vagc and DC current on the core grid, tia_out and in. Both
+  // axes are uniform, and points beyond the grid take its edge.
+  task automatic core_lookup(input real control, input real current, output real tia, output real level_in);
+    real x, y, fx, fy;
+    int  ix, iy, k;
     x = control / CORE_VAGC_STEP;
     y = current / CORE_CURRENT_STEP;
     if (x < 0.0) x = 0.0;
@@ -48,22 +47,15 @@ module rx_model (
     if (iy > CORE_CURRENT_COUNT - 2) iy = CORE_CURRENT_COUNT - 2;
     fx = x - ix;
     fy = y - iy;
-    if (input_node) begin
-      v00 = core_in[ix * CORE_CURRENT_COUNT + iy];
-      v01 = core_in[ix * CORE_CURRENT_COUNT + iy + 1];
-      v10 = core_in[(ix + 1) * CORE_CURRENT_COUNT + iy];
-      v11 = core_in[(ix + 1) * CORE_CURRENT_COUNT + iy + 1];
-    end else begin
-      v00 = core_tia[ix * CORE_CURRENT_COUNT + iy];
-      v01 = core_tia[ix * CORE_CURRENT_COUNT + iy + 1];
-      v10 = core_tia[(ix + 1) * CORE_CURRENT_COUNT + iy];
-      v11 = core_tia[(ix + 1) * CORE_CURRENT_COUNT + iy + 1];
-    end
-    return (1.0 - fx) * ((1.0 - fy) * v00 + fy * v01) + fx * ((1.0 - fy) * v10 + fy * v11);
-  endfunction
+    k = ix * CORE_CURRENT_COUNT + iy;
+    tia = (1.0 - fx) * ((1.0 - fy) * core_tia[k] + fy * core_tia[k + 1])
+          + fx * ((1.0 - fy) * core_tia[k + CORE_CURRENT_COUNT] + fy * core_tia[k + CORE_CURRENT_COUNT + 1]);
+    level_in = (1.0 - fx) * ((1.0 - fy) * core_in[k] + fy * core_in[k + 1])
+               + fx * ((1.0 - fy) * core_in[k + CORE_CURRENT_COUNT] + fy * core_in[k + CORE_CURRENT_COUNT + 1]);
+  endtask
 
-  // Pole pair of the core on its coarser grid, frequency in Hz or Q
-  function automatic real pole_lookup(input real control, input real current, input bit quality);
+  // Pole pair of the core on its coarser grid, frequency in Hz and Q
+  task automatic pole_lookup(input real control, input real current, output real frequency, output real quality);
     real x, y, fx, fy;
     int  ix, iy, k;
     x = control / POLE_VAGC_STEP;
@@ -79,16 +71,14 @@ module rx_model (
     fx = x - ix;
     fy = y - iy;
     k = ix * POLE_CURRENT_COUNT + iy;
-    if (quality)
-      return (1.0 - fx) * ((1.0 - fy) * pole_quality[k] + fy * pole_quality[k + 1])
-             + fx * ((1.0 - fy) * pole_quality[k + POLE_CURRENT_COUNT] + fy * pole_quality[k + POLE_CURRENT_COUNT + 1]);
-    return (1.0 - fx) * ((1.0 - fy) * pole_frequency[k] + fy * pole_frequency[k + 1])
-           + fx * ((1.0 - fy) * pole_frequency[k + POLE_CURRENT_COUNT] + fy * pole_frequency[k + POLE_CURRENT_COUNT + 1]);
-  endfunction
+    quality = (1.0 - fx) * ((1.0 - fy) * pole_quality[k] + fy * pole_quality[k + 1])
+              + fx * ((1.0 - fy) * pole_quality[k + POLE_CURRENT_COUNT] + fy * pole_quality[k + POLE_CURRENT_COUNT + 1]);
+    frequency = (1.0 - fx) * ((1.0 - fy) * pole_frequency[k] + fy * pole_frequency[k + 1])
+                + fx * ((1.0 - fy) * pole_frequency[k + POLE_CURRENT_COUNT] + fy * pole_frequency[k + POLE_CURRENT_COUNT + 1]);
+  endtask
 
   // Later stages against the differential input of the pair, uniform axis
-  // node 0 is gp, 1 is gn and 2 is out.
-  function automatic real later_lookup(input real drive, input int node);
+  task automatic later_lookup(input real drive, output real gp, output real gn, output real level_out);
     real x, f;
     int  i;
     x = (drive - LATER_DRIVE_FIRST) / LATER_DRIVE_STEP;
@@ -97,30 +87,21 @@ module rx_model (
     i = $rtoi(x);
     if (i > LATER_COUNT - 2) i = LATER_COUNT - 2;
     f = x - i;
-    case (node)
-      0:       return (1.0 - f) * later_gp[i] + f * later_gp[i + 1];
-      1:       return (1.0 - f) * later_gn[i] + f * later_gn[i + 1];
-      default: return (1.0 - f) * later_out[i] + f * later_out[i + 1];
-    endcase
-  endfunction
+    gp        = (1.0 - f) * later_gp[i] + f * later_gp[i + 1];
+    gn        = (1.0 - f) * later_gn[i] + f * later_gn[i + 1];
+    level_out = (1.0 - f) * later_out[i] + f * later_out[i + 1];
+  endtask
 
-  // Later stages at the bit rate, each swing scaled about its level at zero drive
-  real later_rest  [0:2];
-  real later_gain  [0:2];
+  // Later stages at the bit rate, each swing scaled about its level at zero
+  // drive. The rests are read once the parameter file has filled the tables,
+  // which its own initial block does at time zero.
+  real gp_rest;
+  real gn_rest;
+  real out_rest;
 
-  function automatic real later_level(input real drive, input int node);
-    return later_rest[node] + later_gain[node] * (later_lookup(drive, node) - later_rest[node]);
-  endfunction
-
-  // The rests are read once the parameter file has filled the tables, which
-  // its own initial block does at time zero.
   initial begin
-    later_gain[0] = LATER_GP_SHARE;
-    later_gain[1] = LATER_GN_SHARE;
-    later_gain[2] = LATER_OUT_SHARE;
     #(0.01 * STEP_NS);
-    for (int node = 0; node < 3; node++)
-      later_rest[node] = later_lookup(0.0, node);
+    later_lookup(0.0, gp_rest, gn_rest, out_rest);
   end
 
   // Rate of vagc from the threshold pair in a gear, against pk - ref, in V/ns,
@@ -225,6 +206,8 @@ module rx_model (
   real in_filtered;
   real integrator;
   real rate;
+  real pole_frequency_now;
+  real pole_quality_now;
 
   initial begin
     bias_level       = 0.0;
@@ -271,12 +254,14 @@ module rx_model (
     // input stage, a pole pair on the current, static map on the grid
     // The damping is taken implicitly, which keeps the step stable up to the
     // highest frequency of the table.
-    natural = 2.0 * 3.141592653589793e-9 * pole_lookup(vagc, core_current, 1'b0);
+    pole_lookup(vagc, core_current, pole_frequency_now, pole_quality_now);
+    natural = 2.0 * 3.141592653589793e-9 * pole_frequency_now;
     core_speed = (core_speed + STEP_NS * natural * natural * (in_current - core_current))
-                 / (1.0 + STEP_NS * natural / pole_lookup(vagc, core_current, 1'b1));
+                 / (1.0 + STEP_NS * natural / pole_quality_now);
     core_current += STEP_NS * core_speed;
-    tia_level = bias_level * core_lookup(vagc, core_current, 1'b0);
-    in_level  = bias_level * core_lookup(vagc, core_current, 1'b1);
+    core_lookup(vagc, core_current, tia_level, in_level);
+    tia_level = bias_level * tia_level;
+    in_level  = bias_level * in_level;
 
     // coupling high-pass, shorted in precharge
     if (precharge === 1'b1)
@@ -286,9 +271,11 @@ module rx_model (
 
     // pair, followers and the later poles
     pair_drive += (COUPLING_DIVIDER * (tia_level - coupling_level) - pair_drive) * later_share;
-    gp_level  = later_level(pair_drive, 0);
-    gn_level  = later_level(pair_drive, 1);
-    out_level = OUT_POWER_DOWN + bias_level * (later_level(pair_drive, 2) - OUT_POWER_DOWN);
+    later_lookup(pair_drive, gp_level, gn_level, out_level);
+    gp_level  = gp_rest + LATER_GP_SHARE * (gp_level - gp_rest);
+    gn_level  = gn_rest + LATER_GN_SHARE * (gn_level - gn_rest);
+    out_level = out_rest + LATER_OUT_SHARE * (out_level - out_rest);
+    out_level = OUT_POWER_DOWN + bias_level * (out_level - OUT_POWER_DOWN);
 
     // followers of the peaks of gp and gn, and of their common mode
     // The holds sit at their gates in power-down, where their sinks are off,
