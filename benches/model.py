@@ -644,6 +644,7 @@ def gain_control(run, core, later):
     if not -0.01 < preset_drop < 0.2:
         raise ModelError("the preset lies %.1f mV below the dark ref" % (1e3 * preset_drop))
 
+    # release kick
     kick = kick_deck(run, dark)
     if not -0.05 < kick < 0.2:
         raise ModelError("the peaks step %.1f mV at the end of precharge" % (1e3 * kick))
