@@ -280,9 +280,8 @@ module rx_model (
     // followers of the peaks of gp and gn, and of their common mode
     // The holds sit at their gates in power-down, where their sinks are off,
     // and at the preset below the common mode in precharge. The end of
-    // precharge kicks both peaks up. The threshold pair runs at a tenth in
-    // precharge as in the slow gear.
-    gear = (slow === 1'b1 || precharge === 1'b1) ? 1 : 0;
+    // precharge kicks both peaks up.
+    gear = (slow === 1'b1) ? 1 : 0;
     trip = (precharge === 1'b1) ? 0 : 1;
     common += (0.5 * (gp_level + gn_level) - common) * common_share;
     if (en_bias !== 1'b1) begin
