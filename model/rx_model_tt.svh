@@ -26,7 +26,7 @@ localparam real LATER_GN_SHARE         = 0.97011;
 localparam real LATER_OUT_SHARE        = 0.95643;
 localparam real LATER_GP_DARK          = 0.926872;  // dark operating point
 localparam real OUT_POWER_DOWN         = 0.914257;  // wake-up run, en_bias low
-localparam real WAKE_TAU_NS            = 41.097;  // wake-up run, rise of tia_out
+localparam real WAKE_TAU_NS            = 41.101;  // wake-up run, rise of tia_out
 localparam real COMMON_TAU_NS          = 195.017;  // agc_peak Rcmp, Rcmn and Ccm as drawn
 localparam real BLEED_V_PER_US         = 0.04487;  // hold runs, sink of pkp in the slow gear over its capacitance
 localparam real FOLLOWER_SLOPE         = 0.04160;  // detector runs, pk - ref at the balance of the slow gear
@@ -6378,7 +6378,7 @@ initial begin
   later_gp[243] = 0.632066; later_gn[243] = 1.192114; later_out[243] = 0.685373;
   later_gp[244] = 0.631419; later_gn[244] = 1.192427; later_out[244] = 0.684836;
   later_gp[245] = 0.630791; later_gn[245] = 1.192724; later_out[245] = 0.684315;
-  later_gp[246] = 0.630182; later_gn[246] = 1.193006; later_out[246] = 0.683808;
+  later_gp[246] = 0.630182; later_gn[246] = 1.193006; later_out[246] = 0.683809;
   later_gp[247] = 0.629589; later_gn[247] = 1.193272; later_out[247] = 0.683317;
   later_gp[248] = 0.629014; later_gn[248] = 1.193523; later_out[248] = 0.682839;
   later_gp[249] = 0.628455; later_gn[249] = 1.193761; later_out[249] = 0.682375;
@@ -6440,7 +6440,7 @@ initial begin
   detector_level[4] = -0.030000; detector_slope[0][4] = -1.030610; detector_slope[1][4] = -0.092312;
   detector_level[5] = -0.025000; detector_slope[0][5] = -0.965304; detector_slope[1][5] = -0.087403;
   detector_level[6] = -0.020000; detector_slope[0][6] = -0.898170; detector_slope[1][6] = -0.082319;
-  detector_level[7] = -0.015000; detector_slope[0][7] = -0.829347; detector_slope[1][7] = -0.077073;
+  detector_level[7] = -0.015000; detector_slope[0][7] = -0.829348; detector_slope[1][7] = -0.077073;
   detector_level[8] = -0.010000; detector_slope[0][8] = -0.758975; detector_slope[1][8] = -0.071678;
   detector_level[9] = -0.005000; detector_slope[0][9] = -0.687194; detector_slope[1][9] = -0.066148;
   detector_level[10] = 0.000000; detector_slope[0][10] = -0.614145; detector_slope[1][10] = -0.060497;
@@ -6505,16 +6505,16 @@ initial begin
   detector_level[69] = 0.295000; detector_slope[0][69] = 2.074367; detector_slope[1][69] = 0.125495;
   detector_level[70] = 0.300000; detector_slope[0][70] = 2.078673; detector_slope[1][70] = 0.125319;
   overload_drop[0] = 0.0000; overload_slope[0][0][0] = 0.000000; overload_slope[0][1][0] = 0.000000; overload_slope[1][0][0] = 0.000000; overload_slope[1][1][0] = 0.000000;
-  overload_drop[1] = 0.0300; overload_slope[0][0][1] = 0.000799; overload_slope[0][1][1] = 0.000999; overload_slope[1][0][1] = 0.000000; overload_slope[1][1][1] = 0.000000;
-  overload_drop[2] = 0.0500; overload_slope[0][0][2] = 0.003997; overload_slope[0][1][2] = 0.003798; overload_slope[1][0][2] = 0.000200; overload_slope[1][1][2] = 0.000200;
-  overload_drop[3] = 0.0600; overload_slope[0][0][3] = 0.014591; overload_slope[0][1][3] = 0.011593; overload_slope[1][0][3] = 0.000200; overload_slope[1][1][3] = 0.000200;
-  overload_drop[4] = 0.0700; overload_slope[0][0][4] = 0.115727; overload_slope[0][1][4] = 0.090942; overload_slope[1][0][4] = 0.000400; overload_slope[1][1][4] = 0.000400;
-  overload_drop[5] = 0.0800; overload_slope[0][0][5] = 0.379760; overload_slope[0][1][5] = 0.340385; overload_slope[1][0][5] = 0.000400; overload_slope[1][1][5] = 0.000400;
-  overload_drop[6] = 0.0900; overload_slope[0][0][6] = 0.723342; overload_slope[0][1][6] = 0.681569; overload_slope[1][0][6] = 0.000600; overload_slope[1][1][6] = 0.000600;
-  overload_drop[7] = 0.1000; overload_slope[0][0][7] = 1.103102; overload_slope[0][1][7] = 1.064926; overload_slope[1][0][7] = 0.000999; overload_slope[1][1][7] = 0.000999;
-  overload_drop[8] = 0.1200; overload_slope[0][0][8] = 1.900198; overload_slope[0][1][8] = 1.882009; overload_slope[1][0][8] = 0.001799; overload_slope[1][1][8] = 0.001799;
-  overload_drop[9] = 0.1500; overload_slope[0][0][9] = 3.064661; overload_slope[0][1][9] = 3.106235; overload_slope[1][0][9] = 0.006396; overload_slope[1][1][9] = 0.006796;
-  overload_drop[10] = 0.2000; overload_slope[0][0][10] = 4.593094; overload_slope[0][1][10] = 4.818352; overload_slope[1][0][10] = 0.377361; overload_slope[1][1][10] = 0.428329;
-  overload_drop[11] = 0.3000; overload_slope[0][0][11] = 5.611850; overload_slope[0][1][11] = 6.161502; overload_slope[1][0][11] = 1.918586; overload_slope[1][1][11] = 2.484628;
-  overload_drop[12] = 0.5000; overload_slope[0][0][12] = 5.683605; overload_slope[0][1][12] = 6.272432; overload_slope[1][0][12] = 2.460244; overload_slope[1][1][12] = 4.225127;
+  overload_drop[1] = 0.0300; overload_slope[0][0][1] = 0.000799; overload_slope[0][1][1] = 0.000799; overload_slope[1][0][1] = 0.000000; overload_slope[1][1][1] = 0.000000;
+  overload_drop[2] = 0.0500; overload_slope[0][0][2] = 0.003997; overload_slope[0][1][2] = 0.003598; overload_slope[1][0][2] = 0.000200; overload_slope[1][1][2] = 0.000200;
+  overload_drop[3] = 0.0600; overload_slope[0][0][3] = 0.014591; overload_slope[0][1][3] = 0.011393; overload_slope[1][0][3] = 0.000200; overload_slope[1][1][3] = 0.000200;
+  overload_drop[4] = 0.0700; overload_slope[0][0][4] = 0.115727; overload_slope[0][1][4] = 0.090743; overload_slope[1][0][4] = 0.000400; overload_slope[1][1][4] = 0.000400;
+  overload_drop[5] = 0.0800; overload_slope[0][0][5] = 0.379760; overload_slope[0][1][5] = 0.340185; overload_slope[1][0][5] = 0.000400; overload_slope[1][1][5] = 0.000400;
+  overload_drop[6] = 0.0900; overload_slope[0][0][6] = 0.723342; overload_slope[0][1][6] = 0.681369; overload_slope[1][0][6] = 0.000600; overload_slope[1][1][6] = 0.000600;
+  overload_drop[7] = 0.1000; overload_slope[0][0][7] = 1.102902; overload_slope[0][1][7] = 1.064527; overload_slope[1][0][7] = 0.000999; overload_slope[1][1][7] = 0.000999;
+  overload_drop[8] = 0.1200; overload_slope[0][0][8] = 1.900198; overload_slope[0][1][8] = 1.881810; overload_slope[1][0][8] = 0.001799; overload_slope[1][1][8] = 0.001799;
+  overload_drop[9] = 0.1500; overload_slope[0][0][9] = 3.064461; overload_slope[0][1][9] = 3.105835; overload_slope[1][0][9] = 0.006396; overload_slope[1][1][9] = 0.006796;
+  overload_drop[10] = 0.2000; overload_slope[0][0][10] = 4.592695; overload_slope[0][1][10] = 4.817752; overload_slope[1][0][10] = 0.377361; overload_slope[1][1][10] = 0.428329;
+  overload_drop[11] = 0.3000; overload_slope[0][0][11] = 5.611250; overload_slope[0][1][11] = 6.160703; overload_slope[1][0][11] = 1.918586; overload_slope[1][1][11] = 2.484628;
+  overload_drop[12] = 0.5000; overload_slope[0][0][12] = 5.683205; overload_slope[0][1][12] = 6.271633; overload_slope[1][0][12] = 2.460244; overload_slope[1][1][12] = 4.225127;
 end
