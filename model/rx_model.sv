@@ -30,12 +30,11 @@ module rx_model (
   // Table look-up
   // ---------------------------------------------------------------------------
 
-  // Bilinear in vagc and DC current on the core grid. Both axes are uniform,
-  // and points beyond the grid take its edge.
-  function automatic real core_lookup(input real control, input real current, input bit input_node);
-    real   x, y, fx, fy;
-    int    ix, iy;
-    real   v00, v01, v10, v11;
+  // Bilinear in vagc and DC current on the core grid, tia_out and in. Both
+  // axes are uniform, and points beyond the grid take its edge.
+  task automatic core_lookup(input real control, input real current, output real tia, output real level_in);
+    real x, y, fx, fy;
+    int  ix, iy, k;
     x = control / CORE_VAGC_STEP;
     y = current / CORE_CURRENT_STEP;
     if (x < 0.0) x = 0.0;
@@ -48,22 +47,15 @@ module rx_model (
     if (iy > CORE_CURRENT_COUNT - 2) iy = CORE_CURRENT_COUNT - 2;
     fx = x - ix;
     fy = y - iy;
-    if (input_node) begin
-      v00 = core_in[ix * CORE_CURRENT_COUNT + iy];
-      v01 = core_in[ix * CORE_CURRENT_COUNT + iy + 1];
-      v10 = core_in[(ix + 1) * CORE_CURRENT_COUNT + iy];
-      v11 = core_in[(ix + 1) * CORE_CURRENT_COUNT + iy + 1];
-    end else begin
-      v00 = core_tia[ix * CORE_CURRENT_COUNT + iy];
-      v01 = core_tia[ix * CORE_CURRENT_COUNT + iy + 1];
-      v10 = core_tia[(ix + 1) * CORE_CURRENT_COUNT + iy];
-      v11 = core_tia[(ix + 1) * CORE_CURRENT_COUNT + iy + 1];
-    end
-    return (1.0 - fx) * ((1.0 - fy) * v00 + fy * v01) + fx * ((1.0 - fy) * v10 + fy * v11);
-  endfunction
+    k = ix * CORE_CURRENT_COUNT + iy;
+    tia = (1.0 - fx) * ((1.0 - fy) * core_tia[k] + fy * core_tia[k + 1])
+          + fx * ((1.0 - fy) * core_tia[k + CORE_CURRENT_COUNT] + fy * core_tia[k + CORE_CURRENT_COUNT + 1]);
+    level_in = (1.0 - fx) * ((1.0 - fy) * core_in[k] + fy * core_in[k + 1])
+               + fx * ((1.0 - fy) * core_in[k + CORE_CURRENT_COUNT] + fy * core_in[k + CORE_CURRENT_COUNT + 1]);
+  endtask
 
-  // Pole pair of the core on its coarser grid, frequency in Hz or Q
-  function automatic real pole_lookup(input real control, input real current, input bit quality);
+  // Pole pair of the core on its coarser grid, frequency in Hz and Q
+  task automatic pole_lookup(input real control, input real current, output real frequency, output real quality);
     real x, y, fx, fy;
     int  ix, iy, k;
     x = control / POLE_VAGC_STEP;
@@ -79,15 +71,14 @@ module rx_model (
     fx = x - ix;
     fy = y - iy;
     k = ix * POLE_CURRENT_COUNT + iy;
-    if (quality)
-      return (1.0 - fx) * ((1.0 - fy) * pole_quality[k] + fy * pole_quality[k + 1])
-             + fx * ((1.0 - fy) * pole_quality[k + POLE_CURRENT_COUNT] + fy * pole_quality[k + POLE_CURRENT_COUNT + 1]);
-    return (1.0 - fx) * ((1.0 - fy) * pole_frequency[k] + fy * pole_frequency[k + 1])
-           + fx * ((1.0 - fy) * pole_frequency[k + POLE_CURRENT_COUNT] + fy * pole_frequency[k + POLE_CURRENT_COUNT + 1]);
-  endfunction
+    quality = (1.0 - fx) * ((1.0 - fy) * pole_quality[k] + fy * pole_quality[k + 1])
+              + fx * ((1.0 - fy) * pole_quality[k + POLE_CURRENT_COUNT] + fy * pole_quality[k + POLE_CURRENT_COUNT + 1]);
+    frequency = (1.0 - fx) * ((1.0 - fy) * pole_frequency[k] + fy * pole_frequency[k + 1])
+                + fx * ((1.0 - fy) * pole_frequency[k + POLE_CURRENT_COUNT] + fy * pole_frequency[k + POLE_CURRENT_COUNT + 1]);
+  endtask
 
   // Later stages against the differential input of the pair, uniform axis
-  function automatic real later_lookup(input real drive, input bit gp_node);
+  task automatic later_lookup(input real drive, output real gp, output real gn, output real level_out);
     real x, f;
     int  i;
     x = (drive - LATER_DRIVE_FIRST) / LATER_DRIVE_STEP;
@@ -96,46 +87,61 @@ module rx_model (
     i = $rtoi(x);
     if (i > LATER_COUNT - 2) i = LATER_COUNT - 2;
     f = x - i;
-    if (gp_node)
-      return (1.0 - f) * later_gp[i] + f * later_gp[i + 1];
-    return (1.0 - f) * later_out[i] + f * later_out[i + 1];
-  endfunction
+    gp        = (1.0 - f) * later_gp[i] + f * later_gp[i + 1];
+    gn        = (1.0 - f) * later_gn[i] + f * later_gn[i + 1];
+    level_out = (1.0 - f) * later_out[i] + f * later_out[i + 1];
+  endtask
 
-  // Rate of vagc from the detector, against pk - ref, in V/ns
-  function automatic real detector_rate(input real difference);
-    int i;
-    if (difference <= detector_level[0])
-      return detector_slope[0] * 1e-3;
-    for (i = 1; i < DETECTOR_COUNT; i++)
-      if (difference < detector_level[i])
-        return 1e-3 * (detector_slope[i - 1] + (detector_slope[i] - detector_slope[i - 1])
-               * (difference - detector_level[i - 1]) / (detector_level[i] - detector_level[i - 1]));
-    return detector_slope[DETECTOR_COUNT - 1] * 1e-3;
+  // Later stages at the bit rate, each swing scaled about its level at zero
+  // drive. The rests are read once the parameter file has filled the tables,
+  // which its own initial block does at time zero.
+  real gp_rest;
+  real gn_rest;
+  real out_rest;
+
+  initial begin
+    #(0.01 * STEP_NS);
+    later_lookup(0.0, gp_rest, gn_rest, out_rest);
+  end
+
+  // Rate of vagc from the threshold pair in a gear, against pk - ref, in V/ns,
+  // uniform axis
+  function automatic real detector_rate(input real difference, input int gear);
+    real x, f;
+    int  i;
+    x = (difference - DETECTOR_FIRST) / DETECTOR_STEP;
+    if (x < 0.0) x = 0.0;
+    if (x > DETECTOR_COUNT - 1) x = DETECTOR_COUNT - 1;
+    i = $rtoi(x);
+    if (i > DETECTOR_COUNT - 2) i = DETECTOR_COUNT - 2;
+    f = x - i;
+    return 1e-3 * ((1.0 - f) * detector_slope[gear][i] + f * detector_slope[gear][i + 1]);
   endfunction
 
   // Rate of vagc from the overload path, against the low-passed drop, in V/ns.
-  // The two tables are taken at two levels of in and interpolated between.
-  function automatic real overload_rate(input real drop, input real level);
-    int  i;
-    real low, high, share;
+  // trip 0 is the low trip of precharge and 1 the trip after it. The two
+  // tables of a trip are taken at two levels of in and interpolated between.
+  function automatic real overload_rate(input real drop, input real level, input int trip);
+    int  i, side;
+    real rates [0:1];
+    real share;
     share = (level - OVERLOAD_IN_LOW) / (OVERLOAD_IN_HIGH - OVERLOAD_IN_LOW);
     if (share < 0.0) share = 0.0;
     if (share > 1.0) share = 1.0;
-    if (drop <= overload_drop[0]) begin
-      low  = overload_slope[0];
-      high = overload_high[0];
-    end else if (drop >= overload_drop[OVERLOAD_COUNT - 1]) begin
-      low  = overload_slope[OVERLOAD_COUNT - 1];
-      high = overload_high[OVERLOAD_COUNT - 1];
-    end else begin
-      i = 1;
-      while (drop >= overload_drop[i]) i++;
-      low  = overload_slope[i - 1] + (overload_slope[i] - overload_slope[i - 1])
-             * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
-      high = overload_high[i - 1] + (overload_high[i] - overload_high[i - 1])
-             * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
+    for (side = 0; side < 2; side++) begin
+      if (drop <= overload_drop[0])
+        rates[side] = overload_slope[trip][side][0];
+      else if (drop >= overload_drop[OVERLOAD_COUNT - 1])
+        rates[side] = overload_slope[trip][side][OVERLOAD_COUNT - 1];
+      else begin
+        i = 1;
+        while (drop >= overload_drop[i]) i++;
+        rates[side] = overload_slope[trip][side][i - 1]
+                      + (overload_slope[trip][side][i] - overload_slope[trip][side][i - 1])
+                      * (drop - overload_drop[i - 1]) / (overload_drop[i] - overload_drop[i - 1]);
+      end
     end
-    return 1e-3 * (low + share * (high - low));
+    return 1e-3 * (rates[0] + share * (rates[1] - rates[0]));
   endfunction
 
   // A source follower on a hold capacitor: its subthreshold current grows
@@ -160,7 +166,7 @@ module rx_model (
   real precharge_share;
   real coupling_share;
   real later_share;
-  real mean_share;
+  real common_share;
   real overload_share;
 
   initial begin
@@ -168,7 +174,7 @@ module rx_model (
     precharge_share = smoothing(PRECHARGE_TAU_NS);
     coupling_share  = smoothing(COUPLING_TAU_NS);
     later_share     = smoothing(LATER_TAU_NS);
-    mean_share      = smoothing(MEAN_TAU_NS);
+    common_share    = smoothing(COMMON_TAU_NS);
     overload_share  = smoothing(OVERLOAD_TAU_NS);
   end
 
@@ -185,16 +191,23 @@ module rx_model (
   real coupling_level;
   real pair_drive;
   real gp_level;
+  real gn_level;
   real out_level;
-  real peak;
-  real mean;
+  real common;
+  real peak_p;
+  real peak_n;
   real reference;
-  real extra;
+  real difference;
+  real sink;
+  int  gear;
+  int  trip;
+  bit  kick_due;
   real drop_filtered;
   real in_filtered;
   real integrator;
   real rate;
-  real acquire_left;
+  real pole_frequency_now;
+  real pole_quality_now;
 
   initial begin
     bias_level       = 0.0;
@@ -206,16 +219,21 @@ module rx_model (
     coupling_level   = 0.0;
     pair_drive       = 0.0;
     gp_level         = LATER_GP_DARK;
+    gn_level         = LATER_GP_DARK;
     out_level        = OUT_POWER_DOWN;
-    peak             = LATER_GP_DARK;
-    mean             = LATER_GP_DARK;
+    common           = LATER_GP_DARK;
+    peak_p           = LATER_GP_DARK;
+    peak_n           = LATER_GP_DARK;
     reference        = LATER_GP_DARK;
-    extra            = 0.0;
+    difference       = 0.0;
+    sink             = 0.0;
+    gear             = 0;
+    trip             = 0;
+    kick_due         = 1'b0;
     drop_filtered    = 0.0;
     in_filtered      = 0.0;
     integrator       = 0.0;
     rate             = 0.0;
-    acquire_left     = 0.0;
     out              = OUT_POWER_DOWN;
     vagc             = 0.0;
     tia_out          = 0.0;
@@ -236,12 +254,14 @@ module rx_model (
     // input stage, a pole pair on the current, static map on the grid
     // The damping is taken implicitly, which keeps the step stable up to the
     // highest frequency of the table.
-    natural = 2.0 * 3.141592653589793e-9 * pole_lookup(vagc, core_current, 1'b0);
+    pole_lookup(vagc, core_current, pole_frequency_now, pole_quality_now);
+    natural = 2.0 * 3.141592653589793e-9 * pole_frequency_now;
     core_speed = (core_speed + STEP_NS * natural * natural * (in_current - core_current))
-                 / (1.0 + STEP_NS * natural / pole_lookup(vagc, core_current, 1'b1));
+                 / (1.0 + STEP_NS * natural / pole_quality_now);
     core_current += STEP_NS * core_speed;
-    tia_level = bias_level * core_lookup(vagc, core_current, 1'b0);
-    in_level  = bias_level * core_lookup(vagc, core_current, 1'b1);
+    core_lookup(vagc, core_current, tia_level, in_level);
+    tia_level = bias_level * tia_level;
+    in_level  = bias_level * in_level;
 
     // coupling high-pass, shorted in precharge
     if (precharge === 1'b1)
@@ -251,30 +271,42 @@ module rx_model (
 
     // pair, followers and the later poles
     pair_drive += (COUPLING_DIVIDER * (tia_level - coupling_level) - pair_drive) * later_share;
-    gp_level  = later_lookup(pair_drive, 1'b1);
-    out_level = OUT_POWER_DOWN + bias_level * (later_lookup(pair_drive, 1'b0) - OUT_POWER_DOWN);
+    later_lookup(pair_drive, gp_level, gn_level, out_level);
+    gp_level  = gp_rest + LATER_GP_SHARE * (gp_level - gp_rest);
+    gn_level  = gn_rest + LATER_GN_SHARE * (gn_level - gn_rest);
+    out_level = out_rest + LATER_OUT_SHARE * (out_level - out_rest);
+    out_level = OUT_POWER_DOWN + bias_level * (out_level - OUT_POWER_DOWN);
 
-    // followers of the peak and of the mean of gp
-    mean += (gp_level - mean) * mean_share;
+    // followers of the peaks of gp and gn, and of their common mode
+    // The holds sit at their gates in power-down, where their sinks are off,
+    // and at the preset below the common mode in precharge. The end of
+    // precharge kicks both peaks up.
+    gear = (slow === 1'b1) ? 1 : 0;
+    trip = (precharge === 1'b1) ? 0 : 1;
+    common += (0.5 * (gp_level + gn_level) - common) * common_share;
     if (en_bias !== 1'b1) begin
-      peak = mean;
-      reference = mean;
-      acquire_left = 0.0;
+      peak_p    = gp_level;
+      peak_n    = gn_level;
+      reference = common;
     end else if (precharge === 1'b1) begin
-      reference = follow(reference, mean, PRECHARGE_DROOP_V_PER_US);
-      peak = reference;
-      acquire_left = ACQUIRE_NS;
+      reference = common - PRESET_DROP;
+      peak_p    = reference;
+      peak_n    = reference;
+      kick_due  = 1'b1;
     end else begin
-      extra = 0.0;
-      if (acquire_left > 0.0) begin
-        extra = ACQUIRE_DROOP_V_PER_US;
-        acquire_left -= STEP_NS;
+      if (kick_due) begin
+        peak_p  += PEAK_KICK;
+        peak_n  += PEAK_KICK;
+        kick_due = 1'b0;
       end
-      reference = follow(reference, mean, extra);
-      if (peak - reference > FAST_TRIP)
-        extra += FAST_DROOP_V_PER_US;
-      peak = follow(peak, gp_level, extra);
+      sink = (gear == 0) ? ACQUIRE_DROOP_V_PER_US : 0.0;
+      reference = follow(reference, common, sink);
+      if (gear == 0 && 0.5 * (peak_p + peak_n) - reference > FAST_TRIP)
+        sink += FAST_DROOP_V_PER_US;
+      peak_p = follow(peak_p, gp_level, sink);
+      peak_n = follow(peak_n, gn_level, sink);
     end
+    difference = 0.5 * (peak_p + peak_n) - reference;
 
     // overload drop across the feedback
     drop_filtered += ((in_level - tia_level) - drop_filtered) * overload_share;
@@ -282,7 +314,7 @@ module rx_model (
 
     // integrator with its zero
     if (en_bias === 1'b1) begin
-      rate = detector_rate(peak - reference) + overload_rate(drop_filtered, in_filtered);
+      rate = detector_rate(difference, gear) + overload_rate(drop_filtered, in_filtered, trip);
       integrator += rate * STEP_NS;
       if (integrator < 0.0) integrator = 0.0;
       if (integrator > VAGC_CEILING) integrator = VAGC_CEILING;
