@@ -995,3 +995,36 @@ with the square root of its width.
 Fix: not made. A shunt of several mm would be needed, whose capacitance the
 input cannot carry. ``vagc`` sits on its ceiling at 2 mA p-p at ss_cold, and
 the stretch row ``vagc_margin_2ma`` stands in ``signoff/pending``.
+
+Output level at ready after the gear shift (open)
+-------------------------------------------------
+
+Run: ``signoff run signoff/savanna_rx.toml --only spec`` of commit b5e42ce,
+and ``signoff sim signoff/savanna_rx.toml wake`` at the corners named on
+copies with other sequence counts (extracted core, other blocks schematic).
+Seen: ``ready_error_light_mv`` reads 23.1 mV at tt against the 20 mV of
+``wake_settled``, and 15.5, 13.1 and 3.3 mV at ss_cold, ss_hot and ff_hot.
+The pattern mean of ``out`` falls by about 23 mV over the 3 us after
+``ready`` while ``vagc`` trims 16 mV lower and ``det`` rises from 40 to
+50 mV.
+Cause: the threshold pair balances at a higher mean of the peaks in the slow
+gear than in the fast gear. A DC sweep of agc_amp with the peaks forced
+against ``ref`` and ``stage1`` held at 0.75 V gives 42.5 mV in the fast gear
+and 53.3 mV in the slow gear at tt, and the balance moves by 12 to 22 mV for
+each 0.2 V of ``stage1``, whose level follows ``vagc`` because the output
+device leaves saturation near the top of its range. So the slow gear starts
+a trim of 2 to 3 us at the shift, and the output level moves through
+``ready``.
+Attempts: (1) precharge ending at count 14 gave 17.9 mV at tt and 25.1 mV at
+ss_cold. (2) Precharge ending at count 12, the shift at count 30 and
+``ready`` at count 36 gave 1.9 mV at tt and 0.2 mV at ss_cold, but 20.4 mV at
+ss_hot and 37.4 mV at ff_hot. (3) The pair at a tenth during precharge gave
+13.3 mV at tt and 11 errors after ``ready`` at ff_hot. (4) A threshold pair
+that divides each side's mirrored current 1:9 at the mirror outputs, so that
+its input devices see the same voltages in both gears, balanced 6 to 16 mV
+lower in the slow gear in the same DC sweep, because the side-A mirror
+output then drives the nMOS mirror's diode instead of ``stage1``.
+Fix: not made. The sequence keeps counts 20, 32 and 35, which miss only at tt.
+A cure needs a threshold pair whose output currents do not depend on
+``stage1``, for example cascoded mirror outputs with an output stage that
+keeps ``stage1`` at one level over the range of ``vagc``.
