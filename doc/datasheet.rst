@@ -87,7 +87,7 @@ rows, with the worst value at each corner over temperatures and mismatch
 samples. Errors and PWD are taken at the limiting-amplifier model's own
 decision, its differential output sliced at 0 V. Rows with one corner are
 specified at that corner only. The figures come from the whole run that
-``.ci/run`` made on a clean clone of commit 56f511b on 2026-12-23 (``signoff
+``.ci/run`` made on a clean clone of commit 4b74dd3 on 2026-12-24 (``signoff
 run signoff/savanna_rx.toml``).
 
 .. include:: electrical_table.rst
@@ -166,16 +166,33 @@ release of the detector is off. The balance of the pair is the same in both
 gears. The overload path keeps its full 40 uA in both gears, so a strong step
 of light is still met at 8 V/us. After a step down the held peaks decay at
 the followers' bleed, about 50 mV/us, and the slow gear lowers ``vagc``
-over several microseconds. The decay after a step back is given below.
+over several microseconds.
+
+The table below gives the gain control's figures from the run of section 4
+at each corner: the ripple of ``vagc`` over the last pattern at 1 mA p-p
+(averaged over one bit), the smallest isolated bit at ``out`` over the mean
+swing, and the time from a step of 5 uA to 1 mA p-p in mid-pattern to the
+last error at the decision (``steps``). Runs of 72 ones and 72 zeros inside
+PRBS7 (``cid``) made no error at 5 uA or 1 mA p-p at any corner, nor did any
+eye bench after ``ready``.
+
+=============================  =======  =======  =======  =======
+Figure                         tt       ss_cold  ss_hot   ff_hot
+=============================  =======  =======  =======  =======
+``vagc`` ripple (mV p-p)       0.67     1.22     1.39     2.13
+Smallest isolated bit (%)      97.5     97.6     97.8     97.9
+Step up, to last error (us)    0.79     1.10     0.58     0.37
+``vagc`` at 5 uA p-p (mV)      0.10     0.15     0.19     0.22
+=============================  =======  =======  =======  =======
+
+After the step back to 5 uA p-p the signal stays below the decision's
+reach until the held peaks and ``vagc`` have decayed. ``steps`` in CI ends
+3.0 us after the step back, with errors to its end at every corner.
+STEPS_LONG_SENTENCE
 
 The plot below shows the output amplitude and ``vagc`` against the input
 level from the model's sweep of 1 uA to 2 mA p-p in 1 dB steps, with the
-transistor points of the same run. The sweep takes the sixth pattern after
-enable, where the model's loop is still in its undershoot from 25 to 600 uA
-p-p, so at tt, ss_hot and ff_hot its curve lies 1.6 to 2.7 dB below the
-transistor points there. Those
-points are taken later, over the eighth pattern (the sixteenth at 10 uA
-p-p), where section 7 compares both.
+transistor points of the same run, which section 7 compares with the model.
 
 .. image:: img/model_sweep.png
 
@@ -201,33 +218,33 @@ below, followed by ``vagc`` with 1 mA p-p present before ``en`` rises.
 Icarus. The bench ``model`` characterises the blocks at the run's corner,
 writes the model's parameters, runs transistor transients at 10, 46, 215 and
 1000 uA p-p that the model never takes parameters from, and compares the
-output amplitude of the two (``amp_error_db`` in section 4). Both start in
-power-down with the light on and wake as the sequencer drives them, and the
-swing is taken over the last pattern, the sixteenth at 10 uA p-p and the
-eighth at the other levels. The peak detector's follower slope is fitted on
-one more whole-circuit run at 100 uA p-p, a level the comparison does not
-use. The model then runs the dynamic-range sweep and the step from 5 uA to
-1 mA p-p and back. The table below gives the output amplitude at ``out``,
-transistors against model, from the model bench of the same run.
+output amplitude of the two (``amp_error_db`` in section 4). Both start from a
+short power-down with the light on and wake as the sequencer drives them, and
+the swing is taken over four patterns that start after ``ready``. The model's
+gain control follows the detector of section 6 in both gears, with the rate
+of the threshold pair taken in each gear from a DC sweep of the peaks against
+``ref``, and the follower law fitted on short detector runs. The model then
+runs the dynamic-range sweep and the step from 5 uA to 1 mA p-p and back. The
+table below gives the output amplitude at ``out``, transistors against model,
+from the model bench of the same run.
 
 =========  ==============  ==============  ==============  ==============
 Level p-p  tt (mV)         ss_cold (mV)    ss_hot (mV)     ff_hot (mV)
 =========  ==============  ==============  ==============  ==============
-10 uA      77.6 / 75.1     72.1 / 64.8     84.3 / 76.3     70.7 / 67.9
-46 uA      78.8 / 78.9     66.1 / 66.6     77.9 / 78.6     71.4 / 70.0
-215 uA     79.0 / 79.0     83.4 / 82.5     79.0 / 77.8     69.4 / 69.0
-1000 uA    76.6 / 76.0     194.3 / 210.0   79.0 / 76.2     53.7 / 53.8
+10 uA      141.9 / 147.4   192.5 / 198.1   147.7 / 153.0   105.7 / 109.7
+46 uA      112.3 / 114.2   238.7 / 96.7    182.2 / 150.0   135.1 / 123.7
+215 uA     122.8 / 124.0   168.6 / 106.5   159.7 / 151.6   132.1 / 122.1
+1000 uA    138.7 / 132.4   204.1 / 194.8   159.2 / 148.3   126.7 / 119.1
 =========  ==============  ==============  ==============  ==============
 
-``model_agreement`` is met at every corner, by 0.29 dB at tt and 0.92 dB at
-worst (ss_cold, 10 uA p-p). The model reads low at 10 uA p-p at every
-corner. Below that level it departs further from the transistors. With
-``vagc`` at zero its swing is about 1 dB above theirs, so at 5 uA p-p it
-already lifts ``vagc`` at tt (211 mV in the sweep), where ``func`` shows the
-transistors idle. For the same reason the release after the step back to
-5 uA p-p ends in a slow trim, and ``release_us`` reads 32 us at tt and
-ss_hot against 3.6 us at ss_cold and 6.8 us at ff_hot. The step up to 1 mA
-p-p is acquired in 0.36 to 0.41 us.
+``model_agreement`` is met at tt (0.40 dB) and ff_hot (0.77 dB) and missed
+at ss_hot (1.69 dB) and ss_cold (7.85 dB), both at 46 uA p-p. There the
+transistors' gain control is still in the slow trim that follows the gear
+shift (section 10), and the transistor swing at ss_cold, 239 mV at 46 uA
+p-p, lies well above the level the loop settles to. The model settles faster
+and reads the regulated swing. The step up to 1 mA p-p is acquired in 0.61
+to 1.23 us in the model, and the decay after the step back to 5 uA p-p takes
+14 to 27 us (``acquire_us`` and ``release_us``).
 
 8. Sequencer logic
 ==================
@@ -345,14 +362,20 @@ figures and causes:
 - V(in) reaches 1.8 V to 2.1 V when 2 mA p-p is present at enable, while
   ``vagc`` is still low, above the 1.2 V rating of the input device's gate
   (``eye2m``).
-- At 2 mA p-p (stretch) the eye at the decision is closed at tt and ff_hot,
-  because the overload path compresses further than the peak loop asks.
+- At 2 mA p-p (stretch) ``vagc`` settles on its ceiling at ss_cold and
+  39 mV below it at ss_hot, against the 50 mV of control range the project
+  asks there, because the shunt conducts in saturation at the slow corners.
+  The eye at the decision is open at every corner.
 - ``out`` is held at 0.762 of ``vdd`` in power-down. At the crossings of fast
   transistors with slow passives and of slow transistors with fast passives,
   that level lies 67 mV above and 55 mV below the enabled dark level, and
   ``func`` reads 67 and 47 errors at the decision there (``make crossings``).
-- At 5 uA p-p and ss_cold, ``vagc`` starts to rise about 2.5 us after
-  ``en`` and reaches 131 mV by the end of ``func``, without bit errors.
+- The threshold pair balances 7 to 17 mV higher in the slow gear than in the
+  fast gear, so the slow gear trims ``vagc`` for 2 to 3 us after the shift.
+  The output level at ``ready`` is then 23 mV from its final value at tt
+  (``wake_settled``), ``vagc`` settles after the shift at 10 to 300 uA p-p
+  at the slow corners (``agc_ready_*``), and the model's comparison window
+  still sees the trim at ss_hot and ss_cold (``model_agreement``).
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.
 - ``.ci/run`` took 30.5 minutes on 8 cores for commit 56f511b, over its

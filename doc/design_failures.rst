@@ -1020,10 +1020,15 @@ ss_cold. (2) Precharge ending at count 12, the shift at count 30 and
 ``ready`` at count 36 gave 1.9 mV at tt and 0.2 mV at ss_cold, but 20.4 mV at
 ss_hot and 37.4 mV at ff_hot. (3) The pair at a tenth during precharge gave
 13.3 mV at tt and 11 errors after ``ready`` at ff_hot. (4) A threshold pair
-that divides each side's mirrored current 1:9 at the mirror outputs, so that
-its input devices see the same voltages in both gears, balanced 6 to 16 mV
-lower in the slow gear in the same DC sweep, because the side-A mirror
-output then drives the nMOS mirror's diode instead of ``stage1``.
+that divides each side's mirrored current 1:9 at the mirror outputs, with
+every diode carrying its side's whole current in both gears, balanced within
+1.1 mV between the gears at tt, ss_cold and ss_hot and 5.4 mV at ff_hot in
+the same DC sweep, but gave 23.0 mV at tt, 20.0 mV at ff_hot, 15.5 mV at
+ss_hot and 7.4 mV at ss_cold in ``wake``. Its balance still moves with
+``stage1`` in both gears, from 46.6 to 30.1 mV between 0.6 and 0.95 V at tt,
+and at ff_hot ``stage1`` sits near 1 V, where the loop regulated at a peak
+excess of 10 to 15 mV, 72 mV p-p at ``out``, and took 3.9 us to settle
+(``eye1m`` at ff_hot), so it was not kept.
 Fix: not made. The sequence keeps counts 20, 32 and 35, which miss only at tt.
 A cure needs a threshold pair whose output currents do not depend on
 ``stage1``, for example cascoded mirror outputs with an output stage that

@@ -7,8 +7,12 @@ rppd and rhigh resistors and cap_cmim capacitors. It runs from 1.14 V to
 input of a limiting amplifier. An automatic gain control closes an nMOS
 shunt across the feedback resistor as the light grows, so one macro resolves
 a few microamperes and still passes a 1 mA peak-to-peak overload with an open
-eye. A small sequencer enables the bias, precharges the gain control and
-raises `ready` after a fixed count of the 19.44 MHz bench clock.
+eye. Its detector holds the peaks of both outputs of the gain stage against
+their common mode, and its loop runs in two gears: fast while it acquires and
+ten times slower in regulation, so it does not follow the data. A small
+sequencer enables the bias, precharges the gain control, shifts it into the
+slow gear and raises `ready` after fixed counts of the 19.44 MHz bench
+clock.
 
 ## 1. Block diagram
 
@@ -20,9 +24,9 @@ The signal path and the gain-control loop are shown below.
           |                                                       |
  in o-----+--[ tia_input ]--tia_out--||--[ gain_stage ]--gp--[ sf_buffer ]--buf--[ out_driver ]--o out
  (PD)        cascode CS, pMOS load      AC    nMOS pair   |     nMOS follower       pMOS follower
-                                      coupling            +--[ agc_peak ]--pk, ref--[ agc_amp ]--vagc
+                                      coupling         gp, gn--[ agc_peak ]--pkp, pkn, ref--[ agc_amp ]--vagc
  ibias o--[ bias_gen ]--nbias, pbias
- en, clk o--[ rx_sequencer ]--en_bias, precharge, ready o
+ en, clk o--[ rx_sequencer ]--en_bias, precharge, slow, ready o
 ```
 
 The blocks are one SPICE subcircuit each in `ip/`. `rx_core` holds the input
@@ -50,96 +54,73 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
-clone of commit 56f511b on 2026-12-23. The datasheet (`doc/datasheet.rst`)
-gives every row at every corner from the same run. rx_core is simulated from its extracted
-layout (capacitance only), and every other block from its schematic with
-estimated wire loads. Errors and PWD are taken at the limiting-amplifier
-model's own decision.
+clone of commit 4b74dd3 on 2026-12-24. The datasheet (`doc/datasheet.rst`)
+gives every row at every corner from the same run. rx_core is simulated from
+its extracted layout (capacitance only), and every other block from its
+schematic with estimated wire loads. Errors and PWD are taken at the
+limiting-amplifier model's own decision.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 80.1 dBohm | ff_hot | met |
-| -3 dB bandwidth, from the midband level | >= 100 MHz | 185 MHz | ss_hot | met |
+| -3 dB bandwidth, from the midband level | >= 100 MHz | 189 MHz | ss_hot | met |
 | Input noise, 10 kHz to 117 MHz | <= 80 nA | 25.8 nA | ff_hot | met |
-| PWD at 1 mA p-p | <= 15 % UI | 6.21 % | ss_cold | met |
-| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.15 mV | tt | met |
-| Supply power | <= 10 mW | 4.24 mW | tt | met |
-| Wake-up, en to ready | <= 2 us | 1.745 us | ss_cold | met |
-| Output level at ready, from final | <= 20 mV | 16.5 mV | tt (lit) | met, 1.3 to 3.6 mV elsewhere |
-| Bit errors at 5 uA p-p | 0 | 0 | every corner | met |
-| Phase margin, gain control idle | >= 45 deg | 81.1 deg | ss_cold, -40 C | met |
-| Phase margin, over the grid | >= 45 deg | 51.3 deg | ss_cold, -40 C | met |
-| Gain-control drift, last two patterns | <= 2 % | 0.041 % | ss_hot | met |
-| Output level drift at 1 mA, last two patterns | <= 20 mV | 0.30 mV | ss_hot | met |
-| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 7.66 %, 8.78 %, 5.44 % | ss_hot, ss_cold, tt | met |
-| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 2.62 mV, 1.56 mV, 0.87 mV | tt, ss_cold, ss_hot | met |
-| vagc settled before ready at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.30 us, 2.57 us, 2.39 us | ss_hot | missed |
-| PWD at 2 mA p-p (stretch) | <= 15 % UI | eye closed | tt, ff_hot | missed, 6.23 % and 6.78 % at ss_hot and ss_cold |
-| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.33 uA | ff_hot | met, 1.05 uA of it the sequencer |
-| Input capacitance of the core | reported | 392 fF to 400 fF | | measured, extracted |
-| Detector threshold, sigma of 30 samples | reported | 2.71 mV | tt | measured |
-| vagc on a 6 dB light step, overshoot and settling | reported | 31.8 %, 1.58 us | tt | measured |
-| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 0.92 dB | ss_cold | met, 0.29 to 0.86 dB elsewhere |
-| Sensitivity at BER 1e-9 (model, from .noise) | reported | -36.95 dBm | ff_hot | estimate, -38.63 dBm at best |
+| PWD at 1 mA p-p | <= 15 % UI | 6.05 % | ss_cold | met |
+| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.46 mV | tt | met |
+| Supply power | <= 10 mW | 4.23 mW | tt | met |
+| Wake-up, en to ready | <= 2 us | 1.899 us | ss_cold | met |
+| Output level at ready, from final | <= 20 mV | 23.1 mV | tt (lit) | missed, 3.3 to 15.5 mV elsewhere |
+| Bit errors at 5 uA p-p, last pattern | 0 | 0 | every corner | met |
+| Phase margin, gain control idle | >= 45 deg | 79.8 deg | ss_cold, -40 C | met |
+| Phase margin, over the grid | >= 45 deg | 51.6 deg | ss_cold, -40 C | met |
+| Gain-control drift, last two patterns | <= 2 % | 0.11 % | ss_hot | met |
+| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 7.85 dB | ss_cold | missed, 0.40 dB tt, 0.77 dB ff_hot, 1.69 dB ss_hot |
+| Bit errors after ready, 5 uA, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p (own rows) | 0 | 0 | every corner | met |
+| vagc at 5 uA p-p, ten patterns after ready (own row) | <= 100 mV | 0.22 mV | ff_hot | met |
+| vagc ripple over the last pattern at 1 mA p-p, one-bit mean (own row) | <= 5 mV | 2.13 mV | ff_hot | met |
+| Smallest isolated bit at 1 mA p-p, over the mean swing (own row) | >= 80 % | 97.5 % | tt | met |
+| Errors in and after 72 equal bits, 5 uA and 1 mA p-p (own rows) | 0 | 0 | every corner | met |
+| Step from 5 uA to 1 mA p-p, to the last error (own row) | <= 1.5 us | 1.10 us | ss_cold | met |
+| Errors from 1.5 us after the step up (own row) | 0 | 0 | every corner | met |
+| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.13 %, 7.14 %, 7.70 % | tt | met |
+| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.01 mV, 6.69 mV, 2.79 mV | ss_cold | met |
+| vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.76 us, 4.09 us, 4.01 us | ss_cold | missed |
+| PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.52 % | ss_cold | met |
+| vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -6.5 mV | ss_cold | missed, 38.5 mV at ss_hot |
+| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.40 uA | ff_hot | met |
+| Input capacitance of the core | reported | 393 fF to 402 fF | | measured, extracted |
+| Detector threshold, sigma of 30 samples | reported | 9.69 mV | tt | measured |
+| Errors after the step back to 5 uA p-p, to the end of steps (stretch) | reported | 221 to 229 | | measured |
+| Sensitivity at BER 1e-9 (model, from .noise) | reported | -36.95 dBm | ff_hot | estimate, -38.64 dBm at best |
 | Dynamic range, 1 mA p-p over the sensitivity | reported | 35.1 dB | ff_hot | estimate |
 | Sequencer testbench failures | 0 | 0 | RTL | met |
 | Unknown outputs after reset | 0 | 0 | RTL | met |
-| Flow violations, setup slack (slow), hold slack (fast) | 0, >= 0 ns, >= 0 ns | 0, 40.0 ns, 0.127 ns | routed sequencer | met |
+| Flow violations, setup slack (slow), hold slack (fast) | 0, >= 0 ns, >= 0 ns | 0, 40.0 ns, 0.126 ns | routed sequencer | met |
 | Power-on reset: low below 0.6 V, release, static current | <= 100 mV, <= 1.1 V, <= 100 nA | 93.5 mV, 1.036 V, 15.0 nA | ss_cold, ss_cold, ff_hot | met |
 
 `signoff run signoff/rx_core.toml` ends SIGNOFF PASS on the same commit: DRC
-clean, LVS matched, 42,039 um2, and the core bandwidth from the photodiode
+clean, LVS matched, 55,377 um2, and the core bandwidth from the photodiode
 current to `tia_out` met at the four corners on the extracted netlist.
 
-The light-step figures need care. At 10 uA p-p the gain control has not
-settled before the step (it is still 245 to 524 mV from its level one
-pattern earlier), so that overshoot describes a loop still trimming. At
-100 uA p-p the drift before the step is 5 to 21 mV and the step gives 4.1 %
-to 31.8 % overshoot and 0.37 to 1.58 us settling, and at 1 mA p-p 0.03 % to
-12.8 % and 0.25 to 0.98 us. Rows
-that are not met, and parts not built yet, are listed in `signoff/pending`,
-which CI prints on every run.
+The three missed binding rows share one cause. The threshold pair balances
+7 to 17 mV higher in the slow gear than in the fast gear, so the slow gear
+trims `vagc` for 2 to 3 us after the shift at count 32. The output level at
+`ready` then lies 23.1 mV from its final value at tt, `vagc` settles after
+the shift at the slow corners, and the model's comparison at ss_hot and
+ss_cold falls inside the trim. The attempts are in the design notes,
+"Output level at ready after the gear shift". The eye at the decision stays
+open through the trim at every level and corner. These rows, and the parts
+not built yet, are listed in `signoff/pending`, which CI prints on every run.
 
 ### Runs outside CI
 
-`make agc-levels` was run on the committed design (56 mV overload trip) on
-2026-12-23, with the light present before `en` and the decision taken at the
-limiting-amplifier model (extracted core, other blocks schematic). The table
-gives PWD at the decision, or the errors where the eye is closed, and the
-time from `en` until `vagc` stays within 1 % of `vdd` of its final value.
-`ready` rises 1.745 us after `en`.
+`make agc-levels` and `make crossings` were last run on commit 56f511b on
+2026-12-23, with the gain control of the release (one gear, a detector on
+the peak and the mean of `gp`), and have not been run on the two-gear gain
+control. Their tables describe the release's gain control and are not
+repeated here. The pending row `crossing_pd_step` cites the crossings run.
 
-| Level p-p | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| 10 uA | 0.61 %, 3.73 us | 4.14 %, 5.25 us | 7.65 %, 5.30 us | 2.71 %, 4.50 us |
-| 100 uA | 6.91 %, 1.77 us | 8.84 %, 2.44 us | 2.66 %, 2.57 us | 2.80 %, 1.44 us |
-| 300 uA | 5.45 %, 1.39 us | 5.25 %, 2.16 us | 1.24 %, 2.39 us | 1.65 %, 1.39 us |
-| 2 mA | 18 errors, 1.29 us | 6.78 %, 0.75 us | 6.22 %, 0.77 us | 101 errors, 0.82 us |
-
-The eye stays open at the decision from 10 uA to 300 uA p-p at every corner,
-and the move of the output level over the last two patterns is at most
-2.6 mV. `vagc` settles after `ready` at 10 uA everywhere and at 100 and
-300 uA at the slow corners. These three levels are now benches of CI
-(`eye10u`, `eye100u`, `eye300u`), with rows of the project's own for PWD, the
-output drift and the settling before `ready`; the settling rows stand in
-`signoff/pending`. The 2 mA level is the stretch row `pwd_2ma`.
-
-`make crossings` was run on the same design on 2026-12-23 (extracted core,
-other blocks schematic). The table gives the figures of ac, noise, func,
-eye1m and wake at each crossing.
-
-| Crossing | Tz (dBohm) | BW (MHz) | Noise (nA) | func errors | PWD 1 mA | Lit at ready (mV) |
-|---|---|---|---|---|---|---|
-| ff 1.14 V 85 C, fast passives | 79.8 | 200 | 26.0 | 0 | 6.45 % | 3.50 |
-| ss 1.14 V -40 C, fast passives | 82.0 | 228 | 21.3 | 47 | 7.59 % | 5.52 |
-| ff 1.14 V 85 C, slow passives | 83.7 | 176 | 21.5 | 67 | 3 errors | 15.57 |
-| ss 1.26 V -40 C, slow passives | 86.3 | 213 | 17.3 | 0 | 0.52 % | 12.33 |
-
-Wake-up is 1.744 to 1.745 us at every crossing. The errors of `func` and
-`eye1m` at two crossings come from the output level in power-down, which
-sits 67.4 mV above and 55.1 mV below the enabled dark level there (`pd`),
-while the re-centred eyes stay open. This miss is listed in
-`signoff/pending` as `crossing_pd_step` and described in the design notes.
+STEPS_LONG_README
 
 ## 4. Use
 
@@ -178,6 +159,15 @@ photocurrent from 86 uA to 1.086 mA with `vagc` 60 mV below `vdd`.
 after the step back to 5 uA p-p, long enough for `vagc` to decay. These
 targets use `benches/outside_ci.toml`, which CI does not run.
 
+Two benches of CI look where a gain control that follows the data would
+fail. `cid` runs two macros on one sequencer, at 5 uA and 1 mA p-p, and once
+the loop has settled sends 72 ones, one PRBS7 pattern and 72 zeros inside
+PRBS7. It prints the errors at the decision inside each run and in the 40
+bits after it. `steps` steps the light from 5 uA to 1 mA p-p in mid-pattern
+once the loop has settled, and back after four patterns. It prints the change
+of `vagc` before the step, the time from the step up to the last error, and
+the errors after each step.
+
 `make plots` draws the datasheet's plots in `doc/img` from the run folders of
 the last whole `signoff run` (`PLOT_RUN=FOLDER` names another run's spec
 folder), with matplotlib in its own virtual environment.
@@ -190,14 +180,17 @@ checks every count of the sequence, `en` dropped at every count and at 60
 random phases (fixed seed), a stopped clock, `en` high from power-up with the
 reset pulse of the por, counts forced above the ready count, and that the
 pattern mean of `out` at `ready` lies within 20 mV of its value 3 us later,
-dark and at 1 mA p-p. `seqreset` powers up four sequencers with `en` high,
-low and unknown and counts unknown outputs after reset. The planted fault
-`precharge_late` releases precharge one count late and fails `seq_bench`.
+dark and at 1 mA p-p. It checks the gear output `slow` beside the other
+outputs at every count and with `en` dropped at every count. `seqreset`
+powers up four sequencers with `en` high, low and unknown and counts unknown
+outputs after reset. The planted fault `precharge_late` releases precharge
+one count late, and `gear_stuck_fast` compares the gear flag with the ready
+count so that `slow` never rises; both fail `seq_bench`.
 The power-on reset inside the macro is checked by `por` on supply ramps from
 0 V lasting 1 us and 100 us. It holds `rst_n` below 0.1 V while `vdd` is
 under 0.6 V and releases it between 0.70 V and 1.04 V. `en` may be high from
 power-up, because the sequencer is cleared until the release and starts its
-count there, but `ready` then rises 1.75 us after the release, possibly
+count there, but `ready` then rises 1.90 us after the release, possibly
 before `vdd` is within its range. For a `ready` that means a settled output,
 `en` must rise only once `vdd` is within 1.14 V to 1.26 V.
 
@@ -232,6 +225,7 @@ SystemVerilog for Icarus 13. It has the ports below and runs on its own
 | in_current | real in   | photocurrent into `in`, A                       |
 | en_bias    | logic in  | bias enable from the sequencer                  |
 | precharge  | logic in  | precharge from the sequencer                    |
+| slow       | logic in  | slow gear of the gain control, from the sequencer |
 | out        | real out  | voltage of `out`, V                             |
 | vagc       | real out  | gain-control voltage, V                         |
 | tia_out    | real out  | input-stage output, V                           |
@@ -243,16 +237,19 @@ file is taken with `-DRX_MODEL_PARAMS=\"FILE\"`, and
 
 The bench `model` (`benches/model.py`) characterises the blocks at the run's
 corner, writes `rx_model_params.svh` into its run folder, and compares the
-model with whole-circuit transients at 10, 46, 215 and 1000 uA p-p. The
-transients and the model start in power-down with the light on, wake as the
-sequencer drives them, and are compared over the last of eight patterns. The
-follower slope of the peak detector is fitted on one more whole-circuit run,
-at 100 uA p-p, so that the model regulates to the same swing. The comparison
-never uses that level. The core's transimpedance is
-taken on a grid of `vagc` and DC input current from 0 to 2.4 mA, the core's
-pole pair on a coarser grid, the later stages from a DC sweep of the pair's
-drive, and the gain control from detector runs on PRBS at `gp` with the
-amplifier's first stage held at its level. The same run sweeps the model from
+model with whole-circuit transients at 10, 46, 215 and 1000 uA p-p, which it
+never takes parameters from. The transients and the model start from a short
+power-down with the light on, wake as the sequencer drives them (precharge
+ends at count 20, the gear shifts at count 32 and `ready` rises at count 35,
+read from the RTL), and are compared over four patterns that start after
+`ready`. The core's transimpedance is taken on a grid of `vagc` and DC input
+current from 0 to 2.4 mA, the core's pole pair on a coarser grid, and the
+later stages (`gp`, `gn` and `out`) from a DC sweep of the pair's drive,
+scaled to their gain at 10 MHz. The gain control comes from a DC sweep of
+the peaks against `ref` with the integrator's input held, in each gear, and
+from short detector runs on PRBS shaped by the core's and later stages'
+poles, which fit the follower law. The release kick of the peaks comes from a
+40 ns run of the release. The same run sweeps the model from
 1 uA to 2 mA p-p in steps of 1 optical dB from enable
 (`model_sweep.csv`: swing at `out`, errors and PWD at the limiting
 amplifier's decision, `vagc`) and steps it from 5 uA to 1 mA p-p and back.
@@ -271,22 +268,18 @@ as in the eye benches. The sensitivity uses Q = 6, an extinction ratio of
 11 dB and 0.9 A/W, with equal noise on ones and zeros. It is an estimate from
 the integrated noise of `.noise`, not from a bit-error count.
 
-The table gives the figures of `signoff sim signoff/savanna_rx.toml model
---corner CORNER` at each corner on the committed design, with the extracted
-core and the other blocks from their schematics. The `.ci/run` of commit
-56f511b gave the same figures. The model meets the 1 dB row at every corner.
+The table gives the model bench's figures at each corner in the `.ci/run` of
+commit 4b74dd3, with the extracted core and the other blocks from their
+schematics. The model meets the 1 dB row at tt and ff_hot and misses it at
+ss_hot and ss_cold, where the transistors' slow gear is still trimming in the
+comparison window (section 3).
 
-| Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)                | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
-|---------|---------------------------------------------------------|---------------------------|--------------|-----------------|------------------|------------|------------|
-| tt      | 77.6 / 78.8 / 79.0 / 76.6                               | 75.1 / 78.9 / 79.0 / 76.0 | 0.287        | -37.76          | 35.90            | 0.41       | 32.05      |
-| ss_cold | 72.1 / 66.1 / 83.4 / 194.3                              | 64.8 / 66.6 / 82.5 / 210.0 | 0.920        | -38.63          | 36.77            | 0.36       | 3.57       |
-| ss_hot  | 84.3 / 77.9 / 79.0 / 79.0                               | 76.3 / 78.6 / 77.8 / 76.2 | 0.862        | -37.73          | 35.87            | 0.41       | 31.90      |
-| ff_hot  | 70.7 / 71.4 / 69.4 / 53.7                               | 67.9 / 70.0 / 69.0 / 53.8 | 0.359        | -36.95          | 35.09            | 0.41       | 6.84       |
-
-The release after the step back to 5 uA p-p ends in a slow trim at tt and
-ss_hot, because the model's swing with `vagc` at zero is about 1 dB above the
-transistors' and so it already regulates at 5 uA p-p there (datasheet,
-section 7).
+| Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)                  | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
+|---------|---------------------------------------------------------|-----------------------------|--------------|-----------------|------------------|------------|------------|
+| tt      | 141.9 / 112.3 / 122.8 / 138.7                           | 147.4 / 114.2 / 124.0 / 132.4 | 0.400      | -37.77          | 35.91            | 0.87       | 21.4       |
+| ss_cold | 192.5 / 238.7 / 168.6 / 204.1                           | 198.1 / 96.7 / 106.5 / 194.8  | 7.849      | -38.64          | 36.78            | 0.61       | 27.1       |
+| ss_hot  | 147.7 / 182.2 / 159.7 / 159.2                           | 153.0 / 150.0 / 151.6 / 148.3 | 1.689      | -37.73          | 35.87            | 1.23       | 24.7       |
+| ff_hot  | 105.7 / 135.1 / 132.1 / 126.7                           | 109.7 / 123.7 / 122.1 / 119.1 | 0.769      | -36.95          | 35.09            | 0.61       | 14.3       |
 
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
