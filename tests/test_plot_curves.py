@@ -65,6 +65,15 @@ def test_compare_case():
                       (215.0, 84.3, 86.0), (1000.0, 117.5, 118.2)]
 
 
+def test_compare_with_vagc(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("compare    46.0 uA p-p: transistors  112.28 mV, model  114.24 mV; "
+                    "vagc   874.6 mV, model   875.6 mV\n"
+                    "compare    10.0 uA p-p: transistors  141.90 mV, model  147.43 mV; "
+                    "vagc     0.0 mV, model    54.7 mV\n")
+    assert plot.read_compare(path) == [(46.0, 112.28, 114.24), (10.0, 141.9, 147.43)]
+
+
 def test_compare_garbled(tmp_path):
     path = tmp_path / "command.log"
     path.write_text("compare    10.0 uA p-p: transistors    4.21 mV, model    4.08 mV\n"

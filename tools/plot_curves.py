@@ -21,7 +21,8 @@ DPI = 80
 
 SWEEP_COLUMNS = ["ipp_ua", "out_pp_mv", "errors", "pwd_pct", "vagc_mv"]
 MODEL_LOGS = ["command.log", "run.log"]
-COMPARE = re.compile(r"^compare\s+(\S+) uA p-p: transistors\s+(\S+) mV, model\s+(\S+) mV\s*$")
+COMPARE = re.compile(r"^compare\s+(\S+) uA p-p: transistors\s+(\S+) mV, model\s+(\S+) mV"
+                     r"(?:; vagc\s+\S+ mV, model\s+\S+ mV)?\s*$")
 WAKE_BEFORE = 0.2e-6
 WAKE_AFTER = 3e-6
 ENVELOPE_BITS = 4
