@@ -372,10 +372,12 @@ figures and causes:
   ``func`` reads 67 and 47 errors at the decision there (``make crossings``).
 - The threshold pair balances 7 to 17 mV higher in the slow gear than in the
   fast gear, so the slow gear trims ``vagc`` for 2 to 3 us after the shift.
-  The output level at ``ready`` is then 23 mV from its final value at tt
-  (``wake_settled``), ``vagc`` settles after the shift at 10 to 300 uA p-p
-  at the slow corners (``agc_ready_*``), and the model's comparison window
-  still sees the trim at ss_hot and ss_cold (``model_agreement``).
+  ``vagc`` then settles after the shift at 10 to 300 uA p-p at the slow
+  corners (``agc_ready_*``), and the model's comparison window still sees
+  the trim at ss_hot and ss_cold (``model_agreement``).
+- The output level at ``ready`` is 23 mV from its final value at tt
+  (``wake_settled``), because the pattern that ends at ``ready`` holds the
+  decay of the offset that the coupling capacitors catch after the release.
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.
 - ``.ci/run`` took 30.5 minutes on 8 cores for commit 56f511b, over its

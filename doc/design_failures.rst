@@ -1014,7 +1014,8 @@ and 53.3 mV in the slow gear at tt, and the balance moves by 12 to 22 mV for
 each 0.2 V of ``stage1``, whose level follows ``vagc`` because the output
 device leaves saturation near the top of its range. So the slow gear starts
 a trim of 2 to 3 us at the shift, and the output level moves through
-``ready``.
+``ready``. Attempt (5) below shows that at tt the larger share comes from the
+coupling capacitors instead.
 Attempts: (1) precharge ending at count 14 gave 17.9 mV at tt and 25.1 mV at
 ss_cold. (2) Precharge ending at count 12, the shift at count 30 and
 ``ready`` at count 36 gave 1.9 mV at tt and 0.2 mV at ss_cold, but 20.4 mV at
@@ -1028,7 +1029,18 @@ ss_hot and 7.4 mV at ss_cold in ``wake``. Its balance still moves with
 ``stage1`` in both gears, from 46.6 to 30.1 mV between 0.6 and 0.95 V at tt,
 and at ff_hot ``stage1`` sits near 1 V, where the loop regulated at a peak
 excess of 10 to 15 mV, 72 mV p-p at ``out``, and took 3.9 us to settle
-(``eye1m`` at ff_hot), so it was not kept.
+(``eye1m`` at ff_hot), so it was not kept. (5) The one-finger parts of
+side A widened to 1.15 um against 8.85 um, which brings the two gears within
+1.4 mV at tt and 1.2 mV at ss_hot in the DC sweep, gave 23.8 mV at tt,
+13.3 mV at ss_cold, 14.7 mV at ss_hot and 3.2 mV at ff_hot: the miss at tt
+does not come from the gears. The window of ``wake`` is the pattern that ends
+at ``ready``, and it starts 46 ns before the end of precharge, so it holds
+most of the 0.5 us decay of the offset that the coupling capacitors catch
+when ``vagc`` moves after the release. (6) Attempt (5) with precharge ending
+at count 12, the shift at 30 and ``ready`` at 36, which moves that decay out
+of the window, gave 1.6 mV at tt and 7.5 mV at ss_cold, but 18.3 mV at ss_hot
+and 37.2 mV at ff_hot, and 49 errors after ``ready`` in ``eye100u`` at
+ss_cold.
 Fix: not made. The sequence keeps counts 20, 32 and 35, which miss only at tt.
 A cure needs a threshold pair whose output currents do not depend on
 ``stage1``, for example cascoded mirror outputs with an output stage that

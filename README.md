@@ -102,12 +102,14 @@ limiting-amplifier model's own decision.
 clean, LVS matched, 55,377 um2, and the core bandwidth from the photodiode
 current to `tia_out` met at the four corners on the extracted netlist.
 
-The three missed binding rows share one cause. The threshold pair balances
-7 to 17 mV higher in the slow gear than in the fast gear, so the slow gear
-trims `vagc` for 2 to 3 us after the shift at count 32. The output level at
-`ready` then lies 23.1 mV from its final value at tt, `vagc` settles after
-the shift at the slow corners, and the model's comparison at ss_hot and
-ss_cold falls inside the trim. The attempts are in the design notes,
+The missed binding rows come from the settling after acquisition. The
+threshold pair balances 7 to 17 mV higher in the slow gear than in the fast
+gear, so the slow gear trims `vagc` for 2 to 3 us after the shift at count
+32, and `vagc` settles after the shift at the slow corners, where the
+model's comparison falls inside the trim. At tt the output level at `ready`
+lies 23.1 mV from its final value, because the pattern that ends at `ready`
+still holds the decay of the offset that the coupling capacitors catch after
+the release. The attempts are in the design notes,
 "Output level at ready after the gear shift". The eye at the decision stays
 open through the trim at every level and corner. These rows, and the parts
 not built yet, are listed in `signoff/pending`, which CI prints on every run.
