@@ -439,6 +439,18 @@ def measure(args):
     return figures
 
 
+def report(tool, measure_figures, args):
+    """Prints the figures of a measurement, or its error with exit code 2."""
+    try:
+        figures = measure_figures(args)
+    except MeasureError as error:
+        print("%s: %s" % (tool, error), file=sys.stderr)
+        return 2
+    for name, number in figures:
+        print("%s = %.6g" % (name, number))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wave", required=True)
@@ -458,14 +470,7 @@ def main(argv=None):
     parser.add_argument("--ceiling", metavar="COLUMN", help="column of the ceiling of vagc")
     parser.add_argument("--max-latency", type=float, default=30e-9)
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args)
-    except MeasureError as error:
-        print("eye.py: %s" % error, file=sys.stderr)
-        return 2
-    for name, number in figures:
-        print("%s = %.6g" % (name, number))
-    return 0
+    return report("eye.py", measure, args)
 
 
 if __name__ == "__main__":

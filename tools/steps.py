@@ -107,14 +107,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply, V (default: SIGNOFF_VDD)")
     parser.add_argument("--max-latency", type=float, default=30e-9)
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args)
-    except eye.MeasureError as error:
-        print("steps.py: %s" % error, file=sys.stderr)
-        return 2
-    for name, number in figures:
-        print("%s = %.6g" % (name, number))
-    return 0
+    return eye.report("steps.py", measure, args)
 
 
 if __name__ == "__main__":
