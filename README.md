@@ -122,7 +122,21 @@ the peak and the mean of `gp`), and have not been run on the two-gear gain
 control. Their tables describe the release's gain control and are not
 repeated here. The pending row `crossing_pd_step` cites the crossings run.
 
-STEPS_LONG_README
+`make steps-long` was run on commit 49ed590 on 2026-12-24 (extracted core,
+other blocks schematic). The light steps from 5 uA to 1 mA p-p in
+mid-pattern once the loop has settled and back to 5 uA p-p four patterns
+later, and the run goes on 34 us after the step back. The table gives the
+time from each step to the last error at the decision, and the errors after
+the step back. The step up matches the CI bench `steps`. After the step back
+the held peaks and `vagc` decay in the slow gear, and the signal stays below
+the decision's reach until they have.
+
+| Corner | Step up, to last error (us) | Step back, to last error (us) | Errors after the step back |
+|---|---|---|---|
+| tt | 0.79 | 4.51 | 347 |
+| ss_cold | 1.10 | 6.65 | 505 |
+| ss_hot | 0.58 | 5.42 | 415 |
+| ff_hot | 0.37 | 3.15 | 240 |
 
 ## 4. Use
 
