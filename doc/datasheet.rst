@@ -188,7 +188,7 @@ Step up, to last error (us)    0.79     1.10     0.58     0.37
 After the step back to 5 uA p-p the signal stays below the decision's
 reach until the held peaks and ``vagc`` have decayed. ``steps`` in CI ends
 3.0 us after the step back, with errors to its end at every corner.
-``make steps-long`` (commit 49ed590, extracted core) runs 34 us past the step
+``make steps-long`` (circuit of commit 4b74dd3, extracted core) runs 34 us past the step
 back, and the last error at the decision comes 4.5 us after it at tt, 6.6 us
 at ss_cold, 5.4 us at ss_hot and 3.2 us at ff_hot. That is the decay time of
 the gain control after a drop of light from 1 mA to 5 uA p-p, during which

@@ -122,7 +122,7 @@ the peak and the mean of `gp`), and have not been run on the two-gear gain
 control. Their tables describe the release's gain control and are not
 repeated here. The pending row `crossing_pd_step` cites the crossings run.
 
-`make steps-long` was run on commit 49ed590 on 2026-12-24 (extracted core,
+`make steps-long` was run on the circuit of commit 4b74dd3 on 2026-12-24 (extracted core,
 other blocks schematic). The light steps from 5 uA to 1 mA p-p in
 mid-pattern once the loop has settled and back to 5 uA p-p four patterns
 later, and the run goes on 34 us after the step back. The table gives the
