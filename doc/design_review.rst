@@ -208,7 +208,7 @@ their own.
      - The bare-nMOS comparator tripped at 0.15 V to 0.33 V of ``tia_out``
        over the corners, rang inside the integrating loop and let ``vagc``
        travel for 5 us after enable (D1).
-     - ``eye1m``, ``eye2m``, ``wake`` and ``agcstep`` at every corner.
+     - ``eye1m``, ``eye2m``, ``wake`` and ``steps`` at every corner.
    * - The detector followers are single nMOS devices, each split in two
        halves placed ABBA, on 100 nA matched sinks. Precharge pulls both
        hold capacitors below their level.
@@ -275,7 +275,7 @@ D4 concern the sequencer.
      - The gain control acquires during precharge through a linear overload
        path on the drop across the feedback, while the coupling is still
        shorted, and the peak loop only trims after release (section 3).
-     - ``eye1m``, ``wake`` and ``agcstep`` at every corner; ``make
+     - ``eye1m``, ``wake`` and ``steps`` at every corner; ``make
        agc-levels`` at 10, 100 and 300 uA and 2 mA outside CI.
      - yes
    * - D1 (decision)
