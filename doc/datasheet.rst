@@ -373,7 +373,8 @@ figures and causes:
 - ``out`` is held at 0.762 of ``vdd`` in power-down. At the crossings of fast
   transistors with slow passives and of slow transistors with fast passives,
   that level lies 67 mV above and 55 mV below the enabled dark level, and
-  ``func`` reads 67 and 47 errors at the decision there (``make crossings``).
+  ``func`` reads 67 and 47 errors at the decision there (``make crossings``
+  on commit 56f511b, with the release's gain control, not run since).
 - The threshold pair balances 7 to 17 mV higher in the slow gear than in the
   fast gear, so the slow gear trims ``vagc`` for 2 to 3 us after the shift.
   ``vagc`` then settles after the shift at 10 to 300 uA p-p at the slow
@@ -384,8 +385,9 @@ figures and causes:
   decay of the offset that the coupling capacitors catch after the release.
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.
-- ``.ci/run`` took 30.5 minutes on 8 cores for commit 56f511b, over its
-  30-minute aim, and 26.4 minutes for commit 2238a7a with the same benches.
+- ``.ci/run`` took 34.3 minutes and 253.4 CPU-minutes on 8 cores for commit
+  49ed590 with no other simulation on the machine, over its 30-minute aim and
+  over the 220 CPU-minutes of the release.
 - Only rx_core is drawn. The other analog blocks and the power-on reset are
   simulated from their schematics.
 

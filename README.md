@@ -54,7 +54,8 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
-clone of commit 4b74dd3 on 2026-12-24. The datasheet (`doc/datasheet.rst`)
+clone of commit 4b74dd3 on 2026-12-24, and again of commit 49ed590 with the
+same figures. The datasheet (`doc/datasheet.rst`)
 gives every row at every corner from the same run. rx_core is simulated from
 its extracted layout (capacitance only), and every other block from its
 schematic with estimated wire loads. Errors and PWD are taken at the
@@ -303,40 +304,39 @@ pending list.
 
 ## 5. CPU time
 
-The table gives the time of each bench in the `.ci/run` on a clean clone of
-commit 56f511b on 2026-12-23, with no other simulation on the machine. Each
-figure is the sum over the bench's runs of the time from a run's first to its
-last file, while eight runs shared the 8 cores, so it is wall time under full
-load rather than CPU time alone.
+The `.ci/run` on a clean clone of commit 49ed590 on 2026-12-24, with no other
+simulation on the 8-core machine, took 34.3 minutes and 253.4 CPU-minutes
+(251.5 user and 1.9 system, from `time`). That is over the 220 CPU-minutes
+the release set as a bound, and over the 30-minute aim, and both stand in
+`signoff/pending` as `ci_minutes`. The sign-off command writes each run
+folder before it starts the run, so the run folders give no time per bench.
+The table therefore gives the CPU seconds of one run at tt, measured with
+`time signoff sim signoff/savanna_rx.toml BENCH --corner tt` while one or two
+other simulations shared the machine, with the number of runs in CI. Runs at
+the slow corners take longer, so the products add up to less than the total.
 
-| Bench | Run | Runs | Seconds |
+| Bench | Run | Runs | CPU s at tt |
 |---|---|---|---|
-| model | block runs, five transistor transients, model sweep and step in Icarus | 4 | 4086 |
-| agcstep | three macros, 6 dB light steps | 4 | 2572 |
-| eye2m | 2 mA p-p eye from enable | 4 | 810 |
-| wake | dark and lit wake-up with the sequencer | 4 | 771 |
-| eye1m | 1 mA p-p eye from enable | 4 | 763 |
-| pd | power-down with 2 mA p-p light and the sequencer in kit cells, then enabled dark, ff_hot only | 1 | 755 |
-| eye100u, eye300u, eye10u | 100, 300 and 10 uA p-p eyes from enable | 12 | 1846 |
-| loop | loop gain over the grid, three temperatures | 12 | 637 |
-| func | 5 uA p-p eye after wake-up | 4 | 367 |
-| offset | 30 mismatch samples, tt only | 30 | 337 |
-| detthr | detector threshold, 30 mismatch samples, tt only | 30 | 84 |
-| seq | sequencer and model in Icarus, no corners | 1 | 79 |
-| flow | OpenROAD flow of the sequencer, timing, DRC, no corners | 1 | 68 |
-| ac, noise, cin, power, por, seqreset | short runs | 18 | 33 |
-| faults | pair_load_wide and coupling_bias_short rerun ac at four corners, precharge_late reruns seq | 3 | 66 (wall, after the spec group) |
+| model | block runs, four transistor transients, model sweep and step in Icarus | 4 | 543 |
+| cid | two macros, 72 ones and 72 zeros inside PRBS7 at 5 uA and 1 mA p-p | 4 | 321 |
+| func | 5 uA p-p over thirteen patterns, 300 ps step | 4 | 271 |
+| steps | 5 uA to 1 mA p-p and back, 12 patterns | 4 | 235 |
+| eye2m | 2 mA p-p eye from enable, with the ceiling copy of agc_amp | 4 | 227 |
+| eye1m | 1 mA p-p eye from enable | 4 | 197 |
+| eye300u, eye10u, eye100u | 300, 10 and 100 uA p-p eyes from enable | 12 | 197, 185, 173 |
+| wake | dark and lit wake-up with the sequencer | 4 | about 200 |
+| pd | power-down with 2 mA p-p light and the sequencer in kit cells, ff_hot only | 1 | 755 (release) |
+| loop | loop gain over the grid, three temperatures | 12 | 53 (release) |
+| offset | 30 mismatch samples, tt only | 30 | 11 (release) |
+| detthr | detector threshold, 30 mismatch samples, tt only | 30 | 3 (release) |
+| seq, flow | sequencer in Icarus; OpenROAD flow of the sequencer | 1 each | 79, 74 (release) |
+| ac, noise, cin, power, por, seqreset | short runs | 18 | 33 in all (release) |
+| faults | pair_load_wide and coupling_bias_short rerun ac at four corners, precharge_late and gear_stuck_fast rerun seq | 4 | 61 s wall |
 
-The spec group took 28.8 minutes and the whole `.ci/run` 30.5 minutes, so it
-missed the 30-minute aim by half a minute. The next `.ci/run`, on a clean clone
-of commit 2238a7a (the same benches, figures and decks), took 26.4 minutes
-with a spec group of 24.9 minutes, every bench about 12 % faster on the same
-machine. The aim is therefore not held with margin, and the item stands in
-`signoff/pending` as `ci_minutes`. pd holds its step to 0.1 ns for the kit
-cells' clock edges.
-
-`signoff run signoff/rx_core.toml` takes 22 to 26 CPU seconds, with DRC, LVS, the
-core bench at four corners and the planted fault.
+The figures marked "release" were taken on commit 56f511b, whose decks for
+those benches are unchanged. `steps-long` (outside CI) takes about 950 CPU
+seconds a corner. `signoff run signoff/rx_core.toml` takes 22 to 26 CPU
+seconds, with DRC, LVS, the core bench at four corners and the planted fault.
 
 ## 6. Tree
 
