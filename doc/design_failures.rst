@@ -978,7 +978,9 @@ nine-finger part's drain is switched between the integrator and ``vdd`` by
 0.5 um pMOS switches. The rectifier diode and its 1:8 mirror are 8 um long. The
 DC sweep then gives 43.0 and 42.9 mV at tt, 38.7 and 39.9 mV at ss_cold,
 46.4 and 45.6 mV at ss_hot and 43.1 and 38.9 mV at ff_hot (fast and slow
-gear).
+gear). With ``stage1`` held at fixed levels rather than at the mirror's, the
+two gears still balance 7 to 17 mV apart, which the entry "Output level at
+ready after the gear shift" takes up.
 
 Control range at 2 mA p-p at ss_cold (open)
 -------------------------------------------
