@@ -304,9 +304,10 @@ pending list.
 
 ## 5. CPU time
 
-The `.ci/run` on a clean clone of commit 49ed590 on 2026-12-24, with no other
-simulation on the 8-core machine, took 34.3 minutes and 253.4 CPU-minutes
-(251.5 user and 1.9 system, from `time`). That is over the 220 CPU-minutes
+The `.ci/run` on a clean clone of commit 31a0673 on 2026-12-24, with no other
+simulation on the 8-core machine, took 30.6 minutes and 223.5 CPU-minutes
+(221.7 user and 1.8 system, from `time`). The run of commit 49ed590, with the
+same circuit and benches, took 34.3 minutes and 253.4 CPU-minutes. That is over the 220 CPU-minutes
 the release set as a bound, and over the 30-minute aim, and both stand in
 `signoff/pending` as `ci_minutes`. The sign-off command writes each run
 folder before it starts the run, so the run folders give no time per bench.
