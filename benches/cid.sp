@@ -41,6 +41,11 @@ Xpd1m    in1m cathode light_cid_1m
 .control
 set num_threads=1
 save ready xla5u.outp xla5u.outn xla1m.outp xla1m.outn
+
+* reltol=1e-3 in place of the project's 1e-4 kept every printed figure at tt
+* within the tolerances of the README's section "CPU time".
+option reltol=1e-3
+
 * The step is capped at 300 ps as in the eye benches, where no error count
 * changed against 100 ps.
 tran 100p 5.87u 0 300p

@@ -29,6 +29,11 @@ Xpd     in cathode light_10ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
+
+* reltol=1e-3 in place of the project's 1e-4 kept every printed figure at tt
+* within the tolerances of the README's section "CPU time".
+option reltol=1e-3
+
 * The step is capped at 300 ps, because at tt eye10u gave 82.91 mV p-p, 0 errors
 * and 0.602 % PWD with it against 82.99 mV, 0 errors and 0.610 % at 100 ps.
 tran 100p 6.58u 0 300p

@@ -29,6 +29,11 @@ Xpd     in cathode light_5ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
+
+* reltol=1e-3 in place of the project's 1e-4 kept every printed figure at tt
+* within the tolerances of the README's section "CPU time".
+option reltol=1e-3
+
 * The step is capped at 300 ps, because at tt func gave 72.19 mV p-p, 0 errors,
 * 0 errors after ready, a 0.969 UI eye and -0.012 mV of vagc with it, the same
 * at 100 ps (counts and eye exact, levels within 0.01 mV), in 271 s against 453 s.

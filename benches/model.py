@@ -81,9 +81,13 @@ COMPARE_LEVELS = [10e-6, 46e-6, 215e-6, 1000e-6]
 COMPARE_PATTERNS = 4
 COMPARE_ENABLE = 0.3e-6
 LIGHT_LEAD = 90e-9
-# The largest step of the long transients. At 200 ps eye1m at tt gave the
-# same errors and swing as at 100 ps, and pwd within 0.01 %.
-TRAN_MAX_STEP = "200p"
+# The largest step of the long transients. At tt 500 ps moved the swing of
+# the compared pattern by 0.5 mV at most and the mean of vagc by 0.6 mV
+# against 200 ps, in 54 % of the CPU time.
+TRAN_MAX_STEP = "500p"
+# reltol=1e-3 in place of the project's 1e-4 moved those swings by 1.4 mV
+# at most and amp_error_db by 0.025 dB at tt.
+TRAN_RELTOL = "1e-3"
 
 # model runs
 CLOCK_PERIOD = 51.44e-9
@@ -774,6 +778,7 @@ Rslow    slow_src  slow      1k
 Xpd      in cathode light_model
 """ + CIRCUIT + "\n" + stimulus
     control = ["save out xdut.vagc",
+               "option reltol=%s" % TRAN_RELTOL,
                "tran 100p %.5e 0 %s" % (stop + 2e-9, TRAN_MAX_STEP),
                "wrdata %s.dat v(out) v(xdut.vagc)" % name]
     run_deck(run, name, deck_text("model comparison at %g A p-p" % level, run, body,

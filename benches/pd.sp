@@ -45,6 +45,43 @@ Cpd      in       cathode  0.6p
 Ipd      cathode  in       PULSE(0 2m 10n 0.5n 0.5n 5.93n 12.86n 77)
 
 * ------------------------------------------------------------------------------
+* Step guards
+* ------------------------------------------------------------------------------
+
+* These sources carry no signal and are stacked in series on one load. Every
+* corner of a PWL or PULSE source is a breakpoint, and ngspice holds the first
+* step after a breakpoint to a tenth of the gap to the next one. A 0.5 ns cap
+* over the whole run stopped with timestep too small on a rising clock edge
+* while the sequencer counted, so the cells get fine steps on every clock edge.
+* Under light the figures average spiky supply currents, which need the 0.1 ns
+* corners on the clock ramps and the corners after each light edge to stay
+* within 0.3 % of a 0.1 ns cap over the whole run.
+
+* corners every 0.5 ns for 4 ns after each clock edge, whole run
+Vstep_clock   step1  0      PWL(0 0  20.5n 0 21n 0 21.5n 0 22n 0 22.5n 0 23n 0 23.5n 0 24n 0
++                               46.22n 0 46.72n 0 47.22n 0 47.72n 0 48.22n 0 48.72n 0 49.22n 0
++                               49.72n 0  51.44n 0) r=0
+
+* corners every 0.1 ns across the clock ramps, 21 periods to the enable
+Vstep_rise1   step2  step1  PULSE(0 0 20.1n  0.1n 0.1n 0.1n 51.44n 21)
+Vstep_rise2   step3  step2  PULSE(0 0 20.6n  0.1n 0.1n 0.1n 51.44n 21)
+Vstep_rise3   step4  step3  PULSE(0 0 21.1n  0.1n 0.1n 0.1n 51.44n 21)
+Vstep_fall1   step5  step4  PULSE(0 0 45.82n 0.1n 0.1n 0.1n 51.44n 21)
+Vstep_fall2   step6  step5  PULSE(0 0 46.32n 0.1n 0.1n 0.1n 51.44n 21)
+Vstep_fall3   step7  step6  PULSE(0 0 46.82n 0.1n 0.1n 0.1n 51.44n 21)
+
+* corners 0.1 to 3.2 ns after each light edge, as long as the light lasts
+Vstep_light1  step8  step7  PULSE(0 0 10.1n  0.1n 0.1n 6.33n 12.86n 77)
+Vstep_light2  step9  step8  PULSE(0 0 10.6n  0.1n 0.4n 0.2n  12.86n 77)
+Vstep_light3  step10 step9  PULSE(0 0 12.1n  1.6n 0.1n 3.33n 12.86n 77)
+Vstep_light4  step11 step10 PULSE(0 0 17.33n 0.4n 1.6n 0.8n  12.86n 77)
+
+* corners every 0.5 ns for 4 ns after the enable edge
+Vstep_enable  step12 step11 PWL(0 0 1101.5n 0 1102n 0 1102.5n 0 1103n 0 1103.5n 0 1104n 0
++                               1104.5n 0 1105n 0)
+Rstep         step12 0      1k
+
+* ------------------------------------------------------------------------------
 * Sequencer in kit cells
 * ------------------------------------------------------------------------------
 
@@ -72,9 +109,9 @@ Xla      out vdd_la 0 la_input
 set num_threads=1
 save v(vdd) in out precharge ready vdd#branch vseq#branch
 
-* The step is held to 0.1 ns. At 0.5 ns the transient stopped with timestep
-* too small on a rising clock edge while the sequencer counted.
-tran 0.1n 5.6u
+* The step cap is 1 ns. The guards above hold it near 0.1 ns where the
+* kit cells switch and the light steps.
+tran 0.1n 5.6u 0 1n
 
 * Power-down figures over ten clock periods under light. The enabled dark
 * level is taken 3 us after precharge falls.

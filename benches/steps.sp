@@ -29,6 +29,11 @@ Xpd     in cathode light_steps
 .control
 set num_threads=1
 save xdut.vagc ready xla.outp xla.outn
+
+* reltol=1e-3 in place of the project's 1e-4 kept every printed figure at tt
+* within the tolerances of the README's section "CPU time".
+option reltol=1e-3
+
 * The step is capped at 300 ps as in the eye benches, where no error count
 * changed against 100 ps.
 tran 100p 9.84u 0 300p

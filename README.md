@@ -311,33 +311,92 @@ same circuit and benches, took 34.3 minutes and 253.4 CPU-minutes. That is over 
 the release set as a bound, and over the 30-minute aim, and both stand in
 `signoff/pending` as `ci_minutes`. The sign-off command writes each run
 folder before it starts the run, so the run folders give no time per bench.
-The table therefore gives the CPU seconds of one run at tt, measured with
-`time signoff sim signoff/savanna_rx.toml BENCH --corner tt` while one or two
-other simulations shared the machine, with the number of runs in CI. Runs at
-the slow corners take longer, so the products add up to less than the total.
+The table below therefore gives the CPU seconds of one run at tt, measured
+with `time signoff sim signoff/savanna_rx.toml BENCH --corner tt`, with the
+number of runs in CI. Runs at the slow corners take longer, so the products
+add up to less than the total.
 
-| Bench | Run | Runs | CPU s at tt |
-|---|---|---|---|
-| model | block runs, four transistor transients, model sweep and step in Icarus | 4 | 543 |
-| cid | two macros, 72 ones and 72 zeros inside PRBS7 at 5 uA and 1 mA p-p | 4 | 321 |
-| func | 5 uA p-p over thirteen patterns, 300 ps step | 4 | 271 |
-| steps | 5 uA to 1 mA p-p and back, 12 patterns | 4 | 235 |
-| eye2m | 2 mA p-p eye from enable, with the ceiling copy of agc_amp | 4 | 227 |
-| eye1m | 1 mA p-p eye from enable | 4 | 197 |
-| eye300u, eye10u, eye100u | 300, 10 and 100 uA p-p eyes from enable | 12 | 197, 185, 173 |
-| wake | dark and lit wake-up with the sequencer | 4 | about 200 |
-| pd | power-down with 2 mA p-p light and the sequencer in kit cells, ff_hot only | 1 | 755 (release) |
-| loop | loop gain over the grid, three temperatures | 12 | 53 (release) |
-| offset | 30 mismatch samples, tt only | 30 | 11 (release) |
-| detthr | detector threshold, 30 mismatch samples, tt only | 30 | 3 (release) |
-| seq, flow | sequencer in Icarus; OpenROAD flow of the sequencer | 1 each | 79, 74 (release) |
-| ac, noise, cin, power, por, seqreset | short runs | 18 | 33 in all (release) |
-| faults | pair_load_wide and coupling_bias_short rerun ac at four corners, precharge_late and gear_stuck_fast rerun seq | 4 | 61 s wall |
+### 5.1 Cuts at commit 1676696
 
-The figures marked "release" were taken on commit 56f511b, whose decks for
-those benches are unchanged. `steps-long` (outside CI) takes about 950 CPU
-seconds a corner. `signoff run signoff/rx_core.toml` takes 22 to 26 CPU
-seconds, with DRC, LVS, the core bench at four corners and the planted fault.
+Every cut was measured at tt against a run of the unchanged deck on the same
+day. Changed decks were first run by ngspice on copies of the run folders that
+`signoff sim` wrote, with the bench's own post script, and the final decks
+through `signoff sim`. Other simulations shared the 8-core machine (load
+average up to 14), so a CPU figure can be off by about 20 %, and ngspice's
+iteration counts were compared where a cut was small. No `.ci/run` was made.
+
+A cut was kept only where every printed figure stayed within the tolerances
+below, which were set before the first option run.
+
+| Figure                      | Tolerance                             |
+|-----------------------------|---------------------------------------|
+| error counts                | unchanged                             |
+| levels (mV)                 | 0.5 mV or 2 %, whichever is larger    |
+| PWD                         | 0.3 points of %                       |
+| eye opening                 | 1/32 UI                               |
+| other figures in %          | 1 point                               |
+| times                       | 20 ns (pd: 1 ns)                      |
+| model agreement             | 0.2 dB                                |
+| pd currents                 | idd_ua 1 %, its two shares 2 %        |
+
+The cuts below were tried, with their effect at tt.
+
+| Cut | Benches | CPU s at tt, before and after | Figures | Kept |
+|---|---|---|---|---|
+| pd: 1 ns step cap, with breakpoints that force fine steps near the clock edges, the light edges and the enable edge | pd | 814 to 547 at tt, 770 to 527 at ff_hot | idd_ua -0.10 % at tt and -0.07 % at ff_hot, shares within 0.3 %, levels and times unchanged | yes |
+| pd: the same with a 2 ns cap | pd | 4 % fewer iterations than 1 ns | as 1 ns | no, too small a gain |
+| pd: 1 ns cap and breakpoints every 0.5 ns for 4 ns after each clock edge only | pd | 814 to 386 | idd_seq_ua +3.2 %, idd_analog_ua -1.7 % | no |
+| model: step cap of the four transistor transients 500 ps for 200 ps | model | 268 to 143 for the transients | swings within 0.5 mV, vagc within 0.6 mV | yes |
+| model: the same at 300 ps | model | 268 to 179 for the transients | swings within 0.08 mV | no, 500 ps passes |
+| reltol=1e-3 for 1e-4 | eye1m, func, wake, cid, steps | 199, 266, 230, 352, 236 to 138, 210, 136, 292, 224 | within tolerance | in these decks |
+| reltol=1e-3 for 1e-4 | eye10u, eye2m | 171, 253 to 108, 136 | within tolerance | in these decks |
+| reltol=1e-3 for 1e-4 | eye100u, eye300u, por, pd | 189, 215 to 115, 120 | eye300u PWD -0.47 points, eye100u re-centred PWD -0.36 points, por low_mv 52.9 to 43.9 mV, pd idd_seq_ua +2.1 % at ff_hot | no |
+| reltol=1e-3 for 1e-4 | model transients | 436 to 312 for the bench, with the 500 ps cap | swings within 1.4 mV, amp_error_db 0.400 to 0.425 | yes |
+| method=trap for gear | eye1m, func | 199, 266 to 187, 228 | within tolerance | no, small gain, and gear is the kit's known remedy for timestep too small |
+| step cap 1 ns for 300 ps | eye1m, func, cid, steps | 199, 266, 352, 236 to 219, 264, 365, 201 | within tolerance | no gain |
+
+The [spice] options line of `signoff/savanna_rx.toml` is unchanged, because
+reltol=1e-3 moved figures of por, eye100u, eye300u and pd beyond the
+tolerances. The decks that passed set `option reltol=1e-3` in their own
+control blocks. The step cap of 500 ps and reltol 5e-4 were not run. The
+model bench spends about 25 CPU-seconds at tt on its detector runs (three
+copies of rx_core on PRBS), which exist only to fit the detector's follower
+law, and they were left as they are. Its transistor transients run no longer
+than the comparison needs. Only the 0.21 us of dark power-down before the
+light starts could go, about 5 % of each transient, and it was left.
+
+### 5.2 CPU seconds by bench
+
+The table gives the CPU seconds at tt of the decks before and after the cuts.
+"Before" is the unchanged deck and "after" the deck as committed.
+
+| Bench | Run | Runs | Before | After |
+|---|---|---|---|---|
+| pd | power-down with 2 mA p-p light and the sequencer in kit cells, ff_hot only | 1 | 814 (770 at ff_hot) | 547 (527 at ff_hot) |
+| model | block runs, four transistor transients, model sweep and step in Icarus | 4 | 436 | 312 |
+| cid | two macros, 72 ones and 72 zeros inside PRBS7 at 5 uA and 1 mA p-p | 4 | 352 | 292 |
+| func | 5 uA p-p over thirteen patterns, 300 ps step | 4 | 266 | 210 |
+| eye2m | 2 mA p-p eye from enable, with the ceiling copy of agc_amp | 4 | 253 | 136 |
+| steps | 5 uA to 1 mA p-p and back, 12 patterns | 4 | 236 | 224 |
+| wake | dark and lit wake-up with the sequencer | 4 | 230 | 136 |
+| eye300u | 300 uA p-p eye from enable | 4 | 215 | 215 |
+| eye1m | 1 mA p-p eye from enable | 4 | 199 | 138 |
+| eye100u | 100 uA p-p eye from enable | 4 | 189 | 189 |
+| eye10u | 10 uA p-p eye from enable | 4 | 171 | 108 |
+| loop | loop gain over the grid, three temperatures | 12 | 134 for three | 134 for three |
+| offset | 30 mismatch samples, tt only | 30 | 365 for 30 | 365 for 30 |
+| detthr | detector threshold, 30 mismatch samples, tt only | 30 | 124 for 30 | 124 for 30 |
+| ac, noise, cin, power, por | short runs | 17 | 24 in all | 24 in all |
+| seq, seqreset, flow | Icarus and the OpenROAD flow, no ngspice | 3 | 79, 74 (release) | unchanged |
+
+The cuts save about 2350 CPU-seconds at tt over the runs that CI makes,
+and 244 in pd at ff_hot. If the slow corners save in the same
+proportion, CI takes about 180 CPU-minutes. pd at all four corners
+would add about 26 CPU-minutes to that.
+
+`steps-long` (outside CI) takes about 950 CPU seconds a corner, before the
+cuts. `signoff run signoff/rx_core.toml` takes 22 to 26 CPU seconds, with
+DRC, LVS, the core bench at four corners and the planted fault.
 
 ## 6. Tree
 
