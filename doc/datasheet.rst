@@ -224,7 +224,8 @@ writes the model's parameters, runs transistor transients at 10, 46, 215 and
 1000 uA p-p that the model never takes parameters from, and compares the
 output amplitude of the two (``amp_error_db`` in section 4). Both start from a
 short power-down with the light on and wake as the sequencer drives them, and
-the swing is taken over four patterns that start after ``ready``. The model's
+the swing is taken over the last of four patterns of light, which starts
+about 0.46 us after ``ready``. The model's
 gain control follows the detector of section 6 in both gears, with the rate
 of the threshold pair taken in each gear from a DC sweep of the peaks against
 ``ref``, and the follower law fitted on short detector runs. The model then

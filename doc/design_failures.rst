@@ -1043,7 +1043,64 @@ at count 12, the shift at 30 and ``ready`` at 36, which moves that decay out
 of the window, gave 1.6 mV at tt and 7.5 mV at ss_cold, but 18.3 mV at ss_hot
 and 37.2 mV at ff_hot, and 49 errors after ``ready`` in ``eye100u`` at
 ss_cold.
-Fix: not made. The sequence keeps counts 20, 32 and 35, which miss only at tt.
-A cure needs a threshold pair whose output currents do not depend on
-``stage1``, for example cascoded mirror outputs with an output stage that
-keeps ``stage1`` at one level over the range of ``vagc``.
+(7) The pair geared by its tail and Rthr with cascoded inputs (see "Threshold
+pair geared by its tail") gave 24.7 mV at tt, 7.9 mV at ss_cold, 17.2 mV at
+ss_hot and 2.4 mV at ff_hot. (8) The same with precharge ending at count 12,
+the shift at 30 and ``ready`` at 36 gave 2.6 mV at tt but 39.3, 30.3 and
+36.4 mV at ss_cold, ss_hot and ff_hot, because at those corners the overload
+path had not settled ``vagc`` by count 12. The waveforms of (7) show the
+share at tt that the gears do not explain, which has its own note below
+("Precharge acquisition cycling against the threshold pair").
+Fix: not made on this commit. The sequence keeps counts 20, 32 and 35, which
+miss only at tt.
+
+Threshold pair geared by its tail
+---------------------------------
+
+Run: DC sweeps of ``agc_amp`` with the peaks forced against ``ref`` and
+``stage1`` held, and ``signoff run signoff/savanna_rx.toml --only spec`` on a
+copy of commit 1676696 with the changed ``agc_amp`` (schematic, every block).
+Seen: a threshold pair whose tail is ten units with nine switched off in the
+slow gear, whose Rthr rises tenfold in the slow gear, and whose input devices
+are cascoded from a bias that follows ``ref``, balanced within 0.2 to 3.9 mV
+between the gears (7 to 17 mV before), and its balance moved 15 to 30 mV for
+each volt of ``stage1`` (about 60 mV before). The whole run gave
+``step_up_time`` of 3.26 us with 132 errors at tt and misses at two more
+corners, ``model_agreement`` of 3.21 dB at ss_cold and ``agc_ready`` still
+above 1.745 us.
+Cause: at a large excess of the peaks the slow gear slewed ``vagc`` about twice
+as fast as the finger split, so after a step to 1 mA p-p ``vagc`` overshot
+its level by about 125 mV while the holds drooped at 50 mV/us, and the
+coupling offset that followed closed the decision.
+Fix: not kept. The finger split stays.
+
+Precharge acquisition cycling against the threshold pair (open)
+----------------------------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml wake`` at tt and ss_hot on copies
+of commit 1676696 with ``agc_amp`` changed as named, with ``vagc``, the
+peaks, ``ref``, ``gp``, ``gn`` and the gain stage's gates saved (schematic).
+Seen: over the last 0.3 us of precharge at tt, ``vagc`` swings between 867 and
+1146 mV with a period of about 0.45 us, and the pattern mean of ``out`` stays
+about 20 mV above its final level for about 1 us after the release.
+Cause: during precharge the overload path, whose zero resistor turns each
+burst of its 40 uA into a step of ``vagc``, pulls against the threshold pair
+at full strength, whose peaks sit at ``ref``. The coupling capacitors catch
+``tia_out`` wherever that cycle stands at the release, and the offset decays
+at their 0.5 us.
+Attempts: (1) the overload pull cut to 10 or 5 uA in precharge left ``vagc``
+short of its level at the release (217 and 188 mV). (2) The zero resistor
+shorted in precharge held ``vagc`` at its ceiling. (3) The pair at a tenth in
+precharge gave 17.6 mV at tt and 4.8 mV at ff_hot, but about 30 mV at ss_hot,
+where ``vagc`` overshot to 1117 mV and the weak pair had not brought it back
+by the release, also with 5 and 7.5 um precharge shorts in the gain stage.
+(4) The drop low-pass shortened to about 40 ns in precharge, with the pair at
+a tenth there, on the finger-split pair: a whole ``--only spec`` run gave
+``wake_settled`` of 8.3, 16.6, 16.2 and 19.8 mV at tt, ss_cold, ss_hot and
+ff_hot, but 8 errors in ``long_runs_1ma`` at ff_hot and ``model_agreement`` of
+10.1 dB at ss_cold. (5) Attempt (4) with the precharge trip at 63 mV gave
+0.17, 18.9, 13.7 and 18.5 mV in ``wake``, 2 errors at 1 mA p-p in ``cid`` at
+ff_hot and 11.8 dB in ``model`` at ss_cold (single benches).
+Fix: not made on this commit. Attempt (5) needs the model to follow the pair
+at a tenth in precharge and the long runs at ff_hot to be mended before it
+can replace the present precharge.

@@ -258,8 +258,8 @@ model with whole-circuit transients at 10, 46, 215 and 1000 uA p-p, which it
 never takes parameters from. The transients and the model start from a short
 power-down with the light on, wake as the sequencer drives them (precharge
 ends at count 20, the gear shifts at count 32 and `ready` rises at count 35,
-read from the RTL), and are compared over four patterns that start after
-`ready`. The core's transimpedance is taken on a grid of `vagc` and DC input
+read from the RTL), and are compared over the last of four patterns of
+light, which starts about 0.46 us after `ready`. The core's transimpedance is taken on a grid of `vagc` and DC input
 current from 0 to 2.4 mA, the core's pole pair on a coarser grid, and the
 later stages (`gp`, `gn` and `out`) from a DC sweep of the pair's drive,
 scaled to their gain at 10 MHz. The gain control comes from a DC sweep of
