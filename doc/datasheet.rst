@@ -382,13 +382,12 @@ figures and causes:
   corners (``agc_ready_*``), and the model's comparison window still sees
   the trim at ss_hot and ss_cold (``model_agreement``).
 - The output level at ``ready`` is 23 mV from its final value at tt
-  (``wake_settled``), because the pattern that ends at ``ready`` holds the
-  decay of the offset that the coupling capacitors catch after the release.
+  (``wake_settled``, ``.ci/run`` of f6af852, extracted core), because the
+  overload path and the threshold pair pull against each other during
+  precharge, and the coupling capacitors catch ``tia_out`` wherever that cycle
+  stands at the release.
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.
-- ``.ci/run`` took 34.3 minutes and 253.4 CPU-minutes on 8 cores for commit
-  49ed590 with no other simulation on the machine, over its 30-minute aim and
-  over the 220 CPU-minutes of the release.
 - Only rx_core is drawn. The other analog blocks and the power-on reset are
   simulated from their schematics.
 

@@ -304,17 +304,17 @@ pending list.
 
 ## 5. CPU time
 
-The `.ci/run` on a clean clone of commit 31a0673 on 2026-12-24, with no other
-simulation on the 8-core machine, took 30.6 minutes and 223.5 CPU-minutes
-(221.7 user and 1.8 system, from `time`). The run of commit 49ed590, with the
-same circuit and benches, took 34.3 minutes and 253.4 CPU-minutes. That is over the 220 CPU-minutes
-the release set as a bound, and over the 30-minute aim, and both stand in
-`signoff/pending` as `ci_minutes`. The sign-off command writes each run
-folder before it starts the run, so the run folders give no time per bench.
-The table below therefore gives the CPU seconds of one run at tt, measured
-with `time signoff sim signoff/savanna_rx.toml BENCH --corner tt`, with the
-number of runs in CI. Runs at the slow corners take longer, so the products
-add up to less than the total.
+The `.ci/run` on a clean clone of commit f6af852 on 2026-12-24, with no other
+simulation on the 8-core machine, took 21.7 minutes and 157.3 CPU-minutes
+(155.8 user and 1.5 system, from `time bash .ci/run`). That is within the
+220 CPU-minutes the release set as a bound and within the 30-minute aim. The
+run of commit 31a0673, before the cuts below, took 30.6 minutes and 223.5
+CPU-minutes. The sign-off command writes each run folder before it starts the
+run, so the run folders give no time per bench. The tables below therefore
+give the CPU seconds of one run at tt, measured with
+`time signoff sim signoff/savanna_rx.toml BENCH --corner tt` on the
+schematic, with the number of runs in CI. Runs at the slow corners take
+longer, so the products add up to less than the total.
 
 ### 5.1 Cuts at commit 1676696
 
