@@ -394,6 +394,8 @@ def operating_deck(run, dark, netlist):
              "pbias nbias vdd 0 rx_core",
              "Xampdark pkpdark pkndark refdark indark tiadark vagcdark en_bias pre0 slow1 nbias vdd 0 agc_amp",
              "Bservodark xampdark.stage1 0 I = %g * (%.5f - v(vagcdark))" % (SERVO_SIEMENS, middle),
+             "Xampfast pkpdark pkndark refdark indark tiadark vagcfast en_bias pre0 0 nbias vdd 0 agc_amp",
+             "Bservofast xampfast.stage1 0 I = %g * (%.5f - v(vagcfast))" % (SERVO_SIEMENS, middle),
              "Vpk      pkover    0         DC %.5f" % dark["ref"]]
 
     # overload path with the peaks equal to ref, the drop set directly, at two
@@ -420,6 +422,7 @@ def operating_deck(run, dark, netlist):
     peak = (ROOT / "ip" / "agc_peak.spice").read_text()
     copies = [("cint", netlist, "agc_amp", "XCint"), ("rzero", netlist, "agc_amp", "XRzero"),
               ("rlp", netlist, "agc_amp", "XRlp"), ("clp", netlist, "agc_amp", "XClp"),
+              ("rlpf", netlist, "agc_amp", "XRlpf"),
               ("csig", netlist, "gain_stage", "XCsig"), ("rpsig", netlist, "gain_stage", "XRpsig"),
               ("ccm", peak, "agc_peak", "XCcm"), ("rcmp", peak, "agc_peak", "XRcmp"),
               ("rcmn", peak, "agc_peak", "XRcmn")]
@@ -434,11 +437,12 @@ def operating_deck(run, dark, netlist):
 
     control = ["op"]
     probes = [("vagc_ceiling", "v(vagcceil)"), ("stage1", "v(xampdark.stage1)"),
-              ("vagc_dark", "v(vagcdark)")]
+              ("vagc_dark", "v(vagcdark)"), ("stage1_fast", "v(xampfast.stage1)"),
+              ("vagc_fast", "v(vagcfast)")]
     probes += [("vagc_%s%s%d" % (trip, side, j), "v(vagc%s%s%d)" % (trip, side, j))
                for trip, _ in TRIPS for side, _ in overload_levels(dark)
                for j in range(len(OVERLOAD_DROPS))]
-    probes += [("i_%s" % name, "abs(i(v%s))" % name) for name in ("rzero", "rlp", "rpsig", "rcmp", "rcmn")]
+    probes += [("i_%s" % name, "abs(i(v%s))" % name) for name in ("rzero", "rlp", "rlpf", "rpsig", "rcmp", "rcmn")]
     for name, expression in probes:
         control.append("let %s = %s" % (name, expression))
         control.append("echo \"%s = $&%s\"" % (name, name))
@@ -456,7 +460,8 @@ def hold_levels():
 
 def hold_deck(run, dark, stage1):
     """Threshold pair and hold sinks against a forced pk - ref, in each gear,
-    and the holds' preset level in precharge.
+    and the holds' preset level in precharge. stage1 is pinned at the level
+    the servo found in each gear.
 
     Both peaks sit pk - ref above ref. gp and gn are held low, so that the
     followers are off and each hold's current is its sinks alone. The preset
@@ -484,7 +489,7 @@ def hold_deck(run, dark, stage1):
     for gear, slow in GEARS:
         lines.append("Xamp%s hold_pk hold_pk hold_ref in_dark in_dark vagc%s en_bias pre0 %s nbias vdd 0 agc_amp"
                      % (gear, gear, gear_node(slow)))
-        lines.append("Vpin%s xamp%s.stage1 0 DC %.5f" % (gear, gear, stage1))
+        lines.append("Vpin%s xamp%s.stage1 0 DC %.5f" % (gear, gear, stage1[gear]))
     for name, precharge, slow, peak, reference in cases:
         lines.append("Cpd%s in%s 0 0.6p" % (name, name))
         lines.append("Xhold%s in%s tia%s vagc0 gate_low gate_low pkp%s pkn%s ref%s en_bias %s %s "
@@ -594,16 +599,20 @@ def gain_control(run, core, later):
     ccm = echoed(log, "i_ccm") / (2 * math.pi * 1e6)
     rzero = 1.0 / echoed(log, "i_rzero")
     rlp = 1.0 / echoed(log, "i_rlp")
+    rlpf = 1.0 / echoed(log, "i_rlpf")
     rpsig = 1.0 / echoed(log, "i_rpsig")
     rcm = 1.0 / (echoed(log, "i_rcmp") + echoed(log, "i_rcmn"))
     for value, name in ((cint, "Cint"), (clp, "Clp"), (csig, "Csig"), (ccm, "Ccm")):
         if not 0.1e-12 < value < 100e-12:
             raise ModelError("%s reads %.3g F" % (name, value))
     ceiling = echoed(log, "vagc_ceiling")
-    stage1 = echoed(log, "stage1")
+    # stage1 is taken by a servo in each gear, so that each gear's pair is
+    # pinned at its own level.
+    stage1 = {"slow": echoed(log, "stage1"), "fast": echoed(log, "stage1_fast")}
     middle = run["vdd"] / 2
-    if abs(echoed(log, "vagc_dark") - middle) > 0.05:
-        raise ModelError("the servo does not hold vagc near %.2f V" % middle)
+    for name in ("vagc_dark", "vagc_fast"):
+        if abs(echoed(log, name) - middle) > 0.05:
+            raise ModelError("the servo does not hold vagc near %.2f V" % middle)
 
     # overload rates
     # A servo's current is what stage1 would take, and the integrator runs at
@@ -695,7 +704,8 @@ def gain_control(run, core, later):
         "follower_offset": offset, "ceiling": ceiling, "hold_cap": capacitance,
         "acquire_droop": acquire / capacitance, "preset_drop": preset_drop, "kick": kick,
         "fast_trip": trip - offset, "fast_droop": fast_sink / capacitance,
-        "zero_tau": rzero * cint, "overload_tau": rlp * clp, "precharge_tau": rpsig * csig,
+        "zero_tau": rzero * cint, "overload_tau": rlp * clp,
+        "overload_precharge_tau": rlp * rlpf / (rlp + rlpf) * clp, "precharge_tau": rpsig * csig,
         "common_tau": rcm * ccm, "cint": cint,
     }
 
@@ -834,6 +844,8 @@ def parameter_file(run, core, later, control, command):
         ("FAST_TRIP", "%.4f" % control["fast_trip"], "hold runs, fast release at half its sink"),
         ("FAST_DROOP_V_PER_US", "%.4f" % (1e-6 * control["fast_droop"]), ""),
         ("OVERLOAD_TAU_NS", "%.3f" % (1e9 * control["overload_tau"]), "Rlp and Clp of agc_amp"),
+        ("OVERLOAD_PRECHARGE_TAU_NS", "%.3f" % (1e9 * control["overload_precharge_tau"]),
+         "Rlp beside Rlpf, and Clp, of agc_amp, in precharge; the switch is left out"),
         ("ZERO_TAU_NS", "%.3f" % (1e9 * control["zero_tau"]), "Rzero and Cint of agc_amp"),
         ("VAGC_CEILING", "%.5f" % control["ceiling"], "agc_amp with the overload path free"),
         ("DETECTOR_COUNT", "%d" % len(control["detector_levels"]),

@@ -19,9 +19,9 @@ XMtail  tail   nbias  vss    vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.6
 
 * Every input device is split 1:9 by fingers. The one-finger part always
 * drives the integrator. The nine-finger part drives it in the fast gear and
-* is switched to vdd otherwise, so the slow gear takes a tenth of the pair's
-* current with the threshold, set by the balance of the two sides, where it
-* was. The split sits in the drains, because a cascode splitter left the pair
+* is switched to vdd in the slow gear and in precharge, so those take a tenth
+* of the pair's current with the threshold, set by the balance of the two
+* sides, where it was. The split sits in the drains, because a cascode splitter left the pair
 * or the cascodes short of headroom at ff_hot or tt.
 * weak inversion, so the tail keeps its headroom at ss_cold with ref near 0.53 V
 XMqap   stage1 pkp    thp    vss  sg13_lv_nmos w=1u  l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -42,12 +42,25 @@ XMqbd   db     ref    tail   vss  sg13_lv_nmos w=18u l=0.5u ng=18 ad=3.06p as=3.
 * the fast gear and to vdd in the slow gear. They are 0.5u long, because the
 * off current of a 0.13u switch at ff_hot is a share of the slow gear's own.
 * The overload path enters stage1 directly and is not geared.
-XMsad   stage1 slow   da     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The two that carry it to stage1 and mirror are 8u wide: at ss_cold those
+* nodes sit near 0.63 V, so a switch with its gate at vss is in weak
+* inversion, and at 2u it dropped 0.45 V, pushed the nine-finger devices into
+* triode and put the fast gear's balance at 6 mV against 44 mV in the slow
+* gear (DC sweep, stage1 held at its servo level).
+XMsad   stage1 seff   da     vdd  sg13_lv_pmos w=8u  l=0.5u  ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
 XMsav   vdd    slow_n da     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsbd   mirror slow   db     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsbd   mirror seff   db     vdd  sg13_lv_pmos w=8u  l=0.5u  ng=2 ad=1.36p as=2.72p pd=0.68u ps=9.36u
 XMsbv   vdd    slow_n db     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMsinv_p slow_n slow  vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMsinv_n slow_n slow  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* The pair also runs at a tenth during precharge. At full strength it pulled
+* against the overload path in a cycle of about 0.45 us, and the coupling
+* capacitors caught tia_out wherever the cycle stood at the release.
+XMsnor_p1 snor   slow      vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsnor_p2 slow_n precharge snor vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMsnor_n1 slow_n slow      vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsnor_n2 slow_n precharge vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMseff_p  seff   slow_n    vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMseff_n  seff   slow_n    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ------------------------------------------------------------------------------
 * Mirror
@@ -81,7 +94,7 @@ XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 * dark and 80 to 120 mV in regulation at 1 and 2 mA p-p, and it grows to
 * several hundred mV once the input stage leaves its range, because in stays
 * at the Vgs of M1. During precharge, while the coupling of the gain stage is
-* still shorted, the path acquires vagc at a 56 mV trip, the low end of the
+* still shorted, the path acquires vagc at a 63 mV trip, the low end of the
 * regulated drop, so vagc leaves precharge a little above its final value and
 * the peak loop trims it down in the fast gear without a held overshoot.
 
@@ -91,10 +104,17 @@ XClpin  in_lp   vss    cap_cmim w=36.5u l=36.5u
 XRlp    tia_out tia_lp vss  rppd w=0.5u l=158u b=0
 XClp    tia_lp  vss    cap_cmim w=36.5u l=36.5u
 
+* About 27 kohm beside each low-pass resistor during precharge, 40 ns, so the
+* acquisition settles inside precharge instead of overshooting to the ceiling.
+XRlpinf in      lpinf  vss  rppd w=0.5u l=52u b=0
+XMlpins lpinf   precharge in_lp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRlpf   tia_out lpf    vss  rppd w=0.5u l=52u b=0
+XMlps   lpf     precharge tia_lp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * trip pair, 10 uA tail
-* Rtrip of about 11.1 kohm puts the balance at 56 mV of drop during
+* Rtrip of about 12.5 kohm puts the balance at 63 mV of drop during
 * precharge. From the release on a further 22 kohm in series lifts the trip to
-* about 170 mV, above the regulated drop at 2 mA p-p (105 to 120 mV at
+* about 175 mV, above the regulated drop at 2 mA p-p (105 to 120 mV at
 * ff_hot), so after acquisition the path acts only when the input stage
 * leaves its range and the peak loop alone trims vagc in both gears. The tail
 * and the rectifier are the same in both cases, so the path keeps its full
@@ -104,7 +124,7 @@ XMotail otail   nbias  vss   vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.6
 XMoa    oa      in_lp  osrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
 XRtrip2 osrc    omid   vss   rppd w=1u l=86u b=0
 XMoshort osrc   precharge omid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRtrip  omid    otail  vss   rppd w=1u l=43u b=0
+XRtrip  omid    otail  vss   rppd w=1u l=48.5u b=0
 XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
 
 * rectifier
@@ -128,9 +148,9 @@ XMopull stage1  ox     vss   vss  sg13_lv_nmos w=4u   l=8u   ng=2 ad=0.68p as=1.
 * Power-down hold
 * ------------------------------------------------------------------------------
 
-* Nothing holds vagc during precharge. In the dark the threshold pair sees the
-* peaks equal to ref and keeps vagc at vss, and with light the overload path
-* lifts it.
+* Nothing holds vagc during precharge. In the dark the threshold pair, at a
+* tenth there, sees the peaks equal to ref and keeps vagc at vss, and with
+* light the overload path lifts it.
 XMeinv_p enable_n en_bias  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMeinv_n enable_n en_bias  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMhold   vagc     enable_n vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

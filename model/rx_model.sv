@@ -168,6 +168,7 @@ module rx_model (
   real later_share;
   real common_share;
   real overload_share;
+  real overload_precharge_share;
 
   initial begin
     wake_share      = smoothing(WAKE_TAU_NS);
@@ -176,6 +177,7 @@ module rx_model (
     later_share     = smoothing(LATER_TAU_NS);
     common_share    = smoothing(COMMON_TAU_NS);
     overload_share  = smoothing(OVERLOAD_TAU_NS);
+    overload_precharge_share = smoothing(OVERLOAD_PRECHARGE_TAU_NS);
   end
 
   // ---------------------------------------------------------------------------
@@ -200,6 +202,7 @@ module rx_model (
   real difference;
   real sink;
   int  gear;
+  int  pair_gear;
   int  trip;
   bit  kick_due;
   real drop_filtered;
@@ -228,6 +231,7 @@ module rx_model (
     difference       = 0.0;
     sink             = 0.0;
     gear             = 0;
+    pair_gear        = 0;
     trip             = 0;
     kick_due         = 1'b0;
     drop_filtered    = 0.0;
@@ -282,6 +286,9 @@ module rx_model (
     // and at the preset below the common mode in precharge. The end of
     // precharge kicks both peaks up.
     gear = (slow === 1'b1) ? 1 : 0;
+    // The threshold pair runs at a tenth in precharge as in the slow gear,
+    // while the holds follow slow alone.
+    pair_gear = (slow === 1'b1 || precharge === 1'b1) ? 1 : 0;
     trip = (precharge === 1'b1) ? 0 : 1;
     common += (0.5 * (gp_level + gn_level) - common) * common_share;
     if (en_bias !== 1'b1) begin
@@ -308,13 +315,18 @@ module rx_model (
     end
     difference = 0.5 * (peak_p + peak_n) - reference;
 
-    // overload drop across the feedback
-    drop_filtered += ((in_level - tia_level) - drop_filtered) * overload_share;
-    in_filtered   += (in_level - in_filtered) * overload_share;
+    // overload drop across the feedback, its low-pass shortened in precharge
+    if (precharge === 1'b1) begin
+      drop_filtered += ((in_level - tia_level) - drop_filtered) * overload_precharge_share;
+      in_filtered   += (in_level - in_filtered) * overload_precharge_share;
+    end else begin
+      drop_filtered += ((in_level - tia_level) - drop_filtered) * overload_share;
+      in_filtered   += (in_level - in_filtered) * overload_share;
+    end
 
     // integrator with its zero
     if (en_bias === 1'b1) begin
-      rate = detector_rate(difference, gear) + overload_rate(drop_filtered, in_filtered, trip);
+      rate = detector_rate(difference, pair_gear) + overload_rate(drop_filtered, in_filtered, trip);
       integrator += rate * STEP_NS;
       if (integrator < 0.0) integrator = 0.0;
       if (integrator > VAGC_CEILING) integrator = VAGC_CEILING;
