@@ -116,10 +116,11 @@ Count  Time (us)  ``en_bias``  precharge    slow    ready    Analog state
 0      0.099      1            1            0       0        bias on, coupling shorted, holds
                                                              at their working point, ``vagc``
                                                              acquiring through the overload
-                                                             path at its 56 mV trip
+                                                             path at its 63 mV trip, threshold
+                                                             pair at a tenth
 20     1.128      1            0            0       0        coupling released, peaks kicked
                                                              near the threshold, overload trip
-                                                             raised to about 170 mV, peak loop
+                                                             raised to about 175 mV, peak loop
                                                              trims in the fast gear
 32     1.745      1            0            1       0        peak loop ten times slower, fast
                                                              release off
@@ -155,15 +156,19 @@ the excess of that mean over about 40 mV onto ``vagc``, which drives the
 shunt across Rf. An overload path senses the low-passed drop across the
 feedback (``in`` less ``tia_out``) and feeds its rectified excess into the
 same integrator. During precharge the overload path acquires ``vagc`` at a
-56 mV trip while the coupling of the gain stage is still shorted. From the
-release on its trip is about 170 mV, above the regulated drop, and the peak
-loop alone trims ``vagc``.
+63 mV trip while the coupling of the gain stage is still shorted; there the
+threshold pair runs at a tenth and the drop's low-pass at about 40 ns, so
+the two paths settle together instead of cycling against each other. From
+the release on the trip is about 175 mV, above the regulated drop, and the
+peak loop alone trims ``vagc``.
 
 The peak loop works in two gears. In the fast gear, from the release to
 count 32, the threshold pair's whole current reaches the integrator. In the
 slow gear a tenth does, so the loop's bandwidth falls by ten, and the fast
-release of the detector is off. The balance of the pair is the same in both
-gears. The overload path keeps its full 40 uA in both gears, so a strong step
+release of the detector is off. The pair's balance lies 6 to 12 mV higher in
+the slow gear than in the fast gear (DC sweep of ``agc_amp`` with the loop
+closed, schematic), so the slow gear trims ``vagc`` after the shift at the
+middle levels; the design notes give the attempts to even it. The overload path keeps its full 40 uA in both gears, so a strong step
 of light is still met at 8 V/us. After a step down the held peaks decay at
 the followers' bleed, about 50 mV/us, and the slow gear lowers ``vagc``
 over several microseconds.

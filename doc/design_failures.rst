@@ -982,6 +982,56 @@ gear). With ``stage1`` held at fixed levels rather than at the mirror's, the
 two gears still balance 7 to 17 mV apart, which the entry "Output level at
 ready after the gear shift" takes up.
 
+Fast gear starved at ss_cold
+----------------------------
+
+Run: DC sweeps of ``agc_amp`` in each gear at the four corners (schematic),
+the peaks forced against ``ref``, once with ``stage1`` held at the servo
+level of the model bench and once with the loop closed (the balance is the
+``pk - ref`` where ``vagc`` crosses mid-supply), an operating point in the
+fast gear at ss_cold, and the model bench's balance figures of the
+``.ci/run`` of f6af852.
+Seen: at ss_cold the fast gear balanced at 6.3 mV against 44.5 mV in the slow
+gear (the model bench: 6.43 and 44.41 mV), while the other corners gave 38.5
+to 43.2 mV in the fast gear. In the fast gear at ss_cold ``da`` sat at 0.36 V
+and ``db`` at 0.19 V, with ``stage1`` at 0.65 V and ``mirror`` at 0.63 V.
+Cause: the 2u pMOS switches that carry the nine-finger current into
+``stage1`` and ``mirror`` have only 0.63 to 0.65 V of gate drive at ss_cold,
+so they dropped 0.3 to 0.45 V and pushed the nine-finger devices into triode,
+unequally on the two sides.
+Fix: the two switches are 8u wide. The sweep with ``stage1`` held then gives
+38.2 mV in the fast gear at ss_cold, the fast gear's figures at the other
+corners moved by 1.5 mV or less, and the slow gear's did not move. On its own,
+on the sequence and precharge of f6af852, the change gave 24.0 and 20.2 mV
+of ``ready_error_light_mv`` in ``wake`` at tt and ss_cold, 8.33 dB in
+``model`` at ss_cold and 5.66 us of ``agc_settle_us`` in ``eye10u`` at
+ss_cold (single benches, schematic), so the misses of ``model_agreement`` and
+``agc_ready_10ua`` at ss_cold do not come from this balance alone.
+
+Gears balanced with ``stage1`` and ``mirror`` at one level
+-----------------------------------------------------------
+
+Run: the closed-loop DC sweep of the entry above, and single ``wake`` and
+``model`` benches on copies with ``agc_amp`` changed as named (schematic).
+Seen: the fast gear balances 6 to 12 mV below the slow gear (40.3 against
+50.1 mV at tt) because the mirror carries a tenth in the slow gear, so
+``mirror`` rises 77 to 104 mV above ``stage1``, whose level the output
+device sets at 10 uA, while it sits 30 to 54 mV below it in the fast gear.
+Attempts: (1) The integrator's sink geared with the pair, 11.2 uA in the fast
+gear and 1.2 uA in the slow gear and in precharge, brought the gears within
+1.2 to 1.8 mV, but at each shift ``stage1`` must rise by the output device's
+gate drive for a tenth of its current, and ``vagc`` rose with it to its
+ceiling: ``wake`` gave 44.6 mV at tt, and ``model`` at tt compared 17.7 mV
+p-p at 46 uA p-p with ``vagc`` at 1054 mV. A 4 uA slow sink gave 14.9 mV at
+tt in ``wake``. (2) The mirror split 1:9 by fingers like the pair, the
+nine-finger part's gates taken from ``mirror`` to ``vdd`` in the slow gear by
+a transmission gate and a pull-up, balanced within 1.7 to 2.7 mV, and gave
+7.8, 18.4, 16.8 and 23.2 mV in ``wake`` at tt, ss_cold, ss_hot and ff_hot, and
+6.29 dB (tt) and 1.04 dB (ff_hot) in ``model``. At ff_hot the fast gear still
+left ``vagc`` near 810 mV at the shift against about 860 mV where the slow
+gear settles, so the gears' levels differ by more than the pair's balance.
+Fix: neither kept. The gears keep the finger split of the pair alone.
+
 Control range at 2 mA p-p at ss_cold (open)
 -------------------------------------------
 
@@ -998,8 +1048,8 @@ Fix: not made. A shunt of several mm would be needed, whose capacitance the
 input cannot carry. ``vagc`` sits on its ceiling at 2 mA p-p at ss_cold, and
 the stretch row ``vagc_margin_2ma`` stands in ``signoff/pending``.
 
-Output level at ready after the gear shift (open)
--------------------------------------------------
+Output level at ready after the gear shift
+------------------------------------------
 
 Run: ``signoff run signoff/savanna_rx.toml --only spec`` of commit b5e42ce,
 and ``signoff sim signoff/savanna_rx.toml wake`` at the corners named on
@@ -1051,8 +1101,8 @@ the shift at 30 and ``ready`` at 36 gave 2.6 mV at tt but 39.3, 30.3 and
 path had not settled ``vagc`` by count 12. The waveforms of (7) show the
 share at tt that the gears do not explain, which has its own note below
 ("Precharge acquisition cycling against the threshold pair").
-Fix: not made on this commit. The sequence keeps counts 20, 32 and 35, which
-miss only at tt.
+Fix: the precharge of "Precharge acquisition cycling against the threshold
+pair", attempt (6), on the counts 20, 32 and 35; the gears are unchanged.
 
 Threshold pair geared by its tail
 ---------------------------------
@@ -1074,8 +1124,8 @@ its level by about 125 mV while the holds drooped at 50 mV/us, and the
 coupling offset that followed closed the decision.
 Fix: not kept. The finger split stays.
 
-Precharge acquisition cycling against the threshold pair (open)
-----------------------------------------------------------------
+Precharge acquisition cycling against the threshold pair
+--------------------------------------------------------
 
 Run: ``signoff sim signoff/savanna_rx.toml wake`` at tt and ss_hot on copies
 of commit 1676696 with ``agc_amp`` changed as named, with ``vagc``, the
@@ -1100,7 +1150,47 @@ a tenth there, on the finger-split pair: a whole ``--only spec`` run gave
 ff_hot, but 8 errors in ``long_runs_1ma`` at ff_hot and ``model_agreement`` of
 10.1 dB at ss_cold. (5) Attempt (4) with the precharge trip at 63 mV gave
 0.17, 18.9, 13.7 and 18.5 mV in ``wake``, 2 errors at 1 mA p-p in ``cid`` at
-ff_hot and 11.8 dB in ``model`` at ss_cold (single benches).
-Fix: not made on this commit. Attempt (5) needs the model to follow the pair
-at a tenth in precharge and the long runs at ff_hot to be mended before it
-can replace the present precharge.
+ff_hot and 11.8 dB in ``model`` at ss_cold (single benches). (6) Attempt (5)
+with the 8u gear switches of "Fast gear starved at ss_cold", and the model
+following the pair at a tenth and the shorter low-pass in precharge: a whole
+``signoff run signoff/savanna_rx.toml --only spec`` of commit c9a62b4
+(extracted core, other blocks schematic) gave ``wake_settled`` of 1.10,
+18.65, 13.44 and 19.12 mV at tt, ss_cold, ss_hot and ff_hot.
+Fix: attempt (6). ``wake_settled`` is met at the four corners, with 0.9 mV of
+margin at ff_hot and 1.3 mV at ss_cold. In the same run ``long_runs_1ma``
+makes 2 errors at ff_hot (one in the 72 ones, one in the 40 bits after); on
+f6af852 it made none, with ``out`` falling over the ones to 999.1 mV against
+1000.6 mV here and ``vagc`` 2 to 6 mV higher, so that run sits at the edge of
+the decision's baseline wander. Attempts (4) to (6) made 8, 2 and 2 errors
+there, and the row stands in ``signoff/pending``. ``model_agreement`` rose to
+6.72 dB at tt and 10.84 dB at ss_cold, and ``agc_ready_100ua`` and
+``agc_ready_300ua`` now miss at tt (4.91 and 3.65 us) and are met at ss_hot
+and ff_hot, and at ss_cold at 100 uA p-p; see "Fast gear overshooting at
+middle levels".
+
+Fast gear overshooting at middle levels (open)
+----------------------------------------------
+
+Run: the model bench's transistor transients of ``signoff run
+signoff/savanna_rx.toml --only spec`` of commit c9a62b4 and of the
+``.ci/run`` of f6af852 (extracted core, other blocks schematic), ``vagc`` and
+``out`` in windows of 0.1 us.
+Seen: at 46 uA p-p at tt, from the release at 1.43 us the fast gear lifts
+``vagc`` at about 0.5 V/us from 716 mV. The swing at ``out`` reaches the
+regulated 150 mV near 1.7 us, but ``vagc`` goes on to 1042 mV by the shift
+at 2.05 us, where ``out`` swings 24 mV p-p. The slow gear then trims from
+940 mV and is still at 941 mV with 55 mV p-p in the comparison window; the
+model settles at 871 mV and 118 mV p-p. On f6af852 the same path rose to
+942 mV and the slow gear trimmed from 879 mV (0.43 dB at tt). At ss_cold the
+model, not the transistors, runs to its ceiling (1133 mV and 42 mV p-p
+against 1035 mV and 148 mV p-p).
+Cause: the peaks' holds droop at about 45 mV/us. Once the swing falls, the
+held peaks stay above the threshold for as long as their excess takes to
+droop, and the fast gear integrates at its full rate through that time. The
+depth of the overshoot depends on where ``vagc`` and the holds stand at the
+release, which the precharge sets. The model's rate tables are static and
+its followers are fitted on the slow gear, so it does not follow this path.
+Fix: not made. A faster droop while acquiring lives in ``agc_peak``, inside
+the drawn core; an earlier bleed of that kind was taken out (see "Detector
+followers re-settling after the acquisition bleed"). ``model_agreement`` and
+the ``agc_ready`` rows stand in ``signoff/pending``.

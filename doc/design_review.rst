@@ -201,10 +201,12 @@ their own.
      - ``eye1m`` at every corner; ``detthr`` (threshold and its sigma over
        30 samples at tt).
    * - The overload path is a linear transconductor on the low-passed drop
-       across the feedback (``in`` less ``tia_out``) with a 56 mV trip, and
-       its rectified current enters the integrator beside the threshold
-       pair. It acts during precharge, which now lasts 20 counts instead
-       of 8.
+       across the feedback (``in`` less ``tia_out``) with a 63 mV trip
+       during precharge and about 175 mV after it, and its rectified
+       current enters the integrator beside the threshold pair. It acts
+       during precharge, which now lasts 20 counts instead of 8, while the
+       threshold pair runs at a tenth and the drop's low-pass at about
+       40 ns.
      - The bare-nMOS comparator tripped at 0.15 V to 0.33 V of ``tia_out``
        over the corners, rang inside the integrating loop and let ``vagc``
        travel for 5 us after enable (D1).
@@ -444,8 +446,8 @@ table lists the findings that concern the gain control.
        integrator would cut its slew.
      - serious
      - The overload path is not geared and keeps its 40 uA. Its trip is
-       56 mV during precharge, when it acquires alone, and about 170 mV from
-       the release on, above the regulated drop at 2 mA p-p, so after
+       63 mV during precharge, when it acquires with the threshold pair at
+       a tenth, and about 175 mV from the release on, above the regulated drop at 2 mA p-p, so after
        acquisition only the peak loop sets ``vagc``. The trip moves at the
        release rather than at the gear shift, because a trip below the
        regulated drop held ``vagc`` away from the peak loop's value through
