@@ -87,7 +87,7 @@ rows, with the worst value at each corner over temperatures and mismatch
 samples. Errors and PWD are taken at the limiting-amplifier model's own
 decision, its differential output sliced at 0 V. Rows with one corner are
 specified at that corner only. The figures come from the whole run that
-``.ci/run`` made on a clean clone of commit 4b74dd3 on 2026-12-24 (``signoff
+``.ci/run`` made on a clean clone of commit 2f87c5b on 2026-12-24 (``signoff
 run signoff/savanna_rx.toml``).
 
 .. include:: electrical_table.rst
@@ -178,22 +178,25 @@ at each corner: the ripple of ``vagc`` over the last pattern at 1 mA p-p
 (averaged over one bit), the smallest isolated bit at ``out`` over the mean
 swing, and the time from a step of 5 uA to 1 mA p-p in mid-pattern to the
 last error at the decision (``steps``). Runs of 72 ones and 72 zeros inside
-PRBS7 (``cid``) made no error at 5 uA or 1 mA p-p at any corner, nor did any
-eye bench after ``ready``.
+PRBS7 (``cid``) made no error at 5 uA p-p at any corner and none at 1 mA p-p
+at tt, ss_cold and ss_hot; at ff_hot 1 mA p-p made one error inside the ones
+and one in the 40 bits after (``long_runs_1ma``, section 10). No eye bench
+made an error after ``ready``.
 
 =============================  =======  =======  =======  =======
 Figure                         tt       ss_cold  ss_hot   ff_hot
 =============================  =======  =======  =======  =======
-``vagc`` ripple (mV p-p)       0.67     1.22     1.39     2.13
-Smallest isolated bit (%)      97.5     97.6     97.8     97.9
-Step up, to last error (us)    0.79     1.10     0.58     0.37
-``vagc`` at 5 uA p-p (mV)      0.10     0.15     0.19     0.22
+``vagc`` ripple (mV p-p)       0.61     1.47     1.09     1.99
+Smallest isolated bit (%)      97.5     97.6     97.8     98.0
+Step up, to last error (us)    0.79     1.24     0.57     0.37
+``vagc`` at 5 uA p-p (mV)      0.06     -0.28    0.09     0.21
 =============================  =======  =======  =======  =======
 
 After the step back to 5 uA p-p the signal stays below the decision's
 reach until the held peaks and ``vagc`` have decayed. ``steps`` in CI ends
 3.0 us after the step back, with errors to its end at every corner.
-``make steps-long`` (circuit of commit 4b74dd3, extracted core) runs 34 us past the step
+``make steps-long`` (circuit of commit 4b74dd3, before the precharge change of
+c9a62b4, extracted core; not run since) runs 34 us past the step
 back, and the last error at the decision comes 4.5 us after it at tt, 6.6 us
 at ss_cold, 5.4 us at ss_hot and 3.2 us at ff_hot. That is the decay time of
 the gain control after a drop of light from 1 mA to 5 uA p-p, during which
@@ -241,20 +244,22 @@ from the model bench of the same run.
 =========  ==============  ==============  ==============  ==============
 Level p-p  tt (mV)         ss_cold (mV)    ss_hot (mV)     ff_hot (mV)
 =========  ==============  ==============  ==============  ==============
-10 uA      141.9 / 147.4   192.5 / 198.1   147.7 / 153.0   105.7 / 109.7
-46 uA      112.3 / 114.2   238.7 / 96.7    182.2 / 150.0   135.1 / 123.7
-215 uA     122.8 / 124.0   168.6 / 106.5   159.7 / 151.6   132.1 / 122.1
-1000 uA    138.7 / 132.4   204.1 / 194.8   159.2 / 148.3   126.7 / 119.1
+10 uA      142.0 / 147.5   192.8 / 198.1   147.9 / 153.0   105.6 / 109.7
+46 uA      54.5 / 118.2    147.5 / 42.4    182.2 / 148.7   139.3 / 128.5
+215 uA     100.5 / 127.0   127.3 / 95.9    158.1 / 151.3   133.3 / 124.4
+1000 uA    137.6 / 134.6   207.2 / 195.0   157.5 / 148.7   131.0 / 119.9
 =========  ==============  ==============  ==============  ==============
 
-``model_agreement`` is met at tt (0.40 dB) and ff_hot (0.77 dB) and missed
-at ss_hot (1.69 dB) and ss_cold (7.85 dB), both at 46 uA p-p. There the
-transistors' gain control is still in the slow trim that follows the gear
-shift (section 10), and the transistor swing at ss_cold, 239 mV at 46 uA
-p-p, lies well above the level the loop settles to. The model settles faster
-and reads the regulated swing. The step up to 1 mA p-p is acquired in 0.61
-to 1.23 us in the model, and the decay after the step back to 5 uA p-p takes
-14 to 27 us (``acquire_us`` and ``release_us``).
+``model_agreement`` is met at ff_hot (0.77 dB) and missed at ss_hot
+(1.77 dB), tt (6.72 dB) and ss_cold (10.84 dB), each at 46 uA p-p. At tt the
+transistors' fast gear overshoots after the release, because the held peaks
+droop at about 45 mV/us while it integrates at full rate, and the slow gear
+is still trimming from 940 mV in the comparison window (55 mV p-p), while the
+model settles at 118 mV p-p. At ss_cold the model runs ``vagc`` to its
+ceiling (42 mV p-p) where the transistors regulate at 148 mV p-p (section
+10). The step up to 1 mA p-p is acquired in 0.66 to 1.38 us in the model, and
+the decay after the step back to 5 uA p-p takes 14 to 27 us (``acquire_us``
+and ``release_us``).
 
 8. Sequencer logic
 ==================
@@ -372,8 +377,8 @@ figures and causes:
 - V(in) reaches 1.8 V to 2.1 V when 2 mA p-p is present at enable, while
   ``vagc`` is still low, above the 1.2 V rating of the input device's gate
   (``eye2m``).
-- At 2 mA p-p (stretch) ``vagc`` settles on its ceiling at ss_cold and
-  39 mV below it at ss_hot, against the 50 mV of control range the project
+- At 2 mA p-p (stretch) ``vagc`` settles 31 mV above the ceiling of its copy
+  at ss_cold and 39 mV below it at ss_hot, against the 50 mV of control range the project
   asks there, because the shunt conducts in saturation at the slow corners.
   The eye at the decision is open at every corner.
 - ``out`` is held at 0.762 of ``vdd`` in power-down. At the crossings of fast
@@ -381,16 +386,17 @@ figures and causes:
   that level lies 67 mV above and 55 mV below the enabled dark level, and
   ``func`` reads 67 and 47 errors at the decision there (``make crossings``
   on commit 56f511b, with the release's gain control, not run since).
-- The threshold pair balances 7 to 17 mV higher in the slow gear than in the
-  fast gear, so the slow gear trims ``vagc`` for 2 to 3 us after the shift.
-  ``vagc`` then settles after the shift at 10 to 300 uA p-p at the slow
-  corners (``agc_ready_*``), and the model's comparison window still sees
-  the trim at ss_hot and ss_cold (``model_agreement``).
-- The output level at ``ready`` is 23 mV from its final value at tt
-  (``wake_settled``, ``.ci/run`` of f6af852, extracted core), because the
-  overload path and the threshold pair pull against each other during
-  precharge, and the coupling capacitors catch ``tia_out`` wherever that cycle
-  stands at the release.
+- After the release the fast gear overshoots at the middle levels, because
+  the held peaks droop at about 45 mV/us while it integrates at full rate,
+  and the slow gear trims the rest for microseconds. ``vagc`` therefore
+  settles after the shift at 100 and 300 uA p-p at tt (4.9 and 3.7 us) and
+  at 10 and 300 uA p-p at ss_cold (5.6 and 2.4 us) (``agc_ready_*``), and the
+  model misses the transistors at tt, ss_cold and ss_hot
+  (``model_agreement``, section 7).
+- At 1 mA p-p at ff_hot a run of 72 ones makes one error inside and one in
+  the 40 bits after (``long_runs_1ma``): ``out`` falls over the ones to
+  within about 1.5 mV of where the run of f6af852, which made none, left it,
+  at the edge of the decision's baseline wander.
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.
 - Only rx_core is drawn. The other analog blocks and the power-on reset are

@@ -54,8 +54,7 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
-clone of commit 4b74dd3 on 2026-12-24, and again of commit 49ed590 with the
-same figures. The datasheet (`doc/datasheet.rst`)
+clone of commit 2f87c5b on 2026-12-24. The datasheet (`doc/datasheet.rst`)
 gives every row at every corner from the same run. rx_core is simulated from
 its extracted layout (capacitance only), and every other block from its
 schematic with estimated wire loads. Errors and PWD are taken at the
@@ -64,34 +63,34 @@ limiting-amplifier model's own decision.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 80.1 dBohm | ff_hot | met |
-| -3 dB bandwidth, from the midband level | >= 100 MHz | 189 MHz | ss_hot | met |
+| -3 dB bandwidth, from the midband level | >= 100 MHz | 188 MHz | ss_hot | met |
 | Input noise, 10 kHz to 117 MHz | <= 80 nA | 25.8 nA | ff_hot | met |
-| PWD at 1 mA p-p | <= 15 % UI | 6.05 % | ss_cold | met |
-| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.46 mV | tt | met |
+| PWD at 1 mA p-p | <= 15 % UI | 6.03 % | ss_cold | met |
+| Dark output offset, sigma of 30 samples | <= 6.667 mV | 3.71 mV | tt | met |
 | Supply power | <= 10 mW | 4.23 mW | tt | met |
 | Wake-up, en to ready | <= 2 us | 1.899 us | ss_cold | met |
-| Output level at ready, from final | <= 20 mV | 23.1 mV | tt (lit) | missed, 3.3 to 15.5 mV elsewhere |
+| Output level at ready, from final | <= 20 mV | 19.1 mV | ff_hot (lit) | met, 1.1 to 18.7 mV elsewhere |
 | Bit errors at 5 uA p-p, last pattern | 0 | 0 | every corner | met |
 | Phase margin, gain control idle | >= 45 deg | 79.8 deg | ss_cold, -40 C | met |
-| Phase margin, over the grid | >= 45 deg | 51.6 deg | ss_cold, -40 C | met |
-| Gain-control drift, last two patterns | <= 2 % | 0.11 % | ss_hot | met |
-| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 7.85 dB | ss_cold | missed, 0.40 dB tt, 0.77 dB ff_hot, 1.69 dB ss_hot |
+| Phase margin, over the grid | >= 45 deg | 51.8 deg | ss_cold, -40 C | met |
+| Gain-control drift, last two patterns | <= 2 % | 0.11 % | ss_cold | met |
+| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 10.84 dB | ss_cold | missed, 6.72 dB tt, 1.77 dB ss_hot; 0.77 dB ff_hot met |
 | Bit errors after ready, 5 uA, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p (own rows) | 0 | 0 | every corner | met |
-| vagc at 5 uA p-p, ten patterns after ready (own row) | <= 100 mV | 0.22 mV | ff_hot | met |
-| vagc ripple over the last pattern at 1 mA p-p, one-bit mean (own row) | <= 5 mV | 2.13 mV | ff_hot | met |
+| vagc at 5 uA p-p, ten patterns after ready (own row) | <= 100 mV | 0.21 mV | ff_hot | met |
+| vagc ripple over the last pattern at 1 mA p-p, one-bit mean (own row) | <= 5 mV | 1.99 mV | ff_hot | met |
 | Smallest isolated bit at 1 mA p-p, over the mean swing (own row) | >= 80 % | 97.5 % | tt | met |
-| Errors in and after 72 equal bits, 5 uA and 1 mA p-p (own rows) | 0 | 0 | every corner | met |
-| Step from 5 uA to 1 mA p-p, to the last error (own row) | <= 1.5 us | 1.10 us | ss_cold | met |
+| Errors in and after 72 equal bits, 5 uA and 1 mA p-p (own rows) | 0 | 2 | ff_hot, 1 mA | missed, 0 elsewhere |
+| Step from 5 uA to 1 mA p-p, to the last error (own row) | <= 1.5 us | 1.24 us | ss_cold | met |
 | Errors from 1.5 us after the step up (own row) | 0 | 0 | every corner | met |
-| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.13 %, 7.14 %, 7.70 % | tt | met |
-| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.01 mV, 6.69 mV, 2.79 mV | ss_cold | met |
-| vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.76 us, 4.09 us, 4.01 us | ss_cold | missed |
-| PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.52 % | ss_cold | met |
-| vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -6.5 mV | ss_cold | missed, 38.5 mV at ss_hot |
-| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.40 uA | ff_hot | met |
-| Input capacitance of the core | reported | 393 fF to 402 fF | | measured, extracted |
-| Detector threshold, sigma of 30 samples | reported | 9.69 mV | tt | measured |
-| Errors after the step back to 5 uA p-p, to the end of steps (stretch) | reported | 221 to 229 | | measured |
+| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.17 %, 8.17 %, 7.04 % | tt | met |
+| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.01 mV, 3.22 mV, 1.41 mV | tt | met |
+| vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.63 us, 4.91 us, 3.65 us | ss_cold, tt, tt | missed |
+| PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.43 % | ss_cold | met |
+| vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -30.6 mV | ss_cold | missed, 39.0 mV at ss_hot |
+| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.41 uA | ff_hot | met |
+| Input capacitance of the core | reported | 400 fF to 409 fF | | measured |
+| Detector threshold, sigma of 30 samples | reported | 9.44 mV | tt | measured |
+| Errors after the step back to 5 uA p-p, to the end of steps (stretch) | reported | 222 to 231 | | measured |
 | Sensitivity at BER 1e-9 (model, from .noise) | reported | -36.95 dBm | ff_hot | estimate, -38.64 dBm at best |
 | Dynamic range, 1 mA p-p over the sensitivity | reported | 35.1 dB | ff_hot | estimate |
 | Sequencer testbench failures | 0 | 0 | RTL | met |
@@ -103,16 +102,19 @@ limiting-amplifier model's own decision.
 clean, LVS matched, 55,377 um2, and the core bandwidth from the photodiode
 current to `tia_out` met at the four corners on the extracted netlist.
 
-The missed binding rows come from the settling after acquisition. The
-threshold pair balances 7 to 17 mV higher in the slow gear than in the fast
-gear, so the slow gear trims `vagc` for 2 to 3 us after the shift at count
-32, and `vagc` settles after the shift at the slow corners, where the
-model's comparison falls inside the trim. At tt the output level at `ready`
-lies 23.1 mV from its final value, because the pattern that ends at `ready`
-still holds the decay of the offset that the coupling capacitors catch after
-the release. The attempts are in the design notes,
-"Output level at ready after the gear shift". The eye at the decision stays
-open through the trim at every level and corner. These rows, and the parts
+The missed binding row, `model_agreement`, and the `agc_ready` and
+`long_runs_1ma` rows come from the acquisition after the release. At the
+middle levels the fast gear overshoots, because the held peaks droop at
+about 45 mV/us while it integrates at full rate, and the slow gear trims the
+rest for microseconds, so `vagc` settles after the shift and the model's
+comparison window falls inside the trim at tt; at ss_cold the model runs
+`vagc` to its ceiling at 46 uA p-p. At 1 mA p-p at ff_hot a run of 72 ones
+sits at the edge of the decision's baseline wander. The output level at
+`ready` is met at every corner since the threshold pair runs at a tenth and
+the drop's low-pass at about 40 ns during precharge. The attempts are in the
+design notes, "Fast gear overshooting at middle levels" and "Precharge
+acquisition cycling against the threshold pair". The eye at the decision
+stays open after `ready` at every level and corner. These rows, and the parts
 not built yet, are listed in `signoff/pending`, which CI prints on every run.
 
 ### Runs outside CI
@@ -124,7 +126,8 @@ control. Their tables describe the release's gain control and are not
 repeated here. The pending row `crossing_pd_step` cites the crossings run.
 
 `make steps-long` was run on the circuit of commit 4b74dd3 on 2026-12-24 (extracted core,
-other blocks schematic). The light steps from 5 uA to 1 mA p-p in
+other blocks schematic), before the precharge change of c9a62b4, and has not
+been run since. The light steps from 5 uA to 1 mA p-p in
 mid-pattern once the loop has settled and back to 5 uA p-p four patterns
 later, and the run goes on 34 us after the step back. The table gives the
 time from each step to the last error at the decision, and the errors after
@@ -286,17 +289,19 @@ as in the eye benches. The sensitivity uses Q = 6, an extinction ratio of
 the integrated noise of `.noise`, not from a bit-error count.
 
 The table gives the model bench's figures at each corner in the `.ci/run` of
-commit 4b74dd3, with the extracted core and the other blocks from their
-schematics. The model meets the 1 dB row at tt and ff_hot and misses it at
-ss_hot and ss_cold, where the transistors' slow gear is still trimming in the
-comparison window (section 3).
+commit 2f87c5b, with the extracted core and the other blocks from their
+schematics. The model meets the 1 dB row at ff_hot and misses it at ss_hot,
+tt and ss_cold, each at 46 uA p-p: at tt the transistors' fast gear
+overshoots after the release and the slow gear is still trimming in the
+comparison window, and at ss_cold the model runs `vagc` to its ceiling
+(section 3).
 
 | Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)                  | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
 |---------|---------------------------------------------------------|-----------------------------|--------------|-----------------|------------------|------------|------------|
-| tt      | 141.9 / 112.3 / 122.8 / 138.7                           | 147.4 / 114.2 / 124.0 / 132.4 | 0.400      | -37.77          | 35.91            | 0.87       | 21.4       |
-| ss_cold | 192.5 / 238.7 / 168.6 / 204.1                           | 198.1 / 96.7 / 106.5 / 194.8  | 7.849      | -38.64          | 36.78            | 0.61       | 27.1       |
-| ss_hot  | 147.7 / 182.2 / 159.7 / 159.2                           | 153.0 / 150.0 / 151.6 / 148.3 | 1.689      | -37.73          | 35.87            | 1.23       | 24.7       |
-| ff_hot  | 105.7 / 135.1 / 132.1 / 126.7                           | 109.7 / 123.7 / 122.1 / 119.1 | 0.769      | -36.95          | 35.09            | 0.61       | 14.3       |
+| tt      | 142.0 / 54.5 / 100.5 / 137.6                            | 147.5 / 118.2 / 127.0 / 134.6 | 6.718      | -37.77          | 35.91            | 0.97       | 21.4       |
+| ss_cold | 192.8 / 147.5 / 127.3 / 207.2                           | 198.1 / 42.4 / 95.9 / 195.0   | 10.840     | -38.64          | 36.77            | 0.77       | 27.1       |
+| ss_hot  | 147.9 / 182.2 / 158.1 / 157.5                           | 153.0 / 148.7 / 151.3 / 148.7 | 1.767      | -37.73          | 35.87            | 1.38       | 24.7       |
+| ff_hot  | 105.6 / 139.3 / 133.3 / 131.0                           | 109.7 / 128.5 / 124.4 / 119.9 | 0.773      | -36.95          | 35.09            | 0.66       | 14.2       |
 
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
@@ -304,9 +309,9 @@ pending list.
 
 ## 5. CPU time
 
-The `.ci/run` on a clean clone of commit f6af852 on 2026-12-24, with no other
-simulation on the 8-core machine, took 21.7 minutes and 157.3 CPU-minutes
-(155.8 user and 1.5 system, from `time bash .ci/run`). That is within the
+The `.ci/run` on a clean clone of commit 2f87c5b on 2026-12-24, with no other
+simulation on the 8-core machine, took 22.0 minutes and 157.7 CPU-minutes
+(156.2 user and 1.4 system, from `time bash .ci/run`). That is within the
 220 CPU-minutes the release set as a bound and within the 30-minute aim. The
 run of commit 31a0673, before the cuts below, took 30.6 minutes and 223.5
 CPU-minutes. The sign-off command writes each run folder before it starts the
