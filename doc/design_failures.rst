@@ -1184,12 +1184,19 @@ model settles at 871 mV and 118 mV p-p. On f6af852 the same path rose to
 942 mV and the slow gear trimmed from 879 mV (0.43 dB at tt). At ss_cold the
 model, not the transistors, runs to its ceiling (1133 mV and 42 mV p-p
 against 1035 mV and 148 mV p-p).
+A rerun of the 46 uA p-p transistor deck at tt with the holds saved, and a
+model run of the same stimulus with its detector recorded, show the
+transistors' mean peak 70 to 77 mV above ``ref`` from the release to the
+shift, drooping about 32 mV/us after it, where the model holds 52 to 55 mV and
+droops about 12 mV/us: the model's follower law, fitted at the balance
+amplitude, reads the large swing just after the release about 20 mV low.
 Cause: the peaks' holds droop at about 45 mV/us. Once the swing falls, the
 held peaks stay above the threshold for as long as their excess takes to
 droop, and the fast gear integrates at its full rate through that time. The
 depth of the overshoot depends on where ``vagc`` and the holds stand at the
 release, which the precharge sets. The model's rate tables are static and
-its followers are fitted on the slow gear, so it does not follow this path.
+its followers are fitted on the slow gear at the balance amplitude, so it
+does not follow this path.
 Fix: not made. A faster droop while acquiring lives in ``agc_peak``, inside
 the drawn core; an earlier bleed of that kind was taken out (see "Detector
 followers re-settling after the acquisition bleed"). ``model_agreement`` and
