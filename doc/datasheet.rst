@@ -195,10 +195,9 @@ Step up, to last error (us)    0.79     1.24     0.57     0.37
 After the step back to 5 uA p-p the signal stays below the decision's
 reach until the held peaks and ``vagc`` have decayed. ``steps`` in CI ends
 3.0 us after the step back, with errors to its end at every corner.
-``make steps-long`` (circuit of commit 4b74dd3, before the precharge change of
-c9a62b4, extracted core; not run since) runs 34 us past the step
-back, and the last error at the decision comes 4.5 us after it at tt, 6.6 us
-at ss_cold, 5.4 us at ss_hot and 3.2 us at ff_hot. That is the decay time of
+``make steps-long`` (run on commit f08de8d, extracted core) runs 34 us past
+the step back, and the last error at the decision comes 4.6 us after it at
+tt, 6.8 us at ss_cold, 5.6 us at ss_hot and 3.2 us at ff_hot. That is the decay time of
 the gain control after a drop of light from 1 mA to 5 uA p-p, during which
 the receiver makes errors.
 

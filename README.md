@@ -125,9 +125,8 @@ the peak and the mean of `gp`), and have not been run on the two-gear gain
 control. Their tables describe the release's gain control and are not
 repeated here. The pending row `crossing_pd_step` cites the crossings run.
 
-`make steps-long` was run on the circuit of commit 4b74dd3 on 2026-12-24 (extracted core,
-other blocks schematic), before the precharge change of c9a62b4, and has not
-been run since. The light steps from 5 uA to 1 mA p-p in
+`make steps-long` was run on commit f08de8d on 2026-12-24 (extracted core,
+other blocks schematic). The light steps from 5 uA to 1 mA p-p in
 mid-pattern once the loop has settled and back to 5 uA p-p four patterns
 later, and the run goes on 34 us after the step back. The table gives the
 time from each step to the last error at the decision, and the errors after
@@ -137,10 +136,10 @@ the decision's reach until they have.
 
 | Corner | Step up, to last error (us) | Step back, to last error (us) | Errors after the step back |
 |---|---|---|---|
-| tt | 0.79 | 4.51 | 347 |
-| ss_cold | 1.10 | 6.65 | 505 |
-| ss_hot | 0.58 | 5.42 | 415 |
-| ff_hot | 0.37 | 3.15 | 240 |
+| tt | 0.79 | 4.56 | 352 |
+| ss_cold | 1.24 | 6.81 | 514 |
+| ss_hot | 0.57 | 5.60 | 421 |
+| ff_hot | 0.37 | 3.20 | 246 |
 
 ## 4. Use
 
