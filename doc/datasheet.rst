@@ -151,10 +151,10 @@ power-down less the enabled dark level, read 3 us after precharge ends, from
 =======  ====================  =======================  ==========
 Corner   Enabled, dark (mV)    Power-down (mV)          Error (mV)
 =======  ====================  =======================  ==========
-tt       930.87                929.72                   -1.15
-ss_cold  875.81                874.72                   -1.09
-ss_hot   850.29                847.90                   -2.39
-ff_hot   978.44                978.65                   +0.22
+tt       930.87                928.86                   -2.01
+ss_cold  875.81                877.61                   +1.80
+ss_hot   850.29                852.07                   +1.79
+ff_hot   978.44                976.35                   -2.09
 =======  ====================  =======================  ==========
 
 The plot below shows the lit wake-up at the four corners, with 1 mA p-p
@@ -401,7 +401,7 @@ figures and causes:
   The eye at the decision is open at every corner.
 - The level of ``out`` in power-down follows the enabled dark level over
   the corners but not over mismatch. Over 30 mismatch samples at tt the
-  difference has a sigma of 5.45 mV, against 4.16 mV for the enabled level
+  difference has a sigma of 4.56 mV, against 4.16 mV for the enabled level
   alone (operating points of the schematic). The hold pulls ``out`` up with
   only 0.2 uA, so after power-down entry ``out`` climbs slowly to its level
   if the driver left it low.

@@ -15,20 +15,21 @@
 * ------------------------------------------------------------------------------
 
 * load, rppd like the pair's loads so the drop follows their sheet resistance
-* About 790 times a load for 1/790 of its current. The length sets the level
+* About 775 times a load for 1/790 of its current. The length sets the level
 * at tt.
-XRload     vdd       rgp       vss  rppd  w=0.5u l=1496u b=0
+XRload     vdd       rgp       vss  rppd  w=0.5u l=1465u b=0
 
 * buffer replica, diode
-* At 0.6u/3u its Vgs sits 51 to 60 mV below that of the 80u/0.3u follower over
-* the corners. The pMOS replica sits 48 to 59 mV below its own, and the sink
-* below takes up what is left between them.
-XMbuffer   rgp       rgp       rbuf     vss  sg13_lv_nmos w=0.6u l=3u    ng=1  ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* At 1.2u/6u its Vgs sits 55 to 81 mV below that of the 80u/0.3u follower over
+* the corners. The pMOS replica sits 66 to 79 mV below its own, and the sink
+* below takes up what is left between them. Both replicas have four times the
+* area of the smallest pair that tracked, which halves their mismatch.
+XMbuffer   rgp       rgp       rbuf     vss  sg13_lv_nmos w=1.2u l=6u    ng=1  ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-* sink, eight 1u/2u in series from ibias
+* sink, eight 1u/2u in series from ibias for 0.36 uA
 * A stack of the tail's own 2u/1u unit follows the tail current more closely,
-* but this one errs against the tail the opposite way from the two followers
-* below over process and temperature, so their sum holds at every corner.
+* but this one errs against the tail the opposite way from the two replica
+* followers over process and temperature, so their sum holds at every corner.
 XMsink1    rbuf      ibias     sink1    vss  sg13_lv_nmos w=1u   l=2u    ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMsink2    sink1     ibias     sink2    vss  sg13_lv_nmos w=1u   l=2u    ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMsink3    sink2     ibias     sink3    vss  sg13_lv_nmos w=1u   l=2u    ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -45,7 +46,7 @@ XMsink8    sink7     ibias     vss      vss  sg13_lv_nmos w=1u   l=2u    ng=1  a
 * mirror reference, long for matching with the source
 XMref      pref      pref      vdd      vdd  sg13_lv_pmos w=2u   l=1.5u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* reference sink, fifty of the tail's 2u/1u unit in series from ibias
+* reference sink, fifty of the tail's 2u/1u unit in series for 0.2 uA
 XMrsink1   pref      ibias     rsink1   vss  sg13_lv_nmos w=2u   l=1u    ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMrsink2   rsink1    ibias     rsink2   vss  sg13_lv_nmos w=2u   l=1u    ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMrsink3   rsink2    ibias     rsink3   vss  sg13_lv_nmos w=2u   l=1u    ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -103,7 +104,7 @@ XMrsink50  rsink49   ibias     vss      vss  sg13_lv_nmos w=2u   l=1u    ng=1  a
 XMsource   out       pref      vdd      vdd  sg13_lv_pmos w=2u   l=1.5u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * follower replica, well tied to its source like the driver's
-* 0.5u/0.3u, sized with the buffer replica so that their offsets cancel
-XMfollow   vss       rbuf      out      out  sg13_lv_pmos w=0.5u l=0.3u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 1u/0.6u, sized with the buffer replica so that their offsets cancel
+XMfollow   vss       rbuf      out      out  sg13_lv_pmos w=1u   l=0.6u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .ends out_hold
