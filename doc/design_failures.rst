@@ -218,9 +218,25 @@ ss_hot while 2 mA p-p arrives with ``vagc`` held idle, above the 1.2 V
 rating of M1's gate. At ss_hot the peak comes 0.25 us after the light
 starts, 0.15 us after ``en`` rises, with ``vagc`` at 8 mV. The highest V(in)
 in ``wake`` is 1208 mV at tt, at the lit enable with 1 mA p-p.
-Cause: not traced yet. The peak falls in the precharge, while only the
-diode from ``in`` to ``tia_out`` and the input stage carry the light.
-Fix: not made yet.
+Cause: about 60 ns after ``en_bias``, once the cascode bias is up, the input
+stage's power-down clamp lets go of ``in``, and the light charges ``in`` at
+about 1 V/ns. The overloaded stage pulls ``tia_out`` down to about 0.45 V,
+so the only path left is the 10u diode from ``in`` to ``tia_out``, which
+drops more than 1 V at 2 mA (``eye2m`` deck copies of 0.4 us at tt).
+Attempts: a level clamp alone, a sense stage and a 10u clamp, answered too
+late (1839 mV); faster versions (a 40 uA gate sink, 100 fF from ``in`` to the
+clamp gate) rang between 0.2 and 1.4 V at about 400 MHz; a 40u diode alone
+reached 1587 mV. A clamp block outside the core, whose 20u/0.13u clamp from
+``in`` is released over about 0.2 us by a 10 uA sink on 1 pF, held on by a
+level sense about 0.3 V above the idle level of ``in``, with a 40u diode to
+``tia_out``, kept V(in) at 845, 1043, 932 and 788 mV in ``eye2m`` at tt,
+ss_cold, ss_hot and ff_hot, and below 0.9 V in ``wake`` and ``steps`` at the
+four corners (single benches, schematic). It cut the bandwidth at tt from
+212.6 to 163.6 MHz (145.6 MHz at ss_hot), and the model bench's own top
+level does not hold it yet.
+Fix: not made on this commit. The clamp block needs its capacitance on
+``in`` trimmed, the noise compared with the present figures and the model's
+top level before it lands, and ``vin_2ma`` stands in ``signoff/pending``.
 
 Eye at the amplifier's decision below 1 mA
 ------------------------------------------
