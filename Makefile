@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/savanna_rx.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise loop cin offset power pd pdlevel por wake func eye10u eye100u eye300u eye1m eye2m \
+BENCHES  := ac noise loop cin offset power pd por wake func eye10u eye100u eye300u eye1m eye2m \
             cid steps model seq seqreset flow
 STIM     := build/stim
 RTL      := build/rtl
@@ -210,7 +210,7 @@ steps-long: build $(STIM)/light_steps_long.spice
 # ------------------------------------------------------------------------------
 
 CROSSINGS       := ff_lv_hot_bcs ss_cold_bcs ff_lv_hot_wcs ss_hv_cold_wcs
-CROSSING_BENCH  := ac noise func eye1m wake pdlevel
+CROSSING_BENCH  := ac noise func eye1m wake
 CROSSING_DIR    := build/crossings
 
 # One worker a corner; each corner runs its benches in turn in its own folder.

@@ -37,7 +37,6 @@ The signal path and the gain-control loop are shown below.
    (PD)                                 AC                |
                                                           +--[ agc_peak ]--pk, ref--[ agc_amp ]--vagc
    ibias o--[ bias_gen ]--nbias, pbias
-   ibias o--[ out_hold ]--o out (level in power-down)
    en, clk o--[ rx_sequencer ]--en_bias, precharge, ready o
    vdd ------[ por ]--rst_n--> rx_sequencer
 
@@ -139,23 +138,6 @@ static current once released. ``en`` may be high from power-up, because the
 sequencer starts its count at the release, but ``ready`` then rises before
 ``vdd`` may be inside its range. For a ``ready`` that means a settled output,
 ``en`` must rise once ``vdd`` is within 1.14 V to 1.26 V.
-
-In power-down ``out`` is held by out_hold, a replica of the output chain
-biased from ``ibias``, which keeps flowing in power-down. Its level follows
-the enabled dark level over process, supply, temperature and the resistor
-corners, so the enable makes no step at ``out`` and the limiting amplifier's
-reference starts at the enabled level. The table below gives the level in
-power-down less the enabled dark level, read 3 us after precharge ends, from
-``pdlevel`` (row ``out_level_pd``, within 5 mV either way) on the schematic.
-
-=======  ====================  =======================  ==========
-Corner   Enabled, dark (mV)    Power-down (mV)          Error (mV)
-=======  ====================  =======================  ==========
-tt       930.87                928.86                   -2.01
-ss_cold  875.81                877.61                   +1.80
-ss_hot   850.29                852.07                   +1.79
-ff_hot   978.44                976.35                   -2.09
-=======  ====================  =======================  ==========
 
 The plot below shows the lit wake-up at the four corners, with 1 mA p-p
 PRBS7 present before ``en`` rises: the envelope of ``out`` with its mean over
@@ -398,12 +380,11 @@ figures and causes:
   at ss_cold and 39 mV below it at ss_hot, against the 50 mV of control range the project
   asks there, because the shunt conducts in saturation at the slow corners.
   The eye at the decision is open at every corner.
-- The level of ``out`` in power-down follows the enabled dark level over
-  the corners but not over mismatch. Over 30 mismatch samples at tt the
-  difference has a sigma of 4.56 mV, against 4.16 mV for the enabled level
-  alone (operating points of the schematic). The hold pulls ``out`` up with
-  only 0.2 uA, so after power-down entry ``out`` climbs slowly to its level
-  if the driver left it low.
+- ``out`` is held at 0.762 of ``vdd`` in power-down. At the crossings of fast
+  transistors with slow passives and of slow transistors with fast passives,
+  that level lies 67 mV above and 55 mV below the enabled dark level, and
+  ``func`` reads 67 and 47 errors at the decision there (``make crossings``
+  on commit 56f511b, with the release's gain control, not run since).
 - After the release the fast gear overshoots at the middle levels, because
   the held peaks droop at about 45 mV/us while it integrates at full rate,
   and the slow gear trims the rest for microseconds. ``vagc`` therefore

@@ -554,52 +554,9 @@ enabled dark level at tt, -11.3 mV at ss_cold, -2.2 mV at ss_hot, -9.4 mV at
 replica sat 14 mV above ``gp``, leakage of the output source device lifted
 ``out`` a further 14 mV above the replica, and the two followers put the
 enabled ``out`` 26 mV below ``gp`` (4 mV above it at tt). It was not kept.
-Fix: a new block, out_hold, replaces the divider with a replica of the
-whole output chain. A 1465 um rppd load from ``vdd`` carries 0.36 uA from a
-stack of eight 1u/2u devices on ``ibias``, and a 1.2u/6u nMOS diode below it
-copies the sf_buffer follower. A 1u/0.6u pMOS follower on 0.2 uA, with its
-source on ``out`` and its well tied to it, copies the out_driver follower and
-drives ``out`` itself, so the leakage that defeated the attempt above meets a
-follower rather than a resistor. Each replica follower runs at a lower
-current density than the device it copies and sits 55 to 81 mV below it over
-the corners, and the two offsets nearly cancel. The sink stack was chosen
-against what is left of their spread: a stack of the tail's own 2u/1u unit
-follows the tail current more closely, but no sizing of the followers kept
-the sum within 5 mV at ss_hot with it. The hold stays on when enabled.
-``signoff sim signoff/savanna_rx.toml pdlevel`` at the four corners and
-``signoff sim benches/outside_ci.toml pdlevel`` at the crossings then give
-the errors below, and ``pd`` at ff_hot gives the lit figure. The enabled dark
-level is unchanged to 0.01 mV.
-
-==================  ===========  =============  ============
-Corner              Enabled      Power-down     Error (mV)
-                    dark (mV)    (mV)
-==================  ===========  =============  ============
-tt                  930.87       928.86         -2.01
-ss_cold             875.81       877.61         +1.80
-ss_hot              850.29       852.07         +1.79
-ff_hot              978.44       976.35         -2.09
-ff_hot, ``pd``      978.44       976.35         -2.09
-ff_lv_hot_bcs       872.01       869.30         -2.72
-ss_cold_bcs         923.29       924.62         +1.33
-ff_lv_hot_wcs       820.68       822.35         +1.67
-ss_hv_cold_wcs      980.65       983.75         +3.10
-==================  ===========  =============  ============
-
-``pd`` at ff_hot reads 4.60 uA of power-down current (4.41 uA with the
-divider), inside the 5 uA stretch row.
-
-The replica's small devices add mismatch that the divider did not have.
-Over 30 mismatch samples at tt (operating points of the schematic, both
-states) the error has a sigma of 4.56 mV and a worst sample of 7.6 mV,
-against 4.16 mV for the enabled level alone. Replica followers of a quarter
-of the area (0.6u/3u and 0.5u/0.3u, with a 1496 um load) held the corners
-within 2.4 mV and the crossings within 3.8 mV as well, but gave 5.45 mV and
-10.4 mV. The hold pulls ``out`` up with only its 0.2 uA while it pulls down
-fast, so ``out`` reaches its level slowly after power-down entry if the
-driver left it low. In ``wake`` at tt the lit power-down leaves ``out`` high
-(1134 mV), and 1.15 us later it has fallen to 930.8 mV, 1.9 mV above its
-dark power-down level, when ``en`` rises again.
+Fix: not made yet. A hold that follows the enabled level at the fast hot
+corners needs a lower impedance than a few hundred kohm against the leakage,
+and a replica of the two followers' offset, within the power-down current.
 
 Sequencer and power-on reset
 ----------------------------

@@ -7,7 +7,6 @@
 .include gain_stage.spice
 .include sf_buffer.spice
 .include out_driver.spice
-.include out_hold.spice
 .include bias_gen.spice
 
 .subckt rx_analog vdd vss in out ibias en_bias precharge slow
@@ -25,9 +24,6 @@ Xagc     pkp pkn ref in tia_out vagc en_bias precharge slow nbias vdd vss agc_am
 Xgain    tia_out gp gn precharge nbias vdd vss gain_stage
 Xbuffer  gp buf nbias vdd vss sf_buffer
 Xdriver  buf out pbias vdd vss out_driver
-
-* level of out in power-down
-Xhold    ibias out vdd vss out_hold
 
 * estimated wiring between blocks
 Cwire_tia_out  tia_out vss 10f

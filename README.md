@@ -26,16 +26,14 @@ The signal path and the gain-control loop are shown below.
  (PD)        cascode CS, pMOS load      AC    nMOS pair   |     nMOS follower       pMOS follower
                                       coupling         gp, gn--[ agc_peak ]--pkp, pkn, ref--[ agc_amp ]--vagc
  ibias o--[ bias_gen ]--nbias, pbias
- ibias o--[ out_hold ]--o out (replica of the output chain, level in power-down)
  en, clk o--[ rx_sequencer ]--en_bias, precharge, slow, ready o
 ```
 
 The blocks are one SPICE subcircuit each in `ip/`. `rx_core` holds the input
 stage, the shunt and the peak detector, and is drawn by `layout/rx_core.py`
 with the kit's PCells. Every bench simulates its extracted netlist.
-`out_hold` holds `out` in power-down at its enabled dark level with a
-replica of the output chain on about 0.8 uA set by `ibias`. `rx_analog` is
-the top of the analog blocks. The sequencer is SystemVerilog in `rtl/`.
+`rx_analog` is the top of the analog blocks. The sequencer is SystemVerilog in
+`rtl/`.
 
 ## 2. Ports
 
@@ -391,7 +389,6 @@ The table gives the CPU seconds at tt of the decks before and after the cuts.
 | eye10u | 10 uA p-p eye from enable | 4 | 171 | 108 |
 | loop | loop gain over the grid, three temperatures | 12 | 134 for three | 134 for three |
 | offset | 30 mismatch samples, tt only | 30 | 365 for 30 | 365 for 30 |
-| pdlevel | dark power-down, then enable with the bias controls driven directly | 4 | | 26 (22 to 29 over the corners) |
 | detthr | detector threshold, 30 mismatch samples, tt only | 30 | 124 for 30 | 124 for 30 |
 | ac, noise, cin, power, por | short runs | 17 | 24 in all | 24 in all |
 | seq, seqreset, flow | Icarus and the OpenROAD flow, no ngspice | 3 | 79, 74 (release) | unchanged |
@@ -399,11 +396,7 @@ The table gives the CPU seconds at tt of the decks before and after the cuts.
 The cuts save about 2350 CPU-seconds at tt over the runs that CI makes,
 and 244 in pd at ff_hot. If the slow corners save in the same
 proportion, CI takes about 180 CPU-minutes. pd at all four corners
-would add about 26 CPU-minutes to that, so the level of `out` in power-down
-is judged at every corner by `pdlevel`, a 4.4 us dark deck without the
-sequencer or light, and `pd` stays at ff_hot, where it also prints the
-level under light. The four runs of `pdlevel` add about 1.8 CPU-minutes,
-which puts the 157.7 of the last `.ci/run` near 159.5.
+would add about 26 CPU-minutes to that.
 
 `steps-long` (outside CI) takes about 950 CPU seconds a corner, before the
 cuts. `signoff run signoff/rx_core.toml` takes 22 to 26 CPU seconds, with
