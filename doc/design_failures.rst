@@ -156,6 +156,18 @@ both followers, and no reference current reaches these blocks in power-down
 (``nbias`` and ``pbias`` are clamped to the rails), so a fixed share of
 ``vdd`` is the closest they can hold. The enabled dark level lies between
 0.746 and 0.776 of ``vdd`` over the corners.
+A replica of the output chain (a gain-stage load, the two followers), biased
+from ``ibias``, which keeps flowing in power-down, through stacks of 8 and 50
+series devices for 0.36 and 0.2 uA, held ``out`` in power-down within
+2.1 mV of the enabled dark level at the four corners and within 3.1 mV at the
+four crossings, with 4.60 uA of power-down current at ff_hot (a short
+``pdlevel`` deck and ``pd``, schematic). Over 30 mismatch samples at tt the
+difference had a sigma of 4.56 mV. A ``.ci/run`` of commit 027a6b7 with it
+passed as before, but took 204.1 CPU-minutes against 157.7, because its
+63 devices are simulated in every transient. The stacks lumped into two
+1u/8u and five 2u/10u devices put the power-down level 48 to 138 mV low. It
+was not kept on this commit; the stacks need fewer devices at the same
+currents before it lands.
 
 Transient operating point at ss_cold
 ------------------------------------
