@@ -163,7 +163,8 @@ series devices for 0.36 and 0.2 uA, held ``out`` in power-down within
 four crossings, with 4.60 uA of power-down current at ff_hot (a short
 ``pdlevel`` deck and ``pd``, schematic). Over 30 mismatch samples at tt the
 difference had a sigma of 4.56 mV. A ``.ci/run`` of commit 027a6b7 with it
-passed as before, but took 204.1 CPU-minutes against 157.7, because its
+ended SIGNOFF OPEN with only pending rows failing (``long_runs_1ma`` read 3
+errors at ff_hot), but took 204.1 CPU-minutes against 157.7, because its
 63 devices are simulated in every transient. The stacks lumped into two
 1u/8u and five 2u/10u devices put the power-down level 48 to 138 mV low. It
 was not kept on this commit; the stacks need fewer devices at the same
