@@ -164,11 +164,16 @@ four crossings, with 4.60 uA of power-down current at ff_hot (a short
 ``pdlevel`` deck and ``pd``, schematic). Over 30 mismatch samples at tt the
 difference had a sigma of 4.56 mV. A ``.ci/run`` of commit 027a6b7 with it
 ended SIGNOFF OPEN with only pending rows failing (``long_runs_1ma`` read 3
-errors at ff_hot), but took 204.1 CPU-minutes against 157.7, because its
-63 devices are simulated in every transient. The stacks lumped into two
+errors at ff_hot) in 204.1 CPU-minutes. The ``.ci/run`` of 2f87c5b had
+taken 157.7, but the ``.ci/run`` of 100ef22, with the same circuit as
+2f87c5b and the same figures, took 190.9, so the CPU time of a whole run on
+this machine varies by about 20 % and the hold's own share was not
+established. Its 63 devices are simulated in every transient. The stacks
+lumped into two
 1u/8u and five 2u/10u devices put the power-down level 48 to 138 mV low. It
-was not kept on this commit; the stacks need fewer devices at the same
-currents before it lands.
+was not kept on this commit; its CPU cost is to be measured bench by bench
+and the stacks brought to fewer devices at the same currents before it
+lands.
 
 Transient operating point at ss_cold
 ------------------------------------

@@ -310,8 +310,15 @@ pending list.
 
 The `.ci/run` on a clean clone of commit 2f87c5b on 2026-12-24, with no other
 simulation on the 8-core machine, took 22.0 minutes and 157.7 CPU-minutes
-(156.2 user and 1.4 system, from `time bash .ci/run`). That is within the
-220 CPU-minutes the release set as a bound and within the 30-minute aim. The
+(156.2 user and 1.4 system, from `time bash .ci/run`). The `.ci/run` of
+commit 100ef22 the same day, with the same circuit, benches and figures and
+again no other simulation running, took 26.4 minutes and 190.9
+CPU-minutes (189.2 user and 1.7 system), so a whole run's CPU time varies by
+about 20 % on this machine, and 190.9 is the figure to hold against the
+bound. Both runs are within the 220 CPU-minutes the release set as a bound
+and within the 30-minute aim, and the second is above the 170 CPU-minutes
+that leave room for the 622.08 Mb/s mode (`ci_minutes` in `signoff/pending`).
+The
 run of commit 31a0673, before the cuts below, took 30.6 minutes and 223.5
 CPU-minutes. The sign-off command writes each run folder before it starts the
 run, so the run folders give no time per bench. The tables below therefore
