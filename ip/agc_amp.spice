@@ -21,8 +21,8 @@ XMtail  tail   nbias  vss    vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.6
 * drives the integrator. The nine-finger part drives it in the fast gear and
 * is switched to vdd in the slow gear and in precharge, so those take a tenth
 * of the pair's current with the threshold, set by the balance of the two
-* sides, where it was. The split sits in the drains, because a cascode splitter left the pair
-* or the cascodes short of headroom at ff_hot or tt.
+* sides, where it was. The split sits in the drains, because a cascode
+* splitter left the pair or the cascodes short of headroom at ff_hot or tt.
 * weak inversion, so the tail keeps its headroom at ss_cold with ref near 0.53 V
 XMqap   stage1 pkp    thp    vss  sg13_lv_nmos w=1u  l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMqapd  da     pkp    thp    vss  sg13_lv_nmos w=9u  l=0.5u ng=9 ad=1.53p as=1.87p pd=6.12u ps=8.2u
@@ -55,6 +55,7 @@ XMsbv   vdd    slow_n db     vdd  sg13_lv_pmos w=2u  l=0.5u  ng=1 ad=0.68p as=0.
 * The pair also runs at a tenth during precharge. At full strength it pulled
 * against the overload path in a cycle of about 0.45 us, and the coupling
 * capacitors caught tia_out wherever the cycle stood at the release.
+* slow_n = NOR(slow, precharge) and seff its inverse, minimum logic
 XMsnor_p1 snor   slow      vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMsnor_p2 slow_n precharge snor vdd sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMsnor_n1 slow_n slow      vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -106,6 +107,7 @@ XClp    tia_lp  vss    cap_cmim w=36.5u l=36.5u
 
 * About 27 kohm beside each low-pass resistor during precharge, 40 ns, so the
 * acquisition settles inside precharge instead of overshooting to the ceiling.
+* The 2u/0.13u switches add a few kohm at most, small beside the 27 kohm.
 XRlpinf in      lpinf  vss  rppd w=0.5u l=52u b=0
 XMlpins lpinf   precharge in_lp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRlpf   tia_out lpf    vss  rppd w=0.5u l=52u b=0
