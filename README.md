@@ -311,10 +311,10 @@ pending list.
 The `.ci/run` on a clean clone of commit 2f87c5b on 2026-12-24, with no other
 simulation on the 8-core machine, took 22.0 minutes and 157.7 CPU-minutes
 (156.2 user and 1.4 system, from `time bash .ci/run`). The `.ci/run` of
-commit 100ef22 the same day, with the same circuit, benches and figures and
-again no other simulation running, took 26.4 minutes and 190.9
-CPU-minutes (189.2 user and 1.7 system), so a whole run's CPU time varies by
-about 20 % on this machine, and 190.9 is the figure to hold against the
+commit c67ac29 the same day, with the same circuit, benches and figures and
+again no other simulation running, took 26.2 minutes and 189.4
+CPU-minutes (187.7 user and 1.7 system), so a whole run's CPU time varies by
+about 20 % on this machine, and 189.4 is the figure to hold against the
 bound. Both runs are within the 220 CPU-minutes the release set as a bound
 and within the 30-minute aim, and the second is above the 170 CPU-minutes
 that leave room for the 622.08 Mb/s mode (`ci_minutes` in `signoff/pending`).
