@@ -33,7 +33,7 @@ Iph      cathode   in        DC 0 AC 1
 
 Xbias    ibias en_bias nbias pbias vdd 0 bias_gen
 Xdut     in tia_out vagc gp gn pkp pkn ref en_bias precharge slow pbias nbias vdd 0 rx_core
-Xgain    tia_out gp gn precharge nbias vdd 0 gain_stage
+Xgain    tia_out gp gn precharge slow nbias vdd 0 gain_stage
 
 .control
 set num_threads=1

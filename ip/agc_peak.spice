@@ -41,6 +41,28 @@ XMbpn pkn nbias vss vss sg13_lv_nmos w=0.3u l=30u ng=1 ad=0.102p as=0.102p pd=1.
 XMbrf ref nbias vss vss sg13_lv_nmos w=0.3u l=30u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------------------------
+* Acquisition bleed
+* ------------------------------------------------------------------------------
+
+* While the loop acquires, each hold droops about eight times faster, near
+* 0.4 V/us, so the held peaks follow the swing down as vagc rises. With the
+* regulation bleed alone they stayed above the threshold for as long as their
+* excess took to droop, and the fast gear carried vagc past its level. The
+* three sinks match, so the shift moves the holds together. The sinks'
+* gates are switched rather than their drains, to keep switches off the holds.
+* 0.3u/3u carries about 0.72 uA against 0.10 uA for the 0.3u/30u bleed (DC, tt)
+XMabpp pkp nacq vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMabpn pkn nacq vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMabrf ref nacq vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* nacq is nbias in the fast gear and vss in the slow gear, minimum devices
+XMainv_p slow_n slow   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMainv_n slow_n slow   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMacq_n  nacq   slow_n nbias vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMacq_p  nacq   slow   nbias vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMacq_o  nacq   slow   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* ------------------------------------------------------------------------------
 * Fast release
 * ------------------------------------------------------------------------------
 
@@ -71,9 +93,11 @@ XMfrel_n frn   nbias vss   vss sg13_lv_nmos w=0.4u l=1u    ng=1 ad=0.136p as=0.1
 * During precharge the three holds are tied to pset, the source of a follower
 * fifty times a hold follower. Its 6u/2u sink runs it at a few times the
 * bleed's current density, so pset sits a little below where every follower
-* settles at its bleed. The followers then charge the holds the last few mV
-* quickly after release, which a hold left above its level would leave to the
-* bleed. Its 15 uA brings the holds down from the power-down level within
+* settles at the regulation bleed. The followers then charge the holds the
+* last few mV quickly after release, which a hold left above its level would
+* leave to the bleed. The acquisition bleed runs the followers denser than
+* pset, so after release it brings the holds down to them at about 0.4 V/us.
+* Its 15 uA brings the holds down from the power-down level within
 * 0.1 us. The narrow bleeds carry up to seven times more current than their
 * W/L says, against the sink, so the sink is sized from simulation.
 XMset    vdd   cm        pset  vss sg13_lv_nmos w=200u l=1u   ng=25 ad=34p as=35.36p pd=216.32u ps=224.48u

@@ -2,7 +2,7 @@
 * gain_stage.spice  AC-coupled nMOS pair with rppd loads
 * ------------------------------------------------------------------------------
 
-.subckt gain_stage tia_out gp gn precharge nbias vdd vss
+.subckt gain_stage tia_out gp gn precharge slow nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Coupling network
@@ -20,6 +20,23 @@ XCref      gate_ref  vss       cap_cmim w=57.7u l=57.7u
 * tia_out left after release decays at this rate.
 XRsig      gate_sig  vrep      vss  rppd  w=0.5u l=197u b=0
 XRref      gate_ref  vrep      vss  rppd  w=0.5u l=197u b=0
+
+* fast coupling
+* In the fast gear about 25 kohm beside each bias resistor shortens the
+* high-pass to about 0.1 us. The offset that the capacitors catch at the
+* release, from the bits they hold and from the trim of vagc after it, then
+* decays before ready instead of over 0.5 us. The slow gear opens the
+* switches, so long runs see the full 0.5 us.
+XRfsig     gate_sig  fsig      vss  rppd  w=0.5u l=49u   b=0
+XRfref     gate_ref  fref      vss  rppd  w=0.5u l=49u   b=0
+XMfsigsn   fsig      slow_n    vrep vss  sg13_lv_nmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMfsigsp   fsig      slow      vrep vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMfrefsn   fref      slow_n    vrep vss  sg13_lv_nmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMfrefsp   fref      slow      vrep vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* gear inverter, minimum
+XMslowinvn slow_n    slow      vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMslowinvp slow_n    slow      vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * precharge shorts
 * Each short has about 8 kohm in series, 40 ns with the coupling capacitor, so

@@ -21,7 +21,7 @@ Xcore    in tia_out vagc gp gn pkp pkn ref en_bias precharge slow pbias nbias vd
 Xagc     pkp pkn ref in tia_out vagc en_bias precharge slow nbias vdd vss agc_amp
 
 * signal path
-Xgain    tia_out gp gn precharge nbias vdd vss gain_stage
+Xgain    tia_out gp gn precharge slow nbias vdd vss gain_stage
 Xbuffer  gp buf nbias vdd vss sf_buffer
 Xdriver  buf out pbias vdd vss out_driver
 

@@ -72,6 +72,14 @@ DETECTOR = [
     ("XMbpp",    "nmos",  "0.3u",  "30u",   1,  "pkp nbias vss"),
     ("XMbpn",    "nmos",  "0.3u",  "30u",   1,  "pkn nbias vss"),
     ("XMbrf",    "nmos",  "0.3u",  "30u",   1,  "ref nbias vss"),
+    ("XMabpp",   "nmos",  "0.3u",  "3u",    1,  "pkp nacq vss"),
+    ("XMabpn",   "nmos",  "0.3u",  "3u",    1,  "pkn nacq vss"),
+    ("XMabrf",   "nmos",  "0.3u",  "3u",    1,  "ref nacq vss"),
+    ("XMainv_p", "pmos",  "1u",    "0.13u", 1,  "slow_n slow vdd"),
+    ("XMainv_n", "nmos",  "0.5u",  "0.13u", 1,  "slow_n slow vss"),
+    ("XMacq_n",  "nmos",  "1u",    "0.13u", 1,  "nacq slow_n nbias"),
+    ("XMacq_p",  "pmos",  "1u",    "0.13u", 1,  "nacq slow nbias"),
+    ("XMacq_o",  "nmos",  "0.5u",  "0.13u", 1,  "nacq slow vss"),
     ("XMftail",  "nmos",  "1u",    "1u",    1,  "ftail nbias vss"),
     ("XMfa_p",   "nmos",  "4u",    "0.5u",  1,  "fa pkp fsrc"),
     ("XMfa_n",   "nmos",  "4u",    "0.5u",  1,  "fa pkn fsrc"),
@@ -106,10 +114,11 @@ DETECTOR = [
 DETECTOR_MATCHED = [
     ["XMpp_a", "XMrf_a", "XMpn_a", "XMpn_b", "XMrf_b", "XMpp_b"],
     ["XMbpp", "XMbrf", "XMbpn"],
+    ["XMabpp", "XMabrf", "XMabpn"],
 ]
 
 DETECTOR_TRACKS = [
-    "gp", "gn", "cm", "pkp", "ref", "pkn", "precharge", "pre_n", "slow", "pset",
+    "gp", "gn", "cm", "pkp", "ref", "pkn", "precharge", "pre_n", "slow", "slow_n", "nacq", "pset",
     "sset", "ftail", "fa", "fsrc", "fout", "frp", "frn", "vdd",
 ]
 
