@@ -449,6 +449,10 @@ def ready_points(rise, high=1.2, falls=False):
 
 READY_NAMES = ("time", "v(out)", "v(xla.outp)", "v(xla.outn)", "v(ready)")
 
+# The ready cases run six patterns with ready at bit 200, so that a whole
+# pattern lies before ready and the wave goes on for 3 us after it.
+READY_RISE = START + 200 * PERIOD
+
 
 def ready_case(tmp_path, bits, flips, rise, **ready):
     out = received(bits)
@@ -465,10 +469,9 @@ def run_ready(wave, bits_path):
 
 
 def test_errors_after_ready_count_every_pattern(tmp_path):
-    # bit 99 is decided about 5 ns before ready, bit 100 about 5 ns after it
-    bits = prbs.prbs7(0x7F, 3 * 127)
-    rise = START + 100 * PERIOD
-    wave, bits_path = ready_case(tmp_path, bits, (50, 99, 100, 200, 300), rise)
+    # bit 199 is decided about 5 ns before ready, bit 200 about 5 ns after it
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, (150, 199, 200, 400, 700), READY_RISE)
     code, figures = run_ready(wave, bits_path)
     assert code == 0
     assert figures["errors"] == 1
@@ -476,25 +479,25 @@ def test_errors_after_ready_count_every_pattern(tmp_path):
 
 
 def test_errors_after_ready_of_a_clean_run(tmp_path):
-    bits = prbs.prbs7(0x7F, 3 * 127)
-    wave, bits_path = ready_case(tmp_path, bits, (), START + 100 * PERIOD)
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, (), READY_RISE)
     code, figures = run_ready(wave, bits_path)
     assert code == 0
     assert figures["errors_ready"] == 0
 
 
 def test_errors_after_ready_of_a_swapped_pair(tmp_path):
-    bits = prbs.prbs7(0x7F, 3 * 127)
-    wave, bits_path = ready_case(tmp_path, bits, range(len(bits)), START + 300 * PERIOD)
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, range(len(bits)), READY_RISE)
     code, figures = run_ready(wave, bits_path)
     assert code == 0
-    assert figures["errors_ready"] == len(bits) - 300
+    assert figures["errors_ready"] == len(bits) - 200
 
 
 @pytest.mark.parametrize("high, passes", [(0.7, True), (0.5, False)])
 def test_ready_is_read_at_half_of_vdd(tmp_path, high, passes):
-    bits = prbs.prbs7(0x7F, 2 * 127)
-    wave, bits_path = ready_case(tmp_path, bits, (), START + 100 * PERIOD, high=high)
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    wave, bits_path = ready_case(tmp_path, bits, (), READY_RISE, high=high)
     code, figures = run_ready(wave, bits_path)
     assert (code == 0) == passes
     assert ("errors_ready" in figures) == passes
@@ -525,6 +528,108 @@ def test_truncated_wave_fails(tmp_path):
         handle.write(text[:len(text) // 2 + 7])
     code, figures = run_ready(wave, bits_path)
     assert code != 0 and not figures
+
+
+# ------------------------------------------------------------------------------
+# Output level after ready
+# ------------------------------------------------------------------------------
+
+WINDOW = 127 * PERIOD
+LEVEL_NAMES = ("time", "v(out)", "v(ready)")
+
+
+def plateaus(levels):
+    """Offset of each (begin, end, level) with 1 ns edges, zero elsewhere."""
+    points = [(0.0, 0.0)]
+    for begin, end, level in levels:
+        points += [(begin - 0.5e-9, 0.0), (begin + 0.5e-9, level),
+                   (end - 0.5e-9, level), (end + 0.5e-9, 0.0)]
+    points.append((1.0, 0.0))
+    return points
+
+
+def level_case(tmp_path, bits, rise, offset, tail=40e-9):
+    out = [(t, v + d) for t, v, d in merged([received(bits, tail=tail), offset])]
+    return write_case(tmp_path, merged([out, ready_points(rise)]), bits, LEVEL_NAMES)
+
+
+def run_level(wave, bits_path):
+    return run("--wave", wave, "--bits", bits_path, "--ready", "v(ready)", "--vdd", "1.2")
+
+
+def test_level_of_a_clean_run_is_flat(tmp_path):
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    wave, bits_path = level_case(tmp_path, bits, 1.0e-6, plateaus([]))
+    code, figures = run_level(wave, bits_path)
+    assert code == 0
+    assert figures["ready_error_mv"] == pytest.approx(0, abs=0.05)
+    assert figures["ready_wander_mv"] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("step", [0.04, -0.04])
+def test_ready_error_uses_the_pattern_ending_at_ready(tmp_path, step):
+    # The step covers the last quarter of the pattern before ready, so that
+    # window reads step / 4, while one starting at ready would read all of it.
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    rise = 1.0e-6
+    offset = plateaus([(rise - WINDOW / 4, rise + 1.5e-6, step)])
+    wave, bits_path = level_case(tmp_path, bits, rise, offset)
+    code, figures = run_level(wave, bits_path)
+    assert code == 0
+    assert figures["ready_error_mv"] == pytest.approx(10.0, abs=0.1)
+    assert figures["ready_wander_mv"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_level_of_a_decay_after_ready(tmp_path):
+    # 20 mV * exp(-(t - rise) / tau) averaged over a pattern of length w that
+    # ends at x is 20 mV * tau / w * (exp(-(x - w - rise) / tau) - exp(-(x - rise) / tau)).
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    rise, tau, amplitude = 1.0e-6, 1.0e-6, 0.02
+    last = START + len(bits) * PERIOD
+    offset = [(k * 2e-9, amplitude * math.exp(-(k * 2e-9 - rise) / tau)) for k in range(2600)]
+    wave, bits_path = level_case(tmp_path, bits, rise, offset)
+    code, figures = run_level(wave, bits_path)
+
+    def mean(end):
+        return (1e3 * amplitude * tau / WINDOW
+                * (math.exp(-(end - WINDOW - rise) / tau) - math.exp(-(end - rise) / tau)))
+
+    assert code == 0
+    assert figures["ready_error_mv"] == pytest.approx(mean(rise) - mean(rise + 3e-6), abs=0.1)
+    assert figures["ready_error_mv"] == pytest.approx(29.4, abs=0.1)
+    assert figures["ready_wander_mv"] == pytest.approx(mean(rise + WINDOW) - mean(last), abs=0.1)
+    assert figures["ready_wander_mv"] == pytest.approx(13.05, abs=0.1)
+
+
+@pytest.mark.parametrize("early, late", [(0.03, 0.01), (0.01, 0.03), (-0.03, 0.02),
+                                         (0.02, -0.03), (0.03, -0.02), (-0.02, 0.03)])
+def test_wander_takes_the_largest_distance(tmp_path, early, late):
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    rise = 1.0e-6
+    offset = plateaus([(rise + 0.1e-6, rise + 1.1e-6, early),
+                       (rise + 1.6e-6, rise + 2.6e-6, late)])
+    wave, bits_path = level_case(tmp_path, bits, rise, offset)
+    code, figures = run_level(wave, bits_path)
+    assert code == 0
+    assert figures["ready_wander_mv"] == pytest.approx(1e3 * max(abs(early), abs(late)), abs=0.1)
+
+
+@pytest.mark.parametrize("rise, tail", [(2.5e-6, 40e-9), (0.5e-6, 40e-9), (None, 40e-9),
+                                        (START + 6 * 127 * PERIOD - 0.4e-6, 3e-6)])
+def test_level_after_ready_that_cannot_be_measured_fails(tmp_path, rise, tail):
+    # ready too late for 3 us more, too early for a whole pattern before it,
+    # never rising, and too late for a whole pattern before the last bit
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    wave, bits_path = level_case(tmp_path, bits, rise, plateaus([]), tail=tail)
+    code, figures = run_level(wave, bits_path)
+    assert code == 2 and not figures
+
+
+def test_level_without_the_ready_column_fails(tmp_path):
+    bits = prbs.prbs7(0x7F, 6 * 127)
+    wave, bits_path = write_case(tmp_path, received(bits), bits)
+    code, figures = run_level(wave, bits_path)
+    assert code == 2 and not figures
 
 
 # ------------------------------------------------------------------------------

@@ -13,7 +13,10 @@ its differential output sliced at 0 V. The single-ended output, sliced at the
 middle of its own last pattern, is then reported under the *_recentred names.
 
 With --ready the errors are also counted from the first rise of ready to the
-end of the wave, at the phase found on the last pattern.
+end of the wave, at the phase found on the last pattern. The level of out at
+ready is its mean over the pattern that ends at the rise, taken against the
+pattern that ends 3 us later as in the wake bench. Its wander is the largest
+distance of any pattern mean after the rise from the mean of the last pattern.
 """
 
 import argparse
@@ -23,8 +26,9 @@ import math
 import os
 import sys
 
-PATTERN = 127
+PATTERN       = 127
 STEPS_PER_BIT = 64
+READY_LATE    = 3e-6
 
 
 class MeasureError(Exception):
@@ -370,6 +374,44 @@ def errors_after_ready(time, decision, level, ready, bits, period, start, delay,
     return len(bit_errors(time, decision, level, bits, period, start, delay, decided))
 
 
+def ready_error(time, out, ready, period, vdd):
+    """|mean of out over the pattern ending at ready - that ending READY_LATE later|."""
+    rise = ready_time(time, ready, vdd)
+    window = PATTERN * period
+    step = period / STEPS_PER_BIT
+    if rise - window < time[0]:
+        raise MeasureError("the pattern before ready at %.4g s starts before the wave" % rise)
+    if rise + READY_LATE > time[-1]:
+        raise MeasureError("the wave ends before %.4g s, 3 us after ready" % (rise + READY_LATE))
+    at_ready = window_mean(time, out, rise - window, rise, step)
+    late = window_mean(time, out, rise + READY_LATE - window, rise + READY_LATE, step)
+    return abs(at_ready - late)
+
+
+def ready_wander(time, out, ready, bits, period, start, vdd):
+    """Largest distance of a pattern mean of out after ready from that of the last pattern."""
+    rise = ready_time(time, ready, vdd)
+    window = PATTERN * period
+    step = period / STEPS_PER_BIT
+    last = start + len(bits) * period
+    count = int(math.floor((min(last, time[-1]) - window - rise) / period)) + 1
+    if count < 1:
+        raise MeasureError("no whole pattern fits between ready at %.4g s and the last bit" % rise)
+    final = window_mean(time, out, last - window, last, step)
+
+    # Resample once and slide by one bit, because a window_mean per window would
+    # resample the run several hundred times. Each window holds the samples
+    # that window_mean would take.
+    samples = resample(time, out, rise, rise + (count - 1) * period + window, step)
+    sums = [0.0]
+    for sample in samples:
+        sums.append(sums[-1] + sample)
+    span = PATTERN * STEPS_PER_BIT + 1
+    means = [(sums[k * STEPS_PER_BIT + span] - sums[k * STEPS_PER_BIT]) / span
+             for k in range(count)]
+    return max(abs(mean - final) for mean in means)
+
+
 def measure(args):
     if (args.ripple or args.ceiling) and not args.vagc:
         raise MeasureError("--ripple and --ceiling need --vagc")
@@ -406,9 +448,13 @@ def measure(args):
         out_delay = delay
 
     if args.ready:
-        errors = errors_after_ready(time, decision, decision_level, wave["ready"],
-                                    bits, period, start, delay, supply(args))
+        ready, vdd = wave["ready"], supply(args)
+        errors = errors_after_ready(time, decision, decision_level, ready,
+                                    bits, period, start, delay, vdd)
         figures.append(("errors_ready", errors))
+        figures.append(("ready_error_mv", 1e3 * ready_error(time, out, ready, period, vdd)))
+        wander = ready_wander(time, out, ready, bits, period, start, vdd)
+        figures.append(("ready_wander_mv", 1e3 * wander))
 
     if args.isolated:
         figures.append(("isolated_pct", isolated_share(time, out, bits, period, start, out_delay)))
