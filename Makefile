@@ -46,6 +46,13 @@ $(STIM)/light_2ma.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --name light_2ma --ipp 2e-3 --patterns 8 \
 	    --spice $@ --bits $(STIM)/light_2ma.json
 
+# The 100 uA p-p eye takes the data phase that left out furthest from its
+# level at ready at tt with the one-speed detector.
+$(STIM)/light_100ua.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_100ua --ipp 100e-6 --patterns 8 --seed 113 \
+	    --spice $@ --bits $(STIM)/light_100ua.json
+
 # middle levels of the gain control, eight patterns each
 $(STIM)/light_%ua.spice: tools/prbs.py
 	@mkdir -p $(STIM)
@@ -165,27 +172,31 @@ clean:
 # Gain-control runs outside CI
 # ------------------------------------------------------------------------------
 
-OUTSIDE := benches/outside_ci.toml
-LEVELS  ?= 10e-6 100e-6 300e-6 2e-3
-CORNERS := tt ss_cold ss_hot ff_hot
-AGC_DIR := build/agc
+OUTSIDE       := benches/outside_ci.toml
+LEVELS        ?= 10e-6 46e-6 100e-6 300e-6 2e-3
+SEEDS         ?= 127
+CORNERS       := tt ss_cold ss_hot ff_hot
+LEVEL_CORNERS ?= $(CORNERS) tt_lv_cold
+AGC_DIR       := build/agc
 
-# Each level regenerates build/stim/light_level, so the levels go one at a
-# time and the corners of one level run side by side.
+# Each level and data phase regenerates build/stim/light_level, so they go one
+# at a time and the corners of one run side by side. The seed of the PRBS
+# moves only the data phase, and with it the bits held at the release.
 agc-levels: build
 	@rm -rf $(AGC_DIR)/levels; mkdir -p $(AGC_DIR)/levels
-	@for level in $(LEVELS); do \
-	    $(PYTHON) tools/prbs.py --name light_level --ipp $$level --patterns 8 \
+	@for level in $(LEVELS); do for seed in $(SEEDS); do \
+	    $(PYTHON) tools/prbs.py --name light_level --ipp $$level --patterns 8 --seed $$seed \
 	        --spice $(STIM)/light_level.spice --bits $(STIM)/light_level.json || exit 1; \
-	    for corner in $(CORNERS); do \
+	    for corner in $(LEVEL_CORNERS); do \
 	        $(SIGNOFF) sim $(OUTSIDE) eyelevel --corner $$corner \
-	            --out $(AGC_DIR)/levels/$$level/$$corner > $(AGC_DIR)/levels/$$level.$$corner.log 2>&1 & \
+	            --out $(AGC_DIR)/levels/$$level.$$seed/$$corner \
+	            > $(AGC_DIR)/levels/$$level.$$seed.$$corner.log 2>&1 & \
 	    done; wait; \
-	    for corner in $(CORNERS); do \
-	        echo "== $$level A p-p at $$corner"; \
-	        grep '^eyelevel' $(AGC_DIR)/levels/$$level.$$corner.log || exit 1; \
+	    for corner in $(LEVEL_CORNERS); do \
+	        echo "== $$level A p-p, seed $$seed, at $$corner"; \
+	        grep '^eyelevel' $(AGC_DIR)/levels/$$level.$$seed.$$corner.log || exit 1; \
 	    done; \
-	done
+	done; done
 
 agc-threshold:
 	@for corner in $(CORNERS); do \

@@ -29,10 +29,11 @@ Xpd     in cathode light_level
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
-tran 100p 6.58u
+* the step cap of the CI eye benches
+tran 100p 6.58u 0 300p
 set wr_singlescale
 set wr_vecnames
-wrdata eye_level.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn)
+wrdata eye_level.dat v(out) v(xdut.vagc) v(xla.outp) v(xla.outn) v(ready)
 .endc
 
 .end
