@@ -227,6 +227,11 @@ Rforce   force     xdut.vagc 1e12
     control += ["ac dec 40 100k 3g",
                "wrdata core_ac.dat v(xdut.tia_out) v(out) v(xdut.xgain.gate_sig) v(xdut.gp) v(xdut.gn)",
                "destroy all",
+               "alter @vslow[dc] = 0",
+               "ac dec 40 100k 3g",
+               "wrdata core_ac_fast.dat v(xdut.tia_out) v(out)",
+               "destroy all",
+               "alter @vslow[dc] = %.4f" % vdd,
                "alter @rforce[resistance] = 1"]
     for i, vagc in enumerate(pole_vagc(grid)):
         control.append("alter @vforce[dc] = %.5f" % vagc)
@@ -272,9 +277,17 @@ Rforce   force     xdut.vagc 1e12
         poles.append(row)
     later_pole = figures.corner_frequency(frequency, later, later[mid], "high")
     coupling_corner = figures.corner_frequency(frequency, later, later[mid], "low")
+    fast, (tia_fast, out_fast) = figures.read_columns(run["dir"] / "core_ac_fast.dat",
+                                                      ["~v(xdut.tia_out)", "~v(out)"])
+    later_fast = [o / t for o, t in zip(out_fast, tia_fast)]
+    coupling_fast_corner = figures.corner_frequency(fast, later_fast, later_fast[mid], "low")
+    if not coupling_fast_corner > coupling_corner:
+        raise ModelError("the coupling corner is %.3g Hz in the fast gear, not above %.3g Hz in the slow gear"
+                         % (coupling_fast_corner, coupling_corner))
     return {
         "grid": grid, "tia": tia, "in": level_in, "dark": dark,
         "core_pole": core_pole, "later_pole": later_pole, "coupling_corner": coupling_corner,
+        "coupling_fast_corner": coupling_fast_corner,
         "poles": poles,
         "divider": abs(gate_ac[mid] / tia_ac[mid]),
         "later_gain": abs(later[mid]),
@@ -818,6 +831,8 @@ def parameter_file(run, core, later, control, command):
         ("POLE_CURRENT_STEP", "%.4e" % POLE_CURRENT_STEP, ""),
         ("COUPLING_TAU_NS", "%.3f" % (1e9 / (2 * math.pi * core["coupling_corner"])),
          "coupling high-pass, AC from tia_out to out"),
+        ("COUPLING_FAST_TAU_NS", "%.3f" % (1e9 / (2 * math.pi * core["coupling_fast_corner"])),
+         "the same in the fast gear"),
         ("COUPLING_DIVIDER", "%.5f" % core["divider"], "AC from tia_out to the pair gate at 10 MHz"),
         ("LATER_TAU_NS", "%.5f" % (1e9 / (2 * math.pi * core["later_pole"])),
          "later poles, AC from tia_out to out"),

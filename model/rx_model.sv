@@ -165,6 +165,7 @@ module rx_model (
   real wake_share;
   real precharge_share;
   real coupling_share;
+  real coupling_fast_share;
   real later_share;
   real common_share;
   real overload_share;
@@ -174,6 +175,7 @@ module rx_model (
     wake_share      = smoothing(WAKE_TAU_NS);
     precharge_share = smoothing(PRECHARGE_TAU_NS);
     coupling_share  = smoothing(COUPLING_TAU_NS);
+    coupling_fast_share = smoothing(COUPLING_FAST_TAU_NS);
     later_share     = smoothing(LATER_TAU_NS);
     common_share    = smoothing(COMMON_TAU_NS);
     overload_share  = smoothing(OVERLOAD_TAU_NS);
@@ -267,9 +269,11 @@ module rx_model (
     tia_level = bias_level * tia_level;
     in_level  = bias_level * in_level;
 
-    // coupling high-pass, shorted in precharge
+    // coupling high-pass, shorted in precharge and shortened in the fast gear
     if (precharge === 1'b1)
       coupling_level += (tia_level - coupling_level) * precharge_share;
+    else if (slow !== 1'b1)
+      coupling_level += (tia_level - coupling_level) * coupling_fast_share;
     else
       coupling_level += (tia_level - coupling_level) * coupling_share;
 
