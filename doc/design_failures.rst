@@ -1202,8 +1202,8 @@ there, and the row stands in ``signoff/pending``. ``model_agreement`` rose to
 and ff_hot, and at ss_cold at 100 uA p-p; see "Fast gear overshooting at
 middle levels".
 
-Fast gear overshooting at middle levels (open)
-----------------------------------------------
+Fast gear overshooting at middle levels
+---------------------------------------
 
 Run: the model bench's transistor transients of ``signoff run
 signoff/savanna_rx.toml --only spec`` of commit c9a62b4 and of the
@@ -1231,7 +1231,62 @@ depth of the overshoot depends on where ``vagc`` and the holds stand at the
 release, which the precharge sets. The model's rate tables are static and
 its followers are fitted on the slow gear at the balance amplitude, so it
 does not follow this path.
-Fix: not made. A faster droop while acquiring lives in ``agc_peak``, inside
-the drawn core; an earlier bleed of that kind was taken out (see "Detector
-followers re-settling after the acquisition bleed"). ``model_agreement`` and
-the ``agc_ready`` rows stand in ``signoff/pending``.
+Fix: the acquisition bleed of the next entry, which lets the holds droop
+about eight times faster in the fast gear, together with the other two
+changes named there.
+
+Output level at ready depending on the data phase
+-------------------------------------------------
+
+Run: the ``eyelevel`` bench of ``benches/outside_ci.toml`` (the deck of
+``eye100u`` with the light of ``build/stim/light_level``) through ``signoff
+sim``, with ``tools/prbs.py --seed`` changed and the errors counted at the
+decision from ``ready`` on, at tt and at tt with 1.14 V and -40 C. The first
+row is commit e842da5 with the extracted core, the others are copies of it
+with the changes named, with the core from its schematic. A seed moves only
+the phase of PRBS7, and with it the bits that the coupling capacitors hold
+when precharge ends.
+Seen: the table gives the errors after ``ready`` and the output level at
+``ready`` as the wake bench takes it (the pattern mean of ``out`` ending at
+``ready`` against the one ending 3 us later), in mV.
+
+=============================  ==========  ==========  ==========  ===========  ===========  ==========
+Design                         100 uA tt   100 uA tt   100 uA tt   100 uA 1.14  100 uA 1.14  46 uA tt
+                               seed 127    seed 113    seed 16     V -40 C,     V -40 C,     seed 14
+                                                                   seed 127     seed 100
+=============================  ==========  ==========  ==========  ===========  ===========  ==========
+e842da5 (extracted core)       0, 30.1     87, 81.8    0, 2.0      103, 38.5    241, 39.1    0, 41.7
+(1) acquisition bleed          0, 10.0     4, 101.2    0, 23.6     0, 20.0      0, 14.5      0, 4.9
+(2) (1) and overload at 1:4    0, 34.0     0, 4.3      0, 6.4      0, 30.2      0, 61.4      0, 18.1
+(3) (1) and 160 ns low-pass    0, 3.0      0, 41.7     0, 0.8      0, 1.7       0, 3.7       0, 18.7
+(4) (2) and 0.2 us coupling    0, 14.3     0, 1.3      0, 1.9      0, 13.0      0, 22.0      0, 6.6
+(5) (1) and 0.1 us coupling    0, 6.8      0, 12.2     0, 4.9      0, 14.2      0, 10.2      0, 5.9
+(6) (2) and 0.1 us coupling    0, 6.0      0, 3.7      0, 1.5      0, 5.2       0, 9.3       0, 1.0
+=============================  ==========  ==========  ==========  ===========  ===========  ==========
+
+On e842da5 with the core from its schematic, seed 113 at tt gave 351 errors
+and 94.9 mV, so the schematic rows are compared with each other and not with
+the first row.
+Cause: three things set the level in the window that ends at ``ready``, which
+starts just before the release. (a) The fast gear overshot (the entry above),
+by an amount that depended on where the precharge left ``vagc``. (b) During
+precharge the overload path ran a cycle of about 0.3 us between 0.6 and
+1.1 V of ``vagc``, because its 1:8 pull through the integrator's zero made a
+step of up to 2 V against the steep drop of the shunt near its threshold, so
+``vagc`` left precharge wherever the cycle stood. (c) The coupling
+capacitors caught ``tia_out`` averaged over about six bits at the release,
+and any move of ``tia_out`` after it, as offsets that decayed at 0.5 us,
+through the whole window.
+Fix: design (6). Three matched 0.3u/3u sinks bleed the holds by about
+0.72 uA each in the fast gear and in precharge, switched at their gates from
+the gear (``agc_peak``, drawn in the core). The overload mirror is 1:4
+(``agc_amp``). A 25 kohm rppd beside each 100 kohm bias resistor, switched by
+the gear, sets the coupling to about 0.1 us in the fast gear (``gain_stage``).
+The 0.1 us high-pass lets the data's baseline wander during the fast gear,
+which the peak detector reads, and the gears' balances already differed, so
+``vagc`` still trims by 10 to 80 mV after the shift. That trim is slow and
+moves the output level by at most 20.4 mV after ``ready`` (``eye100u`` at
+ss_cold in ``signoff run signoff/savanna_rx.toml --only spec`` on a copy of
+fdd2f24 with the extracted core), and ``agc_ready_100ua`` and
+``agc_ready_300ua`` still miss. Runs of the design as committed are in the
+datasheet.
