@@ -118,12 +118,15 @@ Count  Time (us)  ``en_bias``  precharge    slow    ready    Analog state
                                                              acquiring through the overload
                                                              path at its 63 mV trip, threshold
                                                              pair at a tenth
-20     1.128      1            0            0       0        coupling released, peaks kicked
-                                                             near the threshold, overload trip
-                                                             raised to about 175 mV, peak loop
-                                                             trims in the fast gear
+20     1.128      1            0            0       0        coupling released at 0.1 us,
+                                                             peaks kicked near the threshold,
+                                                             overload trip raised to about
+                                                             175 mV, peak loop trims in the
+                                                             fast gear with the acquisition
+                                                             bleed
 32     1.745      1            0            1       0        peak loop ten times slower, fast
-                                                             release off
+                                                             release and acquisition bleed
+                                                             off, coupling at 0.5 us
 35     1.899      1            0            1       1        output level settled
 =====  =========  ===========  ===========  ======  =======  ==================================
 
@@ -157,19 +160,26 @@ shunt across Rf. An overload path senses the low-passed drop across the
 feedback (``in`` less ``tia_out``) and feeds its rectified excess into the
 same integrator. During precharge the overload path acquires ``vagc`` at a
 63 mV trip while the coupling of the gain stage is still shorted; there the
-threshold pair runs at a tenth and the drop's low-pass at about 40 ns, so
-the two paths settle together instead of cycling against each other. From
+threshold pair runs at a tenth, the drop's low-pass at about 40 ns and the
+overload path pulls through half its mirror (20 uA at most), so the two paths
+settle together instead of cycling against each other. From
 the release on the trip is about 175 mV, above the regulated drop, and the
 peak loop alone trims ``vagc``.
 
 The peak loop works in two gears. In the fast gear, from the release to
-count 32, the threshold pair's whole current reaches the integrator. In the
-slow gear a tenth does, so the loop's bandwidth falls by ten, and the fast
-release of the detector is off. The pair's balance lies 6 to 12 mV higher in
+count 32, the threshold pair's whole current reaches the integrator. Each
+hold is then bled by about 0.8 uA, eight times its regulation bleed, so the
+held peaks droop at about 0.4 V/us and follow the swing down as ``vagc``
+rises, and the gain stage's coupling high-pass is about 0.1 us, so the offset
+that the coupling capacitors catch at the release decays before ``ready``.
+In the slow gear a tenth of the pair's current reaches the integrator, so the
+loop's bandwidth falls by ten, the holds droop at about 50 mV/us, the
+coupling is back at 0.5 us for long runs, and the fast release of the
+detector is off. The pair's balance lies 6 to 12 mV higher in
 the slow gear than in the fast gear (DC sweep of ``agc_amp`` with the loop
 closed, schematic), so the slow gear trims ``vagc`` after the shift at the
-middle levels; the design notes give the attempts to even it. The overload path keeps its full 40 uA in both gears, so a strong step
-of light is still met at 8 V/us. After a step down the held peaks decay at
+middle levels; the design notes give the attempts to even it. After the release the overload path pulls with its full 40 uA in both
+gears, so a strong step of light is still met at 8 V/us. After a step down the held peaks decay at
 the followers' bleed, about 50 mV/us, and the slow gear lowers ``vagc``
 over several microseconds.
 

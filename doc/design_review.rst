@@ -445,7 +445,9 @@ table lists the findings that concern the gain control.
      - One overload path can't serve both gears, and gearing the shared
        integrator would cut its slew.
      - serious
-     - The overload path is not geared and keeps its 40 uA. Its trip is
+     - The overload path is not geared and keeps its 40 uA from the release
+       on (20 uA during precharge, because 40 uA ran a cycle of about 0.3 us
+       there). Its trip is
        63 mV during precharge, when it acquires with the threshold pair at
        a tenth, and about 175 mV from the release on, above the regulated drop at 2 mA p-p, so after
        acquisition only the peak loop sets ``vagc``. The trip moves at the

@@ -119,9 +119,9 @@ XMlps   lpf     precharge tia_lp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=
 * about 175 mV, above the regulated drop at 2 mA p-p (105 to 120 mV at
 * ff_hot), so after acquisition the path acts only when the input stage
 * leaves its range and the peak loop alone trims vagc in both gears. The tail
-* and the rectifier are the same in both cases, so the path keeps its full
-* 20 uA. in sits 0.4 to 0.6 V above vss, which leaves the tail 0.18 V at
-* ss_cold in regulation.
+* and the rectifier are the same in both cases, so after the release the path
+* keeps its full 40 uA. in sits 0.4 to 0.6 V above vss, which leaves the tail
+* 0.18 V at ss_cold in regulation.
 XMotail otail   nbias  vss   vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMoa    oa      in_lp  osrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
 XRtrip2 osrc    omid   vss   rppd w=1u l=86u b=0
@@ -132,7 +132,7 @@ XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p
 * rectifier
 * The trip side's current is mirrored against a 5 uA sink, half the tail, and
 * only the excess reaches the diode. Below the trip ox falls near vss and the
-* path adds nothing to the threshold pair. The diode and its 1:4 mirror are
+* path adds nothing to the threshold pair. The diode and its 1:8 mirror are
 * narrow and 8u long, because in the slow gear the pair drives stage1 with a
 * few hundred nA, and the subthreshold current of a 2u long mirror with ox at
 * 34 mV below the trip moved the balance by 11 mV at ff_hot.
@@ -141,12 +141,19 @@ XMomir  ox      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.
 XMofix  ox      nbias  vss   vss  sg13_lv_nmos w=1u   l=1u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMorect ox      ox     vss   vss  sg13_lv_nmos w=0.5u l=8u   ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* 1:4 into stage1, so at most 20 uA, 4 V/us on vagc
+* 1:4 into stage1 during precharge and 1:8 after it, so at most 20 uA and
+* 40 uA, 4 and 8 V/us on vagc
 * The current enters the integrator beside the threshold pair, so the
 * overload loop has the same zero and stays linear near its trip. At 1:8 the
 * loop ran a cycle of about 0.3 us against the pair during precharge, through
-* the zero's step, and vagc left precharge anywhere from 0.6 to 1.1 V.
-XMopull stage1  ox     vss   vss  sg13_lv_nmos w=2u   l=8u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* the zero's step, and vagc left precharge anywhere from 0.6 to 1.1 V. After
+* the release the second half is switched in, because at 1:4 alone a step to
+* 1 mA p-p took 1.42 us to its last error at ss_hot against 0.41 us.
+XMopull  stage1  ox      vss     vss  sg13_lv_nmos w=2u   l=8u    ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMopull2 opull2  ox      vss     vss  sg13_lv_nmos w=2u   l=8u    ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMopsw   stage1  pre_n   opull2  vss  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMpinv_p pre_n   precharge vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpinv_n pre_n   precharge vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ------------------------------------------------------------------------------
 * Power-down hold
