@@ -1277,16 +1277,42 @@ step of up to 2 V against the steep drop of the shunt near its threshold, so
 capacitors caught ``tia_out`` averaged over about six bits at the release,
 and any move of ``tia_out`` after it, as offsets that decayed at 0.5 us,
 through the whole window.
-Fix: design (6). Three matched 0.3u/3u sinks bleed the holds by about
-0.72 uA each in the fast gear and in precharge, switched at their gates from
-the gear (``agc_peak``, drawn in the core). The overload mirror is 1:4
-(``agc_amp``). A 25 kohm rppd beside each 100 kohm bias resistor, switched by
-the gear, sets the coupling to about 0.1 us in the fast gear (``gain_stage``).
+Fix: design (6), with the overload mirror at 1:4 during precharge only.
+Three matched 0.3u/3u sinks bleed the holds by about 0.72 uA each in the fast
+gear and in precharge, switched at their gates from the gear (``agc_peak``,
+drawn in the core). The overload path pulls through half its mirror during
+precharge and through all of it after the release (``agc_amp``), because
+with 1:4 throughout a step from 5 uA to 1 mA p-p took 1.42 us to its last
+error at ss_cold and ss_hot, against 1.25 and 0.41 us with the switched half
+(``steps``, ``signoff sim`` on copies of 77b268a, extracted core). A 25 kohm
+rppd beside each 100 kohm bias resistor, switched by the gear, sets the
+coupling to about 0.1 us in the fast gear (``gain_stage``).
 The 0.1 us high-pass lets the data's baseline wander during the fast gear,
-which the peak detector reads, and the gears' balances already differed, so
-``vagc`` still trims by 10 to 80 mV after the shift. That trim is slow and
-moves the output level by at most 20.4 mV after ``ready`` (``eye100u`` at
-ss_cold in ``signoff run signoff/savanna_rx.toml --only spec`` on a copy of
-fdd2f24 with the extracted core), and ``agc_ready_100ua`` and
-``agc_ready_300ua`` still miss. Runs of the design as committed are in the
-datasheet.
+which the peak detector reads, and the threshold pair balances 6 to 13 mV
+lower in the fast gear than in the slow gear (the model bench's DC sweep), so
+``vagc`` still trims after the shift. Near the top of its range at ss_cold
+the fast gear also leaves a large error current, whose share through the
+integrator's zero falls away at the shift, so ``vagc`` steps down by about
+60 mV there and recovers over some microseconds. That trim moves the output
+level after ``ready`` by up to about 20 mV at ss_cold at 100 uA p-p, and
+``agc_ready_100ua`` and ``agc_ready_300ua`` still miss. The figures of the
+design as committed are in the datasheet and in ``signoff/pending``.
+
+Dark offset spread after the acquisition bleed
+----------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml offset --corner tt`` (30
+mismatch samples, extracted core) on commit e842da5, on copies of it with
+only the ``gain_stage`` change or only the ``agc_peak`` change of the entry
+above, and on 77b268a with both.
+Seen: the sigma of the dark output level read 3.71, 4.32, 4.68 and 5.14 mV,
+against 6.667 mV for the row.
+Cause: none found in the circuit. Every device added is off in the dark in
+the slow gear, where the level is read, and each half of the change alone
+moved the figure. Adding devices moves the mismatch draws of the fixed seeds
+onto other devices, and 30 samples give sigma to within about 13 % (one
+standard error), so the four figures are read as four draws of a sigma near
+4.5 mV.
+Fix: none. The row is met, with 1.5 mV of margin in the run of the committed
+design. The detector threshold's reported sigma moved from 9.44 to 12.2 mV
+in the same runs.

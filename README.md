@@ -9,7 +9,10 @@ shunt across the feedback resistor as the light grows, so one macro resolves
 a few microamperes and still passes a 1 mA peak-to-peak overload with an open
 eye. Its detector holds the peaks of both outputs of the gain stage against
 their common mode, and its loop runs in two gears: fast while it acquires and
-ten times slower in regulation, so it does not follow the data. A small
+ten times slower in regulation, so it does not follow the data. While it
+acquires, the holds droop eight times faster and the coupling into the gain
+stage runs at 0.1 us instead of 0.5 us, so the loop does not overshoot and the
+level of `out` has settled when `ready` rises. A small
 sequencer enables the bias, precharges the gain control, shifts it into the
 slow gear and raises `ready` after fixed counts of the 19.44 MHz bench
 clock.
