@@ -87,7 +87,7 @@ rows, with the worst value at each corner over temperatures and mismatch
 samples. Errors and PWD are taken at the limiting-amplifier model's own
 decision, its differential output sliced at 0 V. Rows with one corner are
 specified at that corner only. The figures come from the whole run that
-``.ci/run`` made on a clean clone of commit 2f87c5b on 2026-12-24 (``signoff
+``.ci/run`` made on a clean clone of commit d723980 on 2026-12-25 (``signoff
 run signoff/savanna_rx.toml``).
 
 .. include:: electrical_table.rst
@@ -176,9 +176,10 @@ In the slow gear a tenth of the pair's current reaches the integrator, so the
 loop's bandwidth falls by ten, the holds droop at about 50 mV/us, the
 coupling is back at 0.5 us for long runs, and the fast release of the
 detector is off. The pair's balance lies 6 to 12 mV higher in
-the slow gear than in the fast gear (DC sweep of ``agc_amp`` with the loop
-closed, schematic), so the slow gear trims ``vagc`` after the shift at the
-middle levels; the design notes give the attempts to even it. After the release the overload path pulls with its full 40 uA in both
+the slow gear than in the fast gear (the model bench's DC sweep of
+``agc_amp`` with ``stage1`` held, in the run of section 4), so the slow gear
+trims ``vagc`` after the shift at the middle levels; the design notes give
+the attempts to even it. After the release the overload path pulls with its full 40 uA in both
 gears, so a strong step of light is still met at 8 V/us. After a step down the held peaks decay at
 the followers' bleed, about 50 mV/us, and the slow gear lowers ``vagc``
 over several microseconds.
@@ -188,18 +189,18 @@ at each corner: the ripple of ``vagc`` over the last pattern at 1 mA p-p
 (averaged over one bit), the smallest isolated bit at ``out`` over the mean
 swing, and the time from a step of 5 uA to 1 mA p-p in mid-pattern to the
 last error at the decision (``steps``). Runs of 72 ones and 72 zeros inside
-PRBS7 (``cid``) made no error at 5 uA p-p at any corner and none at 1 mA p-p
-at tt, ss_cold and ss_hot; at ff_hot 1 mA p-p made one error inside the ones
-and one in the 40 bits after (``long_runs_1ma``, section 10). No eye bench
-made an error after ``ready``.
+PRBS7 (``cid``) made no error at 5 uA or at 1 mA p-p at any corner, inside
+the runs or in the 40 bits after them. No eye bench made an error after
+``ready``, and the output level at ``ready`` lay within 15.1 mV of its value
+3 us later at every level from 10 uA to 2 mA p-p and every corner.
 
 =============================  =======  =======  =======  =======
 Figure                         tt       ss_cold  ss_hot   ff_hot
 =============================  =======  =======  =======  =======
-``vagc`` ripple (mV p-p)       0.61     1.47     1.09     1.99
-Smallest isolated bit (%)      97.5     97.6     97.8     98.0
-Step up, to last error (us)    0.79     1.24     0.57     0.37
-``vagc`` at 5 uA p-p (mV)      0.06     -0.28    0.09     0.21
+``vagc`` ripple (mV p-p)       0.82     1.72     2.15     1.95
+Smallest isolated bit (%)      97.5     97.5     97.7     97.9
+Step up, to last error (us)    0.79     1.25     0.41     0.39
+``vagc`` at 5 uA p-p (mV)      0.01     -0.37    0.02     0.19
 =============================  =======  =======  =======  =======
 
 After the step back to 5 uA p-p the signal stays below the decision's
@@ -253,22 +254,22 @@ from the model bench of the same run.
 =========  ==============  ==============  ==============  ==============
 Level p-p  tt (mV)         ss_cold (mV)    ss_hot (mV)     ff_hot (mV)
 =========  ==============  ==============  ==============  ==============
-10 uA      142.0 / 147.5   192.8 / 198.1   147.9 / 153.0   105.6 / 109.7
-46 uA      54.5 / 118.2    147.5 / 42.4    182.2 / 148.7   139.3 / 128.5
-215 uA     100.5 / 127.0   127.3 / 95.9    158.1 / 151.3   133.3 / 124.4
-1000 uA    137.6 / 134.6   207.2 / 195.0   157.5 / 148.7   131.0 / 119.9
+10 uA      141.4 / 147.3   191.7 / 198.0   147.1 / 152.8   105.8 / 109.7
+46 uA      158.6 / 146.0   169.9 / 123.9   194.6 / 169.6   146.0 / 135.5
+215 uA     147.7 / 140.1   158.3 / 128.1   171.0 / 154.9   139.9 / 129.8
+1000 uA    147.8 / 139.7   209.5 / 195.0   170.7 / 154.1   135.4 / 124.9
 =========  ==============  ==============  ==============  ==============
 
-``model_agreement`` is met at ff_hot (0.77 dB) and missed at ss_hot
-(1.77 dB), tt (6.72 dB) and ss_cold (10.84 dB), each at 46 uA p-p. At tt the
-transistors' fast gear overshoots after the release, because the held peaks
-droop at about 45 mV/us while it integrates at full rate, and the slow gear
-is still trimming from 940 mV in the comparison window (55 mV p-p), while the
-model settles at 118 mV p-p. At ss_cold the model runs ``vagc`` to its
-ceiling (42 mV p-p) where the transistors regulate at 148 mV p-p (section
-10). The step up to 1 mA p-p is acquired in 0.66 to 1.38 us in the model, and
-the decay after the step back to 5 uA p-p takes 14 to 27 us (``acquire_us``
-and ``release_us``).
+``model_agreement`` is met at tt (0.72 dB) and ff_hot (0.70 dB) and missed
+at ss_hot (1.19 dB) and ss_cold (2.74 dB), each at 46 uA p-p. From 46 uA p-p
+up the model's ``vagc`` sits 10 to 34 mV above the transistors' in the
+comparison window, because the transistors' slow gear is still trimming
+after the shift there (section 6), while the model has about reached its
+final value, so the model's swing is 0.4 to 2.7 dB smaller. The model follows
+the acquisition bleed and the fast gear's coupling of section 6. The step up
+to 1 mA p-p is acquired in 0.66 to 1.38 us in the model, and the decay after
+the step back to 5 uA p-p takes 14 to 27 us (``acquire_us`` and
+``release_us``).
 
 8. Sequencer logic
 ==================
@@ -358,7 +359,7 @@ vss         ground and substrate            1.5
 kit's deck, LVS with Magic and netgen, and the bandwidth from the
 photodiode current to ``tia_out`` at the four corners on the extracted
 netlist. In the ``.ci/run`` of section 4 it ends SIGNOFF PASS: DRC clean,
-LVS matched, an area of 42,039 um2 (396 by 106 um) and the planted fault
+LVS matched, an area of 61,720 um2 (501 by 123 um) and the planted fault
 ``rcb_drawn_short`` caught. The extracted input capacitance is given in
 section 4.
 
@@ -383,29 +384,29 @@ The rows missed in the run of section 4 are listed under its table. The
 parts below are not met either and stand in ``signoff/pending`` with their
 figures and causes:
 
-- V(in) reaches 1.8 V to 2.1 V when 2 mA p-p is present at enable, while
+- V(in) reaches 1.5 V to 2.1 V when 2 mA p-p is present at enable, while
   ``vagc`` is still low, above the 1.2 V rating of the input device's gate
   (``eye2m``).
-- At 2 mA p-p (stretch) ``vagc`` settles 31 mV above the ceiling of its copy
-  at ss_cold and 39 mV below it at ss_hot, against the 50 mV of control range the project
-  asks there, because the shunt conducts in saturation at the slow corners.
-  The eye at the decision is open at every corner.
+- At 2 mA p-p (stretch) ``vagc`` settles 30 mV above the ceiling of its copy
+  at ss_cold and 41 mV below it at ss_hot, against the 50 mV of control range
+  the project asks there, because the shunt conducts in saturation at the
+  slow corners. The eye at the decision is open at every corner.
 - ``out`` is held at 0.762 of ``vdd`` in power-down. At the crossings of fast
   transistors with slow passives and of slow transistors with fast passives,
   that level lies 67 mV above and 55 mV below the enabled dark level, and
   ``func`` reads 67 and 47 errors at the decision there (``make crossings``
   on commit 56f511b, with the release's gain control, not run since).
-- After the release the fast gear overshoots at the middle levels, because
-  the held peaks droop at about 45 mV/us while it integrates at full rate,
-  and the slow gear trims the rest for microseconds. ``vagc`` therefore
-  settles after the shift at 100 and 300 uA p-p at tt (4.9 and 3.7 us) and
-  at 10 and 300 uA p-p at ss_cold (5.6 and 2.4 us) (``agc_ready_*``), and the
-  model misses the transistors at tt, ss_cold and ss_hot
-  (``model_agreement``, section 7).
-- At 1 mA p-p at ff_hot a run of 72 ones makes one error inside and one in
-  the 40 bits after (``long_runs_1ma``): ``out`` falls over the ones to
-  within about 1.5 mV of where the run of f6af852, which made none, left it,
-  at the edge of the decision's baseline wander.
+- After the shift into the slow gear ``vagc`` still trims for microseconds at
+  the slow corners, because the threshold pair balances 6 to 12 mV higher in
+  the slow gear and, at ss_cold near the top of the range, the shift steps
+  ``vagc`` down by about 60 mV. ``vagc`` therefore settles after the shift at
+  100 uA p-p at ss_cold and ss_hot (4.0 and 2.4 us) and at 300 uA p-p at
+  ss_cold, ss_hot and ff_hot (3.4 to 3.8 us) (``agc_ready_*``), and the
+  model misses the transistors at ss_cold and ss_hot (``model_agreement``,
+  section 7). The output level stays within 16.4 mV of its final value after
+  ``ready``. At 10 uA p-p at ss_cold the slow gear lifts ``vagc`` from idle to
+  57 mV over the run, below the shunt's threshold, and settles 5.6 us after
+  ``en``.
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.
 - Only rx_core is drawn. The other analog blocks and the power-on reset are

@@ -1288,7 +1288,7 @@ error at ss_cold and ss_hot, against 1.25 and 0.41 us with the switched half
 rppd beside each 100 kohm bias resistor, switched by the gear, sets the
 coupling to about 0.1 us in the fast gear (``gain_stage``).
 The 0.1 us high-pass lets the data's baseline wander during the fast gear,
-which the peak detector reads, and the threshold pair balances 6 to 13 mV
+which the peak detector reads, and the threshold pair balances 6 to 12 mV
 lower in the fast gear than in the slow gear (the model bench's DC sweep), so
 ``vagc`` still trims after the shift. Near the top of its range at ss_cold
 the fast gear also leaves a large error current, whose share through the

@@ -57,7 +57,7 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
-clone of commit 2f87c5b on 2026-12-24. The datasheet (`doc/datasheet.rst`)
+clone of commit d723980 on 2026-12-25. The datasheet (`doc/datasheet.rst`)
 gives every row at every corner from the same run. rx_core is simulated from
 its extracted layout (capacitance only), and every other block from its
 schematic with estimated wire loads. Errors and PWD are taken at the
@@ -68,31 +68,33 @@ limiting-amplifier model's own decision.
 | Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 80.1 dBohm | ff_hot | met |
 | -3 dB bandwidth, from the midband level | >= 100 MHz | 188 MHz | ss_hot | met |
 | Input noise, 10 kHz to 117 MHz | <= 80 nA | 25.8 nA | ff_hot | met |
-| PWD at 1 mA p-p | <= 15 % UI | 6.03 % | ss_cold | met |
-| Dark output offset, sigma of 30 samples | <= 6.667 mV | 3.71 mV | tt | met |
+| PWD at 1 mA p-p | <= 15 % UI | 5.97 % | ss_cold | met |
+| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.20 mV | tt | met |
 | Supply power | <= 10 mW | 4.23 mW | tt | met |
 | Wake-up, en to ready | <= 2 us | 1.899 us | ss_cold | met |
-| Output level at ready, from final | <= 20 mV | 19.1 mV | ff_hot (lit) | met, 1.1 to 18.7 mV elsewhere |
+| Output level at ready, from final | <= 20 mV | 10.5 mV | ss_cold (lit) | met, 1.2 to 8.4 mV elsewhere |
 | Bit errors at 5 uA p-p, last pattern | 0 | 0 | every corner | met |
-| Phase margin, gain control idle | >= 45 deg | 79.8 deg | ss_cold, -40 C | met |
+| Phase margin, gain control idle | >= 45 deg | 79.7 deg | ss_cold, -40 C | met |
 | Phase margin, over the grid | >= 45 deg | 51.8 deg | ss_cold, -40 C | met |
-| Gain-control drift, last two patterns | <= 2 % | 0.11 % | ss_cold | met |
-| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 10.84 dB | ss_cold | missed, 6.72 dB tt, 1.77 dB ss_hot; 0.77 dB ff_hot met |
+| Gain-control drift, last two patterns | <= 2 % | 0.20 % | ss_hot | met |
+| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 2.74 dB | ss_cold | missed, 1.19 dB ss_hot; 0.72 dB tt and 0.70 dB ff_hot met |
 | Bit errors after ready, 5 uA, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p (own rows) | 0 | 0 | every corner | met |
-| vagc at 5 uA p-p, ten patterns after ready (own row) | <= 100 mV | 0.21 mV | ff_hot | met |
-| vagc ripple over the last pattern at 1 mA p-p, one-bit mean (own row) | <= 5 mV | 1.99 mV | ff_hot | met |
+| Output level at ready, from final, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p (own rows) | <= 20 mV | 15.1 mV | ss_cold, 300 uA | met |
+| vagc at 5 uA p-p, ten patterns after ready (own row) | <= 100 mV | 0.19 mV | ff_hot | met |
+| vagc ripple over the last pattern at 1 mA p-p, one-bit mean (own row) | <= 5 mV | 2.15 mV | ss_hot | met |
 | Smallest isolated bit at 1 mA p-p, over the mean swing (own row) | >= 80 % | 97.5 % | tt | met |
-| Errors in and after 72 equal bits, 5 uA and 1 mA p-p (own rows) | 0 | 2 | ff_hot, 1 mA | missed, 0 elsewhere |
-| Step from 5 uA to 1 mA p-p, to the last error (own row) | <= 1.5 us | 1.24 us | ss_cold | met |
+| Errors in and after 72 equal bits, 5 uA and 1 mA p-p (own rows) | 0 | 0 | every corner | met |
+| Step from 5 uA to 1 mA p-p, to the last error (own row) | <= 1.5 us | 1.25 us | ss_cold | met |
 | Errors from 1.5 us after the step up (own row) | 0 | 0 | every corner | met |
-| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.17 %, 8.17 %, 7.04 % | tt | met |
-| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.01 mV, 3.22 mV, 1.41 mV | tt | met |
-| vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.63 us, 4.91 us, 3.65 us | ss_cold, tt, tt | missed |
-| PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.43 % | ss_cold | met |
-| vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -30.6 mV | ss_cold | missed, 39.0 mV at ss_hot |
+| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.49 %, 6.91 %, 7.19 % | ss_hot, tt, tt | met |
+| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.02 mV, 3.69 mV, 1.21 mV | ss_cold | met |
+| vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.63 us, 4.01 us, 3.78 us | ss_cold, ss_cold, ss_hot | missed, 1.18 us at tt at 100 and 300 uA |
+| Largest wander of the output level after ready, 10 uA to 2 mA p-p (stretch, own rows) | <= 20 mV | 16.4 mV | ss_cold, 100 uA | met |
+| PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.35 % | ss_cold | met |
+| vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -30.1 mV | ss_cold | missed, 41.4 mV at ss_hot |
 | Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.41 uA | ff_hot | met |
 | Input capacitance of the core | reported | 400 fF to 409 fF | | measured |
-| Detector threshold, sigma of 30 samples | reported | 9.44 mV | tt | measured |
+| Detector threshold, sigma of 30 samples | reported | 12.2 mV | tt | measured |
 | Errors after the step back to 5 uA p-p, to the end of steps (stretch) | reported | 222 to 231 | | measured |
 | Sensitivity at BER 1e-9 (model, from .noise) | reported | -36.95 dBm | ff_hot | estimate, -38.64 dBm at best |
 | Dynamic range, 1 mA p-p over the sensitivity | reported | 35.1 dB | ff_hot | estimate |
@@ -102,23 +104,25 @@ limiting-amplifier model's own decision.
 | Power-on reset: low below 0.6 V, release, static current | <= 100 mV, <= 1.1 V, <= 100 nA | 93.5 mV, 1.036 V, 15.0 nA | ss_cold, ss_cold, ff_hot | met |
 
 `signoff run signoff/rx_core.toml` ends SIGNOFF PASS on the same commit: DRC
-clean, LVS matched, 55,377 um2, and the core bandwidth from the photodiode
+clean, LVS matched, 61,720 um2, and the core bandwidth from the photodiode
 current to `tia_out` met at the four corners on the extracted netlist.
 
-The missed binding row, `model_agreement`, and the `agc_ready` and
-`long_runs_1ma` rows come from the acquisition after the release. At the
-middle levels the fast gear overshoots, because the held peaks droop at
-about 45 mV/us while it integrates at full rate, and the slow gear trims the
-rest for microseconds, so `vagc` settles after the shift and the model's
-comparison window falls inside the trim at tt; at ss_cold the model runs
-`vagc` to its ceiling at 46 uA p-p. At 1 mA p-p at ff_hot a run of 72 ones
-sits at the edge of the decision's baseline wander. The output level at
-`ready` is met at every corner since the threshold pair runs at a tenth and
-the drop's low-pass at about 40 ns during precharge. The attempts are in the
-design notes, "Fast gear overshooting at middle levels" and "Precharge
-acquisition cycling against the threshold pair". The eye at the decision
-stays open after `ready` at every level and corner. These rows, and the parts
-not built yet, are listed in `signoff/pending`, which CI prints on every run.
+The output level at `ready` is met at every level from 10 uA to 2 mA p-p
+and at every corner, and no eye bench makes an error at the decision after
+`ready`. While the loop acquires, the holds droop eight times faster, so the
+fast gear no longer carries `vagc` past its level, the overload path pulls
+with half its mirror during precharge, so its acquisition no longer cycles,
+and the coupling runs at 0.1 us, so what the coupling capacitors catch at the
+release decays before `ready`. The misses that remain come from the slow
+gear's trim after the shift. The threshold pair balances 6 to 12 mV higher in
+the slow gear, and at ss_cold, near the top of the range of `vagc`, the
+shift itself steps `vagc` down by about 60 mV, so `vagc` settles after the
+shift at the slow corners (`agc_ready_*`) and the model, which reaches its
+final value sooner, differs from the transistors in the comparison window at
+ss_cold and ss_hot (`model_agreement`). The attempts are in the design notes,
+"Output level at ready depending on the data phase". These rows, and the
+parts not built yet, are listed in `signoff/pending`, which CI prints on
+every run.
 
 ### Runs outside CI
 
@@ -169,9 +173,11 @@ PCell library. `signoff run signoff/rx_core.toml` checks the drawn core alone
 (DRC, LVS and its bandwidth row), and `make layout-image` redraws
 `doc/img/rx_core_layout.png` from the GDS.
 
-`make agc-levels` runs the eye bench at 10 uA, 100 uA, 300 uA and 2 mA p-p
-at the four corners, outside CI, to check that the gain control settles
-there too. `make agc-threshold` runs the detector threshold bench `detthr`
+`make agc-levels` runs the eye bench at 10, 46, 100 and 300 uA and 2 mA p-p
+(`LEVELS`) at the four corners and at tt with 1.14 V and -40 C
+(`LEVEL_CORNERS`), once for each PRBS seed in `SEEDS` (127 by default),
+outside CI, to check that the gain control settles there too and that the
+output level at `ready` does not depend on the bits held at the release. `make agc-threshold` runs the detector threshold bench `detthr`
 at the four corners. `make crossings` runs ac, noise, func, eye1m and wake
 at the four crossings of the ranges (fast and hot at 1.14 V with fast and
 with slow passives, slow and cold at 1.14 V with fast passives, slow and
@@ -267,8 +273,10 @@ read from the RTL), and are compared over the last of four patterns of
 light, which starts about 0.46 us after `ready`. The core's transimpedance is taken on a grid of `vagc` and DC input
 current from 0 to 2.4 mA, the core's pole pair on a coarser grid, and the
 later stages (`gp`, `gn` and `out`) from a DC sweep of the pair's drive,
-scaled to their gain at 10 MHz. The gain control comes from a DC sweep of
-the peaks against `ref` with the integrator's input held, in each gear, and
+scaled to their gain at 10 MHz, with the coupling corner from AC in each
+gear. The gain control comes from a DC sweep of the peaks against `ref` with
+the integrator's input held, in each gear (which also gives the acquisition
+bleed), and
 from short detector runs on PRBS shaped by the core's and later stages'
 poles, which fit the follower law. The release kick of the peaks comes from a
 40 ns run of the release. The same run sweeps the model from
@@ -291,19 +299,19 @@ as in the eye benches. The sensitivity uses Q = 6, an extinction ratio of
 the integrated noise of `.noise`, not from a bit-error count.
 
 The table gives the model bench's figures at each corner in the `.ci/run` of
-commit 2f87c5b, with the extracted core and the other blocks from their
-schematics. The model meets the 1 dB row at ff_hot and misses it at ss_hot,
-tt and ss_cold, each at 46 uA p-p: at tt the transistors' fast gear
-overshoots after the release and the slow gear is still trimming in the
-comparison window, and at ss_cold the model runs `vagc` to its ceiling
-(section 3).
+commit d723980, with the extracted core and the other blocks from their
+schematics. The model meets the 1 dB row at tt and ff_hot and misses it at
+ss_cold and ss_hot, each at 46 uA p-p. From 46 uA p-p up its `vagc` sits
+10 to 34 mV above the transistors' in the comparison window, because there
+the transistors' slow gear is still trimming after the shift (section 3),
+while the model has about reached its final value.
 
-| Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)                  | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
-|---------|---------------------------------------------------------|-----------------------------|--------------|-----------------|------------------|------------|------------|
-| tt      | 142.0 / 54.5 / 100.5 / 137.6                            | 147.5 / 118.2 / 127.0 / 134.6 | 6.718      | -37.77          | 35.91            | 0.97       | 21.4       |
-| ss_cold | 192.8 / 147.5 / 127.3 / 207.2                           | 198.1 / 42.4 / 95.9 / 195.0   | 10.840     | -38.64          | 36.77            | 0.77       | 27.1       |
-| ss_hot  | 147.9 / 182.2 / 158.1 / 157.5                           | 153.0 / 148.7 / 151.3 / 148.7 | 1.767      | -37.73          | 35.87            | 1.38       | 24.7       |
-| ff_hot  | 105.6 / 139.3 / 133.3 / 131.0                           | 109.7 / 128.5 / 124.4 / 119.9 | 0.773      | -36.95          | 35.09            | 0.66       | 14.2       |
+| Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)                    | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
+|---------|---------------------------------------------------------|-------------------------------|--------------|-----------------|------------------|------------|------------|
+| tt      | 141.4 / 158.6 / 147.7 / 147.8                           | 147.3 / 146.0 / 140.1 / 139.7 | 0.717        | -37.77          | 35.91            | 0.97       | 21.4       |
+| ss_cold | 191.7 / 169.9 / 158.3 / 209.5                           | 198.0 / 123.9 / 128.1 / 195.0 | 2.744        | -38.64          | 36.78            | 0.77       | 27.1       |
+| ss_hot  | 147.1 / 194.6 / 171.0 / 170.7                           | 152.8 / 169.6 / 154.9 / 154.1 | 1.194        | -37.73          | 35.87            | 1.38       | 24.6       |
+| ff_hot  | 105.8 / 146.0 / 139.9 / 135.4                           | 109.7 / 135.5 / 129.8 / 124.9 | 0.700        | -36.95          | 35.09            | 0.66       | 14.2       |
 
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
@@ -311,17 +319,15 @@ pending list.
 
 ## 5. CPU time
 
-The `.ci/run` on a clean clone of commit 2f87c5b on 2026-12-24, with no other
-simulation on the 8-core machine, took 22.0 minutes and 157.7 CPU-minutes
-(156.2 user and 1.4 system, from `time bash .ci/run`). The `.ci/run` of
-commit c67ac29 the same day, with the same circuit, benches and figures and
-again no other simulation running, took 26.2 minutes and 189.4
-CPU-minutes (187.7 user and 1.7 system), so a whole run's CPU time varies by
-about 20 % on this machine, and 189.4 is the figure to hold against the
-bound. Both runs are within the 220 CPU-minutes the release set as a bound
-and within the 30-minute aim, and the second is above the 170 CPU-minutes
-that leave room for the 622.08 Mb/s mode (`ci_minutes` in `signoff/pending`).
-The
+The `.ci/run` on a clean clone of commit d723980 on 2026-12-25, with no other
+simulation on the 8-core machine, took 23.0 minutes and 167.3 CPU-minutes
+(165.8 user and 1.5 system, from `time bash .ci/run`). Runs of the previous
+circuit with the same benches took 157.7 CPU-minutes (commit 2f87c5b) and
+189.4 (commit c67ac29) on 2026-12-24, so a whole run's CPU time varies by
+about 20 % on this machine. The run is within the 200 CPU-minutes that the
+plan aims at and within the 30-minute aim. It is also below the 170
+CPU-minutes that leave room for the 622.08 Mb/s mode, but one run below 170
+does not show that margin, so `ci_minutes` stays in `signoff/pending`. The
 run of commit 31a0673, before the cuts below, took 30.6 minutes and 223.5
 CPU-minutes. The sign-off command writes each run folder before it starts the
 run, so the run folders give no time per bench. The tables below therefore
