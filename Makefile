@@ -47,7 +47,7 @@ $(STIM)/light_2ma.spice: tools/prbs.py
 	    --spice $@ --bits $(STIM)/light_2ma.json
 
 # The 100 uA p-p eye takes the data phase that left out furthest from its
-# level at ready at tt with the one-speed detector.
+# level at ready at tt while the holds had the regulation bleed alone.
 $(STIM)/light_100ua.spice: tools/prbs.py
 	@mkdir -p $(STIM)
 	$(PYTHON) tools/prbs.py --name light_100ua --ipp 100e-6 --patterns 8 --seed 113 \

@@ -23,7 +23,8 @@ XRref      gate_ref  vrep      vss  rppd  w=0.5u l=197u b=0
 
 * fast coupling
 * In the fast gear about 25 kohm beside each bias resistor shortens the
-* high-pass to about 0.1 us. The offset that the capacitors catch at the
+* high-pass to 0.1 us by RC (136 ns from tia_out to out in AC at tt, against
+* 580 ns in the slow gear). The offset that the capacitors catch at the
 * release, from the bits they hold and from the trim of vagc after it, then
 * decays before ready instead of over 0.5 us. The slow gear opens the
 * switches, so long runs see the full 0.5 us.
