@@ -403,8 +403,11 @@ figures and causes:
   100 uA p-p at ss_cold and ss_hot (4.0 and 2.4 us) and at 300 uA p-p at
   ss_cold, ss_hot and ff_hot (3.4 to 3.8 us) (``agc_ready_*``), and the
   model misses the transistors at ss_cold and ss_hot (``model_agreement``,
-  section 7). The output level stays within 16.4 mV of its final value after
-  ``ready``. At 10 uA p-p at ss_cold the slow gear lifts ``vagc`` from idle to
+  section 7). In CI the output level stays within 16.4 mV of its final value
+  after ``ready``, but ``make agc-levels`` over three data phases at 46, 100
+  and 300 uA p-p (README, runs outside CI) found it wandering by up to
+  24.2 mV at ss_cold, while the level at ``ready`` stayed within 17.4 mV in
+  every run. At 10 uA p-p at ss_cold the slow gear lifts ``vagc`` from idle to
   57 mV over the run, below the shunt's threshold, and settles 5.6 us after
   ``en``.
 - The simulator options carry a 1e12 ohm shunt on every node, because the

@@ -126,11 +126,44 @@ every run.
 
 ### Runs outside CI
 
-`make agc-levels` and `make crossings` were last run on commit 56f511b on
-2026-12-23, with the gain control of the release (one gear, a detector on
-the peak and the mean of `gp`), and have not been run on the two-gear gain
-control. Their tables describe the release's gain control and are not
-repeated here. The pending row `crossing_pd_step` cites the crossings run.
+`make agc-levels LEVELS="46e-6 100e-6 300e-6" SEEDS="127 113 16"` was run on
+commit d723980 on 2026-12-25 (extracted core, other blocks schematic). Each
+run starts with the light present before `en` and takes the figures of the
+eye benches at the decision. No run made an error after `ready`. The table
+gives the output level at `ready` from its value 3 us later, as the wake
+bench takes it, and the largest wander of the pattern mean after `ready`
+from the last pattern's, both in mV.
+
+| Level p-p | Seed | tt | ss_cold | ss_hot | ff_hot | tt, 1.14 V, -40 C |
+|---|---|---|---|---|---|---|
+| 46 uA | 127 | 2.9 / 5.1 | 0.4 / 19.2 | 3.5 / 12.2 | 2.6 / 1.4 | 7.6 / 4.9 |
+| 46 uA | 113 | 9.5 / 1.5 | 5.1 / 21.9 | 11.4 / 7.2 | 4.0 / 1.3 | 0.3 / 7.2 |
+| 46 uA | 16 | 1.6 / 6.7 | 10.3 / 24.2 | 0.3 / 14.2 | 4.0 / 2.5 | 0.6 / 7.1 |
+| 100 uA | 127 | 2.7 / 5.4 | 0.3 / 20.4 | 2.2 / 11.6 | 5.3 / 1.5 | 3.6 / 4.3 |
+| 100 uA | 113 | 4.1 / 2.0 | 13.0 / 16.4 | 13.0 / 7.2 | 0.4 / 1.0 | 2.8 / 5.9 |
+| 100 uA | 16 | 1.1 / 7.1 | 5.8 / 21.0 | 0.7 / 13.8 | 6.5 / 2.3 | 11.4 / 7.2 |
+| 300 uA | 127 | 2.5 / 5.6 | 15.1 / 13.6 | 8.1 / 12.2 | 7.5 / 1.9 | 1.3 / 5.3 |
+| 300 uA | 113 | 0.3 / 2.4 | 1.6 / 11.3 | 7.8 / 7.0 | 2.2 / 1.3 | 6.6 / 5.4 |
+| 300 uA | 16 | 2.6 / 7.2 | 2.6 / 16.9 | 3.9 / 13.9 | 8.8 / 1.9 | 6.1 / 6.6 |
+
+The same target was run on commit 3fa0ade, with the same circuit, at 100 uA
+p-p with seed 113 at the other crossings of supply and temperature, with
+`LEVEL_CORNERS` naming the corners of
+`benches/outside_ci.toml` (slow transistors with slow passives and fast
+transistors with fast passives). No run made an error after `ready`, and the
+table gives the same two figures.
+
+| tt, 1.26 V, -40 C | tt, 1.14 V, 85 C | tt, 1.26 V, 85 C | ss, 1.26 V, -40 C | ss, 1.26 V, 85 C | ff, 1.14 V, -40 C | ff, 1.26 V, -40 C | ff, 1.14 V, 85 C |
+|---|---|---|---|---|---|---|---|
+| 7.6 / 4.5 | 7.6 / 1.2 | 7.3 / 1.4 | 17.4 / 14.2 | 16.5 / 7.0 | 0.7 / 1.4 | 1.0 / 1.5 | 0.6 / 1.0 |
+
+The level at `ready` lies within 17.4 mV of final in every run. After
+`ready` the level wanders by more than 20 mV at ss_cold in four of the nine
+runs (at most 24.2 mV, 46 uA p-p, seed 16), while `vagc` trims in the slow
+gear near the top of its range (`level_wander_phases` in
+`signoff/pending`). `make crossings` was last run on commit 56f511b on
+2026-12-23, with the gain control of the release, and its table is not
+repeated here. The pending row `crossing_pd_step` cites that run.
 
 `make steps-long` was run on commit f08de8d on 2026-12-24 (extracted core,
 other blocks schematic). The light steps from 5 uA to 1 mA p-p in
