@@ -46,17 +46,14 @@ $(STIM)/light_2ma.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --name light_2ma --ipp 2e-3 --patterns 8 \
 	    --spice $@ --bits $(STIM)/light_2ma.json
 
+# middle levels of the gain control, eight patterns each
 # The 100 uA p-p eye takes the data phase that left out furthest from its
 # level at ready at tt while the holds had the regulation bleed alone.
-$(STIM)/light_100ua.spice: tools/prbs.py
-	@mkdir -p $(STIM)
-	$(PYTHON) tools/prbs.py --name light_100ua --ipp 100e-6 --patterns 8 --seed 113 \
-	    --spice $@ --bits $(STIM)/light_100ua.json
+SEED_100 := 113
 
-# middle levels of the gain control, eight patterns each
 $(STIM)/light_%ua.spice: tools/prbs.py
 	@mkdir -p $(STIM)
-	$(PYTHON) tools/prbs.py --name light_$*ua --ipp $*e-6 --patterns 8 \
+	$(PYTHON) tools/prbs.py --name light_$*ua --ipp $*e-6 --patterns 8 $(if $(SEED_$*),--seed $(SEED_$*)) \
 	    --spice $@ --bits $(STIM)/light_$*ua.json
 
 # dark until the lit power-down of the wake bench, 1 mA p-p from there on

@@ -169,7 +169,8 @@ peak loop alone trims ``vagc``.
 The peak loop works in two gears. In the fast gear, from the release to
 count 32, the threshold pair's whole current reaches the integrator. Each
 hold is then bled by about 0.8 uA, eight times its regulation bleed, so the
-held peaks droop at about 0.4 V/us and follow the swing down as ``vagc``
+held peaks droop at about 0.37 V/us at tt (the model bench's hold runs in
+the run of section 4) and follow the swing down as ``vagc``
 rises, and the gain stage's coupling high-pass is about 0.1 us, so the offset
 that the coupling capacitors catch at the release decays before ``ready``.
 In the slow gear a tenth of the pair's current reaches the integrator, so the
@@ -399,7 +400,7 @@ figures and causes:
 - After the shift into the slow gear ``vagc`` still trims for microseconds at
   the slow corners, because the threshold pair balances 6 to 12 mV higher in
   the slow gear and, at ss_cold near the top of the range, the shift steps
-  ``vagc`` down by about 60 mV. ``vagc`` therefore settles after the shift at
+  ``vagc`` down by 51 mV at 100 uA p-p (``eye100u`` in the run of section 4). ``vagc`` therefore settles after the shift at
   100 uA p-p at ss_cold and ss_hot (4.0 and 2.4 us) and at 300 uA p-p at
   ss_cold, ss_hot and ff_hot (3.4 to 3.8 us) (``agc_ready_*``), and the
   model misses the transistors at ss_cold and ss_hot (``model_agreement``,

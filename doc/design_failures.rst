@@ -1292,8 +1292,9 @@ which the peak detector reads, and the threshold pair balances 6 to 12 mV
 lower in the fast gear than in the slow gear (the model bench's DC sweep), so
 ``vagc`` still trims after the shift. Near the top of its range at ss_cold
 the fast gear also leaves a large error current, whose share through the
-integrator's zero falls away at the shift, so ``vagc`` steps down by about
-60 mV there and recovers over some microseconds. That trim moves the output
+integrator's zero falls away at the shift, so ``vagc`` steps down by 51 mV
+there at 100 uA p-p, against 13 mV at tt (``eye100u`` in the ``.ci/run`` of
+d723980, extracted core), and recovers over some microseconds. That trim moves the output
 level after ``ready`` by up to about 20 mV at ss_cold at 100 uA p-p, and
 ``agc_ready_100ua`` and ``agc_ready_300ua`` still miss. The figures of the
 design as committed are in the datasheet and in ``signoff/pending``.
@@ -1313,6 +1314,7 @@ moved the figure. Adding devices moves the mismatch draws of the fixed seeds
 onto other devices, and 30 samples give sigma to within about 13 % (one
 standard error), so the four figures are read as four draws of a sigma near
 4.5 mV.
-Fix: none. The row is met, with 1.5 mV of margin in the run of the committed
-design. The detector threshold's reported sigma moved from 9.44 to 12.2 mV
-in the same runs.
+Fix: none. The row is met, with 4.20 mV and 2.5 mV of margin in the
+``.ci/run`` of d723980, whose added overload half moved the draws once more.
+The detector threshold's reported sigma read 9.44 mV in the ``.ci/run`` of
+2f87c5b and 12.2 mV in that of d723980.

@@ -151,6 +151,9 @@ XMorect ox      ox     vss   vss  sg13_lv_nmos w=0.5u l=8u   ng=1 ad=0.17p as=0.
 * 1 mA p-p took 1.42 us to its last error at ss_hot against 0.41 us.
 XMopull  stage1  ox      vss     vss  sg13_lv_nmos w=2u   l=8u    ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMopull2 opull2  ox      vss     vss  sg13_lv_nmos w=2u   l=8u    ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The 2u switch carries its half with the drain at stage1, and the step to
+* 1 mA p-p reached its last error at the same time as with an unswitched 1:8
+* mirror at ss_cold and ss_hot (steps, signoff sim, extracted core).
 XMopsw   stage1  pre_n   opull2  vss  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMpinv_p pre_n   precharge vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMpinv_n pre_n   precharge vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

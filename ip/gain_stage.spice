@@ -24,10 +24,12 @@ XRref      gate_ref  vrep      vss  rppd  w=0.5u l=197u b=0
 * fast coupling
 * In the fast gear about 25 kohm beside each bias resistor shortens the
 * high-pass to 0.1 us by RC (136 ns from tia_out to out in AC at tt, against
-* 580 ns in the slow gear). The offset that the capacitors catch at the
+* 580 ns in the slow gear, model bench, extracted core). The offset that the capacitors catch at the
 * release, from the bits they hold and from the trim of vagc after it, then
 * decays before ready instead of over 0.5 us. The slow gear opens the
-* switches, so long runs see the full 0.5 us.
+* switches, so long runs see the full 0.5 us. The transmission gates are the
+* precharge shorts' own, because the gates sit near vrep, about 0.56 to
+* 0.75 V over the corners, where one polarity alone is weak.
 XRfsig     gate_sig  fsig      vss  rppd  w=0.5u l=49u   b=0
 XRfref     gate_ref  fref      vss  rppd  w=0.5u l=49u   b=0
 XMfsigsn   fsig      slow_n    vrep vss  sg13_lv_nmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u

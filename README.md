@@ -115,8 +115,9 @@ with half its mirror during precharge, so its acquisition no longer cycles,
 and the coupling runs at 0.1 us, so what the coupling capacitors catch at the
 release decays before `ready`. The misses that remain come from the slow
 gear's trim after the shift. The threshold pair balances 6 to 12 mV higher in
-the slow gear, and at ss_cold, near the top of the range of `vagc`, the
-shift itself steps `vagc` down by about 60 mV, so `vagc` settles after the
+the slow gear (the model bench's DC sweep in the same run), and at ss_cold,
+near the top of the range of `vagc`, the shift itself steps `vagc` down by
+51 mV at 100 uA p-p (`eye100u` in the same run, against 13 mV at tt), so `vagc` settles after the
 shift at the slow corners (`agc_ready_*`) and the model, which reaches its
 final value sooner, differs from the transistors in the comparison window at
 ss_cold and ss_hot (`model_agreement`). The attempts are in the design notes,
