@@ -356,15 +356,16 @@ pending list.
 The `.ci/run` on a clean clone of commit d723980 on 2026-12-25, with no other
 simulation on the 8-core machine, took 23.0 minutes and 167.3 CPU-minutes
 (165.8 user and 1.5 system, from `time bash .ci/run`). The `.ci/run` of
-commit 1ae1103 the same day, with the same circuit and benches and an
-identical `values.csv`, took 20.1 minutes and 147.2 CPU-minutes (145.9 user
-and 1.3 system), again with no other simulation running. Runs of the previous
+commit d57fcce the same day, with the same circuit and benches and an
+identical `values.csv`, took 20.0 minutes and 145.1 CPU-minutes (143.9 user
+and 1.2 system), again with no other simulation running, and that of 1ae1103
+took 147.2. Runs of the previous
 circuit with the same benches took 157.7 CPU-minutes (commit 2f87c5b) and
 189.4 (commit c67ac29) on 2026-12-24, so a whole run's CPU time varies by
-about 20 % on this machine. Both runs are within the 200 CPU-minutes that the
+about 20 % on this machine. The three runs are within the 200 CPU-minutes that the
 plan aims at and within the 30-minute aim. They are also below the 170
 CPU-minutes that leave room for the 622.08 Mb/s mode, but with a spread of
-about 20 % two runs below 170 do not show that margin, so `ci_minutes` stays
+about 20 % runs below 170 do not yet show that margin, so `ci_minutes` stays
 in `signoff/pending`. The
 run of commit 31a0673, before the cuts below, took 30.6 minutes and 223.5
 CPU-minutes. The sign-off command writes each run folder before it starts the
