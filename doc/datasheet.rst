@@ -385,9 +385,10 @@ The rows missed in the run of section 4 are listed under its table. The
 parts below are not met either and stand in ``signoff/pending`` with their
 figures and causes:
 
-- V(in) reaches 1.5 V to 2.1 V when 2 mA p-p is present at enable, while
-  ``vagc`` is still low, above the 1.2 V rating of the input device's gate
-  (``eye2m``).
+- V(in) rises above the 1.2 V rating of the input device's gate when light
+  of 1 mA p-p or more is present at enable or while ``vdd`` ramps, and
+  reaches 1.5 V to 2.1 V at 2 mA p-p (``eye2m`` in the run of section 4),
+  while ``vagc`` is still low.
 - At 2 mA p-p (stretch) ``vagc`` settles 30 mV above the ceiling of its copy
   at ss_cold and 41 mV below it at ss_hot, against the 50 mV of control range
   the project asks there, because the shunt conducts in saturation at the

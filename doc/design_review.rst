@@ -136,10 +136,10 @@ smallest bench that shows it.
        and carries strong light into M1 until ``vagc`` rises. The power-down
        clamp stays on until the cascode bias is up.
      - ``wake`` prints the highest V(in) over the lit enable and over a step
-       from dark to 2 mA; ``pd`` prints it in power-down. The worst in
-       ``signoff run`` is 1.11 V at ss_hot (schematic), below the 1.2 V
-       supply of the thin-oxide devices. ``eye2m`` now prints it as well and
-       reads up to 2.07 V at ss_hot (D7 below).
+       from dark to 2 mA; ``pd`` prints it in power-down. ``wake`` runs one
+       data phase at the lit enable; other data phases at 1 mA p-p rise
+       above 1.2 V. ``eye2m`` prints it as well and reads up to 2.05 V at
+       ss_hot (D7 below; ``vin_2ma`` in ``signoff/pending``).
      - yes
    * - S2
      - With strong light at enable, ``ready`` could rise before the output
