@@ -353,24 +353,25 @@ pending list.
 
 ## 5. CPU time
 
-The `.ci/run` on a clean clone of commit d723980 on 2026-12-25, with no other
-simulation on the 8-core machine, took 23.0 minutes and 167.3 CPU-minutes
-(165.8 user and 1.5 system, from `time bash .ci/run`). The `.ci/run` of
-commit d57fcce the same day, with the same circuit and benches and an
-identical `values.csv`, took 20.0 minutes and 145.1 CPU-minutes (143.9 user
-and 1.2 system), again with no other simulation running, and that of 1ae1103
-took 147.2. Runs of the previous
-circuit with the same benches took 157.7 CPU-minutes (commit 2f87c5b) and
-189.4 (commit c67ac29) on 2026-12-24, so a whole run's CPU time varies by
-about 20 % on this machine. The three runs are within the 200 CPU-minutes that the
-plan aims at and within the 30-minute aim. They are also below the 170
-CPU-minutes that leave room for the 622.08 Mb/s mode, but with a spread of
-about 20 % runs below 170 do not yet show that margin, so `ci_minutes` stays
-in `signoff/pending`. The
+The `.ci/run` on a clean clone of commit b94452d on 2026-12-25, with no other
+simulation on the 8-core machine, took 27.3 minutes and 202.5 CPU-minutes
+(200.6 user and 1.9 system, from `time bash .ci/run`), above the 200
+CPU-minutes that the plan aims at. Its `values.csv` is identical to that of
+the `.ci/run` of commit d723980, which took 23.0 minutes and 167.3
+CPU-minutes on an earlier machine the same day; the runs of commits 1ae1103
+and d57fcce there, with the same circuit and benches, took 147.2 and 145.1.
+Runs of the previous circuit with the same benches took 157.7 CPU-minutes
+(commit 2f87c5b) and 189.4 (commit c67ac29) on 2026-12-24. A whole run's CPU
+time therefore varies by about 40 % between runs and machines, and the 200
+CPU-minutes, the 30-minute aim and the 170 CPU-minutes that leave room for the
+622.08 Mb/s mode are not held with margin, so `ci_minutes` stays in
+`signoff/pending`. In the run of b94452d the simulation decks of the
+specification's benches ran for about 156 minutes in all (from the start and
+end times of each run folder's command and log), the model bench for about 27
+and the loop bench for about 14; the single `pd` run at ff_hot, with the
+sequencer in kit cells, took 11.2 minutes. The
 run of commit 31a0673, before the cuts below, took 30.6 minutes and 223.5
-CPU-minutes. The sign-off command writes each run folder before it starts the
-run, so the run folders give no time per bench. The tables below therefore
-give the CPU seconds of one run at tt, measured with
+CPU-minutes. The tables below give the CPU seconds of one run at tt, measured with
 `time signoff sim signoff/savanna_rx.toml BENCH --corner tt` on the
 schematic, with the number of runs in CI. Runs at the slow corners take
 longer, so the products add up to less than the total.
