@@ -155,6 +155,7 @@ XMopull2 opull2  ox      vss     vss  sg13_lv_nmos w=2u   l=8u    ng=1 ad=0.68p 
 * 1 mA p-p reached its last error at the same time as with an unswitched 1:8
 * mirror at ss_cold and ss_hot (steps, signoff sim, extracted core).
 XMopsw   stage1  pre_n   opull2  vss  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* pre_n for the switch, minimum inverter
 XMpinv_p pre_n   precharge vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMpinv_n pre_n   precharge vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -165,6 +166,7 @@ XMpinv_n pre_n   precharge vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p 
 * Nothing holds vagc during precharge. In the dark the threshold pair, at a
 * tenth there, sees the peaks equal to ref and keeps vagc at vss, and with
 * light the overload path lifts it.
+* enable_n from a minimum inverter
 XMeinv_p enable_n en_bias  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMeinv_n enable_n en_bias  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMhold   vagc     enable_n vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -105,7 +105,7 @@ XMsetsw  pset  precharge sset  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=
 XMsetb   sset  nbias     vss   vss sg13_lv_nmos w=6u   l=2u   ng=1  ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * transmission gates, because pset lies near 0.5 V at ss_cold and near 0.8 V
-* at ff_hot, where one polarity alone is weak
+* at ff_hot, where one polarity alone is weak; pre_n from a minimum inverter
 XMpinv_p pre_n precharge vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMpinv_n pre_n precharge vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMpre_p  pkp   precharge pset  vss sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
