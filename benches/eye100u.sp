@@ -29,6 +29,12 @@ Xpd     in cathode light_100ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
+
+* reltol=5e-4 in place of the project's 1e-4 kept every printed figure at the
+* four corners within the tolerances of the README's section "CPU time"
+* (PWD at most 0.22 points lower); 1e-3 moved the re-centred PWD further.
+option reltol=5e-4
+
 * The step is capped at 300 ps, because at tt eye100u gave 78.48 mV p-p, 0 errors
 * and 6.868 % PWD with it against 78.54 mV, 0 errors and 6.913 % at 100 ps.
 tran 100p 6.58u 0 300p

@@ -29,6 +29,13 @@ Xpd     in cathode light_300ua
 .control
 set num_threads=1
 save out xdut.vagc ready xla.outp xla.outn
+
+* reltol=2e-4 in place of the project's 1e-4 kept every printed figure at the
+* four corners within the tolerances of the README's section "CPU time"
+* (PWD at most 0.11 points lower); 5e-4 moved the re-centred PWD at tt by 0.31
+* points, beyond them.
+option reltol=2e-4
+
 * The step is capped at 300 ps, because at tt eye300u gave 78.34 mV p-p, 0 errors
 * and 5.444 % PWD with it against 78.34 mV, 0 errors and 5.446 % at 100 ps.
 tran 100p 6.58u 0 300p

@@ -109,6 +109,12 @@ Xla      out vdd_la 0 la_input
 set num_threads=1
 save v(vdd) in out precharge ready vdd#branch vseq#branch
 
+* reltol=5e-4 in place of the project's 1e-4 kept every printed figure at
+* ff_hot within the tolerances of the README's section "CPU time" (idd_seq_ua
+* +1.8 %, idd_ua +0.45 %, levels and times unchanged); 1e-3 moved idd_seq_ua
+* by 2.1 %.
+option reltol=5e-4
+
 * The step cap is 1 ns. The guards above hold it near 0.1 ns where the
 * kit cells switch and the light steps.
 tran 0.1n 5.6u 0 1n
