@@ -155,15 +155,9 @@ typical: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Simulations at a time in signoff run: one core is left to the sign-off
-# command and the post scripts where there are more than four. With eight at
-# a time on the 8-core machine each eye100u run took 15 % more CPU than one
-# run alone in the same hour; with six or seven at a time it took none more.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 1)); else echo $$n; fi)
-
 signoff: build
 	@for config in $(CONFIGS); do \
-	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
 test: build unit signoff
