@@ -87,7 +87,7 @@ rows, with the worst value at each corner over temperatures and mismatch
 samples. Errors and PWD are taken at the limiting-amplifier model's own
 decision, its differential output sliced at 0 V. Rows with one corner are
 specified at that corner only. The figures come from the whole run that
-``.ci/run`` made on a clean clone of commit d723980 on 2026-12-25 (``signoff
+``.ci/run`` made on a clean clone of commit 68c790f on 2026-12-25 (``signoff
 run signoff/savanna_rx.toml``).
 
 .. include:: electrical_table.rst
@@ -401,11 +401,12 @@ figures and causes:
 - After the shift into the slow gear ``vagc`` still trims for microseconds at
   the slow corners, because the threshold pair balances 6 to 12 mV higher in
   the slow gear and, at ss_cold near the top of the range, the shift steps
-  ``vagc`` down by 51 mV at 100 uA p-p (``eye100u`` in the run of section 4). ``vagc`` therefore settles after the shift at
+  ``vagc`` down by 51 mV at 100 uA p-p (``eye100u`` in the ``.ci/run`` of
+  d723980, extracted core). ``vagc`` therefore settles after the shift at
   100 uA p-p at ss_cold and ss_hot (4.0 and 2.4 us) and at 300 uA p-p at
   ss_cold, ss_hot and ff_hot (3.4 to 3.8 us) (``agc_ready_*``), and the
   model misses the transistors at ss_cold and ss_hot (``model_agreement``,
-  section 7). In CI the output level stays within 16.4 mV of its final value
+  section 7). In CI the output level stays within 16.3 mV of its final value
   after ``ready``, but ``make agc-levels`` over three data phases at 46, 100
   and 300 uA p-p (README, runs outside CI) found it wandering by up to
   24.2 mV at ss_cold, while the level at ``ready`` stayed within 17.4 mV in

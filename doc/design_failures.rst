@@ -1318,3 +1318,22 @@ Fix: none. The row is met, with 4.20 mV and 2.5 mV of margin in the
 ``.ci/run`` of d723980, whose added overload half moved the draws once more.
 The detector threshold's reported sigma read 9.44 mV in the ``.ci/run`` of
 2f87c5b and 12.2 mV in that of d723980.
+
+CI over 200 CPU-minutes on this machine
+---------------------------------------
+
+Run: ``.ci/run`` on clean clones of commits b94452d and 65695ed, each with
+an empty HOME and no other simulation on the 8-core machine.
+Seen: 202.5 and 200.3 CPU-minutes, against the plan's 200. The same circuit
+and benches took 145.1 to 167.3 CPU-minutes on an earlier machine, with an
+identical ``values.csv``.
+Cause: the machine's speed, not the project's work. One ``eye100u`` run at
+tt alone took 218.6, 311.1 and 260.2 CPU-seconds on the same deck within two
+hours (``signoff sim``, extracted core), and eight at a time took 252.6 on
+average against 218.6 alone in the same hour.
+Fix: in part. ``eye100u``, ``eye300u``, ``pd`` and ``offset`` take a looser
+reltol where every printed figure stayed within the tolerances of the
+README's section "CPU time" (section 5.2 there), about 3 % of the work at
+tt. Seven simulations at a time in place of eight (``.ci/run`` of 68c790f)
+took 219.8 CPU-minutes and 35.1 minutes and was not kept. ``ci_minutes``
+stays in ``signoff/pending``.

@@ -57,7 +57,7 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
-clone of commit d723980 on 2026-12-25. The datasheet (`doc/datasheet.rst`)
+clone of commit 68c790f on 2026-12-25. The datasheet (`doc/datasheet.rst`)
 gives every row at every corner from the same run. rx_core is simulated from
 its extracted layout (capacitance only), and every other block from its
 schematic with estimated wire loads. Errors and PWD are taken at the
@@ -86,13 +86,13 @@ limiting-amplifier model's own decision.
 | Errors in and after 72 equal bits, 5 uA and 1 mA p-p (own rows) | 0 | 0 | every corner | met |
 | Step from 5 uA to 1 mA p-p, to the last error (own row) | <= 1.5 us | 1.25 us | ss_cold | met |
 | Errors from 1.5 us after the step up (own row) | 0 | 0 | every corner | met |
-| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.49 %, 6.91 %, 7.19 % | ss_hot, tt, tt | met |
-| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.02 mV, 3.69 mV, 1.21 mV | ss_cold | met |
+| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.49 %, 6.71 %, 7.10 % | ss_hot, tt, tt | met |
+| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.02 mV, 3.68 mV, 1.21 mV | ss_cold | met |
 | vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.63 us, 4.01 us, 3.78 us | ss_cold, ss_cold, ss_hot | missed, 1.18 us at tt at 100 and 300 uA |
-| Largest wander of the output level after ready, 10 uA to 2 mA p-p (stretch, own rows) | <= 20 mV | 16.4 mV | ss_cold, 100 uA | met |
+| Largest wander of the output level after ready, 10 uA to 2 mA p-p (stretch, own rows) | <= 20 mV | 16.3 mV | ss_cold, 100 uA | met |
 | PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.35 % | ss_cold | met |
 | vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -30.1 mV | ss_cold | missed, 41.4 mV at ss_hot |
-| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.41 uA | ff_hot | met |
+| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.43 uA | ff_hot | met |
 | Input capacitance of the core | reported | 400 fF to 409 fF | | measured |
 | Detector threshold, sigma of 30 samples | reported | 12.2 mV | tt | measured |
 | Errors after the step back to 5 uA p-p, to the end of steps (stretch) | reported | 222 to 231 | | measured |
@@ -117,8 +117,8 @@ release decays before `ready`. The misses that remain come from the slow
 gear's trim after the shift. The threshold pair balances 6 to 12 mV higher in
 the slow gear (the model bench's DC sweep in the same run), and at ss_cold,
 near the top of the range of `vagc`, the shift itself steps `vagc` down by
-51 mV at 100 uA p-p (`eye100u` in the same run, against 13 mV at tt), so `vagc` settles after the
-shift at the slow corners (`agc_ready_*`) and the model, which reaches its
+51 mV at 100 uA p-p (`eye100u` in the `.ci/run` of d723980, against 13 mV at
+tt), so `vagc` settles after the shift at the slow corners (`agc_ready_*`) and the model, which reaches its
 final value sooner, differs from the transistors in the comparison window at
 ss_cold and ss_hot (`model_agreement`). The attempts are in the design notes,
 "Output level at ready depending on the data phase". These rows, and the
@@ -353,28 +353,39 @@ pending list.
 
 ## 5. CPU time
 
-The `.ci/run` on a clean clone of commit b94452d on 2026-12-25, with no other
-simulation on the 8-core machine, took 27.3 minutes and 202.5 CPU-minutes
-(200.6 user and 1.9 system, from `time bash .ci/run`), above the 200
-CPU-minutes that the plan aims at. Its `values.csv` is identical to that of
-the `.ci/run` of commit d723980, which took 23.0 minutes and 167.3
-CPU-minutes on an earlier machine the same day; the runs of commits 1ae1103
-and d57fcce there, with the same circuit and benches, took 147.2 and 145.1.
-Runs of the previous circuit with the same benches took 157.7 CPU-minutes
-(commit 2f87c5b) and 189.4 (commit c67ac29) on 2026-12-24. A whole run's CPU
-time therefore varies by about 40 % between runs and machines, and the 200
-CPU-minutes, the 30-minute aim and the 170 CPU-minutes that leave room for the
-622.08 Mb/s mode are not held with margin, so `ci_minutes` stays in
-`signoff/pending`. In the run of b94452d the simulation decks of the
-specification's benches ran for about 156 minutes in all (from the start and
-end times of each run folder's command and log), the model bench for about 27
-and the loop bench for about 14; the single `pd` run at ff_hot, with the
-sequencer in kit cells, took 11.2 minutes. The
-run of commit 31a0673, before the cuts below, took 30.6 minutes and 223.5
-CPU-minutes. The tables below give the CPU seconds of one run at tt, measured with
-`time signoff sim signoff/savanna_rx.toml BENCH --corner tt` on the
-schematic, with the number of runs in CI. Runs at the slow corners take
-longer, so the products add up to less than the total.
+The table gives the whole `.ci/run` of clean clones beside the repository,
+each with an empty HOME and no other simulation on the 8-core machine, in
+minutes of wall time and CPU-minutes (user and system, from `time bash
+.ci/run`). The plan's budget is 200 CPU-minutes, and 170 leave room for the
+622.08 Mb/s mode.
+
+| Commit | Date | Machine | Simulations at a time | Wall (min) | CPU-min (user + sys) |
+|---|---|---|---|---|---|
+| 68c790f | 2026-12-25 | this one | 7 | 35.1 | 219.8 (217.7 + 2.1) |
+| 65695ed | 2026-12-25 | this one | 8 | 27.5 | 200.3 (198.5 + 1.9) |
+| b94452d | 2026-12-25 | this one | 8 | 27.3 | 202.5 (200.6 + 1.9) |
+| d57fcce | 2026-12-25 | an earlier one | 8 | 20.0 | 145.1 (143.9 + 1.2) |
+| 1ae1103 | 2026-12-25 | an earlier one | 8 | 20.1 | 147.2 |
+| d723980 | 2026-12-25 | an earlier one | 8 | 23.0 | 167.3 (165.8 + 1.5) |
+
+b94452d has the circuit and benches of d723980, 1ae1103 and d57fcce, and the
+same `values.csv`. 65695ed carries the cuts of section 5.2, and 68c790f the
+same benches with `signoff run -j 7`, which was not kept. On this machine
+one `eye100u` run at tt alone, on the deck of b94452d, took 218.6, 311.1 and
+260.2 CPU-seconds within two hours of each other, and eight of them at a time
+took 252.6 on average against 218.6 alone in the same hour. The machine's
+own speed therefore moves a whole run by about a third, more than any cut
+below, and neither the 200 nor the 170 CPU-minutes is held with margin, so
+`ci_minutes` stays in `signoff/pending`. In the run of 65695ed the
+run folders of the specification's benches were busy for about 197 minutes in
+all (from the start and end times of each folder's command and log), of
+which the model bench took about 30, `cid` 25, `eye300u` 18, `steps` 17,
+`func` 16, `eye100u` 15 and the loop bench 14. The run of commit 31a0673,
+before the cuts of section 5.1, took 30.6 minutes and 223.5 CPU-minutes.
+The tables of sections 5.1 and 5.3 give the CPU seconds
+of one run at tt, measured with `time signoff sim signoff/savanna_rx.toml
+BENCH --corner tt` on the schematic, with the number of runs in CI. Runs at
+the slow corners take longer, so the products add up to less than the total.
 
 ### 5.1 Cuts at commit 1676696
 
@@ -425,10 +436,30 @@ law, and they were left as they are. Its transistor transients run no longer
 than the comparison needs. Only the 0.21 us of dark power-down before the
 light starts could go, about 5 % of each transient, and it was left.
 
-### 5.2 CPU seconds by bench
+### 5.2 Cuts at commit 65695ed
 
-The table gives the CPU seconds at tt of the decks before and after the cuts.
-"Before" is the unchanged deck and "after" the deck as committed.
+Each cut was run by `signoff sim` on a copy of commit 5412133 with the
+extracted core, beside a run of the unchanged deck in the same hour, against
+the tolerances of section 5.1, at every corner where the bench runs
+(`eye100u` and `eye300u`: four, `pd`: ff_hot, `offset`: tt with its 30
+samples). The unchanged decks' figures at the other corners are those of the
+`.ci/run` of b94452d. Between three and eight runs shared the machine, so a
+CPU figure can be off by about a third (section 5).
+
+| Cut | Bench | CPU s, before and after | Figures | Kept |
+|---|---|---|---|---|
+| reltol=5e-4 for 1e-4 | eye100u | 219 to 174 at tt | PWD at most 0.22 points lower, levels within 0.09 mV, eye opening within 1/64 UI, times and errors unchanged, at the four corners | yes |
+| reltol=5e-4 for 1e-4 | eye300u | 245 to 169 at tt | re-centred PWD 0.31 points lower at tt | no |
+| reltol=2e-4 for 1e-4 | eye300u | 245 to 230 at tt | PWD at most 0.11 points lower, levels within 0.03 mV, eye opening within 1/64 UI, times and errors unchanged, at the four corners | yes |
+| reltol=5e-4 for 1e-4 | pd | 513 to 389 at ff_hot | idd_ua +0.45 %, idd_seq_ua +1.8 %, idd_analog_ua, levels and times unchanged | yes |
+| reltol=1e-3 for 1e-4 | offset | 373 to 335 for the 30 samples | vout_dark_mv of every sample unchanged to 1 uV, vagc_dark_mv within 0.7 uV | yes |
+
+### 5.3 CPU seconds by bench
+
+The table gives the CPU seconds at tt of the decks before and after the cuts
+of section 5.1, on the earlier machine. "Before" is the unchanged deck and
+"after" the deck as committed at 1676696; `eye100u`, `eye300u`, `pd` and
+`offset` changed again in section 5.2.
 
 | Bench | Run | Runs | Before | After |
 |---|---|---|---|---|
