@@ -1322,9 +1322,10 @@ The detector threshold's reported sigma read 9.44 mV in the ``.ci/run`` of
 CI over 200 CPU-minutes on this machine
 ---------------------------------------
 
-Run: ``.ci/run`` on clean clones of commits b94452d and 65695ed, each with
-an empty HOME and no other simulation on the 8-core machine.
-Seen: 202.5 and 200.3 CPU-minutes, against the plan's 200. The same circuit
+Run: ``.ci/run`` on clean clones of commits b94452d, 65695ed and 6e818bf,
+each with an empty HOME and no other simulation on the 8-core machine.
+Seen: 202.5, 200.3 and 230.2 CPU-minutes, against the plan's 200; 65695ed
+and 6e818bf have the same benches. The same circuit
 and benches took 145.1 to 167.3 CPU-minutes on an earlier machine, with an
 identical ``values.csv``.
 Cause: the machine's speed, not the project's work. One ``eye100u`` run at

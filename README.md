@@ -361,6 +361,7 @@ minutes of wall time and CPU-minutes (user and system, from `time bash
 
 | Commit | Date | Machine | Simulations at a time | Wall (min) | CPU-min (user + sys) |
 |---|---|---|---|---|---|
+| 6e818bf | 2026-12-25 | this one | 8 | 31.4 | 230.2 (228.2 + 2.0) |
 | 68c790f | 2026-12-25 | this one | 7 | 35.1 | 219.8 (217.7 + 2.1) |
 | 65695ed | 2026-12-25 | this one | 8 | 27.5 | 200.3 (198.5 + 1.9) |
 | b94452d | 2026-12-25 | this one | 8 | 27.3 | 202.5 (200.6 + 1.9) |
@@ -369,8 +370,10 @@ minutes of wall time and CPU-minutes (user and system, from `time bash
 | d723980 | 2026-12-25 | an earlier one | 8 | 23.0 | 167.3 (165.8 + 1.5) |
 
 b94452d has the circuit and benches of d723980, 1ae1103 and d57fcce, and the
-same `values.csv`. 65695ed carries the cuts of section 5.2, and 68c790f the
-same benches with `signoff run -j 7`, which was not kept. On this machine
+same `values.csv`. 65695ed carries the cuts of section 5.2, 68c790f the same
+benches with `signoff run -j 7`, which was not kept, and 6e818bf, the last
+run, the benches of 65695ed again, with the same `values.csv` as 68c790f. The
+last run is 30.2 CPU-minutes over the budget. On this machine
 one `eye100u` run at tt alone, on the deck of b94452d, took 218.6, 311.1 and
 260.2 CPU-seconds within two hours of each other, and eight of them at a time
 took 252.6 on average against 218.6 alone in the same hour. The machine's
