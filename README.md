@@ -374,7 +374,8 @@ same `values.csv`. 65695ed carries the cuts of section 5.2, 68c790f the same
 benches with `signoff run -j 7`, which was not kept, and 6e818bf, the last
 run, the benches of 65695ed again, with the same `values.csv` as 68c790f. The
 last run is 30.2 CPU-minutes over the budget. On this machine
-one `eye100u` run at tt alone, on the deck of b94452d, took 218.6, 311.1 and
+one `eye100u` run at tt alone (`signoff sim`, extracted core), on the deck
+of b94452d, took 218.6, 311.1 and
 260.2 CPU-seconds within two hours of each other, and eight of them at a time
 took 252.6 on average against 218.6 alone in the same hour. The machine's
 own speed therefore moves a whole run by about a third, more than any cut
