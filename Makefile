@@ -27,6 +27,7 @@ build: stim rtl cells layout
 
 stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice \
       $(STIM)/light_10ua.spice $(STIM)/light_100ua.spice $(STIM)/light_300ua.spice \
+      $(STIM)/light_25ua.spice $(STIM)/light_30ua.spice \
       $(STIM)/light_wake.spice $(STIM)/light_cid_5u.spice $(STIM)/light_cid_1m.spice \
       $(STIM)/light_steps.spice
 
