@@ -434,6 +434,7 @@ def operating_deck(run, dark, netlist):
     # The extracted core names no device, so agc_peak's come from its schematic.
     peak = (ROOT / "ip" / "agc_peak.spice").read_text()
     copies = [("cint", netlist, "agc_amp", "XCint"), ("rzero", netlist, "agc_amp", "XRzero"),
+              ("rzero2", netlist, "agc_amp", "XRzero2"),
               ("rlp", netlist, "agc_amp", "XRlp"), ("clp", netlist, "agc_amp", "XClp"),
               ("rlpf", netlist, "agc_amp", "XRlpf"),
               ("csig", netlist, "gain_stage", "XCsig"), ("rpsig", netlist, "gain_stage", "XRpsig"),
@@ -455,7 +456,7 @@ def operating_deck(run, dark, netlist):
     probes += [("vagc_%s%s%d" % (trip, side, j), "v(vagc%s%s%d)" % (trip, side, j))
                for trip, _ in TRIPS for side, _ in overload_levels(dark)
                for j in range(len(OVERLOAD_DROPS))]
-    probes += [("i_%s" % name, "abs(i(v%s))" % name) for name in ("rzero", "rlp", "rlpf", "rpsig", "rcmp", "rcmn")]
+    probes += [("i_%s" % name, "abs(i(v%s))" % name) for name in ("rzero", "rzero2", "rlp", "rlpf", "rpsig", "rcmp", "rcmn")]
     for name, expression in probes:
         control.append("let %s = %s" % (name, expression))
         control.append("echo \"%s = $&%s\"" % (name, name))
@@ -611,6 +612,7 @@ def gain_control(run, core, later):
     csig = echoed(log, "i_csig") / (2 * math.pi * 1e6)
     ccm = echoed(log, "i_ccm") / (2 * math.pi * 1e6)
     rzero = 1.0 / echoed(log, "i_rzero")
+    rzero2 = 1.0 / echoed(log, "i_rzero2")
     rlp = 1.0 / echoed(log, "i_rlp")
     rlpf = 1.0 / echoed(log, "i_rlpf")
     rpsig = 1.0 / echoed(log, "i_rpsig")
@@ -717,7 +719,7 @@ def gain_control(run, core, later):
         "follower_offset": offset, "ceiling": ceiling, "hold_cap": capacitance,
         "acquire_droop": acquire / capacitance, "preset_drop": preset_drop, "kick": kick,
         "fast_trip": trip - offset, "fast_droop": fast_sink / capacitance,
-        "zero_tau": rzero * cint, "overload_tau": rlp * clp,
+        "zero_tau": (rzero + rzero2) * cint, "zero_fast_tau": rzero * cint, "overload_tau": rlp * clp,
         "overload_precharge_tau": rlp * rlpf / (rlp + rlpf) * clp, "precharge_tau": rpsig * csig,
         "common_tau": rcm * ccm, "cint": cint,
     }
@@ -862,6 +864,8 @@ def parameter_file(run, core, later, control, command):
         ("OVERLOAD_PRECHARGE_TAU_NS", "%.3f" % (1e9 * control["overload_precharge_tau"]),
          "Rlp beside Rlpf, and Clp, of agc_amp, in precharge; the switch is left out"),
         ("ZERO_TAU_NS", "%.3f" % (1e9 * control["zero_tau"]), "Rzero and Cint of agc_amp"),
+        ("ZERO_FAST_TAU_NS", "%.3f" % (1e9 * control["zero_fast_tau"]),
+         "the half of Rzero left in the fast gear, and Cint; the switch is left out"),
         ("VAGC_CEILING", "%.5f" % control["ceiling"], "agc_amp with the overload path free"),
         ("DETECTOR_COUNT", "%d" % len(control["detector_levels"]),
          "threshold pair against pk - ref, stage1 pinned, fast and slow gear"),

@@ -83,7 +83,17 @@ XMsrc  vagc   nbias  vss vss sg13_lv_nmos w=2u  l=1u ng=1 ad=0.68p as=0.68p pd=4
 
 * Miller integrator of 5 pF with a zero near 0.25 us (Rzero about 51 kohm)
 XCint  vagc   zero   cap_cmim w=57.7u l=57.7u
-XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
+XRzero zero   zmid   vss rhigh w=0.5u l=7.8u b=0
+XRzero2 zmid  stage1 vss rhigh w=0.5u l=7.8u b=0
+
+* The fast gear shorts the half of Rzero at stage1. The zero's share of vagc
+* falls with the integrator current at the shift, and at ss_cold the fast
+* gear still carries several uA there at light levels near the overload trip,
+* so the whole Rzero stepped vagc down by up to 0.23 V. The gate pair is a
+* transmission gate, because the half sits near 0.6 V at ss_cold and near
+* 0.9 V at ff_hot.
+XMzsn  zmid   slow_n stage1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMzsp  zmid   seff   stage1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ------------------------------------------------------------------------------
 * Overload path
@@ -95,9 +105,12 @@ XRzero zero   stage1 vss rhigh w=0.5u l=15.6u b=0
 * dark and 80 to 120 mV in regulation at 1 and 2 mA p-p, and it grows to
 * several hundred mV once the input stage leaves its range, because in stays
 * at the Vgs of M1. During precharge, while the coupling of the gain stage is
-* still shorted, the path acquires vagc at a 63 mV trip, the low end of the
-* regulated drop, so vagc leaves precharge a little above its final value and
-* the peak loop trims it down in the fast gear without a held overshoot.
+* still shorted, the path acquires vagc at a 30 mV trip. That is below the
+* regulated drop at every level, so vagc leaves precharge above its final
+* value and the peak loop trims it down in the fast gear. At a 63 mV trip the
+* path left vagc in the dead band below the shunt's threshold at 20 to 35 uA
+* p-p at ss_cold, where the fast gear could not lift it to about 1.03 V
+* before the shift.
 
 * drop low-pass, 80 kohm and 2 pF for 160 ns, longer than a run of seven bits
 XRlpin  in      in_lp  vss  rppd w=0.5u l=158u b=0
@@ -114,8 +127,8 @@ XRlpf   tia_out lpf    vss  rppd w=0.5u l=52u b=0
 XMlps   lpf     precharge tia_lp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * trip pair, 10 uA tail
-* Rtrip of about 12.5 kohm puts the balance at 63 mV of drop during
-* precharge. From the release on a further 22 kohm in series lifts the trip to
+* Rtrip of about 6 kohm puts the balance at 30 mV of drop during precharge.
+* From the release on a further 28.5 kohm in series lifts the trip to
 * about 175 mV, above the regulated drop at 2 mA p-p (105 to 120 mV at
 * ff_hot), so after acquisition the path acts only when the input stage
 * leaves its range and the peak loop alone trims vagc in both gears. The tail
@@ -124,9 +137,9 @@ XMlps   lpf     precharge tia_lp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=
 * 0.18 V at ss_cold in regulation.
 XMotail otail   nbias  vss   vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMoa    oa      in_lp  osrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
-XRtrip2 osrc    omid   vss   rppd w=1u l=86u b=0
+XRtrip2 osrc    omid   vss   rppd w=1u l=111u b=0
 XMoshort osrc   precharge omid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRtrip  omid    otail  vss   rppd w=1u l=48.5u b=0
+XRtrip  omid    otail  vss   rppd w=1u l=23.3u b=0
 XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
 
 * rectifier
@@ -141,23 +154,12 @@ XMomir  ox      oa     vdd   vdd  sg13_lv_pmos w=4u   l=1u   ng=2 ad=0.68p as=1.
 XMofix  ox      nbias  vss   vss  sg13_lv_nmos w=1u   l=1u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMorect ox      ox     vss   vss  sg13_lv_nmos w=0.5u l=8u   ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* 1:4 into stage1 during precharge and 1:8 after it, so at most 20 uA and
-* 40 uA, 4 and 8 V/us on vagc
+* 1:8 into stage1, at most 40 uA, 8 V/us on vagc
 * The current enters the integrator beside the threshold pair, so the
-* overload loop has the same zero and stays linear near its trip. At 1:8 the
-* loop ran a cycle of about 0.3 us against the pair during precharge, through
-* the zero's step, and vagc left precharge anywhere from 0.6 to 1.1 V. After
-* the release the second half is switched in, because at 1:4 alone a step to
-* 1 mA p-p took 1.42 us to its last error at ss_hot against 0.41 us.
-XMopull  stage1  ox      vss     vss  sg13_lv_nmos w=2u   l=8u    ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMopull2 opull2  ox      vss     vss  sg13_lv_nmos w=2u   l=8u    ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* The 2u switch carries its half with the drain at stage1, and the step to
-* 1 mA p-p reached its last error at the same time as with an unswitched 1:8
-* mirror at ss_cold and ss_hot (steps, signoff sim, extracted core).
-XMopsw   stage1  pre_n   opull2  vss  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* pre_n for the switch, minimum inverter
-XMpinv_p pre_n   precharge vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMpinv_n pre_n   precharge vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* overload loop has the same zero and stays linear near its trip. With the
+* 30 mV trip a 1:4 pull during precharge left vagc below the shunt's
+* threshold at the shift from 17 to 19 uA p-p at ss_cold.
+XMopull  stage1  ox      vss     vss  sg13_lv_nmos w=4u   l=8u    ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ------------------------------------------------------------------------------
 * Power-down hold

@@ -211,6 +211,7 @@ module rx_model (
   real in_filtered;
   real integrator;
   real rate;
+  real zero_tau;
   real pole_frequency_now;
   real pole_quality_now;
 
@@ -334,7 +335,9 @@ module rx_model (
       integrator += rate * STEP_NS;
       if (integrator < 0.0) integrator = 0.0;
       if (integrator > VAGC_CEILING) integrator = VAGC_CEILING;
-      vagc = integrator + ZERO_TAU_NS * rate;
+      // the fast gear shorts half of Rzero
+      zero_tau = (gear == 0 && precharge !== 1'b1) ? ZERO_FAST_TAU_NS : ZERO_TAU_NS;
+      vagc = integrator + zero_tau * rate;
       if (vagc < 0.0) vagc = 0.0;
       if (vagc > VAGC_CEILING) vagc = VAGC_CEILING;
     end else begin
