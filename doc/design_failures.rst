@@ -1338,3 +1338,92 @@ README's section "CPU time" (section 5.2 there), about 3 % of the work at
 tt. Seven simulations at a time in place of eight (``.ci/run`` of 68c790f)
 took 219.8 CPU-minutes and 35.1 minutes and was not kept. ``ci_minutes``
 stays in ``signoff/pending``.
+
+Output level at ready between 15 and 35 uA p-p at ss_cold
+---------------------------------------------------------
+
+Run: the ``eyelevel`` deck of ``benches/outside_ci.toml`` through ``signoff
+sim`` at ss_cold, seed 127, one copy of the deck for each level, on copies of
+a25b503 with ``agc_amp`` changed as named (extracted core, other blocks
+schematic), with ``vagc``, ``stage1``, the integrator's zero, the peaks and
+the overload path's nodes saved.
+Seen: the output level at ``ready`` lay 31.7 mV from its value 3 us later at
+25 uA p-p and 27.8 mV at 30 uA p-p. At 20 uA p-p ``vagc`` stayed near 0 V
+through precharge while the drop across Rf read 90 to 120 mV in its
+low-pass, against 180 to 220 mV at 40 uA p-p, where ``vagc`` reached 0.9 V
+before the release. In the fast gear the pair was nearly saturated, the
+zero stood 0.43 V above ``stage1``, and ``vagc`` rose at about 0.8 V/us. At
+the shift it fell by 0.1 to 0.3 V and the slow gear then lifted it at 0.07
+to 0.1 V/us, with the mean of the peaks 100 to 165 mV above ``ref``.
+Cause: the overload path pulls in proportion to the drop's excess over its
+trip. At 20 to 35 uA p-p that excess is small, so its 1:4 pull, first
+spent bringing ``stage1`` down from ``vdd``, left ``vagc`` in the band below
+the shunt's threshold at the release, about 1.0 V at ss_cold. The fast gear
+could not cross that band in its 0.62 us, and whatever current it still
+carried at the shift dropped away through the integrator's zero.
+Attempts: the table gives the level at ``ready`` over the largest wander
+after it, in mV. A dash marks a level that was not run.
+
+==========================================  =======  =======  =======  =======  =======  =======
+Design                                      15 uA    17.5 uA  20 uA    25 uA    30 uA    35 uA
+==========================================  =======  =======  =======  =======  =======  =======
+a25b503, 63 mV trip                         1.4      --       5.3      31.7     27.8     8.5
+                                            2.7               26.0     47.6     33.0     25.6
+(1) 40 mV trip                              --       --       30.5     17.6     --       --
+                                                              33.6     26.3
+(2) 30 mV trip                              --       --       23.4     13.2     --       --
+                                                              28.0     21.5
+(3) half of Rzero shorted in the fast gear  --       --       --       41.7     --       --
+                                                                       42.2
+(4) the shift at count 34                   --       --       --       38.5     --       --
+                                                                       49.7
+(5) (1) and (3)                             1.1      --       38.0     0.3      13.9     13.7
+                                            11.7              28.6     9.9      13.3     12.4
+(6) (2) and (3)                             17.1     30.0     9.7      4.8      9.5      8.6
+                                            14.6     24.8     12.5     12.8     11.9     12.1
+(7) (6), Rzero halved in precharge too      --       29.8     --       --       --       --
+                                                     25.5
+(8) (6), overload mirror 1:8 throughout     18.1     --       10.3     --       --       --
+                                            13.4              11.6
+==========================================  =======  =======  =======  =======  =======  =======
+
+Design (6) read 34.2 mV at 18.5 uA p-p and 0.5 mV at 16 uA p-p. An ideal
+switch that held the integrator's zero at 0.62 V in power-down, tried on (6)
+to remove the travel of ``stage1`` from ``vdd``, gave 27.8 mV at 15 uA and
+2.6 mV at 17.5 uA p-p: it moved the band of the miss to a lower level rather
+than closing it.
+Fix: design (8). The overload trip is 30 mV during precharge and its mirror
+is 1:8 throughout, and the fast gear shorts the half of Rzero at
+``stage1``, so the shift steps ``vagc`` by 0.4 of the zero's share where the
+whole resistor gave 0.9 of it. The same deck on the circuit of commit
+e9df248 read 15.6,
+3.9, 10.2, 18.1, 18.1, 18.4, 15.5, 12.3 and 13.4 mV from 13 to 17 uA p-p in
+steps of 0.5 uA at ss_cold, and 10.9 and 12.1 mV at 14 and 17 uA p-p at tt
+with 1.14 V and -40 C. There ``vagc`` still crosses the band below the
+shunt's threshold in the slow gear after ``ready``, so the margin to 20 mV
+is smallest in that band. The figures of the design as committed are in the
+datasheet and in the README.
+
+Overload path leaking during 72 ones at 1 mA p-p at ff_hot
+----------------------------------------------------------
+
+Run: the ``.ci/run`` of e9df248, and ``signoff sim signoff/savanna_rx.toml
+cid --corner ff_hot`` on copies of a25b503 and e9df248 with the changes
+named, with ``vagc`` and the overload path's nodes saved (extracted core,
+other blocks schematic).
+Seen: ``long_runs_1ma`` made 3 errors at ff_hot, two at the end of the 72
+ones and one after them, where a25b503 made none. Over the ones the drop's
+low-pass rose from about 105 to 150 mV, ``ox`` to 0.15 V, and ``vagc`` rose
+by 22 mV, from a level 3 to 5 mV above a25b503's. The 30 mV precharge trip
+alone and the half of Rzero alone each made no error, both together made 2
+and, with the 1:8 mirror throughout, 3, and a third of Rzero shorted in
+place of half made 1.
+Cause: the trip after the release, near 175 mV at tt, sits only about 25 mV
+above the drop that a run of 72 ones at 1 mA p-p reaches at ff_hot, so the
+rectifier conducts in weak inversion over the run. The changes of the entry
+above leave ``vagc`` a few mV higher when the run starts, and the decision at
+the end of the run had no more margin than that.
+Fix: Rtrip2 lengthened from 111 to 122 um, which lifts the trip after the
+release to about 190 mV. ``cid`` at ff_hot then made no error, and ``steps``
+at ss_cold gave 1.28 us to the last error after the step to 1 mA p-p
+against 1.26 us.

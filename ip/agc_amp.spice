@@ -128,16 +128,19 @@ XMlps   lpf     precharge tia_lp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=
 
 * trip pair, 10 uA tail
 * Rtrip of about 6 kohm puts the balance at 30 mV of drop during precharge.
-* From the release on a further 28.5 kohm in series lifts the trip to
-* about 175 mV, above the regulated drop at 2 mA p-p (105 to 120 mV at
+* From the release on a further 31.5 kohm in series lifts the trip to
+* about 190 mV, above the regulated drop at 2 mA p-p (105 to 120 mV at
 * ff_hot), so after acquisition the path acts only when the input stage
-* leaves its range and the peak loop alone trims vagc in both gears. The tail
+* leaves its range and the peak loop alone trims vagc in both gears. A run of
+* 72 ones at 1 mA p-p lifts the drop to about 150 mV at ff_hot, where a
+* trip near 175 mV let the rectifier leak enough to raise vagc by 20 mV over
+* the run and close the decision at its end. The tail
 * and the rectifier are the same in both cases, so after the release the path
 * keeps its full 40 uA. in sits 0.4 to 0.6 V above vss, which leaves the tail
 * 0.18 V at ss_cold in regulation.
 XMotail otail   nbias  vss   vss  sg13_lv_nmos w=2u  l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMoa    oa      in_lp  osrc  vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
-XRtrip2 osrc    omid   vss   rppd w=1u l=111u b=0
+XRtrip2 osrc    omid   vss   rppd w=1u l=122u b=0
 XMoshort osrc   precharge omid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRtrip  omid    otail  vss   rppd w=1u l=23.3u b=0
 XMob    vdd     tia_lp otail vss  sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps=12.04u
