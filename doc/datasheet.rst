@@ -87,7 +87,7 @@ rows, with the worst value at each corner over temperatures and mismatch
 samples. Errors and PWD are taken at the limiting-amplifier model's own
 decision, its differential output sliced at 0 V. Rows with one corner are
 specified at that corner only. The figures come from the whole run that
-``.ci/run`` made on a clean clone of commit 68c790f on 2026-12-25 (``signoff
+``.ci/run`` made on a clean clone of commit 15a09ea on 2026-12-25 (``signoff
 run signoff/savanna_rx.toml``).
 
 .. include:: electrical_table.rst
@@ -116,17 +116,18 @@ Count  Time (us)  ``en_bias``  precharge    slow    ready    Analog state
 0      0.099      1            1            0       0        bias on, coupling shorted, holds
                                                              at their working point, ``vagc``
                                                              acquiring through the overload
-                                                             path at its 63 mV trip, threshold
+                                                             path at its 30 mV trip, threshold
                                                              pair at a tenth
 20     1.128      1            0            0       0        coupling released at 0.1 us,
                                                              peaks kicked near the threshold,
                                                              overload trip raised to about
-                                                             175 mV, peak loop trims in the
+                                                             190 mV, peak loop trims in the
                                                              fast gear with the acquisition
                                                              bleed
 32     1.745      1            0            1       0        peak loop ten times slower, fast
                                                              release and acquisition bleed
-                                                             off, coupling at 0.5 us
+                                                             off, coupling at 0.5 us, whole
+                                                             zero resistor
 35     1.899      1            0            1       1        output level settled
 =====  =========  ===========  ===========  ======  =======  ==================================
 
@@ -134,7 +135,13 @@ The precharge lasts 20 counts because the overload path needs up to 0.5 us
 to acquire ``vagc`` at the slow corners. The fast gear then has 12 counts
 (0.62 us) to trim, and the shift comes three counts before ``ready``, so the
 small step of the shift itself has passed when ``ready`` rises. ``ready``
-rises 1.899 us after ``en``. The power-on reset holds ``rst_n`` low
+rises 1.899 us after ``en``. At the lightest levels that the gain control
+regulates the overload path lifts ``vagc`` only part of the way to the
+shunt's threshold during precharge, and the slow gear finishes the climb
+after ``ready``. At ss_cold this holds from about 13 to 17 uA p-p, where
+the output level at ``ready`` lay up to 18.4 mV from its value 3 us later,
+against 20 mV (``eyelevel`` deck of ``benches/outside_ci.toml`` in steps
+of 0.5 uA, on the circuit of commit e9df248, extracted core). The power-on reset holds ``rst_n`` low
 while ``vdd`` rises and releases it between 0.70 V and 1.04 V over the
 corners, on ramps of 1 us and 100 us (``por`` bench, schematic). It draws no
 static current once released. ``en`` may be high from power-up, because the
@@ -159,15 +166,21 @@ the excess of that mean over about 40 mV onto ``vagc``, which drives the
 shunt across Rf. An overload path senses the low-passed drop across the
 feedback (``in`` less ``tia_out``) and feeds its rectified excess into the
 same integrator. During precharge the overload path acquires ``vagc`` at a
-63 mV trip while the coupling of the gain stage is still shorted; there the
-threshold pair runs at a tenth, the drop's low-pass at about 40 ns and the
-overload path pulls through half its mirror (20 uA at most), so the two paths
-settle together instead of cycling against each other. From
-the release on the trip is about 175 mV, above the regulated drop, and the
-peak loop alone trims ``vagc``.
+30 mV trip while the coupling of the gain stage is still shorted, and there
+the threshold pair runs at a tenth and the drop's low-pass at about 40 ns.
+The trip lies below the regulated drop at the middle and high levels, so
+there ``vagc`` leaves precharge above its final value and the fast gear
+trims it down. At the lightest regulated levels the path lifts ``vagc`` only
+part of the way to the shunt's threshold (to about 0.75 V against a final
+1.0 V at 15 uA p-p at ss_cold), and the slow gear finishes the climb after
+``ready``. From the release on the trip is about 190 mV,
+above the regulated drop, and the peak loop alone trims ``vagc``.
 
 The peak loop works in two gears. In the fast gear, from the release to
-count 32, the threshold pair's whole current reaches the integrator. Each
+count 32, the threshold pair's whole current reaches the integrator, and half
+of the integrator's zero resistor is shorted, so the step of ``vagc`` at the
+shift, where the current falls to a tenth, is 0.4 of the zero's share
+rather than 0.9. Each
 hold is then bled by about 0.8 uA, eight times its regulation bleed, so the
 held peaks droop at about 0.37 V/us at tt (the model bench's hold runs in
 the run of section 4) and follow the swing down as ``vagc``
@@ -180,8 +193,9 @@ detector is off. The pair's balance lies 6 to 12 mV higher in
 the slow gear than in the fast gear (the model bench's DC sweep of
 ``agc_amp`` with ``stage1`` held, in the run of section 4), so the slow gear
 trims ``vagc`` after the shift at the middle levels; the design notes give
-the attempts to even it. After the release the overload path pulls with its full 40 uA in both
-gears, so a strong step of light is still met at 8 V/us. After a step down the held peaks decay at
+the attempts to even it. The overload path pulls with its full 40 uA in
+precharge and in both gears, so a strong step of light is still met at
+8 V/us. After a step down the held peaks decay at
 the followers' bleed, about 50 mV/us, and the slow gear lowers ``vagc``
 over several microseconds.
 
@@ -192,16 +206,19 @@ swing, and the time from a step of 5 uA to 1 mA p-p in mid-pattern to the
 last error at the decision (``steps``). Runs of 72 ones and 72 zeros inside
 PRBS7 (``cid``) made no error at 5 uA or at 1 mA p-p at any corner, inside
 the runs or in the 40 bits after them. No eye bench made an error after
-``ready``, and the output level at ``ready`` lay within 15.1 mV of its value
-3 us later at every level from 10 uA to 2 mA p-p and every corner.
+``ready``. The output level at ``ready`` lay within 17.1 mV of its value
+3 us later in every eye bench of that run, at 10, 100 and 300 uA, 1 and
+2 mA p-p at every corner and at 25 and 30 uA p-p at ss_cold. Outside CI,
+section 5 gives the lightest regulated levels at ss_cold, and the README
+the runs of ``make agc-levels``.
 
 =============================  =======  =======  =======  =======
 Figure                         tt       ss_cold  ss_hot   ff_hot
 =============================  =======  =======  =======  =======
-``vagc`` ripple (mV p-p)       0.82     1.72     2.15     1.95
-Smallest isolated bit (%)      97.5     97.5     97.7     97.9
-Step up, to last error (us)    0.79     1.25     0.41     0.39
-``vagc`` at 5 uA p-p (mV)      0.01     -0.37    0.02     0.19
+``vagc`` ripple (mV p-p)       0.78     1.13     0.94     1.78
+Smallest isolated bit (%)      97.5     97.6     97.8     97.9
+Step up, to last error (us)    0.79     1.28     0.41     0.39
+``vagc`` at 5 uA p-p (mV)      0.01     -0.36    0.03     0.20
 =============================  =======  =======  =======  =======
 
 After the step back to 5 uA p-p the signal stays below the decision's
@@ -255,22 +272,22 @@ from the model bench of the same run.
 =========  ==============  ==============  ==============  ==============
 Level p-p  tt (mV)         ss_cold (mV)    ss_hot (mV)     ff_hot (mV)
 =========  ==============  ==============  ==============  ==============
-10 uA      141.4 / 147.3   191.7 / 198.0   147.1 / 152.8   105.8 / 109.7
-46 uA      158.6 / 146.0   169.9 / 123.9   194.6 / 169.6   146.0 / 135.5
-215 uA     147.7 / 140.1   158.3 / 128.1   171.0 / 154.9   139.9 / 129.8
-1000 uA    147.8 / 139.7   209.5 / 195.0   170.7 / 154.1   135.4 / 124.9
+10 uA      141.4 / 147.3   191.7 / 194.3   147.1 / 152.8   105.8 / 109.7
+46 uA      146.7 / 135.4   132.9 / 118.2   154.6 / 146.2   148.4 / 132.8
+215 uA     143.6 / 133.0   136.7 / 117.8   155.1 / 142.5   142.8 / 128.5
+1000 uA    144.0 / 133.6   202.7 / 195.1   153.7 / 141.5   139.8 / 124.8
 =========  ==============  ==============  ==============  ==============
 
-``model_agreement`` is met at tt (0.72 dB) and ff_hot (0.70 dB) and missed
-at ss_hot (1.19 dB) and ss_cold (2.74 dB), each at 46 uA p-p. From 46 uA p-p
-up the model's ``vagc`` sits 10 to 34 mV above the transistors' in the
-comparison window, because the transistors' slow gear is still trimming
-after the shift there (section 6), while the model has about reached its
-final value, so the model's swing is 0.4 to 2.7 dB smaller. The model follows
-the acquisition bleed and the fast gear's coupling of section 6. The step up
-to 1 mA p-p is acquired in 0.66 to 1.38 us in the model, and the decay after
-the step back to 5 uA p-p takes 14 to 27 us (``acquire_us`` and
-``release_us``).
+``model_agreement`` is met at tt (0.70 dB), ss_hot (0.74 dB) and ff_hot
+(0.99 dB) and missed at ss_cold (1.30 dB, 215 uA p-p). From 46 uA p-p up the
+model's ``vagc`` sits 10 to 22 mV above the transistors' in the comparison
+window, because the transistors' slow gear is still trimming after the
+shift there (section 6), while the model has about reached its final value,
+so the model's swing is 0.3 to 1.3 dB smaller. The model follows the
+acquisition bleed, the fast gear's coupling and the fast gear's own zero of
+section 6. The step up to 1 mA p-p is acquired in 0.77 to 1.43 us in the
+model, and the decay after the step back to 5 uA p-p takes 14 to 27 us
+(``acquire_us`` and ``release_us``).
 
 8. Sequencer logic
 ==================
@@ -398,20 +415,14 @@ figures and causes:
   that level lies 67 mV above and 55 mV below the enabled dark level, and
   ``func`` reads 67 and 47 errors at the decision there (``make crossings``
   on commit 56f511b, with the release's gain control, not run since).
-- After the shift into the slow gear ``vagc`` still trims for microseconds at
-  the slow corners, because the threshold pair balances 6 to 12 mV higher in
-  the slow gear and, at ss_cold near the top of the range, the shift steps
-  ``vagc`` down by 51 mV at 100 uA p-p (``eye100u`` in the ``.ci/run`` of
-  d723980, extracted core). ``vagc`` therefore settles after the shift at
-  100 uA p-p at ss_cold and ss_hot (4.0 and 2.4 us) and at 300 uA p-p at
-  ss_cold, ss_hot and ff_hot (3.4 to 3.8 us) (``agc_ready_*``), and the
-  model misses the transistors at ss_cold and ss_hot (``model_agreement``,
-  section 7). In CI the output level stays within 16.3 mV of its final value
-  after ``ready``, but ``make agc-levels`` over three data phases at 46, 100
-  and 300 uA p-p (README, runs outside CI) found it wandering by up to
-  24.2 mV at ss_cold, while the level at ``ready`` stayed within 17.4 mV in
-  every run. At 10 uA p-p at ss_cold the slow gear lifts ``vagc`` from idle to
-  57 mV over the run, below the shunt's threshold, and settles 5.6 us after
+- After the shift into the slow gear ``vagc`` still trims for one to two
+  microseconds at ff_hot, where the fast gear, whose threshold pair balances
+  6 to 12 mV lower than the slow gear's, leaves ``vagc`` below its final
+  value. ``vagc`` therefore settles after the shift at 100 and 300 uA p-p at
+  ff_hot (2.85 and 3.19 us, ``agc_ready_*``), and the model misses
+  the transistors at ss_cold and ff_hot (``model_agreement``, section 7).
+  At 10 uA p-p at ss_cold the slow gear lifts ``vagc`` from idle over the
+  whole run, below the shunt's threshold, and it settles 5.7 us after
   ``en``.
 - The simulator options carry a 1e12 ohm shunt on every node, because the
   power-down operating point at ss_cold does not converge without it.

@@ -201,8 +201,8 @@ their own.
      - ``eye1m`` at every corner; ``detthr`` (threshold and its sigma over
        30 samples at tt).
    * - The overload path is a linear transconductor on the low-passed drop
-       across the feedback (``in`` less ``tia_out``) with a 63 mV trip
-       during precharge and about 175 mV after it, and its rectified
+       across the feedback (``in`` less ``tia_out``) with a 30 mV trip
+       during precharge and about 190 mV after it, and its rectified
        current enters the integrator beside the threshold pair. It acts
        during precharge, which now lasts 20 counts instead of 8, while the
        threshold pair runs at a tenth and the drop's low-pass at about
@@ -244,10 +244,10 @@ their own.
        and ``rst_n``.
      - The clock kept running in the flip-flops in power-down (D4).
      - ``pd`` at ff_hot with the synthesised sequencer.
-   * - The overload trip is 56 mV instead of 64 mV.
-     - The output level at ``ready`` with light present at enable read
-       20.1 mV at tt.
-     - ``wake`` and ``eye1m`` at every corner.
+   * - Precharge trip 30 mV instead of 64 mV, overload pull 1:8, half of
+       Rzero shorted in the fast gear.
+     - Level at ``ready`` 31.7 mV from final at 25 uA p-p, ss_cold.
+     - ``eye25u``, ``eye30u`` (ss_cold); ``wake``, ``eye1m``.
    * - The input load resistor has a pMOS switch that opens in power-down.
      - RL and Rf drew 134 uA from ``vdd`` into the clamped input.
      - ``pd`` at ff_hot.
@@ -445,11 +445,10 @@ table lists the findings that concern the gain control.
      - One overload path can't serve both gears, and gearing the shared
        integrator would cut its slew.
      - serious
-     - The overload path is not geared and keeps its 40 uA from the release
-       on (20 uA during precharge, because 40 uA ran a cycle of about 0.3 us
-       there). Its trip is
-       63 mV during precharge, when it acquires with the threshold pair at
-       a tenth, and about 175 mV from the release on, above the regulated drop at 2 mA p-p, so after
+     - The overload path is not geared and keeps its 40 uA in precharge
+       and after it. Its trip is
+       30 mV during precharge, when it acquires with the threshold pair at
+       a tenth, and about 190 mV from the release on, above the regulated drop at 2 mA p-p, so after
        acquisition only the peak loop sets ``vagc``. The trip moves at the
        release rather than at the gear shift, because a trip below the
        regulated drop held ``vagc`` away from the peak loop's value through

@@ -57,7 +57,7 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
-clone of commit 68c790f on 2026-12-25. The datasheet (`doc/datasheet.rst`)
+clone of commit 15a09ea on 2026-12-25. The datasheet (`doc/datasheet.rst`)
 gives every row at every corner from the same run. rx_core is simulated from
 its extracted layout (capacitance only), and every other block from its
 schematic with estimated wire loads. Errors and PWD are taken at the
@@ -68,34 +68,34 @@ limiting-amplifier model's own decision.
 | Transimpedance at 1 MHz, gain control idle | >= 76 dBohm | 80.1 dBohm | ff_hot | met |
 | -3 dB bandwidth, from the midband level | >= 100 MHz | 188 MHz | ss_hot | met |
 | Input noise, 10 kHz to 117 MHz | <= 80 nA | 25.8 nA | ff_hot | met |
-| PWD at 1 mA p-p | <= 15 % UI | 5.97 % | ss_cold | met |
-| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.20 mV | tt | met |
+| PWD at 1 mA p-p | <= 15 % UI | 5.85 % | ss_cold | met |
+| Dark output offset, sigma of 30 samples | <= 6.667 mV | 4.18 mV | tt | met |
 | Supply power | <= 10 mW | 4.23 mW | tt | met |
 | Wake-up, en to ready | <= 2 us | 1.899 us | ss_cold | met |
-| Output level at ready, from final | <= 20 mV | 10.5 mV | ss_cold (lit) | met, 1.2 to 8.4 mV elsewhere |
+| Output level at ready, from final | <= 20 mV | 15.7 mV | ff_hot (lit) | met, 8.7 to 15.3 mV elsewhere |
 | Bit errors at 5 uA p-p, last pattern | 0 | 0 | every corner | met |
 | Phase margin, gain control idle | >= 45 deg | 79.7 deg | ss_cold, -40 C | met |
 | Phase margin, over the grid | >= 45 deg | 51.8 deg | ss_cold, -40 C | met |
-| Gain-control drift, last two patterns | <= 2 % | 0.20 % | ss_hot | met |
-| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 2.74 dB | ss_cold | missed, 1.19 dB ss_hot; 0.72 dB tt and 0.70 dB ff_hot met |
-| Bit errors after ready, 5 uA, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p (own rows) | 0 | 0 | every corner | met |
-| Output level at ready, from final, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p (own rows) | <= 20 mV | 15.1 mV | ss_cold, 300 uA | met |
-| vagc at 5 uA p-p, ten patterns after ready (own row) | <= 100 mV | 0.19 mV | ff_hot | met |
-| vagc ripple over the last pattern at 1 mA p-p, one-bit mean (own row) | <= 5 mV | 2.15 mV | ss_hot | met |
+| Gain-control drift, last two patterns | <= 2 % | 0.07 % | ss_cold | met |
+| Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 1.30 dB | ss_cold | missed; 0.70 dB tt, 0.74 dB ss_hot and 0.99 dB ff_hot met |
+| Bit errors after ready, 5 uA, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p, and 25 and 30 uA p-p at ss_cold (own rows) | 0 | 0 | every corner | met |
+| Output level at ready, from final, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p, and 25 and 30 uA p-p at ss_cold (own rows) | <= 20 mV | 17.1 mV | ff_hot, 2 mA | met, 8.5 and 2.8 mV at 25 and 30 uA |
+| vagc at 5 uA p-p, ten patterns after ready (own row) | <= 100 mV | 0.20 mV | ff_hot | met |
+| vagc ripple over the last pattern at 1 mA p-p, one-bit mean (own row) | <= 5 mV | 1.78 mV | ff_hot | met |
 | Smallest isolated bit at 1 mA p-p, over the mean swing (own row) | >= 80 % | 97.5 % | tt | met |
 | Errors in and after 72 equal bits, 5 uA and 1 mA p-p (own rows) | 0 | 0 | every corner | met |
-| Step from 5 uA to 1 mA p-p, to the last error (own row) | <= 1.5 us | 1.25 us | ss_cold | met |
+| Step from 5 uA to 1 mA p-p, to the last error (own row) | <= 1.5 us | 1.28 us | ss_cold | met |
 | Errors from 1.5 us after the step up (own row) | 0 | 0 | every corner | met |
-| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.49 %, 6.71 %, 7.10 % | ss_hot, tt, tt | met |
-| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.02 mV, 3.68 mV, 1.21 mV | ss_cold | met |
-| vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.63 us, 4.01 us, 3.78 us | ss_cold, ss_cold, ss_hot | missed, 1.18 us at tt at 100 and 300 uA |
-| Largest wander of the output level after ready, 10 uA to 2 mA p-p (stretch, own rows) | <= 20 mV | 16.3 mV | ss_cold, 100 uA | met |
-| PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.35 % | ss_cold | met |
-| vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -30.1 mV | ss_cold | missed, 41.4 mV at ss_hot |
-| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.43 uA | ff_hot | met |
+| PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.49 %, 6.56 %, 6.80 % | ss_hot, tt, tt | met |
+| Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.01 mV, 0.52 mV, 0.76 mV | ss_cold, ff_hot, ff_hot | met |
+| vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.74 us, 2.85 us, 3.19 us | ss_cold, ff_hot, ff_hot | missed; at 100 and 300 uA met at tt, ss_cold and ss_hot |
+| Largest wander of the output level after ready, 10 uA to 2 mA p-p (stretch, own rows) | <= 20 mV | 11.5 mV | ss_cold, 30 uA | met |
+| PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.31 % | ss_cold | met |
+| vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -27.7 mV | ss_cold | missed, 25.1 mV at ss_hot |
+| Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.45 uA | ff_hot | met |
 | Input capacitance of the core | reported | 400 fF to 409 fF | | measured |
 | Detector threshold, sigma of 30 samples | reported | 12.2 mV | tt | measured |
-| Errors after the step back to 5 uA p-p, to the end of steps (stretch) | reported | 222 to 231 | | measured |
+| Errors after the step back to 5 uA p-p, to the end of steps (stretch) | reported | 222 to 230 | | measured |
 | Sensitivity at BER 1e-9 (model, from .noise) | reported | -36.95 dBm | ff_hot | estimate, -38.64 dBm at best |
 | Dynamic range, 1 mA p-p over the sensitivity | reported | 35.1 dB | ff_hot | estimate |
 | Sequencer testbench failures | 0 | 0 | RTL | met |
@@ -107,47 +107,66 @@ limiting-amplifier model's own decision.
 clean, LVS matched, 61,720 um2, and the core bandwidth from the photodiode
 current to `tia_out` met at the four corners on the extracted netlist.
 
-The output level at `ready` is met at every level from 10 uA to 2 mA p-p
-and at every corner, and no eye bench makes an error at the decision after
-`ready`. While the loop acquires, the holds droop eight times faster, so the
-fast gear no longer carries `vagc` past its level, the overload path pulls
-with half its mirror during precharge, so its acquisition no longer cycles,
-and the coupling runs at 0.1 us, so what the coupling capacitors catch at the
-release decays before `ready`. The misses that remain come from the slow
-gear's trim after the shift. The threshold pair balances 6 to 12 mV higher in
-the slow gear (the model bench's DC sweep in the same run), and at ss_cold,
-near the top of the range of `vagc`, the shift itself steps `vagc` down by
-51 mV at 100 uA p-p (`eye100u` in the `.ci/run` of d723980, against 13 mV at
-tt), so `vagc` settles after the shift at the slow corners (`agc_ready_*`) and the model, which reaches its
-final value sooner, differs from the transistors in the comparison window at
-ss_cold and ss_hot (`model_agreement`). The attempts are in the design notes,
-"Output level at ready depending on the data phase". These rows, and the
-parts not built yet, are listed in `signoff/pending`, which CI prints on
-every run.
+The output level at `ready` is met in every eye bench of the run, at 10,
+100 and 300 uA, 1 and 2 mA p-p at every corner and at 25 and 30 uA p-p at
+ss_cold, and no eye bench makes an error at the decision after `ready`.
+During precharge the overload path acquires `vagc` at a 30 mV trip with its
+whole 1:8 mirror, so from about 18 uA p-p up at ss_cold `vagc` leaves
+precharge near or above the shunt's threshold. The fast gear shorts half of
+the integrator's zero resistor, so the shift steps `vagc` by 0.4 of the
+zero's share rather than 0.9. While the loop acquires, the holds droop
+eight times faster, and the coupling runs at 0.1 us, so what the coupling
+capacitors catch at the release decays before `ready`. At the lightest
+regulated levels, about 13 to 17 uA p-p at ss_cold, the overload path lifts
+`vagc` only part of the way during precharge, the slow gear finishes the
+climb after `ready`, and the level at `ready` reads up to 18.4 mV from
+final there (runs outside CI below). The misses that remain come from the
+slow gear's trim after the shift. The threshold pair balances 6 to 12 mV
+higher in the slow gear (the model bench's DC sweep), and at ff_hot the fast
+gear leaves `vagc` below its final value, so `vagc` settles after the shift
+at 100 and 300 uA p-p there (`agc_ready_*`), and the model, which reaches
+its final value sooner, differs from the transistors in the comparison
+window at ss_cold and ff_hot (`model_agreement`). At 10 uA p-p at ss_cold
+`vagc` climbs from idle in the slow gear over the whole run. The attempts
+are in the design notes, "Output level at ready between 15 and 35 uA p-p at
+ss_cold". These rows, and the parts not built yet, are listed in
+`signoff/pending`, which CI prints on every run.
 
 ### Runs outside CI
 
-`make agc-levels LEVELS="46e-6 100e-6 300e-6" SEEDS="127 113 16"` was run on
-commit d723980 on 2026-12-25 (extracted core, other blocks schematic). Each
-run starts with the light present before `en` and takes the figures of the
-eye benches at the decision. No run made an error after `ready`. The table
-gives the output level at `ready` from its value 3 us later, as the wake
-bench takes it, and the largest wander of the pattern mean after `ready`
-from the last pattern's, both in mV.
+`make agc-levels` was run on the circuit of commit dabb7ca on 2026-12-25,
+once with `LEVELS="15e-6 20e-6"` at the default seed 127 and once with
+`LEVELS="46e-6 100e-6 300e-6" SEEDS="113 16"`, which was stopped before its
+last level, 300 uA p-p with seed 16 (extracted core, other blocks
+schematic). Each run starts with the light present before `en` and takes
+the figures of the eye benches at the decision. No run made an error after
+`ready`. The table gives the output level at `ready` from its value 3 us
+later, as the wake bench takes it, and the largest wander of the pattern
+mean after `ready` from the last pattern's, both in mV. The CI benches give
+the same figures at 10, 25 and 30 uA p-p with seed 127, 100 uA p-p with
+seed 113 and 300 uA p-p with seed 127.
 
 | Level p-p | Seed | tt | ss_cold | ss_hot | ff_hot | tt, 1.14 V, -40 C |
 |---|---|---|---|---|---|---|
-| 46 uA | 127 | 2.9 / 5.1 | 0.4 / 19.2 | 3.5 / 12.2 | 2.6 / 1.4 | 7.6 / 4.9 |
-| 46 uA | 113 | 9.5 / 1.5 | 5.1 / 21.9 | 11.4 / 7.2 | 4.0 / 1.3 | 0.3 / 7.2 |
-| 46 uA | 16 | 1.6 / 6.7 | 10.3 / 24.2 | 0.3 / 14.2 | 4.0 / 2.5 | 0.6 / 7.1 |
-| 100 uA | 127 | 2.7 / 5.4 | 0.3 / 20.4 | 2.2 / 11.6 | 5.3 / 1.5 | 3.6 / 4.3 |
-| 100 uA | 113 | 4.1 / 2.0 | 13.0 / 16.4 | 13.0 / 7.2 | 0.4 / 1.0 | 2.8 / 5.9 |
-| 100 uA | 16 | 1.1 / 7.1 | 5.8 / 21.0 | 0.7 / 13.8 | 6.5 / 2.3 | 11.4 / 7.2 |
-| 300 uA | 127 | 2.5 / 5.6 | 15.1 / 13.6 | 8.1 / 12.2 | 7.5 / 1.9 | 1.3 / 5.3 |
-| 300 uA | 113 | 0.3 / 2.4 | 1.6 / 11.3 | 7.8 / 7.0 | 2.2 / 1.3 | 6.6 / 5.4 |
-| 300 uA | 16 | 2.6 / 7.2 | 2.6 / 16.9 | 3.9 / 13.9 | 8.8 / 1.9 | 6.1 / 6.6 |
+| 15 uA | 127 | 2.9 / 3.9 | 18.1 / 13.4 | 1.1 / 2.6 | 0.8 / 0.4 | 12.2 / 4.6 |
+| 20 uA | 127 | 2.3 / 2.0 | 10.4 / 11.6 | 4.9 / 4.7 | 5.0 / 1.8 | 6.5 / 2.4 |
+| 46 uA | 113 | 1.6 / 0.3 | 8.8 / 6.1 | 15.5 / 1.0 | 7.1 / 1.6 | 8.1 / 1.8 |
+| 46 uA | 16 | 1.7 / 5.6 | 4.0 / 6.9 | 14.2 / 5.3 | 10.3 / 3.1 | 6.0 / 3.9 |
+| 100 uA | 113 | 1.7 / 2.2 | 6.4 / 2.7 | 12.7 / 0.4 | 9.6 / 2.0 | 7.9 / 2.0 |
+| 100 uA | 16 | 16.1 / 5.6 | 4.1 / 6.7 | 7.2 / 3.7 | 13.8 / 3.7 | 1.0 / 2.8 |
+| 300 uA | 113 | 14.9 / 2.5 | 6.6 / 1.5 | 4.1 / 3.3 | 12.6 / 2.3 | 3.5 / 0.6 |
 
-The same target was run on commit 3fa0ade, with the same circuit, at 100 uA
+The lightest regulated levels at ss_cold were run one at a time with the
+deck of the `eyelevel` bench through `signoff sim`, seed 127, on the circuit
+of commit e9df248, which has the precharge and gears of dabb7ca. The table
+gives the output level at `ready` from its value 3 us later, in mV.
+
+| Level p-p (uA) | 13 | 13.5 | 14 | 14.5 | 15 | 15.5 | 16 | 16.5 | 17 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 15.6 | 3.9 | 10.2 | 18.1 | 18.1 | 18.4 | 15.5 | 12.3 | 13.4 | 10.3 |
+
+The same target was run on commit 3fa0ade, with the gain control before
+e9df248, at 100 uA
 p-p with seed 113 at the other crossings of supply and temperature, with
 `LEVEL_CORNERS` naming the corners of
 `benches/outside_ci.toml` (slow transistors with slow passives and fast
@@ -158,11 +177,10 @@ table gives the same two figures.
 |---|---|---|---|---|---|---|---|
 | 7.6 / 4.5 | 7.6 / 1.2 | 7.3 / 1.4 | 17.4 / 14.2 | 16.5 / 7.0 | 0.7 / 1.4 | 1.0 / 1.5 | 0.6 / 1.0 |
 
-The level at `ready` lies within 17.4 mV of final in every run. After
-`ready` the level wanders by more than 20 mV at ss_cold in four of the nine
-runs (at most 24.2 mV, 46 uA p-p, seed 16), while `vagc` trims in the slow
-gear near the top of its range (`level_wander_phases` in
-`signoff/pending`). `make crossings` was last run on commit 56f511b on
+In the runs of dabb7ca's circuit in the first table the level at `ready`
+lies within 18.1 mV of final and its wander after `ready` within 13.4 mV.
+46 uA p-p with seed 127 and 300 uA p-p with seed 16 were not run on it
+(`level_wander_phases` in `signoff/pending`). `make crossings` was last run on commit 56f511b on
 2026-12-23, with the gain control of the release, and its table is not
 repeated here. The pending row `crossing_pd_step` cites that run.
 
@@ -333,19 +351,19 @@ as in the eye benches. The sensitivity uses Q = 6, an extinction ratio of
 the integrated noise of `.noise`, not from a bit-error count.
 
 The table gives the model bench's figures at each corner in the `.ci/run` of
-commit d723980, with the extracted core and the other blocks from their
-schematics. The model meets the 1 dB row at tt and ff_hot and misses it at
-ss_cold and ss_hot, each at 46 uA p-p. From 46 uA p-p up its `vagc` sits
-10 to 34 mV above the transistors' in the comparison window, because there
-the transistors' slow gear is still trimming after the shift (section 3),
-while the model has about reached its final value.
+commit 15a09ea, with the extracted core and the other blocks from their
+schematics. The model meets the 1 dB row at tt, ss_hot and ff_hot and misses
+it at ss_cold, at 215 uA p-p. From 46 uA p-p up its `vagc` sits 10 to 22 mV
+above the transistors' in the comparison window, because there the
+transistors' slow gear is still trimming after the shift (section 3), while
+the model has about reached its final value.
 
 | Corner  | Swing at out, transistors (mV), 10 / 46 / 215 / 1000 uA | Model (mV)                    | amp_error_db | sensitivity_dbm | dynamic_range_db | acquire_us | release_us |
 |---------|---------------------------------------------------------|-------------------------------|--------------|-----------------|------------------|------------|------------|
-| tt      | 141.4 / 158.6 / 147.7 / 147.8                           | 147.3 / 146.0 / 140.1 / 139.7 | 0.717        | -37.77          | 35.91            | 0.97       | 21.4       |
-| ss_cold | 191.7 / 169.9 / 158.3 / 209.5                           | 198.0 / 123.9 / 128.1 / 195.0 | 2.744        | -38.64          | 36.78            | 0.77       | 27.1       |
-| ss_hot  | 147.1 / 194.6 / 171.0 / 170.7                           | 152.8 / 169.6 / 154.9 / 154.1 | 1.194        | -37.73          | 35.87            | 1.38       | 24.6       |
-| ff_hot  | 105.8 / 146.0 / 139.9 / 135.4                           | 109.7 / 135.5 / 129.8 / 124.9 | 0.700        | -36.95          | 35.09            | 0.66       | 14.2       |
+| tt      | 141.4 / 146.7 / 143.6 / 144.0                           | 147.3 / 135.4 / 133.0 / 133.6 | 0.696        | -37.77          | 35.91            | 1.23       | 21.4       |
+| ss_cold | 191.7 / 132.9 / 136.7 / 202.7                           | 194.3 / 118.2 / 117.8 / 195.1 | 1.298        | -38.64          | 36.78            | 0.97       | 27.1       |
+| ss_hot  | 147.1 / 154.6 / 155.1 / 153.7                           | 152.8 / 146.2 / 142.5 / 141.5 | 0.737        | -37.73          | 35.87            | 1.43       | 24.8       |
+| ff_hot  | 105.8 / 148.4 / 142.8 / 139.8                           | 109.7 / 132.8 / 128.5 / 124.8 | 0.985        | -36.95          | 35.09            | 0.77       | 14.4       |
 
 `signoff` is a tool the project needs. Only its last line `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means that every failing item is on the
@@ -361,6 +379,8 @@ minutes of wall time and CPU-minutes (user and system, from `time bash
 
 | Commit | Date | Machine | Simulations at a time | Wall (min) | CPU-min (user + sys) |
 |---|---|---|---|---|---|
+| 15a09ea | 2026-12-25 | this one, shared | 8 | 59.1 | 309.3 (306.4 + 2.9) |
+| e9df248 | 2026-12-25 | this one | 8 | 29.9 | 206.0 (204.0 + 2.0) |
 | 6e818bf | 2026-12-25 | this one | 8 | 31.4 | 230.2 (228.2 + 2.0) |
 | 68c790f | 2026-12-25 | this one | 7 | 35.1 | 219.8 (217.7 + 2.1) |
 | 65695ed | 2026-12-25 | this one | 8 | 27.5 | 200.3 (198.5 + 1.9) |
@@ -369,11 +389,14 @@ minutes of wall time and CPU-minutes (user and system, from `time bash
 | 1ae1103 | 2026-12-25 | an earlier one | 8 | 20.1 | 147.2 |
 | d723980 | 2026-12-25 | an earlier one | 8 | 23.0 | 167.3 (165.8 + 1.5) |
 
-b94452d has the circuit and benches of d723980, 1ae1103 and d57fcce, and the
+e9df248 adds `eye25u` and `eye30u` at ss_cold to the benches of 65695ed.
+15a09ea has the same benches, but two `make agc-levels` runs of five
+simulations each shared the machine for its first 43 minutes, so its
+figures are not comparable with the others. b94452d has the circuit and benches of d723980, 1ae1103 and d57fcce, and the
 same `values.csv`. 65695ed carries the cuts of section 5.2, 68c790f the same
-benches with `signoff run -j 7`, which was not kept, and 6e818bf, the last
-run, the benches of 65695ed again, with the same `values.csv` as 68c790f. The
-last run is 30.2 CPU-minutes over the budget. On this machine
+benches with `signoff run -j 7`, which was not kept, and 6e818bf the
+benches of 65695ed again, with the same `values.csv` as 68c790f. The last
+run alone on the machine, e9df248, is 6.0 CPU-minutes over the budget. On this machine
 one `eye100u` run at tt alone (`signoff sim`, extracted core), on the deck
 of b94452d, took 218.6, 311.1 and
 260.2 CPU-seconds within two hours of each other, and eight of them at a time
