@@ -91,7 +91,8 @@ XRzero2 zmid  stage1 vss rhigh w=0.5u l=7.8u b=0
 * gear still carries several uA there at light levels near the overload trip,
 * so the whole Rzero stepped vagc down by up to 0.23 V. The gate pair is a
 * transmission gate, because the half sits near 0.6 V at ss_cold and near
-* 0.9 V at ff_hot.
+* 0.9 V at ff_hot. The pMOS carries the short at ss_cold with a few kohm,
+* small beside the 25 kohm half, and the nMOS takes over where stage1 is low.
 XMzsn  zmid   slow_n stage1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMzsp  zmid   seff   stage1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -105,9 +106,11 @@ XMzsp  zmid   seff   stage1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p
 * dark and 80 to 120 mV in regulation at 1 and 2 mA p-p, and it grows to
 * several hundred mV once the input stage leaves its range, because in stays
 * at the Vgs of M1. During precharge, while the coupling of the gain stage is
-* still shorted, the path acquires vagc at a 30 mV trip. That is below the
-* regulated drop at every level, so vagc leaves precharge above its final
-* value and the peak loop trims it down in the fast gear. At a 63 mV trip the
+* still shorted, the path acquires vagc at a 30 mV trip. At the middle and
+* high levels that is below the regulated drop, so vagc leaves precharge
+* above its final value and the peak loop trims it down in the fast gear; at
+* the lightest regulated levels the path lifts vagc only part of the way to
+* the shunt's threshold and the slow gear finishes the climb. At a 63 mV trip the
 * path left vagc in the dead band below the shunt's threshold at 20 to 35 uA
 * p-p at ss_cold, where the fast gear could not lift it to about 1.03 V
 * before the shift.
