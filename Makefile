@@ -28,6 +28,7 @@ build: stim rtl cells layout
 stim: $(STIM)/light_5ua.spice $(STIM)/light_1ma.spice $(STIM)/light_2ma.spice \
       $(STIM)/light_10ua.spice $(STIM)/light_100ua.spice $(STIM)/light_300ua.spice \
       $(STIM)/light_25ua.spice $(STIM)/light_30ua.spice \
+      $(STIM)/light_15u5_s16.spice $(STIM)/light_15u5_s64.spice \
       $(STIM)/light_wake.spice $(STIM)/light_cid_5u.spice $(STIM)/light_cid_1m.spice \
       $(STIM)/light_steps.spice
 
@@ -56,6 +57,13 @@ $(STIM)/light_%ua.spice: tools/prbs.py
 	@mkdir -p $(STIM)
 	$(PYTHON) tools/prbs.py --name light_$*ua --ipp $*e-6 --patterns 8 $(if $(SEED_$*),--seed $(SEED_$*)) \
 	    --spice $@ --bits $(STIM)/light_$*ua.json
+
+# 15.5 uA p-p at ss_cold with two data phases, the seed moving the bits held
+# at the release and at the gear shift
+$(STIM)/light_15u5_s%.spice: tools/prbs.py
+	@mkdir -p $(STIM)
+	$(PYTHON) tools/prbs.py --name light_15u5_s$* --ipp 15.5e-6 --patterns 8 --seed $* \
+	    --spice $@ --bits $(STIM)/light_15u5_s$*.json
 
 # dark until the lit power-down of the wake bench, 1 mA p-p from there on
 $(STIM)/light_wake.spice: tools/prbs.py
