@@ -139,9 +139,13 @@ rises 1.899 us after ``en``. At the lightest levels that the gain control
 regulates the overload path lifts ``vagc`` only part of the way to the
 shunt's threshold during precharge, and the slow gear finishes the climb
 after ``ready``. At ss_cold this holds from about 13 to 17 uA p-p, where
-the output level at ``ready`` lay up to 18.4 mV from its value 3 us later,
-against 20 mV (``eyelevel`` deck of ``benches/outside_ci.toml`` in steps
-of 0.5 uA, on the circuit of commit e9df248, extracted core). The power-on reset holds ``rst_n`` low
+the output level at ``ready`` misses the specification's 20 mV for some data
+at the release: 28.3 mV at 15.5 uA p-p with PRBS seed 16 and 22.9 mV with
+seed 64 (``eye15u5s16`` and ``eye15u5s64``, extracted core), and up to
+27.0 mV at 15 uA p-p and 22.5 mV at 17 uA p-p with seed 16 (``eyelevel``
+deck of ``benches/outside_ci.toml``, extracted core). The rows stand in
+``signoff/pending``. No such run made a decision error after ``ready``.
+The power-on reset holds ``rst_n`` low
 while ``vdd`` rises and releases it between 0.70 V and 1.04 V over the
 corners, on ramps of 1 us and 100 us (``por`` bench, schematic). It draws no
 static current once released. ``en`` may be high from power-up, because the
@@ -207,8 +211,9 @@ last error at the decision (``steps``). Runs of 72 ones and 72 zeros inside
 PRBS7 (``cid``) made no error at 5 uA or at 1 mA p-p at any corner, inside
 the runs or in the 40 bits after them. No eye bench made an error after
 ``ready``. The output level at ``ready`` lay within 17.1 mV of its value
-3 us later in every eye bench of that run, at 10, 100 and 300 uA, 1 and
-2 mA p-p at every corner and at 25 and 30 uA p-p at ss_cold. Outside CI,
+3 us later in the eye benches of that run at 10, 100 and 300 uA, 1 and
+2 mA p-p at every corner and at 25 and 30 uA p-p at ss_cold, and 28.3 and
+22.9 mV in the two at 15.5 uA p-p at ss_cold (section 5). Outside CI,
 section 5 gives the lightest regulated levels at ss_cold, and the README
 the runs of ``make agc-levels``.
 

@@ -1401,8 +1401,10 @@ e9df248 read 15.6,
 steps of 0.5 uA at ss_cold, and 10.9 and 12.1 mV at 14 and 17 uA p-p at tt
 with 1.14 V and -40 C. There ``vagc`` still crosses the band below the
 shunt's threshold in the slow gear after ``ready``, so the margin to 20 mV
-is smallest in that band. The figures of the design as committed are in the
-datasheet and in the README.
+is smallest in that band. That sweep ran seed 127 alone; with seeds 16 and
+64 the level at ``ready`` misses 20 mV in the band (entry "Output level at
+ready at 13 to 17 uA p-p at ss_cold, depending on the data"). The figures of
+the design as committed are in the datasheet and in the README.
 
 Overload path leaking during 72 ones at 1 mA p-p at ff_hot
 ----------------------------------------------------------
@@ -1427,3 +1429,97 @@ Fix: Rtrip2 lengthened from 111 to 122 um, which lifts the trip after the
 release to about 190 mV. ``cid`` at ff_hot then made no error, and ``steps``
 at ss_cold gave 1.28 us to the last error after the step to 1 mA p-p
 against 1.26 us.
+
+Output level at ready at 13 to 17 uA p-p at ss_cold, depending on the data (open)
+----------------------------------------------------------------------------------
+
+Run: ``signoff sim signoff/savanna_rx.toml eye15u5s16`` and ``eye15u5s64``
+at ss_cold on 139711d, and the ``eyelevel`` deck of
+``benches/outside_ci.toml`` through ``signoff sim``, one copy of the deck for
+each level and PRBS seed, at ss_cold from 13 to 17 uA p-p with seeds 16 and
+64 (extracted core, other blocks schematic). The attempts below ran the same
+benches, and the CI eye benches at the corners named, on copies of 139711d
+with ``agc_amp`` changed as named, with ``vagc``, ``stage1``, the
+integrator's zero, the peaks, ``ref`` and the overload path's nodes saved.
+Seen: the output level at ``ready`` lay 28.3 mV (seed 16) and 22.9 mV (seed
+64) from its value 3 us later at 15.5 uA p-p, against 20 mV, with no
+decision error after ``ready``. Seed 127, the only data phase that the sweep
+of the entry "Output level at ready between 15 and 35 uA p-p at ss_cold" ran
+in this band, read 18.4 mV there. Over the band, in mV:
+
+===========  =====  =====  =====  =====  =====  =====  =====  =====
+Seed         13     14     14.5   15     15.5   16     16.5   17
+===========  =====  =====  =====  =====  =====  =====  =====  =====
+16           11.2   6.9    18.5   27.0   28.3   25.9   24.4   22.5
+64           13.0   9.5    18.0   23.6   22.9   19.3   16.9   16.5
+===========  =====  =====  =====  =====  =====  =====  =====  =====
+
+Cause: during precharge the overload path lifts ``vagc`` mostly through the
+zero's share of its current, about 17 uA through the 51 kohm of Rzero at the
+release at 15.5 uA p-p. At the release that share goes, and ``vagc`` falls
+from about 1.05 V to about 0.76 V. The fast gear then climbs at 0.6 to
+0.7 V/us, because the mean of the peaks stands only about 55 mV above the
+pair's balance and the pair gives about a third of its tail. It reaches
+0.95 to 0.97 V at the shift with several uA still in the integrator, and the
+shift drops 0.4 of that current's share of Rzero, to 0.88 to 0.90 V. The
+slow gear lifts the last 0.1 V after ``ready``. How much of the climb falls
+inside the pattern that ends at ``ready`` depends on the bits held at the
+release.
+
+Attempts: the table gives the level at ``ready`` in mV at 15.5 uA p-p at
+ss_cold for seeds 16 and 64, and what the change did to other rows, with the
+figure before the change in brackets. The 1 mA p-p figures come from
+``eye1m`` or from the ``eyelevel`` deck at 1 mA p-p with seed 127, which is
+the same stimulus. "Split 1:9" keeps a tenth of Rzero in the fast gear, so
+that the zero's share is the same on both sides of the shift. "15 mV trip"
+halves Rtrip. In (8) to (12) and in the 300 uA p-p and tt runs of (4),
+Rtrip2 also took the difference, so that the trip after the release stays
+near 190 mV rather than about 175 mV; the other runs of (4), and (7), kept
+Rtrip2.
+
+=============================================  ===========  ==============================================
+Design                                         15.5 uA      Other rows
+=============================================  ===========  ==============================================
+139711d                                        28.3, 22.9   --
+(1) split 1:9                                  22.7, 16.4   ``ready_level_1ma`` ff_hot missed, 21.0 (16.8)
+(2) split 1:4                                  25.4, 19.1   not run
+(3) (1), the split also in precharge           19.3, 17.1   ``eye1m`` ff_hot 382 errors after ``ready``,
+                                                            ``vagc`` at 1.23 V in precharge
+(4) (1), 15 mV trip                            3.4, 12.7    ``ready_level_1ma`` missed, ff_hot 21.0
+                                                            (16.8), tt 25.2 (15.8); ``ready_level_300ua``
+                                                            ff_hot missed, 20.8 (14.8); 13 uA p-p 18.6
+                                                            with seed 16
+(5) (1), overload mirror 1:16                  13.5, --     ``level_wander_1ma`` ff_hot 18.5 (4.0), swing
+                                                            101 mV (123)
+(6) (4), overload mirror 1:16                  --           ``eye1m`` ff_hot 88 errors after ``ready``
+(7) split 1:4, 15 mV trip                      16.9, 20.7   ``ready_level_1ma`` ff_hot missed, 20.1
+(8) 15 mV trip alone                           23.1, 25.9   --
+(9) split 3:7, 15 mV trip                      19.8, 22.9   not run
+(10) (4), pair devices 1 um long               3.1, --      ``ready_level_1ma`` ff_hot missed, 22.4
+(11) (4), 80 fF from slow's inverse to stage1  6.3, 2.7     ``agc_ready_100ua`` tt missed, 1.88 us (1.62)
+(12) (4), 40 fF from slow's inverse to stage1  3.0, 7.0     ``agc_ready_100ua`` and ``agc_ready_300ua``
+                                                            ss_hot missed, 1.75 us (1.65, 1.62);
+                                                            ``ready_level_1ma`` ff_hot 19.6 (16.8)
+=============================================  ===========  ==============================================
+
+The split keeps a rising ``vagc`` where it is at the shift, but the same
+step, 0.4 of the zero's share, is what lifts a falling ``vagc`` at the
+middle and high levels, where the fast gear lands below the slow gear's
+level (1 mA p-p at ff_hot: 0.807 V against 0.840 V on 139711d, 0.796 V
+against 0.841 V with (4)). Without the step the pattern that ends at
+``ready`` holds more of the descent. The capacitor of (11) and (12) lifts
+``vagc`` at the shift whatever its direction, by about 10 mV for 40 fF,
+and where the fast gear lands on the final value, at tt and ss_hot, that
+lift alone moves ``vagc`` out of the 1 % band after the shift. A DC sweep
+of the threshold pair with ``stage1`` held at its servo level showed that
+the slow gear's 6 to 12 mV higher balance comes from the nine-finger drains
+sitting at ``vdd``: side A's nine fingers into a 16u/1u pMOS diode in the
+slow gear brought the two gears within 3 mV at the four corners. With (1)
+and with (4) it gave 20.6 and 20.8 mV at 1 mA p-p at ff_hot, because the
+slow gear's level of ``vagc`` rose with its lower balance, and 20.7 and
+16.4 mV, and 3.4 and 12.0 mV, at 15.5 uA p-p.
+Fix: not made. A change that keeps a rising ``vagc`` where it is at the
+shift and still lifts a falling one needs a shift that acts on the direction
+of travel, or a fast gear that lands on the final value at every level. The
+rows ``ready_level_15u5_seed16`` and ``ready_level_15u5_seed64`` stand in
+``signoff/pending`` with the figures of 139711d.

@@ -412,6 +412,13 @@ answered yet and stand in ``signoff/pending``.
        row ``function_after_ready``), ``cid`` (rows ``long_runs_5ua`` and
        ``long_runs_1ma``) and ``steps`` at every corner.
      - yes
+   * - E7
+     - At 15 to 17 uA p-p at ss_cold the output level at ``ready`` misses
+       20 mV for some data at the release (28.3 mV, 15.5 uA, seed 16).
+     - serious
+     - Not answered; rows in ``signoff/pending``.
+     - ``eye15u5s16``, ``eye15u5s64`` (ss_cold).
+     - yes
 
 6. Findings on the plan after the release
 =========================================

@@ -107,9 +107,10 @@ limiting-amplifier model's own decision.
 clean, LVS matched, 61,720 um2, and the core bandwidth from the photodiode
 current to `tia_out` met at the four corners on the extracted netlist.
 
-The output level at `ready` is met in every eye bench of the run, at 10,
-100 and 300 uA, 1 and 2 mA p-p at every corner and at 25 and 30 uA p-p at
-ss_cold, and no eye bench makes an error at the decision after `ready`.
+The output level at `ready` is met in the eye benches at 10, 100 and
+300 uA, 1 and 2 mA p-p at every corner and at 25 and 30 uA p-p at ss_cold,
+and missed in the two at 15.5 uA p-p at ss_cold (below). No eye bench makes
+an error at the decision after `ready`.
 During precharge the overload path acquires `vagc` at a 30 mV trip with its
 whole 1:8 mirror, so from about 18 uA p-p up at ss_cold `vagc` leaves
 precharge near or above the shunt's threshold. The fast gear shorts half of
@@ -119,8 +120,13 @@ eight times faster, and the coupling runs at 0.1 us, so what the coupling
 capacitors catch at the release decays before `ready`. At the lightest
 regulated levels, about 13 to 17 uA p-p at ss_cold, the overload path lifts
 `vagc` only part of the way during precharge, the slow gear finishes the
-climb after `ready`, and the level at `ready` reads up to 18.4 mV from
-final there (runs outside CI below). The misses that remain come from the
+climb after `ready`, and for some data at the release the level at `ready`
+misses the specification's 20 mV: 28.3 mV at 15.5 uA p-p with PRBS seed 16
+and 22.9 mV with seed 64 (`eye15u5s16`, `eye15u5s64`; more levels in the
+runs outside CI below), with no decision error after `ready`. Those two
+rows are unmet and listed in `signoff/pending`; the attempts are in the
+design notes, "Output level at ready at 13 to 17 uA p-p at ss_cold,
+depending on the data". The other misses that remain come from the
 slow gear's trim after the shift. The threshold pair balances 6 to 12 mV
 higher in the slow gear (the model bench's DC sweep), and at ff_hot the fast
 gear leaves `vagc` below its final value, so `vagc` settles after the shift
@@ -164,6 +170,16 @@ gives the output level at `ready` from its value 3 us later, in mV.
 | Level p-p (uA) | 13 | 13.5 | 14 | 14.5 | 15 | 15.5 | 16 | 16.5 | 17 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold | 15.6 | 3.9 | 10.2 | 18.1 | 18.1 | 18.4 | 15.5 | 12.3 | 13.4 | 10.3 |
+
+The same deck with PRBS seeds 16 and 64 was run on the circuit of commit
+139711d, which is the circuit of e9df248 with the trip after the release of
+dabb7ca (extracted core, other blocks schematic). With these data phases
+the level at `ready` misses 20 mV from 15 to 17 uA p-p (mV):
+
+| Level p-p (uA) | 13 | 14 | 14.5 | 15 | 15.5 | 16 | 16.5 | 17 |
+|---|---|---|---|---|---|---|---|---|
+| seed 16 | 11.2 | 6.9 | 18.5 | 27.0 | 28.3 | 25.9 | 24.4 | 22.5 |
+| seed 64 | 13.0 | 9.5 | 18.0 | 23.6 | 22.9 | 19.3 | 16.9 | 16.5 |
 
 The same target was run on commit 3fa0ade, with the gain control before
 e9df248, at 100 uA
