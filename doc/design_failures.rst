@@ -1472,8 +1472,9 @@ figure before the change in brackets. The 1 mA p-p figures come from
 ``eye1m`` or from the ``eyelevel`` deck at 1 mA p-p with seed 127, which is
 the same stimulus. "Split 1:9" keeps a tenth of Rzero in the fast gear, so
 that the zero's share is the same on both sides of the shift. "15 mV trip"
-halves Rtrip. In (8) to (12) and in the 300 uA p-p and tt runs of (4),
-Rtrip2 also took the difference, so that the trip after the release stays
+halves Rtrip, and the 20 mV trip of (14) takes a third off it. In (8) to
+(14) and in the 300 uA p-p and tt runs of (4), Rtrip2 also took the
+difference, so that the trip after the release stays
 near 190 mV rather than about 175 mV; the other runs of (4), and (7), kept
 Rtrip2.
 
@@ -1500,26 +1501,42 @@ Design                                         15.5 uA      Other rows
 (12) (4), 40 fF from slow's inverse to stage1  3.0, 7.0     ``agc_ready_100ua`` and ``agc_ready_300ua``
                                                             ss_hot missed, 1.75 us (1.65, 1.62);
                                                             ``ready_level_1ma`` ff_hot 19.6 (16.8)
+(13) (4), half of Rzero while ``vagc`` falls   6.6, 16.3    seed 127 17.6 (18.4); ``ready_level_100ua``
+                                                            ss_hot 19.0 (12.6), tt 7.9 (1.9);
+                                                            ``ready_level_1ma`` tt 17.9 (15.8), ff_hot
+                                                            17.7 (16.8); ``ready_level_300ua`` ss_hot
+                                                            17.8 (15.0), ff_hot 17.1 (14.8)
+(14) (13), 20 mV trip                          15.9, 19.0   ``ready_level_100ua`` ss_hot 16.2 (12.6)
 =============================================  ===========  ==============================================
 
 The split keeps a rising ``vagc`` where it is at the shift, but the same
-step, 0.4 of the zero's share, is what lifts a falling ``vagc`` at the
-middle and high levels, where the fast gear lands below the slow gear's
-level (1 mA p-p at ff_hot: 0.807 V against 0.840 V on 139711d, 0.796 V
-against 0.841 V with (4)). Without the step the pattern that ends at
-``ready`` holds more of the descent. The capacitor of (11) and (12) lifts
-``vagc`` at the shift whatever its direction, by about 10 mV for 40 fF,
-and where the fast gear lands on the final value, at tt and ss_hot, that
-lift alone moves ``vagc`` out of the 1 % band after the shift. A DC sweep
-of the threshold pair with ``stage1`` held at its servo level showed that
-the slow gear's 6 to 12 mV higher balance comes from the nine-finger drains
-sitting at ``vdd``: side A's nine fingers into a 16u/1u pMOS diode in the
-slow gear brought the two gears within 3 mV at the four corners. With (1)
-and with (4) it gave 20.6 and 20.8 mV at 1 mA p-p at ff_hot, because the
-slow gear's level of ``vagc`` rose with its lower balance, and 20.7 and
-16.4 mV, and 3.4 and 12.0 mV, at 15.5 uA p-p.
-Fix: not made. A change that keeps a rising ``vagc`` where it is at the
-shift and still lifts a falling one needs a shift that acts on the direction
-of travel, or a fast gear that lands on the final value at every level. The
+step, 0.4 of the zero's share, is what lifts a falling ``vagc`` at the middle
+and high levels, where the fast gear lands below the slow gear's level (1 mA
+p-p at ff_hot: 0.807 V against 0.840 V on 139711d, 0.796 V against 0.841 V
+with (4)). Without the step the pattern that ends at ``ready`` holds more of
+the descent. The capacitor of (11) and (12) lifts ``vagc`` at the shift
+whatever its direction, by about 10 mV for 40 fF, and where the fast gear
+lands on the final value, at tt and ss_hot, that lift alone moves ``vagc``
+out of the 1 % band after the shift. (13) makes the fast gear act on the
+direction of travel: a comparator on the drop across the tenth of Rzero (an
+8u/2u nMOS pair on 2.5 uA, with about 3 mV of threshold from a source
+resistor) opens the short across the next four tenths while ``vagc`` falls,
+so a falling ``vagc`` keeps half of Rzero and the lift of the shift, as on
+139711d, and a rising one keeps its level. It brought 15.5 uA p-p to 6.6 and
+16.3 mV, but read 17.6 mV with seed 127. The 15 mV precharge trip, which the
+light levels need, took 1 to 6 mV of margin from the level at ``ready`` at
+100 uA to 1 mA p-p; alone it gave 16.1 mV at 100 uA p-p at ss_hot (12.6),
+where ``vagc`` swung between 0.8 and 1.1 V during precharge and the release
+caught that swing. A DC sweep of the threshold pair with ``stage1`` held at
+its servo level showed that the slow gear's 6 to 12 mV higher balance comes
+from the nine-finger drains sitting at ``vdd``: side A's nine fingers into a
+16u/1u pMOS diode in the slow gear brought the two gears within 3 mV at the
+four corners. With (1) and with (4) it gave 20.6 and 20.8 mV at 1 mA p-p at
+ff_hot, because the slow gear's level of ``vagc`` rose with its lower
+balance, and 20.7 and 16.4 mV, and 3.4 and 12.0 mV, at 15.5 uA p-p.
+Fix: not made. The light levels need both a precharge that lifts ``vagc``
+further and a shift that keeps a rising ``vagc`` where it is, and no change
+tried gave both without taking the margin of the middle and high levels,
+or holding 20 mV at 15.5 uA p-p for the three data phases run. The
 rows ``ready_level_15u5_seed16`` and ``ready_level_15u5_seed64`` stand in
 ``signoff/pending`` with the figures of 139711d.
