@@ -87,7 +87,7 @@ rows, with the worst value at each corner over temperatures and mismatch
 samples. Errors and PWD are taken at the limiting-amplifier model's own
 decision, its differential output sliced at 0 V. Rows with one corner are
 specified at that corner only. The figures come from the whole run that
-``.ci/run`` made on a clean clone of commit 15a09ea on 2026-12-25 (``signoff
+``.ci/run`` made on a clean clone of commit dcc2044 on 2026-12-25 (``signoff
 run signoff/savanna_rx.toml``).
 
 .. include:: electrical_table.rst

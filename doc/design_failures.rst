@@ -1337,7 +1337,8 @@ reltol where every printed figure stayed within the tolerances of the
 README's section "CPU time" (section 5.2 there), about 3 % of the work at
 tt. Seven simulations at a time in place of eight (``.ci/run`` of 68c790f)
 took 219.8 CPU-minutes and 35.1 minutes and was not kept. ``ci_minutes``
-stays in ``signoff/pending``.
+stayed in ``signoff/pending`` until the ``.ci/run`` of dcc2044, which took
+141.1 CPU-minutes on a later machine (README, section "CPU time").
 
 Output level at ready between 15 and 35 uA p-p at ss_cold
 ---------------------------------------------------------

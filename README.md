@@ -57,7 +57,7 @@ The macro has the ports below. Digital levels are 1.2 V CMOS on `vdd`.
 
 The table gives the worst value over the four corners (tt, ss_cold, ss_hot,
 ff_hot) of `signoff run signoff/savanna_rx.toml` in the `.ci/run` of a clean
-clone of commit 15a09ea on 2026-12-25. The datasheet (`doc/datasheet.rst`)
+clone of commit dcc2044 on 2026-12-25. The datasheet (`doc/datasheet.rst`)
 gives every row at every corner from the same run. rx_core is simulated from
 its extracted layout (capacitance only), and every other block from its
 schematic with estimated wire loads. Errors and PWD are taken at the
@@ -78,8 +78,9 @@ limiting-amplifier model's own decision.
 | Phase margin, over the grid | >= 45 deg | 51.8 deg | ss_cold, -40 C | met |
 | Gain-control drift, last two patterns | <= 2 % | 0.07 % | ss_cold | met |
 | Model amplitude against transistors, 10 uA to 1 mA | <= 1 dB | 1.30 dB | ss_cold | missed; 0.70 dB tt, 0.74 dB ss_hot and 0.99 dB ff_hot met |
-| Bit errors after ready, 5 uA, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p, and 25 and 30 uA p-p at ss_cold (own rows) | 0 | 0 | every corner | met |
+| Bit errors after ready, 5 uA, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p, and 15.5 (two data phases), 25 and 30 uA p-p at ss_cold (own rows) | 0 | 0 | every corner | met |
 | Output level at ready, from final, 10 uA, 100 uA, 300 uA, 1 mA, 2 mA p-p, and 25 and 30 uA p-p at ss_cold (own rows) | <= 20 mV | 17.1 mV | ff_hot, 2 mA | met, 8.5 and 2.8 mV at 25 and 30 uA |
+| Output level at ready, from final, 15.5 uA p-p at ss_cold, PRBS seeds 16 and 64 (own rows) | <= 20 mV | 28.3 mV | ss_cold, seed 16 | missed, 22.9 mV with seed 64 |
 | vagc at 5 uA p-p, ten patterns after ready (own row) | <= 100 mV | 0.20 mV | ff_hot | met |
 | vagc ripple over the last pattern at 1 mA p-p, one-bit mean (own row) | <= 5 mV | 1.78 mV | ff_hot | met |
 | Smallest isolated bit at 1 mA p-p, over the mean swing (own row) | >= 80 % | 97.5 % | tt | met |
@@ -89,7 +90,7 @@ limiting-amplifier model's own decision.
 | PWD at 10, 100 and 300 uA p-p (own rows) | <= 15 % UI | 2.49 %, 6.56 %, 6.80 % | ss_hot, tt, tt | met |
 | Output level drift at 10, 100 and 300 uA p-p (own rows) | <= 20 mV | 0.01 mV, 0.52 mV, 0.76 mV | ss_cold, ff_hot, ff_hot | met |
 | vagc settled before the gear shift at 10, 100 and 300 uA p-p (own rows) | <= 1.745 us | 5.74 us, 2.85 us, 3.19 us | ss_cold, ff_hot, ff_hot | missed; at 100 and 300 uA met at tt, ss_cold and ss_hot |
-| Largest wander of the output level after ready, 10 uA to 2 mA p-p (stretch, own rows) | <= 20 mV | 11.5 mV | ss_cold, 30 uA | met |
+| Largest wander of the output level after ready, 10 uA to 2 mA p-p (stretch, own rows) | <= 20 mV | 15.1 mV | ss_cold, 15.5 uA, seed 64 | met |
 | PWD at 2 mA p-p (stretch) | <= 15 % UI | 6.31 % | ss_cold | met |
 | vagc below its ceiling at 2 mA p-p (stretch, own row) | >= 50 mV | -27.7 mV | ss_cold | missed, 25.1 mV at ss_hot |
 | Power-down current with the sequencer, ff_hot (stretch) | <= 5 uA | 4.45 uA | ff_hot | met |
@@ -367,7 +368,7 @@ as in the eye benches. The sensitivity uses Q = 6, an extinction ratio of
 the integrated noise of `.noise`, not from a bit-error count.
 
 The table gives the model bench's figures at each corner in the `.ci/run` of
-commit 15a09ea, with the extracted core and the other blocks from their
+commit dcc2044, with the extracted core and the other blocks from their
 schematics. The model meets the 1 dB row at tt, ss_hot and ff_hot and misses
 it at ss_cold, at 215 uA p-p. From 46 uA p-p up its `vagc` sits 10 to 22 mV
 above the transistors' in the comparison window, because there the
@@ -395,31 +396,36 @@ minutes of wall time and CPU-minutes (user and system, from `time bash
 
 | Commit | Date | Machine | Simulations at a time | Wall (min) | CPU-min (user + sys) |
 |---|---|---|---|---|---|
-| 15a09ea | 2026-12-25 | this one, shared | 8 | 59.1 | 309.3 (306.4 + 2.9) |
-| e9df248 | 2026-12-25 | this one | 8 | 29.9 | 206.0 (204.0 + 2.0) |
-| 6e818bf | 2026-12-25 | this one | 8 | 31.4 | 230.2 (228.2 + 2.0) |
-| 68c790f | 2026-12-25 | this one | 7 | 35.1 | 219.8 (217.7 + 2.1) |
-| 65695ed | 2026-12-25 | this one | 8 | 27.5 | 200.3 (198.5 + 1.9) |
-| b94452d | 2026-12-25 | this one | 8 | 27.3 | 202.5 (200.6 + 1.9) |
+| dcc2044 | 2026-12-25 | this one | 8 | 19.5 | 141.1 (139.9 + 1.2) |
+| 15a09ea | 2026-12-25 | the previous one, shared | 8 | 59.1 | 309.3 (306.4 + 2.9) |
+| e9df248 | 2026-12-25 | the previous one | 8 | 29.9 | 206.0 (204.0 + 2.0) |
+| 6e818bf | 2026-12-25 | the previous one | 8 | 31.4 | 230.2 (228.2 + 2.0) |
+| 68c790f | 2026-12-25 | the previous one | 7 | 35.1 | 219.8 (217.7 + 2.1) |
+| 65695ed | 2026-12-25 | the previous one | 8 | 27.5 | 200.3 (198.5 + 1.9) |
+| b94452d | 2026-12-25 | the previous one | 8 | 27.3 | 202.5 (200.6 + 1.9) |
 | d57fcce | 2026-12-25 | an earlier one | 8 | 20.0 | 145.1 (143.9 + 1.2) |
 | 1ae1103 | 2026-12-25 | an earlier one | 8 | 20.1 | 147.2 |
 | d723980 | 2026-12-25 | an earlier one | 8 | 23.0 | 167.3 (165.8 + 1.5) |
 
-e9df248 adds `eye25u` and `eye30u` at ss_cold to the benches of 65695ed.
-15a09ea has the same benches, but two `make agc-levels` runs of five
+dcc2044 adds `eye15u5s16` and `eye15u5s64` at ss_cold to the benches of
+e9df248, with the same circuit, and is the first run on this machine. It
+holds the 200 and the 170 CPU-minutes. e9df248 adds `eye25u` and `eye30u`
+at ss_cold to the benches of 65695ed. 15a09ea has the same benches, but two `make agc-levels` runs of five
 simulations each shared the machine for its first 43 minutes, so its
 figures are not comparable with the others. b94452d has the circuit and benches of d723980, 1ae1103 and d57fcce, and the
 same `values.csv`. 65695ed carries the cuts of section 5.2, 68c790f the same
 benches with `signoff run -j 7`, which was not kept, and 6e818bf the
 benches of 65695ed again, with the same `values.csv` as 68c790f. The last
-run alone on the machine, e9df248, is 6.0 CPU-minutes over the budget. On this machine
-one `eye100u` run at tt alone (`signoff sim`, extracted core), on the deck
+run alone on the previous machine, e9df248, was 6.0 CPU-minutes over the
+budget. On that machine one `eye100u` run at tt alone (`signoff sim`, extracted core), on the deck
 of b94452d, took 218.6, 311.1 and
 260.2 CPU-seconds within two hours of each other, and eight of them at a time
 took 252.6 on average against 218.6 alone in the same hour. The machine's
 own speed therefore moves a whole run by about a third, more than any cut
-below, and neither the 200 nor the 170 CPU-minutes is held with margin, so
-`ci_minutes` stays in `signoff/pending`. In the run of 65695ed the
+below. The run of dcc2044 on this machine holds both budgets, so
+`ci_minutes` is no longer in `signoff/pending`. On the previous machine the
+benches of e9df248 alone, two fewer than now, took 206.0. In the run of
+65695ed the
 run folders of the specification's benches were busy for about 197 minutes in
 all (from the start and end times of each folder's command and log), of
 which the model bench took about 30, `cid` 25, `eye300u` 18, `steps` 17,
