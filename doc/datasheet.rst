@@ -141,9 +141,10 @@ shunt's threshold during precharge, and the slow gear finishes the climb
 after ``ready``. At ss_cold this holds from about 13 to 17 uA p-p, where
 the output level at ``ready`` misses the specification's 20 mV for some data
 at the release: 28.3 mV at 15.5 uA p-p with PRBS seed 16 and 22.9 mV with
-seed 64 (``eye15u5s16`` and ``eye15u5s64``, extracted core), and up to
-27.0 mV at 15 uA p-p and 22.5 mV at 17 uA p-p with seed 16 (``eyelevel``
-deck of ``benches/outside_ci.toml``, extracted core). The rows stand in
+seed 64 (``eye15u5s16`` and ``eye15u5s64`` in the run of section 4,
+extracted core), and up to 27.0 mV at 15 uA p-p and 22.5 mV at 17 uA p-p
+with seed 16 (``eyelevel`` deck of ``benches/outside_ci.toml`` on commit
+139711d, which has the same circuit, extracted core). The rows stand in
 ``signoff/pending``. No such run made a decision error after ``ready``.
 The power-on reset holds ``rst_n`` low
 while ``vdd`` rises and releases it between 0.70 V and 1.04 V over the

@@ -1528,8 +1528,9 @@ so a falling ``vagc`` keeps half of Rzero and the lift of the shift, as on
 light levels need, took 1 to 6 mV of margin from the level at ``ready`` at
 100 uA to 1 mA p-p; alone it gave 16.1 mV at 100 uA p-p at ss_hot (12.6),
 where ``vagc`` swung between 0.8 and 1.1 V during precharge and the release
-caught that swing. A DC sweep of the threshold pair with ``stage1`` held at
-its servo level showed that the slow gear's 6 to 12 mV higher balance comes
+caught that swing. A DC sweep in ngspice of ``agc_amp`` and ``bias_gen``
+from their schematics on 139711d, with ``stage1`` held at its servo level,
+showed that the slow gear's 6 to 12 mV higher balance comes
 from the nine-finger drains sitting at ``vdd``: side A's nine fingers into a
 16u/1u pMOS diode in the slow gear brought the two gears within 3 mV at the
 four corners. With (1) and with (4) it gave 20.6 and 20.8 mV at 1 mA p-p at

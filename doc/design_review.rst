@@ -414,9 +414,10 @@ answered yet and stand in ``signoff/pending``.
      - yes
    * - E7
      - At 15 to 17 uA p-p at ss_cold the output level at ``ready`` misses
-       20 mV for some data at the release (28.3 mV, 15.5 uA, seed 16).
+       20 mV for some data (28.3 mV, 15.5 uA, seed 16; .ci/run of dcc2044,
+       extracted core).
      - serious
-     - Not answered; rows in ``signoff/pending``.
+     - None; rows in ``signoff/pending``.
      - ``eye15u5s16``, ``eye15u5s64`` (ss_cold).
      - yes
 

@@ -123,8 +123,8 @@ regulated levels, about 13 to 17 uA p-p at ss_cold, the overload path lifts
 `vagc` only part of the way during precharge, the slow gear finishes the
 climb after `ready`, and for some data at the release the level at `ready`
 misses the specification's 20 mV: 28.3 mV at 15.5 uA p-p with PRBS seed 16
-and 22.9 mV with seed 64 (`eye15u5s16`, `eye15u5s64`; more levels in the
-runs outside CI below), with no decision error after `ready`. Those two
+and 22.9 mV with seed 64 (`eye15u5s16`, `eye15u5s64` in the run above,
+extracted core; more levels in the runs outside CI below), with no decision error after `ready`. Those two
 rows are unmet and listed in `signoff/pending`; the attempts are in the
 design notes, "Output level at ready at 13 to 17 uA p-p at ss_cold,
 depending on the data". The other misses that remain come from the
