@@ -396,6 +396,7 @@ minutes of wall time and CPU-minutes (user and system, from `time bash
 
 | Commit | Date | Machine | Simulations at a time | Wall (min) | CPU-min (user + sys) |
 |---|---|---|---|---|---|
+| 65f8fa3 | 2026-12-25 | this one | 8 | 20.2 | 146.1 (144.8 + 1.3) |
 | 2313e23 | 2026-12-25 | this one | 8 | 19.6 | 142.1 (140.8 + 1.2) |
 | dcc2044 | 2026-12-25 | this one | 8 | 19.5 | 141.1 (139.9 + 1.2) |
 | 15a09ea | 2026-12-25 | the previous one, shared | 8 | 59.1 | 309.3 (306.4 + 2.9) |
@@ -410,8 +411,9 @@ minutes of wall time and CPU-minutes (user and system, from `time bash
 
 dcc2044 adds `eye15u5s16` and `eye15u5s64` at ss_cold to the benches of
 e9df248, with the same circuit, and is the first run on this machine. It
-holds the 200 and the 170 CPU-minutes. 2313e23 changes only documents and
-`signoff/pending` against dcc2044, and its run gave the same `values.csv`. e9df248 adds `eye25u` and `eye30u`
+holds the 200 and the 170 CPU-minutes. 2313e23 and 65f8fa3 change only documents and
+`signoff/pending` against dcc2044, and their runs gave the same
+`values.csv`. The commit after 65f8fa3 adds only its row here. e9df248 adds `eye25u` and `eye30u`
 at ss_cold to the benches of 65695ed. 15a09ea has the same benches, but two `make agc-levels` runs of five
 simulations each shared the machine for its first 43 minutes, so its
 figures are not comparable with the others. b94452d has the circuit and benches of d723980, 1ae1103 and d57fcce, and the
